@@ -31,13 +31,13 @@ gmid: install
 # the corner search rewrites design/sizing.json, which is committed; it runs
 # outside CI, one trial after another with a fixed seed
 size: install gmid
-	$(PYTHON) -m power_keel.search --current 10u --vdd 2.5:3.6 --temp -40:125
+	$(PYTHON) -m power_keel.search --current 10u --vdd 2.5:3.6 --temp=-40:125
 	$(PYTHON) -m power_keel.cli netlist
 	$(MAKE) fault-patches
 
 # the sizer's first cut rewrites design/sizing.json, which is committed
 first-cut: install gmid
-	$(PYTHON) -m power_keel.cli size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125
+	$(PYTHON) -m power_keel.cli size --first-cut --current 10u --vdd 2.5:3.6 --temp=-40:125
 	$(MAKE) fault-patches
 
 # the halved_ptat and unit_ratio patches follow design/sizing.json, so run this whenever it changes

@@ -1,13 +1,8 @@
 keel_iref supply bench: current from VDD at mid code, OUT held at 1.0 V
 
-* The macro has no start-up circuit yet and its loop also rests at zero
-* current, so the nodeset starts the operating point near the right state.
-* It lives in this bench only.
-
 Vdd vdd 0 {vdd}
 Vout out 0 1.0
 Xdut vdd 0 out 0 0 0 0 vdd keel_iref
-.nodeset v(xdut.g)={vdd-0.9} v(xdut.a)=0.68 v(xdut.b)=0.68
 
 .control
 set num_threads=1

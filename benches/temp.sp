@@ -1,8 +1,6 @@
 keel_iref temp bench: output current from -40 to 125 C at the code found at 27 C and 3.3 V, OUT held at 1.0 V
 
-* The macro has no start-up circuit yet, so the nodeset starts the loop near
-* its operating point, and the sweep then follows that state. The search is
-* the one of the trim bench. The 1 C step puts 27 C at index 67.
+* The search is the one of the trim bench. The 1 C step puts 27 C at index 67.
 
 Vdd vdd 0 {vdd}
 Vout out 0 1.0
@@ -12,7 +10,6 @@ Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
 Vtrim4 trim4 0 0
 Xdut vdd 0 out trim0 trim1 trim2 trim3 trim4 keel_iref
-.nodeset v(xdut.g)={vdd-0.9} v(xdut.a)=0.68 v(xdut.b)=0.68
 
 .control
 set num_threads=1

@@ -1,9 +1,5 @@
 keel_iref trim bench: trim search at 27 C and 3.3 V, then the held code at the row's supply and temperature
 
-* The macro has no start-up circuit yet and its loop also rests at zero
-* current, so the nodeset starts each operating point near the right state.
-* It lives in this bench only.
-
 Vdd vdd 0 {vdd}
 Vout out 0 1.0
 Vtrim0 trim0 0 0
@@ -12,7 +8,6 @@ Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
 Vtrim4 trim4 0 0
 Xdut vdd 0 out trim0 trim1 trim2 trim3 trim4 keel_iref
-.nodeset v(xdut.g)={vdd-0.9} v(xdut.a)=0.68 v(xdut.b)=0.68
 
 .control
 set num_threads=1
@@ -35,10 +30,10 @@ let sweep_va = 0
 .include trimsearch.ctl
 
 * held code and mid code at the row's point
-* A fresh operating point at 125 C and 2.5 V failed to converge from the
-* nodeset in one mismatch sample, so away from 27 C each code starts at 27 C,
-* where the nodeset fits, and a dc sweep of temp in ten steps carries it to
-* the row's temperature, read from the temp option that .temp sets.
+* A fresh operating point at 125 C and 2.5 V once failed to converge in one
+* mismatch sample, so away from 27 C each code starts at 27 C and a dc sweep
+* of temp in ten steps carries it to the row's temperature, read from the
+* temp option that .temp sets.
 let codes[0] = code
 let codes[1] = 16
 let index = 0

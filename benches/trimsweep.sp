@@ -1,9 +1,5 @@
 keel_iref trim sweep bench: output at each of the 32 codes at 27 C and 3.3 V
 
-* The macro has no start-up circuit yet and its loop also rests at zero
-* current, so the nodeset starts each operating point near the right state.
-* It lives in this bench only.
-
 Vdd vdd 0 {vdd}
 Vout out 0 1.0
 Vtrim0 trim0 0 0
@@ -12,7 +8,6 @@ Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
 Vtrim4 trim4 0 0
 Xdut vdd 0 out trim0 trim1 trim2 trim3 trim4 keel_iref
-.nodeset v(xdut.g)={vdd-0.9} v(xdut.a)=0.68 v(xdut.b)=0.68
 
 .control
 set num_threads=1

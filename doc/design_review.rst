@@ -12,13 +12,13 @@ Each finding of the design review of the plan has a test or a run that covers it
      - Covered by
    * - R1
      - False low operating region defeats the start-up
-     - partly: the copy into A is larger than the copy into B (42 against 39 fingers after the corner search), and ``tests/test_sizer.py::test_copy_into_a_keeps_a_above_b`` forces those currents into the schematic keel_core in ngspice and finds the least V(A) - V(B) from 0.5 uA up to 90 % of the operating point at -40, 27 and 125 C equal to the sizer's prediction; ``test_equal_copies_leave_no_margin`` and ``test_larger_copy_into_b_leaves_the_low_state`` show the case without the fix. The sizer holds that difference above four sigma of the amplifier offset and the copy mismatch at the tt, ss and ff pairings and at -40, 27 and 125 C, with sigma from the kit's Pelgrom coefficients; ``tests/test_mismatch.py`` checks the table and compares both sigmas with 40 Monte Carlo samples in ngspice. The start-up Monte Carlo rows at -40 C are pending (``plan:review:R1``)
+     - the copy into A is larger than the copy into B (42 against 39 fingers after the corner search), and ``tests/test_sizer.py::test_copy_into_a_keeps_a_above_b`` forces those currents into the schematic keel_core in ngspice and finds the least V(A) - V(B) from 0.5 uA up to 90 % of the operating point at -40, 27 and 125 C equal to the sizer's prediction; ``test_equal_copies_leave_no_margin`` and ``test_larger_copy_into_b_leaves_the_low_state`` show the case without the fix. The sizer holds that difference above four sigma of the amplifier offset and the copy mismatch at the tt, ss and ff pairings and at -40, 27 and 125 C, with sigma from the kit's Pelgrom coefficients; ``tests/test_mismatch.py`` checks the table and compares both sigmas with 40 Monte Carlo samples in ngspice. The start-up circuit releases between 1.04 and 3.9 uA of branch current, above the 0.5 uA floor of that margin, and ``tests/test_startup.py::test_release_inside_its_window_at_every_corner`` sweeps it at every corner and at -40, 27 and 125 C. The rows settling_mc and leaves_zero_mc run the startup bench on 40 fixed-seed samples at tt and -40 C in every ``signoff run``
    * - R2
      - Start-up and stability figures cannot be read on the extracted netlist
-     - partly: the stab command bench breaks the gate line G by net name in a flat copy of the netlist that signoff gives it. ``tests/test_stab.py::test_break_of_a_hierarchical_netlist`` and ``test_break_of_a_flat_extracted_netlist`` sort the terminals on G into the driving and the load side in both orders of appearance, the flat case with renumbered devices and the pieces G__1 and G__2, ``test_generated_netlist_breaks_at_the_amplifier_output`` does the same on netlist/keel_iref.spice, and ``test_break_fails_clearly`` covers a netlist without G, without a driver or load on G, or without keel_iref. ``test_bench_prints_its_figures`` runs benches/stab.py with the variables that signoff sets. ``test_phase_margin_agrees_with_the_step_response`` compares the bench's figure at tt with a step response and fails (87.0 against 73.4 degrees) because the loop is not second order. It is a strict xfail with the row ``miss:stab:step_response_at_design``. The startup bench with its pull_na replica is pending (``plan:review:R2``)
+     - the stab command bench breaks the gate line G by net name in a flat copy of the netlist that signoff gives it. ``tests/test_stab.py::test_break_of_a_hierarchical_netlist`` and ``test_break_of_a_flat_extracted_netlist`` sort the terminals on G into the driving and the load side in both orders of appearance, the flat case with renumbered devices and the pieces G__1 and G__2, ``test_generated_netlist_breaks_at_the_amplifier_output`` does the same on netlist/keel_iref.spice, and ``test_break_fails_clearly`` covers a netlist without G, without a driver or load on G, or without keel_iref. ``test_bench_prints_its_figures`` runs benches/stab.py with the variables that signoff sets. ``test_phase_margin_agrees_with_the_step_response`` compares the bench's figure at tt with a step response and fails (87.0 against 73.4 degrees) because the loop is not second order. It is a strict xfail with the row ``miss:stab:step_response_at_design``. The startup bench reads pull_na from a replica of the pull device in the bench, biased from the probed PULLG and G, so no device name of the macro is needed. ``tests/test_startup.py::test_replica_reads_the_device_current`` compares it at tt with the drain current of the pull device itself, through a zero-volt source in a copy of the schematic, settled and held at zero, and ``test_replica_is_the_pull_device_of_the_design`` holds the replica to the sizes of design/sizing.json. PULLG and G still have to be labelled in the top cell of the macro layout
    * - R3
      - Settling figure is negative on the slow ramp
-     - partly: benches/settle.ctl computes settle_us and zero_settle_us in the control block from the last sample outside the 1 % band, with no measure that could void the run. ``tests/test_settle.py::test_case_gives_its_hand_value`` runs it on recorded outputs in ngspice and compares each figure with its hand value. An output that settles inside the slow ramp gives 0, and one that never settles or rests at 4 uA gives the whole window. ``test_limit_just_past_and_just_inside`` holds 20.5 us and 19.5 us against the 20 us of settling, and ``test_broken_recording_fails`` shows that a truncated or garbled recording fails. The startup bench that uses it is pending (``plan:review:R3``)
+     - benches/settle.ctl computes settle_us and zero_settle_us in the control block from the last sample outside the 1 % band, with no measure that could void the run. ``tests/test_settle.py::test_case_gives_its_hand_value`` runs it on recorded outputs in ngspice and compares each figure with its hand value. An output that settles inside the slow ramp gives 0, and one that never settles or rests at 4 uA gives the whole window. ``test_limit_just_past_and_just_inside`` holds 20.5 us and 19.5 us against the 20 us of settling, and ``test_broken_recording_fails`` shows that a truncated or garbled recording fails. benches/startup.sp pulls the same lines in after each of its three transients, and the rows settling, leaves_zero, settling_mc and leaves_zero_mc judge its figures on the schematic in every ``signoff run``. The fault no_startup_pull leaves the pull device out and is caught by ``spec:leaves_zero/schematic``
    * - R4
      - Drift sign and peak proof decided by model noise
      - ``tests/test_proofs.py::test_drift_shape_on_tilted_copies`` compares the predicted sign and peak of the drift with the core bench on copies of keel_core with R0 times 0.9 and 1.1, and ``test_chosen_design_is_flat`` holds the chosen design, predicted and simulated, within the 1 % flatness band, with ``test_flatness_band_just_past`` as the case just past it
@@ -52,12 +52,30 @@ Each finding of the design review of the plan has a test or a run that covers it
    * - R14
      - The first step did not fit its time, and CI ran signoff twice
      - ``tests/test_ci.py``: ``make -n all`` holds exactly one ``signoff run signoff/keel_iref.toml`` without ``--only``, and .ci/run runs no signoff of its own; the first step built keel_bjt alone
+   * - L1
+     - The input pair's bulk is the tail node, so a shared VDD well shorts the tail
+     - not built yet: keel_amp has no layout (``plan:review:L1``)
+   * - L2
+     - The trim switches cannot show a drop under 100 mV
+     - not built yet: the trimcell bench and its V(T) row come with keel_trim (``plan:review:L2``)
+   * - L3
+     - The HBT array's centroid limit passes a moved mirror finger
+     - not built yet: the MOS arrays and their centroid limit come with keel_mirror (``plan:review:L3``)
+   * - L4
+     - A well tied only at its ring breaks LU.a, and cascode dummies that share diffusion stay in LVS
+     - not built yet: keel_mirror has no layout (``plan:review:L4``)
+   * - L5
+     - The start-up probes would be labelled below the top cell, and keel_bias and keel_startup had no bench
+     - partly: PULLG and G are nets of keel_iref's own subcircuit, so the startup bench probes them as ``v(xdut.pullg)`` and ``v(xdut.g)``; their labels in the top cell and the startupcell and bias benches come with the layouts (``plan:review:L5``)
+   * - V1
+     - The trim inverters' NMOS are shorter than their rated length
+     - not built yet: the device-voltage command bench and its own rows (``plan:review:V1``). The start-up's pull device, whose gate sees the full supply, has L = 8 um
 
 Cases from the second review
 ----------------------------
 
-A second reading of the plan raised two cases, both for parts that are not built yet.
+A second reading of the plan raised two cases.
 
-The start-up figures did not say what the 1 % band is measured against. A bench that settles to 1 % of its own last value would pass a mismatch sample that sticks in the false low state. The startup bench will therefore centre the band on the correct operating current, solved for the same sample, code, supply and temperature with A started near Vbe, and print the whole window unless the output enters that band and stays in it. The rule stands in the reasons of ``plan:step:startup``, ``keel_iref:spec:settling`` and ``keel_iref:spec:leaves_zero``.
+The start-up figures did not say what the 1 % band is measured against. A bench that settles to 1 % of its own last value would pass a mismatch sample that sticks in the false low state. The startup bench therefore centres the band on the operating current of its own first operating point, solved for the same sample, code, supply and temperature with a nodeset of A at 0.68 V, and prints the whole window unless the output enters that band and stays in it. ``tests/test_settle.py::test_band_on_its_own_last_value_would_pass_the_false_low`` shows the case, and ``test_failed_starts_fail_their_row`` its fix. Result: fixed.
 
 The trim rows look only at the code that the search picks, so a dead or swapped low trim bit would pass them. The trim sweep bench steps all 32 codes at 27 C and 3.3 V, and every step of the output must lie between 0.5 and 1.5 times the mean step, which also rules out a negative step. Until keel_iref has a layout the tests below hold its schematic to that, and the own signoff rows trim_step_min and trim_step_max on the extracted macro come with the layout (``plan:review:case2``). ``tests/test_trim.py::test_swapped_low_bits_fail_the_sweep`` exchanges TRIM0 and TRIM1 in a copy of the schematic, and the sweep fails both rows. ``test_step_just_inside_passes`` and ``test_step_just_past_fails`` run the bench's own arithmetic on recorded outputs with one step set to 0.51, 1.49, 0.49, 1.51 and -0.2 mean steps, ``test_backwards_trim_fails`` runs it on the outputs in reverse order, and ``test_committed_netlist_sweeps_within_the_rows`` runs the bench on the committed schematic.

@@ -100,13 +100,15 @@ def supply_ua(data):
 
     Every mirror finger carries one unit's share, the trim units too, since each is
     steered to OUT or to VSS and never switched off. The amplifier has its tail and
-    two loads, and there are three bias branches.
+    two loads, there are three bias branches, and the start-up has its sense copy
+    and the leak that its sink carries once the pull is released.
     """
     fingers = (count(data, "mirror.a_fingers") + count(data, "mirror.b_fingers")
                + count(data, "output.fixed_fingers") + sum(trim_units(data))
                + count(data, "amplifier.tail_fingers") + 2 * count(data, "amplifier.load_fingers")
-               + 3 * count(data, "bias.fingers"))
-    return 1e6 * number(data, "core.branch_current_a") * fingers / count(data, "mirror.b_fingers")
+               + 3 * count(data, "bias.fingers") + count(data, "startup.sense_fingers"))
+    return (1e6 * number(data, "core.branch_current_a") * fingers / count(data, "mirror.b_fingers")
+            + number(data, "startup.leak_ua"))
 
 
 # limits

@@ -86,6 +86,7 @@ def trim_deck(netlist, corner, drift=False):
     head = [f".lib {name} {section}" for name, section in corner["libraries"]]
     lines = [
         f"keel_iref corner search deck, {' '.join(section for _, section in corner['libraries'])}",
+        spice.OPTIONS,
         *head,
         f".include {Path(netlist).resolve()}",
         ".param vdd=3.3",
@@ -93,7 +94,6 @@ def trim_deck(netlist, corner, drift=False):
         "Vout out 0 1.0",
         *(f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)),
         "Xdut vdd 0 out trim0 trim1 trim2 trim3 trim4 keel_iref",
-        ".nodeset v(xdut.g)={vdd-0.9} v(xdut.a)=0.68 v(xdut.b)=0.68",
         ".control",
         "set num_threads=1",
         f".include {TRIM_SEARCH}",

@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import __version__, check, equations, gmid, mismatch, physics
+from . import __version__, check, equations, gmid, mismatch, physics, startup
 from .devices import SEGMENT_OHM
 from .layout.tech import KIT
 
@@ -484,6 +485,9 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
         raise SizerError(f"V(A) - V(B) is {worst['margin_mv']:.2f} mV at {worst['branch_ua']:.2f} uA, "
                          f"{worst['temp_c']:g} C ({worst['pair']}), only {worst['sigmas']:.2f} sigma of the offset")
 
+    # start-up from the tables at tt, its release then simulated at every corner and temperature
+    starter = startup.size(branch, unit, devices["mirror"]["vsg_v"], tables=tables)
+
     headroom = vdd_v[0] - devices["mirror"]["vsd_v"] - float(typical.operating_point(temp_c[0])["v"]) \
         - 2 / devices["mirror"]["cascode_gm_id"]
 
@@ -512,6 +516,7 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
         "switch": devices["switch"],
         "inverter": devices["inverter"],
         "decoupling": decoupling(1e-12 * choices["decoupling_pf"]),
+        "startup": starter,
         "predicted": {
             "temps_c": list(temps),
             "branch_current_ua": [round(1e6 * value, 5) for value in sweep],
@@ -528,7 +533,27 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
         },
     }
     data["predicted"]["supply_current_ua"] = round(check.supply_ua(data), 3)
+    starter["release_ua"] = release_check(data)
     return data
+
+
+def release_check(data, workers=4):
+    """Release of the start-up at every corner and temperature, refused outside its window."""
+    from .netlist import iref
+
+    with tempfile.TemporaryDirectory(prefix="keel_startup_") as folder:
+        netlist = Path(folder) / "keel_startup.spice"
+        netlist.write_text("\n".join(iref.startup(data)) + "\n")
+        try:
+            releases = startup.release_over_corners(netlist, data, Path(folder) / "runs", workers=workers)
+        except (startup.StartupError, physics.spice.SpiceError) as error:
+            raise SizerError(f"start-up: {error}") from None
+    missed = startup.outside(releases, data["startup"]["release_window_ua"])
+    if missed:
+        low, high = data["startup"]["release_window_ua"]
+        raise SizerError("start-up: the pull releases outside " f"{low:g} to {high:g} uA at "
+                         + ", ".join(f"{name} ({value:.3f} uA)" for name, value in missed))
+    return {name: round(value, 4) for name, value in sorted(releases.items())}
 
 
 def write(data, path):

@@ -79,6 +79,10 @@ MACRO = {
     "switch": {"w_um": "um", "l_um": "um"},
     "inverter": {"p_w_um": "um", "n_w_um": "um", "l_um": "um"},
     "decoupling": {"kind": "cap_cmim", "w_um": "um", "l_um": "um"},
+    "startup": {"sense_fingers": "count", "diode": {"w_um": "um", "l_um": "um"}, "sink": {"w_um": "um", "l_um": "um"},
+                "resistor": {"kind": "rppd", "segments": "count"},
+                "leak": {"w_um": "um", "l_um": "um", "stack": "count"},
+                "pull": {"w_um": "um", "l_um": "um", "stack": "count"}},
 }
 
 

@@ -92,6 +92,11 @@ print vbe
 """
 
 
+# 1e12 ohm from every node to ground, a few pA at most: without it the operating
+# point of keel_iref at 125 C failed to converge in some designs, with gmin and
+# source stepping failing on the npn13G2 units
+OPTIONS = ".option rshunt=1e12"
+
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -106,4 +111,4 @@ def bench_deck(bench, includes, libs=(("cornerRES.lib", "res_typ"), ("cornerHBT.
     title, _, body = text.partition("\n")
     head = [f".lib {name} {section}" for name, section in libs]
     head += [f".include {Path(path).resolve()}" for path in includes]
-    return "\n".join([title, *head, body])
+    return "\n".join([title, OPTIONS, *head, body])

@@ -320,9 +320,9 @@ def deck(cut, vdd, temp=None, libraries=(), includes=(), params=None, code=16):
     head += [f".param {name}={value}" for name, value in (params or {}).items()]
     if temp is not None:
         head.append(f".temp {temp}")
-    gate = vdd - 0.9
     return "\n".join([
         f"keel_iref loop gain at the gate line, {vdd} V, code {code}",
+        spice.OPTIONS,
         *head,
         cut.netlist.rstrip(),
         f"Vdd vdd 0 {vdd}",
@@ -331,10 +331,6 @@ def deck(cut, vdd, temp=None, libraries=(), includes=(), params=None, code=16):
         f"Xdut {' '.join(nodes[port.lower()] for port in cut.ports)} {TOP}",
         "Vprobe drive load 0 ac 1",
         "Iprobe 0 load 0 ac 0",
-        "",
-        "* keel_iref has no start-up circuit yet and also rests at zero current, so the",
-        "* nodeset starts the operating point near the right state, as in the benches",
-        f".nodeset v(drive)={gate:.3f} v(load)={gate:.3f} v(xdut.a)=0.68 v(xdut.b)=0.68",
         "",
         ".control",
         "set num_threads=1",

@@ -61,13 +61,13 @@ def kit():
 
 @pytest.fixture(scope="session")
 def gmid_tables(tmp_path_factory):
-    """gm/ID tables of both hv devices at mos_tt, every length, at the VDS the sizer reads."""
+    """gm/ID tables of both hv devices at mos_tt, every length and VDS."""
     from power_keel import gmid
 
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the gm/ID sweep cannot run")
     out = tmp_path_factory.mktemp("gmid_tt")
-    gmid.sweep(out, corners=("mos_tt",), vds=(0.2, 0.5, 1.0), workers=2, progress=lambda line: None)
+    gmid.sweep(out, corners=("mos_tt",), workers=2, progress=lambda line: None)
     return out
 
 

@@ -28,6 +28,7 @@ def operating_point(netlist, folder, code=16, vdd=3.3, temp=27):
     head = [f".lib {name} {section}" for name, section in TYPICAL]
     deck = "\n".join([
         f"keel_iref at code {code}, {vdd} V and {temp} C",
+        spice.OPTIONS,
         *head,
         f".include {Path(netlist).resolve()}",
         f".temp {temp}",
@@ -35,7 +36,6 @@ def operating_point(netlist, folder, code=16, vdd=3.3, temp=27):
         "Vout out 0 1.0",
         *sources,
         f"Xdut vdd 0 out {pins} keel_iref",
-        f".nodeset v(xdut.g)={vdd - 0.9:.3f} v(xdut.a)=0.68 v(xdut.b)=0.68",
         ".control",
         "set num_threads=1",
         "op",

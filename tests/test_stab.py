@@ -124,10 +124,11 @@ def test_source_on_the_line_is_a_driver_and_a_diode_also_a_load():
 
 def test_generated_netlist_breaks_at_the_amplifier_output():
     cut = stab.break_line(NETLIST.read_text())
-    assert sorted(cut.drivers) == ["X.Xamp.XMLC2", "X.Xamp.XMNC2"]
+    # the start-up's pull device also has its drain on G
+    assert sorted(cut.drivers) == ["X.Xamp.XMLC2", "X.Xamp.XMNC2", "X.Xstartup.XMP_1"]
     loads = set(cut.loads)
     assert {"XCG", "X.Xamp.XMT", "X.Xbias.XMBN", "X.Xbias.XMBC", "X.Xmirror.XMA", "X.Xmirror.XMB",
-            "X.Xmirror.XMF"} <= loads
+            "X.Xmirror.XMF", "X.Xstartup.XMS"} <= loads
     assert all(not name.startswith("X.Xamp.") or name == "X.Xamp.XMT" for name in loads)
 
 

@@ -3,6 +3,7 @@
 import numbers
 
 from ..layout import resblock
+from .core import SIZE as SEGMENT
 from .core import core as core_schematic
 
 PMOS = "sg13_hv_pmos"
@@ -98,6 +99,25 @@ def trim(data):
     return lines
 
 
+def startup(data):
+    """Sense copy of G, the degenerated diode and its sink against the leak on PULLG, and the pull on G."""
+    part, width, length = data["startup"], data["mirror"]["finger_w_um"], data["mirror"]["l_um"]
+    sense, diode, sink, leak, pull = (part[key] for key in ("sense_fingers", "diode", "sink", "leak", "pull"))
+    resistor = part["resistor"]
+    nets = ["src"] + [f"RS_{index}" for index in range(1, resistor["segments"])] + ["VSS"]
+    return [
+        ".subckt keel_startup VDD VSS G PULLG",
+        _mos("MS", "sense", "G", "VDD", "VDD", PMOS, sense * width, length, sense),
+        _mos("MD", "sense", "sense", "src", "VSS", NMOS, diode["w_um"], diode["l_um"]),
+        *(f"XRS_{index + 1} {nets[index]} {nets[index + 1]} VSS {resistor['kind']} {SEGMENT}"
+          for index in range(resistor["segments"])),
+        _mos("MN", "PULLG", "sense", "VSS", "VSS", NMOS, sink["w_um"], sink["l_um"]),
+        *_stack("ML", "PULLG", "VSS", "VDD", "VDD", PMOS, leak["w_um"], leak["l_um"], leak["stack"]),
+        *_stack("MP", "G", "PULLG", "VSS", "VSS", NMOS, pull["w_um"], pull["l_um"], pull["stack"]),
+        ".ends",
+    ]
+
+
 def trim_levels(code, vdd):
     """Voltages of TRIM0 to TRIM4 for a trim code, a set bit at vdd and a clear one at 0 V."""
     if isinstance(code, bool) or not isinstance(code, numbers.Real) or not float(code).is_integer():
@@ -116,7 +136,7 @@ def schematic(data, source="design/sizing.json"):
     bits = " ".join(f"T{bit}" for bit in range(BITS))
     lines = [f"* keel_iref, written by power_keel.netlist.iref from {source}; do not edit",
              core_schematic(data["core"]["N"], groups, source).rstrip("\n")]
-    lines += mirror(data) + amplifier(data) + bias(data) + trim(data)
+    lines += mirror(data) + amplifier(data) + bias(data) + trim(data) + startup(data)
     lines += [
         f".subckt keel_iref {' '.join(PORTS)}",
         "Xcore A B QB VSS keel_core",
@@ -124,6 +144,7 @@ def schematic(data, source="design/sizing.json"):
         "Xamp VDD VSS G B A VBN VCN VCP keel_amp",
         "Xbias VDD VSS G VBN VCN VCP keel_bias",
         f"Xtrim VDD VSS OUT {bits} {' '.join(PORTS[3:])} keel_trim",
+        "Xstartup VDD VSS G PULLG keel_startup",
         f"XCG G VDD {cap['kind']} w={cap['w_um']:g}u l={cap['l_um']:g}u",
         ".ends",
     ]

@@ -1,0 +1,188 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from power_keel import spice, startup
+from power_keel.netlist import iref
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist" / "keel_iref.spice"
+BENCH = ROOT / "benches" / "startup.sp"
+DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
+CORNERS = startup.corner_libraries()
+TT = CORNERS["tt"]
+
+# the prediction from the gm/ID tables against the DC sweep, and the replica against the device
+RELEASE_TOLERANCE = 0.20
+REPLICA_TOLERANCE = 0.10
+
+
+@pytest.fixture(scope="module")
+def releases(tmp_path_factory):
+    return startup.release_over_corners(NETLIST, DESIGN, tmp_path_factory.mktemp("release"))
+
+
+# the release
+
+def test_predicted_release_against_the_sweep(tmp_path):
+    predicted = DESIGN["startup"]["predicted_release_ua"]
+    simulated = startup.sweep(NETLIST, DESIGN, TT["libraries"], TT["temp"], TT["vdd"], tmp_path)
+    print(f"release at tt, 27 C and 3.3 V: {predicted:.4f} uA from the gm/ID tables, "
+          f"{simulated:.4f} uA from the DC sweep ({100 * (predicted / simulated - 1):+.1f} %)")
+    assert predicted == pytest.approx(simulated, rel=RELEASE_TOLERANCE)
+
+
+def test_release_inside_its_window_at_every_corner(releases):
+    window = DESIGN["startup"]["release_window_ua"]
+    (low_name, low), (high_name, high) = startup.extremes(releases)
+    print(f"release {low:.4f} uA at {low_name} to {high:.4f} uA at {high_name}, window {window[0]} to {window[1]} uA, "
+          f"over {len(releases)} points")
+    assert startup.outside(releases, window) == []
+
+
+def test_committed_releases_are_the_simulated_ones(releases):
+    assert DESIGN["startup"]["release_ua"] == {name: round(value, 4) for name, value in sorted(releases.items())}
+
+
+def test_points_cover_every_corner_at_three_temperatures():
+    chosen = startup.points(CORNERS)
+    for corner in CORNERS.values():
+        for temp in {corner["temp"], -40, 27, 125}:
+            assert (corner["libraries"], corner["vdd"], temp) in chosen
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "ff_cold", "tt"), ("tt", "ff_cold", "ss_cold")])
+def test_extremes_in_both_orders(order):
+    values = {"ss_cold": 1.30, "tt": 1.95, "ff_cold": 2.48}
+    releases = {name: values[name] for name in order}
+    assert startup.extremes(releases) == (("ss_cold", 1.30), ("ff_cold", 2.48))
+
+
+def test_extremes_of_nothing_fail():
+    with pytest.raises(startup.StartupError, match="no release"):
+        startup.extremes({})
+
+
+@pytest.mark.parametrize("value, missed", [(1.04, False), (1.0399, True), (3.9, False), (3.9001, True)])
+def test_window_just_past_each_end(value, missed):
+    releases = {"tt": 1.95, "edge": value}
+    assert startup.outside(releases, (1.04, 3.9)) == ([("edge", value)] if missed else [])
+
+
+def test_sweep_without_a_release_fails(tmp_path):
+    # without its sink PULLG stays high at every branch current
+    text = NETLIST.read_text()
+    broken = re.sub(r"^XMN PULLG .*\n", "", text, flags=re.M)
+    assert broken != text
+    netlist = tmp_path / "keel_iref.spice"
+    netlist.write_text(broken)
+    with pytest.raises(startup.StartupError, match="PULLG never falls"):
+        startup.sweep(netlist, DESIGN, TT["libraries"], TT["temp"], TT["vdd"], tmp_path / "run")
+
+
+def test_sweep_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        startup.sweep(tmp_path / "none.spice", DESIGN, TT["libraries"], TT["temp"], TT["vdd"], tmp_path / "run")
+
+
+@pytest.mark.parametrize("id_w", [1e-20, 1.0])
+def test_lookup_outside_the_table_fails(gmid_tables, id_w):
+    from power_keel import gmid
+
+    curve = gmid.lookup(startup.NMOS, "mos_tt", startup.COMPARATOR_L_UM, 0.5, gmid_tables)
+    with pytest.raises(startup.StartupError, match="outside"):
+        startup.vgs_at(curve, id_w)
+
+
+# pull_na through the bench's replica
+
+def replica_lines():
+    lines = [line for line in BENCH.read_text().splitlines() if re.match(r"^(Xpull_|Vpull_)", line)]
+    assert lines, "benches/startup.sp has no replica of the pull device"
+    return lines
+
+
+def test_replica_is_the_pull_device_of_the_design():
+    pull = DESIGN["startup"]["pull"]
+    devices = [line for line in replica_lines() if line.startswith("Xpull_")]
+    assert len(devices) == pull["stack"]
+    for line in devices:
+        assert f"w={pull['w_um']:g}u l={pull['l_um']:g}u" in line, line
+
+
+def replica_deck(hold):
+    """The bench's sources and replica at tt, with the channel current of the pull device itself beside the replica's."""
+    head = [f".lib {name} {section}" for name, section in TT["libraries"]]
+    holding = ["Shold xdut.g vdd hold 0 holdswitch", "Vhold hold 0 1",
+               ".model holdswitch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)"] if hold else []
+    return "\n".join([
+        "pull device against its replica at tt",
+        spice.OPTIONS,
+        *head,
+        f".include {NETLIST}",
+        ".temp 27",
+        "Vdd vdd 0 3.3",
+        "Vout out 0 1.0",
+        "Xdut vdd 0 out 0 0 0 0 vdd keel_iref",
+        *holding,
+        *replica_lines(),
+        ".control",
+        "set num_threads=1",
+        "let device_na = 0",
+        "let replica_na = 0",
+        "op",
+        "let device_na = 1e9 * @n.xdut.xstartup.xmp_1.nsg13_hv_nmos[ids]",
+        "alter vpull_gate dc = v(xdut.pullg)",
+        "alter vpull_drain dc = v(xdut.g)",
+        "op",
+        "let replica_na = 1e9 * @n.xpull_1.nsg13_hv_nmos[ids]",
+        "print device_na",
+        "print replica_na",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.mark.parametrize("hold", [False, True], ids=["settled", "held at zero"])
+def test_replica_reads_the_device_current(tmp_path, hold):
+    found = spice.run(replica_deck(hold), ["device_na", "replica_na"], tmp_path)
+    print(f"pull device {'held at zero' if hold else 'settled'} at tt: {found['device_na']:.6g} nA in the device, "
+          f"{found['replica_na']:.6g} nA in the replica")
+    assert found["replica_na"] == pytest.approx(found["device_na"], rel=REPLICA_TOLERANCE)
+    if hold:
+        assert found["device_na"] > 100
+
+
+def test_replica_of_another_size_is_told_apart(tmp_path):
+    # the same deck with a replica of half the width must miss the 10 %
+    deck = replica_deck(True).replace("w=0.3u l=8u", "w=0.15u l=8u")
+    found = spice.run(deck, ["device_na", "replica_na"], tmp_path)
+    assert found["replica_na"] != pytest.approx(found["device_na"], rel=REPLICA_TOLERANCE)
+
+
+# the bench
+
+def test_bench_prints_its_figures_at_tt(tmp_path):
+    title, _, body = spice.bench_deck(BENCH, [NETLIST], TT["libraries"][1:3] + TT["libraries"][3:]).partition("\n")
+    deck = "\n".join([title, f".lib {TT['libraries'][0][0]} {TT['libraries'][0][1]}", ".param vdd=3.3", ".temp 27",
+                      body])
+    names = ["zero_settle_us", "pull_na", "target_ua", "va_v"]
+    found = spice.run(deck, names, tmp_path)
+    settles = [float(value) for value in re.findall(rf"^settle_us = (\S+)$",
+                                                     (tmp_path / "ngspice.log").read_text(), re.M)]
+    print(f"startup bench at tt: settle_us {settles}, zero_settle_us {found['zero_settle_us']:.4f} us, "
+          f"pull_na {found['pull_na']:.4g} nA, target {found['target_ua']:.4f} uA, V(A) {found['va_v']:.4f} V")
+    assert len(settles) == 2 and all(0 <= value <= 20 for value in settles)
+    assert 0 < found["zero_settle_us"] <= 20
+    assert found["pull_na"] < 10
+    assert found["target_ua"] == pytest.approx(10, rel=0.05)
+    assert 0.6 < found["va_v"] < 0.8
+
+
+def test_netlist_holds_the_start_up():
+    text = NETLIST.read_text()
+    assert "\n".join(iref.startup(DESIGN)) in text
+    assert "Xstartup VDD VSS G PULLG keel_startup" in text

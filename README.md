@@ -46,12 +46,13 @@ CI runs .ci/run, which calls both in a virtual environment of its own and prints
 | Subcell of keel_iref | Contents |
 |---|---|
 | keel_core | keel_bjt and keel_res, as above |
-| keel_mirror | the cascoded PMOS copies into A (41 fingers), B (39), the fixed output part (59) and the trim units (1, 2, 4, 8 and 16), all with W = 0.76 um and L = 4 um, cascodes L = 1 um |
+| keel_mirror | the cascoded PMOS copies into A, B, the fixed output part and the trim units (1, 2, 4, 8 and 16 fingers), with the finger counts and sizes of `mirror` and `output` in design/sizing.json |
 | keel_amp | PMOS-input folded cascode; B drives the input on the side of the load's diode, so G rises when V(B) exceeds V(A); its tail is a 16-finger copy of the mirror |
 | keel_bias | copies of G into NMOS diodes for VBN and VCN, and a PMOS diode for VCP |
 | keel_trim | per bit an inverter and two PMOS switches that steer the trim unit to OUT (TRIM high) or to VSS |
+| keel_startup | a sense copy of G, a current comparator and the NMOS pull device on G (see Start-up) |
 
-The gate line G also carries the decoupling capacitor to VDD. There is no start-up circuit yet, so a bench starts the loop with a .nodeset.
+The gate line G also carries the decoupling capacitor to VDD.
 
 ## Layout check
 
@@ -119,12 +120,13 @@ design/sizing.json is the design decision, and every netlist and layout is built
 6. The transistors come from the gm/ID tables at tt. The cascodes have L = 1 um, and the cascode gates are biased by diodes that leave 2 / (gm/ID) + 0.2 V across the device below each cascode. The extra 0.2 V covers the body effect of the cascodes, which the tables (source at bulk) do not hold.
 7. The amplifier's pair, sinks and loads are grown, the largest share first, until the input offset (from the kit's Pelgrom coefficients) fits the margin that the imbalance gives at 0.5 uA over four sigma, with a quarter held back.
 8. The gate line gets a cap_cmim to VDD. The area capacitance is read from the kit's cornerCAP.lib.
+9. The start-up is sized from the gm/ID tables, and its release is then swept in ngspice at every corner and temperature (see Start-up). These 18 DC sweeps take about 1 s on four workers.
 
 ### Corner search
 
 `make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over five choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22), and the decoupling (1 to 4 pF). Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search.
 
-The committed file comes from one `make size` run, in which trial 7 of 10 won with a worst trimmed error of 0.46 % over all nine corners. It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror, 18 for the pair, and 3 pF. The run took 372 s wall on four workers, and its ngspice runs took 1118 s of CPU time. Two trials with a mirror at gm/ID 10 got penalties of 110 and 506, from corners where the loop was caught in its false state.
+The committed file comes from one `make size` run with the start-up in the netlist, in which trial 7 of 10 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror, 18 for the pair, and 3 pF, the same choices as the search before the start-up existed. The run took 220 s wall on four workers, and its ngspice runs took 658 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its ten trials to an operating point at 125 C that did not converge.
 
 | Figure (10 uA design) | Predicted | Where it was compared |
 |---|---|---|
@@ -133,7 +135,7 @@ The committed file comes from one `make size` run, in which trial 7 of 10 won wi
 | Drift of the branch current, -40 to 125 C | 0.47 % | |
 | Corner spread at 27 C (ss, ff) | -9.69 %, +12.01 % | |
 | Trim corrects | -16.67 % to +27.12 % | |
-| Supply current at mid code | 28.7 uA | supply bench |
+| Supply current at mid code, with the start-up | 30.7 uA | supply bench |
 | Least V(A) - V(B), 0.5 uA to 90 % of the operating point, tt | 8.31 mV at -40 C, 0.5 uA | 8.309 mV in ngspice, tests/test_sizer.py |
 | Input offset of the amplifier, sigma | 1.136 mV | 0.864 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
@@ -177,7 +179,7 @@ The slow and fast corners move the current by -9.7 % and +12.0 %, close to the -
 
 ## keel_iref benches
 
-The supply and temp benches run the whole macro. Each feeds VDD from the corner's supply and holds OUT at 1.0 V with a source. The supply bench sets mid code 16 by tying TRIM4 to VDD and TRIM0 to TRIM3 to VSS. The temp bench drives the trim inputs from sources and first finds its code with the search of the trim bench (see Trim). The macro has no start-up circuit yet and its loop also rests at zero current, so both benches start the operating point with a .nodeset of G at VDD - 0.9 V and of A and B at 0.68 V.
+The supply and temp benches run the whole macro. Each feeds VDD from the corner's supply and holds OUT at 1.0 V with a source. The supply bench sets mid code 16 by tying TRIM4 to VDD and TRIM0 to TRIM3 to VSS. The temp bench drives the trim inputs from sources and first finds its code with the search of the trim bench (see Trim). Neither bench starts the loop with a .nodeset, because keel_startup removes the zero-current state (see Start-up).
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -211,7 +213,7 @@ The trim bench (benches/trim.sp) finds the code as a tester would, with the corn
 
 Codes 0 and 31 are the stops. If even code 31 is below 10 uA the search ends at 31, and if code 0 is already above it ends at 0. The bench then still prints its figures, and the rows judge error_pct as at any other code. Every figure is computed in the control block, so no failed measure can void the run.
 
-signoff sets the row's temperature with .temp, and it refused a deck that set option temp at corners away from 27 C. Each 27 C point of the search is therefore a one-point `dc temp 27 27 1`, after which ngspice runs the next analysis at the row's temperature again. One fresh operating point at 125 C and 2.5 V (tt, mismatch sample 6) did not converge from the nodeset, so away from 27 C the bench starts each code at 27 C and carries it to the row's temperature by a DC sweep of temperature in ten steps. A run takes about 6 s. The temp bench runs the same search before its sweep.
+signoff sets the row's temperature with .temp, and it refused a deck that set option temp at corners away from 27 C. Each 27 C point of the search is therefore a one-point `dc temp 27 27 1`, after which ngspice runs the next analysis at the row's temperature again. One fresh operating point at 125 C and 2.5 V (tt, mismatch sample 6) once did not converge, so away from 27 C the bench starts each code at 27 C and carries it to the row's temperature by a DC sweep of temperature in ten steps. A run takes about 6 s. The temp bench runs the same search before its sweep.
 
 `signoff run signoff/keel_iref.toml --only spec -v -j 3` gave these figures on the schematic. The error after trim covers -40, 27 and 125 C at 2.5, 3.3 and 3.6 V, and every corner meets the 5 % of trimmed_spread.
 
@@ -244,7 +246,7 @@ With bit 3 dead the search keeps it, since the output stays under 10 uA, and the
 
 The amplifier and the PMOS mirror form one loop through the gate line G, and we measure its phase margin by breaking G. `power_keel.stab` flattens a copy of the keel_iref netlist and moves every source or drain terminal on G onto a net of its own. In keel_iref these are the drains of the output cascodes MNC2 and MLC2. Everything else on G stays on the load side: the gates of the mirror copies, of the amplifier's tail and of the bias copies, and the decoupling capacitor. A series AC voltage probe and a shunt AC current probe join the two sides, and two AC analyses, one for each probe, give the loop gain by the method of "Striving for small-signal stability" (M. Tian et al., IEEE Circuits and Devices Magazine, 2001). The method stays accurate when neither side of the break is an ideal source or load. The break is found by net name alone, so it also works on an extracted netlist with renumbered devices, where the pieces of an RC-extracted line (G__1 and so on) count as G.
 
-The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and mid code 16, and starts the operating point with the same .nodeset as the other benches. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
+The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and mid code 16. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
 
 The whole sign-off run of `make` gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
 
@@ -274,9 +276,64 @@ The slower-loop test makes the same comparison where the relation holds. It copi
 
 The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.6 uV and 0.180 % overshoot against 648.1 uV and 0.177 % in the transient. With the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moves to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
+## Start-up
+
+keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 0.3 um by 8 um in series) drains G to VSS while PULLG is high. In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to within about 25 mV of VSS and MP carries only its leakage.
+
+The resistor is what makes the release steady. MN's gate sits I R above the diode's own gate-source voltage, so in weak inversion MN carries about exp(I R / n Vt) times the diode current I. The release, where MN's current equals the leak's, therefore moves only with the logarithm of the leak, which itself changes by several times over supply, temperature and corner. The pull device's gate can see the full supply, so its L is far above the 0.6 um at which the hv NMOS gate is rated for that.
+
+| Net of keel_iref | Meaning |
+|---|---|
+| G | gate line, drain of the pull device |
+| PULLG | gate of the pull device, output of the comparator |
+
+The sizer aims the release at the geometric middle of 0.2 to 0.75 of the unit's branch current, which is 1.04 to 3.9 uA for the 10 uA design. The diode is sized for gm/ID = 20 at the release at L = 2 um from the mos_tt table. The resistor is the whole number of segments nearest to 2 n Vt over the sensed current, with n Vt taken from the table's peak gm/ID. The sink is as wide as makes it carry the leak at the target. The leak is read from the PMOS table at a source-gate voltage of 3.3 V, with a stack of three read as one device of three times the length. design/sizing.json keeps the sizes in `startup`, beside the predicted release at tt (`predicted_release_ua`), the current of the pull device from the table at a gate voltage of 0 V (`predicted_pull_off_na`), the leak (`leak_ua`, which the sizer's check adds to the supply current) and the release from a DC sweep at every corner and temperature (`release_ua`). The sizer refuses a design whose release leaves the window at any of them.
+
+The sweep (`power_keel.startup.sweep`) runs keel_startup alone. It forces G with a source, reads the branch current from a copy of B (39 fingers, drain at VDD - 0.55 V) and interpolates the current at which PULLG falls through VDD/2. `python3 -m pytest -s tests/test_startup.py` printed these figures for the committed design.
+
+| Figure | From the gm/ID tables | From the DC sweep |
+|---|---|---|
+| Release at tt, 27 C and 3.3 V | 2.013 uA | 1.946 uA (3.5 % apart, the test allows 20 %) |
+| Lowest release, 18 points | | 1.172 uA at ss_cold and 125 C |
+| Highest release, 18 points | | 2.476 uA at ff_cold and -40 C |
+
+The 18 points are every locked corner at its own temperature and at -40, 27 and 125 C, less those that repeat. The lowest release still lies above the 0.5 uA from which the larger copy into A pushes the loop upward (design review finding R1), and the highest leaves the pull released at the lowest operating branch current of any corner.
+
+### The startup bench
+
+benches/startup.sp first solves the operating point at the corner's supply and temperature, with a nodeset of A at 0.68 V. Its output current is the centre of the 1 % band (see Settling), and the bench prints it as target_ua, with V(A) as va_v. It then runs three transients at mid code 16, with TRIM4 tied to VDD.
+
+| Run | Supply | Window | Figure |
+|---|---|---|---|
+| zero-current state | ramped to the corner's VDD in 1 us while a switch holds G at VDD, released at 3 us | 3 to 33 us | zero_settle_us |
+| fast ramp | 0 V to VDD in 1 us | 1 to 31 us | settle_us |
+| slow ramp | 0 V to VDD in 1 ms | 1000 to 1030 us | settle_us |
+
+settle_us is printed once for each ramp, and signoff judges both values. pull_na is the channel current of a replica of the pull device in the bench, whose gate and drain sources are set to the probed V(PULLG) and V(G) of the settled operating point. Devices are renumbered on an extracted netlist, so the bench reads no device of the macro. `tests/test_startup.py::test_replica_reads_the_device_current` compares the replica with the pull device itself on the schematic at tt. Settled, both gave 6.24e-7 nA, and held at zero 6612.49 nA against 6612.49 nA, within the test's 10 %. A replica of half the width misses the 10 % in the held state, and `test_replica_is_the_pull_device_of_the_design` holds the bench's replica to the sizes in design/sizing.json.
+
+The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. OUT follows VDD while the supply is below 1.0 V, so that the bench never drives the output cascode's drain above its well. The transients use Gear integration and a reltol of 1e-4, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. With the default reltol, four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us in the slow ramp did the same at most corners.
+
+`signoff sim signoff/keel_iref.toml startup --schematic -j 8` gave these figures. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
+
+| Corner | settle_us, fast ramp (us) | zero_settle_us (us) | pull_na (nA) |
+|---|---|---|---|
+| tt | 4.693 | 4.918 | 6.2e-7 |
+| ss_cold | 6.688 | 6.857 | 5.4e-11 |
+| ss_hot | 9.985 | 10.126 | 1.4e-4 |
+| ff_cold | 2.927 | 3.125 | 1.7e-9 |
+| ff_hot | 7.307 | 7.464 | 7.1e-4 |
+| sf | 4.788 | 5.016 | 3.8e-7 |
+| fs | 4.588 | 4.807 | 1.1e-6 |
+
+Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same command gave settle_us from 0 to 3.674 us and zero_settle_us from 3.435 to 3.905 us. A run of the bench takes about 20 s of CPU time, and the 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes.
+
+The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the netlist in a copy and the row leaves_zero/schematic catches it with 30 us, the whole window, at every corner.
+
+No bench sets a .nodeset or an initial condition to start the loop any more, apart from the startup bench's nodeset for the band's centre. signoff runs every simulation with `rshunt=1e12` (the [spice] table of signoff/keel_iref.toml), 1e12 ohm from each node to ground. Without it a fresh operating point at 125 C failed to converge in four of the ten trials of the corner search, with gmin and source stepping both failing on the npn13G2 units. The corner search, the stab bench and our own decks add the same option, and the few pA it draws are far below the leakage of the devices at 125 C.
+
 ## Settling
 
-The startup bench will compute its settling figures with the control lines in benches/settle.ctl, which it pulls into its .control block with `.include` after each transient (ngspice 45 runs them as control lines, and signoff reads the file in beside the bench). The lines take the output in uA, the band's centre target_ua and a window, and give the time from the start of the window until the output enters the 1 % band for good, found from the last sample outside the band and interpolated to its edge. The figure is 0 when the output never leaves the band in the window, so the slow ramp cannot give a negative time, and it is the whole window when the last sample is outside, so a failed start-up still prints a figure. The centre is the correct operating current of the same sample, code, supply and temperature, solved separately with A started near Vbe, so an output resting in the false low state fails. The window starts at the end of each ramp for settle_us and at the release of the zero-current state for zero_settle_us. tests/test_settle.py feeds recorded outputs (tests/cases/settle_*.pwl, written by tests/cases/settle_waveforms.py) as a PWL current into a resistor, with the centre at 10 uA, and `python3 -m pytest -s tests/test_settle.py` printed these figures, each equal to its hand value.
+The startup bench computes its settling figures with the control lines in benches/settle.ctl, which it pulls into its .control block with `.include` after each transient (ngspice 45 runs them as control lines, and signoff reads the file in beside the bench). The lines take the output in uA, the band's centre target_ua and a window, and give the time from the start of the window until the output enters the 1 % band for good, found from the last sample outside the band and interpolated to its edge. The figure is 0 when the output never leaves the band in the window, so the slow ramp cannot give a negative time, and it is the whole window when the last sample is outside, so a failed start-up still prints a figure. The centre is the correct operating current of the same sample, code, supply and temperature, solved separately with A started near Vbe, so an output resting in the false low state fails. The window starts at the end of each ramp for settle_us and at the release of the zero-current state for zero_settle_us. tests/test_settle.py feeds recorded outputs (tests/cases/settle_*.pwl, written by tests/cases/settle_waveforms.py) as a PWL current into a resistor, with the centre at 10 uA, and `python3 -m pytest -s tests/test_settle.py` printed these figures, each equal to its hand value.
 
 | Case | Window (us) | Output | Figure (us) |
 |---|---|---|---|
