@@ -29,11 +29,13 @@ gmid: install
 	$(PYTHON) -m power_keel.gmid sweep --out build/gmid
 
 # the corner search rewrites design/sizing.json, which is committed; it runs
-# outside CI, one trial after another with a fixed seed
+# outside CI, one trial after another with a fixed seed, and the start-up is
+# checked by one startup bench run per corner after it
 size: install gmid
 	$(PYTHON) -m power_keel.search --current 10u --vdd 2.5:3.6 --temp=-40:125
 	$(PYTHON) -m power_keel.cli netlist
 	$(MAKE) fault-patches
+	$(SIGNOFF) sim $(CONFIG) startup --schematic --samples 0 -j 4
 
 # the sizer's first cut rewrites design/sizing.json, which is committed
 first-cut: install gmid

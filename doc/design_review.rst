@@ -15,7 +15,7 @@ Each finding of the design review of the plan has a test or a run that covers it
      - the copy into A is larger than the copy into B (42 against 39 fingers after the corner search), and ``tests/test_sizer.py::test_copy_into_a_keeps_a_above_b`` forces those currents into the schematic keel_core in ngspice and finds the least V(A) - V(B) from 0.5 uA up to 90 % of the operating point at -40, 27 and 125 C equal to the sizer's prediction; ``test_equal_copies_leave_no_margin`` and ``test_larger_copy_into_b_leaves_the_low_state`` show the case without the fix. The sizer holds that difference above four sigma of the amplifier offset and the copy mismatch at the tt, ss and ff pairings and at -40, 27 and 125 C, with sigma from the kit's Pelgrom coefficients; ``tests/test_mismatch.py`` checks the table and compares both sigmas with 40 Monte Carlo samples in ngspice. The start-up circuit releases between 1.04 and 3.9 uA of branch current, above the 0.5 uA floor of that margin, and ``tests/test_startup.py::test_release_inside_its_window_at_every_corner`` sweeps it at every corner and at -40, 27 and 125 C. The rows settling_mc and leaves_zero_mc run the startup bench on 40 fixed-seed samples at tt and -40 C in every ``signoff run``
    * - R2
      - Start-up and stability figures cannot be read on the extracted netlist
-     - the stab command bench breaks the gate line G by net name in a flat copy of the netlist that signoff gives it. ``tests/test_stab.py::test_break_of_a_hierarchical_netlist`` and ``test_break_of_a_flat_extracted_netlist`` sort the terminals on G into the driving and the load side in both orders of appearance, the flat case with renumbered devices and the pieces G__1 and G__2, ``test_generated_netlist_breaks_at_the_amplifier_output`` does the same on netlist/keel_iref.spice, and ``test_break_fails_clearly`` covers a netlist without G, without a driver or load on G, or without keel_iref. ``test_bench_prints_its_figures`` runs benches/stab.py with the variables that signoff sets. ``test_phase_margin_agrees_with_the_step_response`` compares the bench's figure at tt with a step response and fails (87.0 against 73.4 degrees) because the loop is not second order. It is a strict xfail with the row ``miss:stab:step_response_at_design``. The startup bench reads pull_na from a replica of the pull device in the bench, biased from the probed PULLG and G, so no device name of the macro is needed. ``tests/test_startup.py::test_replica_reads_the_device_current`` compares it at tt with the drain current of the pull device itself, through a zero-volt source in a copy of the schematic, settled and held at zero, and ``test_replica_is_the_pull_device_of_the_design`` holds the replica to the sizes of design/sizing.json. PULLG and G still have to be labelled in the top cell of the macro layout
+     - the stab command bench breaks the gate line G by net name in a flat copy of the netlist that signoff gives it. ``tests/test_stab.py::test_break_of_a_hierarchical_netlist`` and ``test_break_of_a_flat_extracted_netlist`` sort the terminals on G into the driving and the load side in both orders of appearance, the flat case with renumbered devices and the pieces G__1 and G__2, ``test_generated_netlist_breaks_at_the_amplifier_output`` does the same on netlist/keel_iref.spice, and ``test_break_fails_clearly`` covers a netlist without G, without a driver or load on G, or without keel_iref. ``test_bench_prints_its_figures`` runs benches/stab.py with the variables that signoff sets. ``test_phase_margin_agrees_with_the_step_response`` compares the bench's figure at tt with a step response and fails (87.0 against 73.42 degrees) because the loop is not second order. It is a strict xfail with the row ``miss:stab:step_response_at_design``. The startup bench reads pull_na from a replica of the pull device in the bench, biased from the probed PULLG and G, so no device name of the macro is needed. ``tests/test_startup.py::test_replica_reads_the_device_current`` compares it at tt with the drain current of the pull device itself, through a zero-volt source in a copy of the schematic, settled and held at zero, and ``test_replica_is_the_pull_device_of_the_design`` holds the replica to the sizes of design/sizing.json. PULLG and G still have to be labelled in the top cell of the macro layout
    * - R3
      - Settling figure is negative on the slow ramp
      - benches/settle.ctl computes settle_us and zero_settle_us in the control block from the last sample outside the 1 % band, with no measure that could void the run. ``tests/test_settle.py::test_case_gives_its_hand_value`` runs it on recorded outputs in ngspice and compares each figure with its hand value. An output that settles inside the slow ramp gives 0, and one that never settles or rests at 4 uA gives the whole window. ``test_limit_just_past_and_just_inside`` holds 20.5 us and 19.5 us against the 20 us of settling, and ``test_broken_recording_fails`` shows that a truncated or garbled recording fails. benches/startup.sp pulls the same lines in after each of its three transients, and the rows settling, leaves_zero, settling_mc and leaves_zero_mc judge its figures on the schematic in every ``signoff run``. The fault no_startup_pull leaves the pull device out and is caught by ``spec:leaves_zero/schematic``
@@ -30,7 +30,7 @@ Each finding of the design review of the plan has a test or a run that covers it
      - ``tests/test_bjt_array.py::test_ratio_one_is_a_pair_with_a_warning`` and ``tests/test_sizing.py::test_command_builds_the_pair_and_warns`` show that N = 1 is laid out as a pair with a warning and that the build still succeeds. The fault ``unit_ratio_flagged`` is a command entry that runs the sizer's check, and ``tests/test_check.py`` and ``tests/test_fault_patches.py::test_unit_ratio_flagged_entry`` show that the check passes the clean file and prints its N = 1 message on the patched one. The fault ``unit_ratio`` plants the same patch, rebuilds the netlist and is caught by ``spec:trimmed_spread/schematic``. The trim search stops at code 0 and code 31 and still prints its code and error. ``tests/test_trim.py::test_search_clamps_and_prints`` runs the trim bench on copies of the schematic with every resistor segment twice and half as long, so that even code 31 is below 10 uA and even code 0 above it, and the run is not voided
    * - R7
      - An optuna search inside CI breaks the 60-minute budget
-     - the optuna search runs only in ``make size``; ``tests/test_ci.py::test_no_corner_search_in_ci`` holds ``make`` and ``make test`` free of it and every test's own search to one trial, and CI runs the sizer's first cut for 10 uA and 5 uA in ``tests/test_sizer.py`` with both netlists simulated at tt in ``tests/test_iref.py``
+     - the optuna search runs only in ``make size``, which then runs the startup bench once at every locked corner with ``signoff sim``, so no start-up transient is part of a trial; ``tests/test_ci.py::test_no_corner_search_in_ci`` holds ``make`` and ``make test`` free of it and every test's own search to one trial, and CI runs the sizer's first cut for 10 uA and 5 uA in ``tests/test_sizer.py`` with both netlists simulated at tt in ``tests/test_iref.py``
    * - R8
      - The HBT corner was paired the wrong way
      - ``tests/test_corners.py``: ngspice gives Vbe of one unit at 2.5 uA and 27 C at hbt_bcs, hbt_typ and hbt_wcs, compared with the review's 0.6835 V and 0.6976 V, and the locked ss corners are checked to pair res wcs with the low-Vbe HBT corner and the ff corners res bcs with the high-Vbe one; the corner search also runs ss_cold and ff_cold with the HBT section crossed, ``tests/test_search.py::test_corners_add_the_crossed_pairings``

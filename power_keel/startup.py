@@ -79,12 +79,13 @@ def _round_w(width_um):
 
 # the comparator from the tables
 
-def leak_current(vdd, corner="mos_tt", tables="build/gmid"):
-    """Current of the leak stack with its gate at VSS and PULLG at half the supply.
+def leak_current(vdd, vds=None, corner="mos_tt", tables="build/gmid"):
+    """Current of the leak stack with its gate at VSS and vds across it, by default half the supply.
 
     A stack of n devices is read as one device of n times the length, at the same W/L.
     """
-    curve = gmid.lookup(PMOS, corner, LEAK["l_um"], vdd / 2, tables)
+    vds = vdd / 2 if vds is None else min(vds, gmid.VDS[-1])
+    curve = gmid.lookup(PMOS, corner, LEAK["l_um"], vds, tables)
     return id_w_at(curve, vdd) * LEAK["w_um"] / LEAK["stack"]
 
 
@@ -98,7 +99,7 @@ def sink_current(sensed_a, part, corner="mos_tt", tables="build/gmid", vdd=TYPIC
 
 def release(part, unit_fingers, corner="mos_tt", tables="build/gmid", vdd=TYPICAL_VDD):
     """Branch current (A) at which the sink takes over from the leak."""
-    leak = leak_current(vdd, corner, tables)
+    leak = leak_current(vdd, corner=corner, tables=tables)
     share = part["sense_fingers"] / unit_fingers
 
     def excess(branch_a):
@@ -133,10 +134,13 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
             "sink_w_um": 1.0}
 
     # sink as wide as makes it carry the leak at the target
-    leak = leak_current(vdd, corner, tables)
+    leak = leak_current(vdd, corner=corner, tables=tables)
     part["sink_w_um"] = _round_w(leak / sink_current(sensed, part, corner, tables, vdd))
     predicted = release(part, unit_fingers, corner, tables, vdd)
     off = pull_off_current(vdd - mirror_vsg_v, corner, tables)
+
+    # once released PULLG sits near VSS, so the leak that the supply carries sees the whole supply
+    settled_leak = leak_current(vdd, vdd, corner, tables)
     return {
         "sense_fingers": SENSE_FINGERS,
         "diode": {"w_um": diode_w, "l_um": COMPARATOR_L_UM, "gm_id": DIODE_GM_ID},
@@ -145,7 +149,7 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
         "leak": dict(LEAK),
         "pull": dict(PULL),
         "release_window_ua": [round(1e6 * low * branch_a, 4), round(1e6 * high * branch_a, 4)],
-        "leak_ua": round(1e6 * leak, 4),
+        "leak_ua": round(1e6 * settled_leak, 4),
         "predicted_release_ua": round(1e6 * predicted, 4),
         "predicted_pull_off_na": float(f"{1e9 * off:.4g}"),
     }

@@ -17,6 +17,8 @@ TT = CORNERS["tt"]
 # the prediction from the gm/ID tables against the DC sweep, and the replica against the device
 RELEASE_TOLERANCE = 0.20
 REPLICA_TOLERANCE = 0.10
+# the leak and the pull's off current from the tables against the schematic's operating point
+TABLE_TOLERANCE = 0.30
 
 
 @pytest.fixture(scope="module")
@@ -132,14 +134,17 @@ def replica_deck(hold):
         "set num_threads=1",
         "let device_na = 0",
         "let replica_na = 0",
+        "let leak_ua = 0",
         "op",
         "let device_na = 1e9 * @n.xdut.xstartup.xmp_1.nsg13_hv_nmos[ids]",
+        "let leak_ua = 1e6 * @n.xdut.xstartup.xml_3.nsg13_hv_pmos[ids]",
         "alter vpull_gate dc = v(xdut.pullg)",
         "alter vpull_drain dc = v(xdut.g)",
         "op",
         "let replica_na = 1e9 * @n.xpull_1.nsg13_hv_nmos[ids]",
         "print device_na",
         "print replica_na",
+        "print leak_ua",
         ".endc",
         ".end",
         "",
@@ -154,6 +159,15 @@ def test_replica_reads_the_device_current(tmp_path, hold):
     assert found["replica_na"] == pytest.approx(found["device_na"], rel=REPLICA_TOLERANCE)
     if hold:
         assert found["device_na"] > 100
+
+
+def test_table_figures_against_the_operating_point(tmp_path):
+    found = spice.run(replica_deck(False), ["device_na", "leak_ua"], tmp_path)
+    part = DESIGN["startup"]
+    print(f"at tt, 27 C and 3.3 V: leak {part['leak_ua']:.4f} uA from the tables, {found['leak_ua']:.4f} uA in ngspice; "
+          f"pull device off {part['predicted_pull_off_na']:.4g} nA from the tables, {found['device_na']:.4g} nA in ngspice")
+    assert part["leak_ua"] == pytest.approx(found["leak_ua"], rel=TABLE_TOLERANCE)
+    assert part["predicted_pull_off_na"] == pytest.approx(found["device_na"], rel=TABLE_TOLERANCE)
 
 
 def test_replica_of_another_size_is_told_apart(tmp_path):

@@ -36,7 +36,7 @@ CI runs .ci/run, which calls both in a virtual environment of its own and prints
 
 | Target | What it does |
 |---|---|
-| `make size` | the corner search, which rewrites design/sizing.json, the netlist and the fault patches (about 6 min on four workers) |
+| `make size` | the corner search, which rewrites design/sizing.json, the netlist and the fault patches, then the startup bench at every locked corner (about 4 min on four workers) |
 | `make first-cut` | the sizer's first cut alone, into design/sizing.json |
 | `make fault-patches` | writes tests/faults/unit_ratio.patch and halved_ptat.patch from the current design/sizing.json |
 | `make gmid` | the gm/ID tables in build/gmid (also part of `make`) |
@@ -124,7 +124,7 @@ design/sizing.json is the design decision, and every netlist and layout is built
 
 ### Corner search
 
-`make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over five choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22), and the decoupling (1 to 4 pF). Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search.
+`make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over five choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22), and the decoupling (1 to 4 pF). Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
 
 The committed file comes from one `make size` run with the start-up in the netlist, in which trial 7 of 10 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror, 18 for the pair, and 3 pF, the same choices as the search before the start-up existed. The run took 220 s wall on four workers, and its ngspice runs took 658 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its ten trials to an operating point at 125 C that did not converge.
 
@@ -135,7 +135,7 @@ The committed file comes from one `make size` run with the start-up in the netli
 | Drift of the branch current, -40 to 125 C | 0.47 % | |
 | Corner spread at 27 C (ss, ff) | -9.69 %, +12.01 % | |
 | Trim corrects | -16.67 % to +27.12 % | |
-| Supply current at mid code, with the start-up | 30.7 uA | supply bench |
+| Supply current at mid code, with the start-up | 30.7 uA | 31.10 uA from the supply bench at tt, 27 C and 3.3 V |
 | Least V(A) - V(B), 0.5 uA to 90 % of the operating point, tt | 8.31 mV at -40 C, 0.5 uA | 8.309 mV in ngspice, tests/test_sizer.py |
 | Input offset of the amplifier, sigma | 1.136 mV | 0.864 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
@@ -186,19 +186,19 @@ The supply and temp benches run the whole macro. Each feeds VDD from the corner'
 | supply (benches/supply.sp) | operating point at the row's supply and temperature | idd_ua (all current from VDD, the output included), iout_ua, va_v |
 | temp (benches/temp.sp) | trim search at 27 C and 3.3 V, then a DC sweep of temperature from -40 to 125 C in 1 C steps at the corner's supply | drift_pct (peak to peak over the mean), code, iout_27_ua and va_v at 27 C, low_ua, high_ua, va_m40_v, va_125_v |
 
-keel_iref has no layout yet, so signoff holds the schematic to the rows. The whole sign-off run of `make` on the design of the corner search gave these supply figures at 3.3 V, all within the 40 uA of supply_current.
+keel_iref has no layout yet, so signoff holds the schematic to the rows. The whole sign-off run of `make` on the design with the start-up gave these supply figures at 3.3 V, all within the 40 uA of supply_current.
 
 | Corner | Supply at -40, 27 and 125 C (uA) | Output at 27 C (uA) | V(A) at 27 C (V) |
 |---|---|---|---|
-| tt | 28.621, 28.753, 28.657 | 10.022 | 0.6891 |
-| ss_cold, ss_hot | 25.903, 25.972, 25.811 | 9.053 | 0.6804 |
-| ff_cold, ff_hot | 31.980, 32.203, 32.207 | 11.223 | 0.6999 |
-| sf | 28.620, 28.752, 28.656 | 10.022 | 0.6891 |
-| fs | 28.622, 28.754, 28.658 | 10.022 | 0.6891 |
+| tt | 31.300, 31.103, 30.683 | 10.022 | 0.6891 |
+| ss_cold, ss_hot | 28.351, 28.117, 27.657 | 9.053 | 0.6804 |
+| ff_cold, ff_hot | 34.906, 34.780, 34.438 | 11.223 | 0.6999 |
+| sf | 31.360, 31.151, 30.718 | 10.022 | 0.6891 |
+| fs | 31.237, 31.054, 30.647 | 10.022 | 0.6891 |
 
-With the trim search in the temp bench, `signoff run signoff/keel_iref.toml --only spec -v -j 3` gave a drift of 0.465 % at tt at code 16 (9.977 to 10.024 uA), against the 2 % of the drift row, which holds at tt only. For comparison, `signoff sim signoff/keel_iref.toml temp --schematic --corner ss_cold,ff_hot,sf,fs -j 3` gave 0.644 % at ss_cold (code 24) and 0.817 % at ff_hot (code 8), both at 2.5 V, and 0.465 % at sf and fs (code 16). The supply bench takes about 1 s per run and the temp bench about 10 s, so the two add 22 ngspice runs and about 20 s on two cores to a sign-off run.
+With the trim search in the temp bench, the same run gave a drift of 0.465 % at tt at code 16 (9.977 to 10.024 uA), against the 2 % of the drift row, which holds at tt only. For comparison, `signoff sim signoff/keel_iref.toml temp --schematic --corner ss_cold,ff_hot,sf,fs -j 3` gave 0.644 % at ss_cold (code 24) and 0.817 % at ff_hot (code 8), both at 2.5 V, and 0.465 % at sf and fs (code 16). The supply bench takes about 1 s per run and the temp bench about 10 s, so the two add 22 ngspice runs and about 20 s on two cores to a sign-off run.
 
-tests/test_iref.py runs keel_iref at tt, 3.3 V and 27 C on its own decks, which set the trim inputs from `power_keel.netlist.iref.trim_levels`. The step of code 16 over code 0 came out 15.9999 times that of code 1, and the step of code 24 8.0000 times that of code 3, so TRIM4 is the MSB. The supply current stayed at 28.7533 uA for codes 0, 1, 3, 16 and 24, and the test holds it within 0.5 %. The output-current proof compares the sizer's predicted output at mid code, 10.031 uA, with the supply bench on netlist/keel_iref.spice, 10.022 uA, which is 0.09 % apart against a tolerance of 3 %. These numbers are printed by `python3 -m pytest -s tests/test_iref.py`.
+tests/test_iref.py runs keel_iref at tt, 3.3 V and 27 C on its own decks, which set the trim inputs from `power_keel.netlist.iref.trim_levels`. The step of code 16 over code 0 came out 16.0003 times that of code 1, and the step of code 24 8.0001 times that of code 3, so TRIM4 is the MSB. The supply current stayed at 31.1034 uA for codes 0, 1, 3, 16 and 24, and the test holds it within 0.5 %. The output-current proof compares the sizer's predicted output at mid code, 10.031 uA, with the supply bench on netlist/keel_iref.spice, 10.022 uA, which is 0.09 % apart against a tolerance of 3 %. These numbers are printed by `python3 -m pytest -s tests/test_iref.py`.
 
 ## Trim
 
@@ -215,21 +215,22 @@ Codes 0 and 31 are the stops. If even code 31 is below 10 uA the search ends at 
 
 signoff sets the row's temperature with .temp, and it refused a deck that set option temp at corners away from 27 C. Each 27 C point of the search is therefore a one-point `dc temp 27 27 1`, after which ngspice runs the next analysis at the row's temperature again. One fresh operating point at 125 C and 2.5 V (tt, mismatch sample 6) once did not converge, so away from 27 C the bench starts each code at 27 C and carries it to the row's temperature by a DC sweep of temperature in ten steps. A run takes about 6 s. The temp bench runs the same search before its sweep.
 
-`signoff run signoff/keel_iref.toml --only spec -v -j 3` gave these figures on the schematic. The error after trim covers -40, 27 and 125 C at 2.5, 3.3 and 3.6 V, and every corner meets the 5 % of trimmed_spread.
+The whole sign-off run of `make` on the design with the start-up gave these figures on the schematic. The error after trim covers -40, 27 and 125 C at 2.5, 3.3 and 3.6 V, and every corner meets the 5 % of trimmed_spread.
 
 | Corner | Code | Error after trim (%) | Error at mid code, 27 C and 3.3 V (%) |
 |---|---|---|---|
-| tt, sf, fs | 16 | -0.231 to +0.216 | +0.216 |
-| ss_cold, ss_hot | 24 | -0.461 to +0.184 | -9.473 |
-| ff_cold, ff_hot | 8 | -0.423 to +0.260 | +12.231 |
+| tt, sf | 16 | -0.229 to +0.218 | +0.218 |
+| fs | 16 | -0.229 to +0.217 | +0.217 |
+| ss_cold, ss_hot | 24 | -0.459 to +0.185 | -9.471 |
+| ff_cold, ff_hot | 8 | -0.421 to +0.261 | +12.233 |
 
-Over mismatch the same run gave codes 11 to 20 in the 40 samples at tt, and errors from -2.072 to +2.028 % over the 240 runs of trimmed_spread_mc (-40, 27 and 125 C at 2.5 and 3.6 V). The sigma of the error was 0.36 % at 27 C, 0.66 % at -40 C and 0.79 % at 125 C, at either supply. The stretch row untrimmed_3sigma gave -7.53 to +8.66 % (mean and three sigma at tt, 27 C and 3.3 V).
+Over mismatch the same run gave codes 11 to 20 in the 40 samples at tt, and errors from -2.071 to +2.029 % over the 240 runs of trimmed_spread_mc (-40, 27 and 125 C at 2.5 and 3.6 V). The sigma of the error was 0.36 % at 27 C, 0.66 % at -40 C and 0.79 % at 125 C, at either supply. The stretch row untrimmed_3sigma gave -7.53 to +8.66 % (mean and three sigma at tt, 27 C and 3.3 V).
 
-The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99996 and 1.00000 LSB. The same limits become own signoff rows (trim_step_min and trim_step_max) on the extracted keel_iref once the macro is laid out. Until then signoff could only judge them on the schematic, and an own row of keel_iref has no place on the locked pending list. A run of the trim sweep takes about 23 s.
+The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99998 and 1.00006 LSB. The same limits become own signoff rows (trim_step_min and trim_step_max) on the extracted keel_iref once the macro is laid out. Until then signoff could only judge them on the schematic, and an own row of keel_iref has no place on the locked pending list. A run of the trim sweep takes about 23 s.
 
-The spec check of that run took 660 s on three cores, 11 min in all. It made 381 ngspice runs, of which 343 were the trim bench (63 at the corners, 240 for trimmed_spread_mc and 40 for untrimmed_3sigma) and one was the trim sweep. The fault unit_ratio (N = 1) adds 63 runs of the trim bench. `signoff run signoff/keel_iref.toml --only faults -v -j 2` caught it through trimmed_spread/schematic (57 of 63 values outside, down to -43.63 % at ss_cold, 125 C and 3.6 V), and halved_ptat through drift/schematic (14.88 %). That command also ran the clean spec check first and took 32 min on two cores.
+The spec check of the earlier `signoff run signoff/keel_iref.toml --only spec -v -j 3` took 660 s on three cores, 11 min in all. It made 381 ngspice runs, of which 343 were the trim bench (63 at the corners, 240 for trimmed_spread_mc and 40 for untrimmed_3sigma) and one was the trim sweep. The fault unit_ratio (N = 1) adds 63 runs of the trim bench. The whole sign-off run of `make` on the design with the start-up caught it through trimmed_spread/schematic (57 of 63 values outside, down to -43.62 % at ss_cold, 125 C and 3.6 V), and halved_ptat through drift/schematic (14.88 %). Its faults check took 159 s. The earlier `signoff run signoff/keel_iref.toml --only faults -v -j 2`, which also ran the clean spec check first, took 32 min on two cores.
 
-`python3 -m pytest -s tests/test_trim.py` prints the hand check and the cases below, all at the corner's own temperature and supply. At tt, 27 C and 3.3 V the output is 7.88365 uA at code 0 and 12.02586 uA at code 31, so one LSB is 0.13362 uA and a unit of 39 fingers 5.2112 uA. The fixed part is 59.00 LSB, the 59 fingers of design/sizing.json. For the found code 16 this predicts 10.02157 uA, and the trim bench gives 10.02156 uA.
+`python3 -m pytest -s tests/test_trim.py` prints the hand check and the cases below, all at the corner's own temperature and supply. At tt, 27 C and 3.3 V the output is 7.88380 uA at code 0 and 12.02607 uA at code 31, so one LSB is 0.13362 uA and a unit of 39 fingers 5.2112 uA. The fixed part is 59.00 LSB, the 59 fingers of design/sizing.json. For the found code 16 this predicts 10.02175 uA, and the trim bench gives 10.02175 uA.
 
 | Case (copy of the schematic) | Corner | Code | Error (%) |
 |---|---|---|---|
@@ -248,33 +249,33 @@ The amplifier and the PMOS mirror form one loop through the gate line G, and we 
 
 The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and mid code 16. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
 
-The whole sign-off run of `make` gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
+The whole sign-off run of `make` on the design with the start-up gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
 
 | Corner | Phase margin (deg) | Loop gain at 0.1 Hz (dB) | Unity-gain frequency (kHz) | V(A) (V) |
 |---|---|---|---|---|
-| tt | 87.01 | 84.68 | 591 | 0.6891 |
-| ss_cold | 86.45 | 93.40 | 744 | 0.7646 |
-| ss_hot | 87.65 | 89.02 | 316 | 0.5504 |
-| ff_cold | 86.01 | 76.45 | 990 | 0.7795 |
-| ff_hot | 87.46 | 88.50 | 428 | 0.5766 |
-| sf | 86.97 | 84.18 | 599 | 0.6891 |
-| fs | 87.06 | 85.15 | 581 | 0.6891 |
+| tt | 87.03 | 84.54 | 584 | 0.6891 |
+| ss_cold | 86.47 | 93.11 | 737 | 0.7646 |
+| ss_hot | 87.67 | 88.62 | 313 | 0.5504 |
+| ff_cold | 86.05 | 76.41 | 978 | 0.7795 |
+| ff_hot | 87.47 | 88.18 | 423 | 0.5766 |
+| sf | 86.98 | 84.05 | 593 | 0.6891 |
+| fs | 87.08 | 85.00 | 575 | 0.6891 |
 
 The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run.
 
-We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 648.1 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the current netlist/keel_iref.spice.
+We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 648.07 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the current netlist/keel_iref.spice.
 
 | Test | Netlist | Probe (deg) | Overshoot | From the step (deg) | Limit | Result |
 |---|---|---|---|---|---|---|
-| `test_phase_margin_agrees_with_the_step_response` | as generated | 87.01 | 0.177 % | 73.38 | 5 deg | fails, strict xfail |
-| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 42 um cap_cmim from A and from B to VSS | 62.53 | 8.710 % | 60.07 | 5 deg | passes |
-| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.177 % against 0.180 % predicted | | 25 % | passes |
+| `test_phase_margin_agrees_with_the_step_response` | as generated | 87.03 | 0.170 % | 73.42 | 5 deg | fails, strict xfail |
+| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 42 um cap_cmim from A and from B to VSS | 62.76 | 8.400 % | 60.44 | 5 deg | passes |
+| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.170 % against 0.172 % predicted | | 25 % | passes |
 
-At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it falls at 20 dB per decade from a dominant pole near 35 Hz and crosses unity at 591 kHz, and its phase reaches -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
+At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 584 kHz. On the netlist before the start-up, where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
 
 The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 42 um by 42 um cap_cmim (about 2.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG. The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. A run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
 
-The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.6 uV and 0.180 % overshoot against 648.1 uV and 0.177 % in the transient. With the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moves to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
+The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.54 uV and 0.172 % overshoot against 648.07 uV and 0.170 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
 ## Start-up
 
@@ -287,15 +288,17 @@ The resistor is what makes the release steady. MN's gate sits I R above the diod
 | G | gate line, drain of the pull device |
 | PULLG | gate of the pull device, output of the comparator |
 
-The sizer aims the release at the geometric middle of 0.2 to 0.75 of the unit's branch current, which is 1.04 to 3.9 uA for the 10 uA design. The diode is sized for gm/ID = 20 at the release at L = 2 um from the mos_tt table. The resistor is the whole number of segments nearest to 2 n Vt over the sensed current, with n Vt taken from the table's peak gm/ID. The sink is as wide as makes it carry the leak at the target. The leak is read from the PMOS table at a source-gate voltage of 3.3 V, with a stack of three read as one device of three times the length. design/sizing.json keeps the sizes in `startup`, beside the predicted release at tt (`predicted_release_ua`), the current of the pull device from the table at a gate voltage of 0 V (`predicted_pull_off_na`), the leak (`leak_ua`, which the sizer's check adds to the supply current) and the release from a DC sweep at every corner and temperature (`release_ua`). The sizer refuses a design whose release leaves the window at any of them.
+The sizer aims the release at the geometric middle of 0.2 to 0.75 of the unit's branch current, which is 1.04 to 3.9 uA for the 10 uA design. The diode is sized for gm/ID = 20 at the release at L = 2 um from the mos_tt table. The resistor is the whole number of segments nearest to 2 n Vt over the sensed current, with n Vt taken from the table's peak gm/ID. The sink is as wide as makes it carry the leak at the target. The leak is read from the PMOS table at a source-gate voltage of 3.3 V, with a stack of three read as one device of three times the length, at half the supply for the release and at the table's highest drain voltage (2.5 V) for the settled state, where PULLG sits near VSS. design/sizing.json keeps the sizes in `startup`, beside the predicted release at tt (`predicted_release_ua`), the current of the pull device from the table at a gate voltage of 0 V (`predicted_pull_off_na`), the leak (`leak_ua`, which the sizer's check adds to the supply current) and the release from a DC sweep at every corner and temperature (`release_ua`). The sizer refuses a design whose release leaves the window at any of them.
 
-The sweep (`power_keel.startup.sweep`) runs keel_startup alone. It forces G with a source, reads the branch current from a copy of B (39 fingers, drain at VDD - 0.55 V) and interpolates the current at which PULLG falls through VDD/2. `python3 -m pytest -s tests/test_startup.py` printed these figures for the committed design.
+The sweep (`power_keel.startup.sweep`) runs keel_startup alone. It forces G with a source, reads the branch current from a copy of B (39 fingers, drain at VDD - 0.55 V) and interpolates the current at which PULLG falls through VDD/2. `python3 -m pytest -s tests/test_startup.py` printed these figures for the committed design, the leak and the pull device from an operating point of keel_iref.
 
-| Figure | From the gm/ID tables | From the DC sweep |
+| Figure | From the gm/ID tables | From ngspice |
 |---|---|---|
 | Release at tt, 27 C and 3.3 V | 2.013 uA | 1.946 uA (3.5 % apart, the test allows 20 %) |
 | Lowest release, 18 points | | 1.172 uA at ss_cold and 125 C |
 | Highest release, 18 points | | 2.476 uA at ff_cold and -40 C |
+| Leak, settled, tt | 1.002 uA | 1.272 uA (the test allows 30 %) |
+| Pull device, settled, tt | 6.51e-7 nA | 6.24e-7 nA (the test allows 30 %) |
 
 The 18 points are every locked corner at its own temperature and at -40, 27 and 125 C, less those that repeat. The lowest release still lies above the 0.5 uA from which the larger copy into A pushes the loop upward (design review finding R1), and the highest leaves the pull released at the lowest operating branch current of any corner.
 
