@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/keel_iref.toml
 
-.PHONY: all install build signoff test clean gmid first-cut fault-patches size
+.PHONY: all install build signoff test clean gmid first-cut fault-patches size mc
 
 all: signoff
 
@@ -36,6 +36,13 @@ size: install gmid
 	$(PYTHON) -m power_keel.cli netlist
 	$(MAKE) fault-patches
 	$(SIGNOFF) sim $(CONFIG) startup --schematic --samples 0 -j 4
+
+# the Monte Carlo rows with 300 samples instead of the 40 of a sign-off run;
+# outside CI; from the time of one run, about 3.5 CPU hours for the trim bench
+# (some 2,100 runs of 6 s) and 100 CPU minutes for the startup bench (300 of 20 s)
+mc: build
+	$(SIGNOFF) sim $(CONFIG) trim --schematic --corner tt --samples 300
+	$(SIGNOFF) sim $(CONFIG) startup --schematic --corner tt --samples 300
 
 # the sizer's first cut rewrites design/sizing.json, which is committed
 first-cut: install gmid

@@ -277,6 +277,36 @@ The slower-loop test makes the same comparison where the relation holds. It copi
 
 The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.54 uV and 0.172 % overshoot against 648.07 uV and 0.170 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
+## Line and supply rejection
+
+The line bench (benches/line.sp) finds the trim code at 27 C and 3.3 V with the search of the trim bench, holds it, and then solves the operating point at the row's temperature at twelve supplies from 2.5 to 3.6 V in 0.1 V steps. The set trim inputs follow the supply, as a tie to VDD would. The control lines in benches/line.ctl give line_pct_per_v, the maximum minus the minimum of the output over its value at 3.3 V, per 1.1 V. A sweep without a point at 3.3 V or with an output at or below zero gives -1, which the row refuses. The bench also prints the code and V(A) at 3.3 V.
+
+The psrr bench (benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
+
+`signoff sim signoff/keel_iref.toml line --schematic --samples 0 -j 3` and the same command for psrr gave these figures on the schematic.
+
+| Corner | line_pct_per_v at -40, 27 and 125 C (%/V) | psrr_1mhz_db (dB) |
+|---|---|---|
+| tt | 0.00118, 0.00144, 0.00182 | 40.97 |
+| ss_cold, ss_hot | 0.00143, 0.00178, 0.00235 | 40.20, 39.42 |
+| ff_cold, ff_hot | 0.00092, 0.00109, 0.00136 | 42.55, 41.15 |
+| sf | 0.00119, 0.00145, 0.00186 | 40.99 |
+| fs | 0.00117, 0.00142, 0.00179 | 40.95 |
+
+Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.58 dB, as design review finding R9 foresaw. The gate-line capacitor does not set that figure (0, 3 and 6 pF gave results within 1 dB of each other in the review's runs). The capacitance from OUT to nets that follow VDD does, and the capacitor's sizing with the psrr bench is still open (`plan:review:R9` in signoff/pending).
+
+Each figure is checked at tt against a simulation of another kind in tests/test_line_psrr.py, and `python3 -m pytest -s tests/test_line_psrr.py` printed both numbers.
+
+| Figure at tt, 27 C | Bench | Second simulation | Limit | Result |
+|---|---|---|---|---|
+| psrr_1mhz_db | 40.971 dB | 40.971 dB from a transient with 10 mV of 1 MHz ripple on VDD, read from the output's ripple in its last 3 us | 2 dB | passes |
+| line_pct_per_v | 0.001440 %/V | 0.001438 %/V from a dc sweep of VDD in 10 mV steps | 10 % | passes |
+| line_pct_per_v | 0.001440 %/V | 0.001223 %/V from operating points at 2.5 and 3.6 V | 10 % | fails, strict xfail |
+
+The output at tt peaks near 3.2 V (10.02176 uA) and falls to 10.02160 uA at 3.6 V, so its two ends span less than its maximum and minimum, and the comparison with two operating points cannot agree. It stays in as a strict xfail and as the row miss:line:two_operating_points in signoff/pending. The arithmetic of both .ctl files is tested on recorded results: a sweep with its maximum before its minimum and the other way round, spreads just inside and just past 1 %/V, a ripple just inside and just past 40 dB, and missing or broken results, which give -1.
+
+The line bench runs 21 times in a sign-off run (7 corners at three temperatures, about 6 s each) and the psrr bench 7 times (about 1 s each), about 2 CPU minutes, and again in the faults group's clean run.
+
 ## Start-up
 
 keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 0.3 um by 8 um in series) drains G to VSS while PULLG is high. In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to within about 25 mV of VSS and MP carries only its leakage.
