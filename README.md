@@ -293,7 +293,7 @@ The psrr bench (benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, w
 | sf | 0.00119, 0.00145, 0.00186 | 40.99 |
 | fs | 0.00117, 0.00142, 0.00179 | 40.95 |
 
-Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.58 dB, as design review finding R9 foresaw. The gate-line capacitor does not set that figure (0, 3 and 6 pF gave results within 1 dB of each other in the review's runs). The capacitance from OUT to nets that follow VDD does, and the capacitor's sizing with the psrr bench is still open (`plan:review:R9` in signoff/pending).
+Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.58 dB, as design review finding R9 foresaw. The gate-line capacitor cannot close that gap. `tests/test_line_psrr.py::test_psrr_at_ss_hot_against_the_gate_line_capacitor` runs the psrr bench at ss_hot on copies of the schematic with the cap_cmim on G drawn 25.8, 44.7 (the design's 3 pF) and 75 um square, the largest side that the sizer's decoupling allows (about 8.4 pF), and gave 38.565, 39.420 and 39.983 dB. The capacitance from OUT to nets that follow VDD sets the floor, as the review found, so the output stage has to change for the stretch row. Sizing the capacitor with the psrr and stab benches together is still open (`plan:review:R9` in signoff/pending).
 
 Each figure is checked at tt against a simulation of another kind in tests/test_line_psrr.py, and `python3 -m pytest -s tests/test_line_psrr.py` printed both numbers.
 
