@@ -155,14 +155,6 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
     }
 
 
-def part_of(data):
-    """The comparator's figures that release() reads, from a sizing's startup table."""
-    startup = data["startup"]
-    return {"sense_fingers": startup["sense_fingers"], "comparator_l_um": startup["diode"]["l_um"],
-            "diode_w_um": startup["diode"]["w_um"], "sink_w_um": startup["sink"]["w_um"],
-            "resistor_ohm": startup["resistor"]["ohm"]}
-
-
 # the DC sweep of the forced branch current
 
 def sweep_deck(netlist, data, corner, temp, vdd):
