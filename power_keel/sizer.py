@@ -551,7 +551,7 @@ def release_check(data, workers=4):
     missed = startup.outside(releases, data["startup"]["release_window_ua"])
     if missed:
         low, high = data["startup"]["release_window_ua"]
-        raise SizerError("start-up: the pull releases outside " f"{low:g} to {high:g} uA at "
+        raise SizerError(f"start-up: the pull releases outside {low:g} to {high:g} uA at "
                          + ", ".join(f"{name} ({value:.3f} uA)" for name, value in missed))
     return {name: round(value, 4) for name, value in sorted(releases.items())}
 

@@ -130,8 +130,7 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
     n_vt = 1 / diode.gm_id_range[1]
     segments = max(1, round(DEGENERATION * n_vt / sensed / SEGMENT_OHM[RESISTOR]))
     part = {"sense_fingers": SENSE_FINGERS, "comparator_l_um": COMPARATOR_L_UM, "diode_w_um": diode_w,
-            "resistor": {"kind": RESISTOR, "segments": segments}, "resistor_ohm": segments * SEGMENT_OHM[RESISTOR],
-            "sink_w_um": 1.0}
+            "resistor_ohm": segments * SEGMENT_OHM[RESISTOR], "sink_w_um": 1.0}
 
     # sink as wide as makes it carry the leak at the target
     leak = leak_current(vdd, corner=corner, tables=tables)

@@ -1,4 +1,3 @@
-import math
 import re
 import tomllib
 from pathlib import Path

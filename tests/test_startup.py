@@ -180,7 +180,7 @@ def test_replica_of_another_size_is_told_apart(tmp_path):
 # the bench
 
 def test_bench_prints_its_figures_at_tt(tmp_path):
-    title, _, body = spice.bench_deck(BENCH, [NETLIST], TT["libraries"][1:3] + TT["libraries"][3:]).partition("\n")
+    title, _, body = spice.bench_deck(BENCH, [NETLIST], TT["libraries"][1:]).partition("\n")
     deck = "\n".join([title, f".lib {TT['libraries'][0][0]} {TT['libraries'][0][1]}", ".param vdd=3.3", ".temp 27",
                       body])
     names = ["zero_settle_us", "pull_na", "target_ua", "va_v"]
