@@ -36,7 +36,7 @@ Each finding of the design review of the plan has a test or a run that covers it
      - ``tests/test_corners.py``: ngspice gives Vbe of one unit at 2.5 uA and 27 C at hbt_bcs, hbt_typ and hbt_wcs, compared with the review's 0.6835 V and 0.6976 V, and the locked ss corners are checked to pair res wcs with the low-Vbe HBT corner and the ff corners res bcs with the high-Vbe one; the corner search also runs ss_cold and ff_cold with the HBT section crossed, ``tests/test_search.py::test_corners_add_the_crossed_pairings``
    * - R9
      - PSRR at 1 MHz needs gate-line decoupling
-     - partly: the sizer puts a cap_cmim from the gate line to VDD (3 pF, chosen by the corner search with the phase margin of the stab bench), ``tests/test_sizer.py::test_decoupling_against_ngspice`` checks its stated value against the kit model in ngspice at 1 MHz and ``test_netlist_decouples_the_gate_line_with_a_kit_capacitor`` checks that the macro holds it and no ideal element; the psrr bench (benches/psrr.sp) judges the stretch row psrr at every locked corner and gives 39.42 dB at ss_hot against 40 dB, and ``tests/test_line_psrr.py::test_psrr_against_a_ripple_transient`` checks it at tt against a 10 mV ripple in a transient; sizing the capacitor with the psrr and stab benches is pending (``plan:review:R9``)
+     - ``power_keel.decoupling`` sizes the cap_cmim from the gate line to VDD with the psrr bench and the stab probe at the nine corners of the corner search (4 pF), and ``tests/test_decoupling.py`` checks its rule and holds the committed capacitor to it; the stretch row psrr stays unmet at ss_hot (39.62 dB against 40 dB), and the output stage that sets it is not changed (``plan:review:R9``)
    * - R10
      - The corner search needs a netlist that did not exist yet
      - the sizer's first cut (``power-keel size --first-cut``) and the netlist generator (``power-keel netlist``) come before the search; ``tests/test_sizer.py::test_committed_file_is_the_first_cut`` holds design/sizing.json to the first cut, and ``tests/test_iref.py`` and the supply and temp benches simulate the generated keel_iref

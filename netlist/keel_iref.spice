@@ -212,5 +212,5 @@ Xamp VDD VSS G B A VBN VCN VCP keel_amp
 Xbias VDD VSS G VBN VCN VCP keel_bias
 Xtrim VDD VSS OUT T0 T1 T2 T3 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 keel_trim
 Xstartup VDD VSS G PULLG keel_startup
-XCG G VDD cap_cmim w=44.7u l=44.7u
+XCG G VDD cap_cmim w=51.6u l=51.6u
 .ends

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import __version__, sizer, spice, stab
+from . import __version__, decoupling, sizer, spice, stab
 from .netlist import iref
 
 SEED = 7
@@ -22,8 +22,9 @@ SPACE = {
     "a_extra_fingers": [2, 3],
     "mirror_gm_id": [6.0, 8.0, 10.0],
     "pair_gm_id": [14.0, 18.0, 22.0],
-    "decoupling_pf": [1.0, 2.0, 3.0, 4.0],
 }
+# the gate-line capacitor is not a choice of the search: every trial keeps the
+# first cut's, and power_keel.decoupling sizes it on the best trial
 
 # the trimmed_spread row's points, and the supply row's
 TEMPS_C = (-40, 27, 125)
@@ -232,6 +233,12 @@ def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=
         raise SearchError(f"every one of the {trials} trials failed")
 
     data = sizer.first_cut(current_a, vdd_v, temp_c, models=models, tables=tables, choices=choices)
+    try:
+        pf, data["decoupling"] = decoupling.size(data, chosen, folder / "decoupling", workers)
+    except decoupling.DecouplingError as error:
+        raise SearchError(f"gate-line capacitor: {error}") from None
+    data["choices"]["decoupling_pf"] = pf
+    progress(f"gate-line capacitor: {pf:g} pF, {data['decoupling']['sized_by']['reason']}")
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     data["generator"] = (f"power-keel size (power_keel.search, power-keel {__version__}, optuna {optuna.__version__}); "
                          "regenerate with make size, do not edit")

@@ -52,7 +52,8 @@ TAIL_UNITS = 0.4
 # trim switches and the TRIM inverters carry at most 16 LSB; their size is not critical
 SWITCH = {"w_um": 1.0, "l_um": 0.5}
 INVERTER = {"p_w_um": 1.0, "n_w_um": 0.5, "l_um": 0.5}
-# first-cut decoupling of the gate line to VDD, until the psrr and stab benches size it
+# first-cut decoupling of the gate line to VDD; the corner search's trials keep it,
+# and power_keel.decoupling sizes it with the psrr bench and the stab probe after
 DECOUPLING_F = 2e-12
 
 # what the corner search may change, and the first cut's value of each

@@ -1,4 +1,3 @@
-import re
 import tomllib
 from pathlib import Path
 
@@ -181,22 +180,3 @@ def test_line_against_a_dc_sweep(tmp_path):
     print(f"line at tt, 27 C, code {code}: {figure['line_pct_per_v']:.6f} %/V from the bench's 12 operating points, "
           f"{swept:.6f} %/V from a dc sweep in 10 mV steps")
     assert swept == pytest.approx(figure["line_pct_per_v"], rel=0.10)
-
-
-def test_psrr_at_ss_hot_against_the_gate_line_capacitor(tmp_path):
-    # copies of the schematic with the cap_cmim from G to VDD drawn at other sides, up to the 75 um
-    # that the sizer's decoupling allows
-    text = NETLIST.read_text()
-    line = re.search(r"^XCG G VDD cap_cmim w=(\S+)u l=\S+u$", text, re.M)
-    assert line, "netlist/keel_iref.spice has no XCG"
-    libraries = (("cornerRES.lib", "res_wcs"), ("cornerHBT.lib", "hbt_bcs"), ("cornerCAP.lib", "cap_wcs"))
-    figures = {}
-    for side in (25.8, float(line.group(1)), 75.0):
-        netlist = tmp_path / f"keel_iref_{side:g}.spice"
-        netlist.write_text(text.replace(line.group(0), f"XCG G VDD cap_cmim w={side:g}u l={side:g}u"))
-        title, _, body = spice.bench_deck(BENCHES / "psrr.sp", [netlist], libraries).partition("\n")
-        deck = "\n".join([title, ".lib cornerMOShv.lib mos_ss", ".param vdd=2.5", ".temp 125", body])
-        figures[side] = spice.run(deck, ["psrr_1mhz_db"], tmp_path / f"run_{side:g}")["psrr_1mhz_db"]
-        print(f"ss_hot, cap_cmim of {side:g} um by {side:g} um on G: psrr_1mhz_db {figures[side]:.3f} dB")
-    values = [figures[side] for side in sorted(figures)]
-    assert values == sorted(values)

@@ -163,12 +163,14 @@ def cuts(sizer_models, gmid_tables):
 
 
 def test_committed_file_is_the_first_cut(sizer_models, gmid_tables):
-    # the corner search only picks the first cut's choices, so the sizes follow from them
+    # the corner search only picks the first cut's choices, so the sizes follow from them; the
+    # decoupling sizing adds its record of the candidates (tests/test_decoupling.py) to the capacitor
     cut = sizer.first_cut(10e-6, models=sizer_models, tables=gmid_tables, choices=DESIGN["choices"])
     cut = json.loads(json.dumps(cut))
     for key in ("generator", "search"):
         cut.pop(key, None)
     committed = {key: value for key, value in DESIGN.items() if key not in ("generator", "search")}
+    committed["decoupling"] = {key: value for key, value in committed["decoupling"].items() if key != "sized_by"}
     assert cut == committed, "design/sizing.json is stale: run make size (or make first-cut)"
 
 

@@ -355,8 +355,8 @@ def assert_step_reads_as(loop, overshoot):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:stab:step_response_at_design: the probe gives 87.0 deg at tt, the "
-                   "0.177 % overshoot of the step reads as 73.4 deg, and the second-order relation gives at most "
+                   reason="miss:stab:step_response_at_design: the probe gives 87.4 deg at tt, the "
+                   "0.054 % overshoot of the step reads as 74.2 deg, and the second-order relation gives at most "
                    "76.3 deg for any overshoot because this loop is not second order")
 def test_phase_margin_agrees_with_the_step_response(tmp_path):
     loop = stab.phase_margin(NETLIST, tmp_path / "loop", 3.3, 27, libraries=TYPICAL)
@@ -373,7 +373,7 @@ def test_phase_margin_agrees_with_the_step_response(tmp_path):
 
 # the same comparison on a slower loop
 
-CORE_CAP = "cap_cmim w=42u l=42u"
+CORE_CAP = "cap_cmim w=49u l=49u"
 
 
 def slowed_copy(folder):

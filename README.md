@@ -119,14 +119,14 @@ design/sizing.json is the design decision, and every netlist and layout is built
 5. The fixed part and the mid code set the unit current, and steps 3 and 4 repeat until it settles.
 6. The transistors come from the gm/ID tables at tt. The cascodes have L = 1 um, and the cascode gates are biased by diodes that leave 2 / (gm/ID) + 0.2 V across the device below each cascode. The extra 0.2 V covers the body effect of the cascodes, which the tables (source at bulk) do not hold.
 7. The amplifier's pair, sinks and loads are grown, the largest share first, until the input offset (from the kit's Pelgrom coefficients) fits the margin that the imbalance gives at 0.5 uA over four sigma, with a quarter held back.
-8. The gate line gets a cap_cmim to VDD. The area capacitance is read from the kit's cornerCAP.lib.
+8. The gate line gets a cap_cmim to VDD, 2 pF in the first cut. The area capacitance is read from the kit's cornerCAP.lib. `make size` sizes it after the corner search (see Gate-line capacitor).
 9. The start-up is sized from the gm/ID tables, and its release is then swept in ngspice at every corner and temperature (see Start-up). These 18 DC sweeps take about 1 s on four workers.
 
 ### Corner search
 
-`make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over five choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22), and the decoupling (1 to 4 pF). Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
+`make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over four choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22). Each trial keeps the first cut's 2 pF on the gate line, which the decoupling sizing below replaces. Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
 
-The committed file comes from one `make size` run with the start-up in the netlist, in which trial 7 of 10 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror, 18 for the pair, and 3 pF, the same choices as the search before the start-up existed. The run took 220 s wall on four workers, and its ngspice runs took 658 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its ten trials to an operating point at 125 C that did not converge.
+The committed file comes from one `make size` run with the decoupling sizing, in which trial 9 of 10 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the two searches before it. The run took 262 s wall on four workers, and its ngspice runs took 835 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its ten trials to an operating point at 125 C that did not converge.
 
 | Figure (10 uA design) | Predicted | Where it was compared |
 |---|---|---|
@@ -140,7 +140,7 @@ The committed file comes from one `make size` run with the start-up in the netli
 | Input offset of the amplifier, sigma | 1.136 mV | 0.864 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
 | Least V(A) - V(B) over its sigma, every corner and temperature | 6.02 (ff, -40 C) | at least 4 |
-| Gate-line capacitor | 2.997 pF | 3.004 pF from the kit model at 1 MHz, tests/test_sizer.py |
+| Gate-line capacitor | 3.994 pF | 4.002 pF from the kit model at 1 MHz, tests/test_sizer.py |
 
 `power-keel check design/sizing.json` rejects a design that the tool cannot stand behind, with one line for each problem. It is not part of the build, so a planted fault still reaches the simulation.
 
@@ -249,17 +249,17 @@ The amplifier and the PMOS mirror form one loop through the gate line G, and we 
 
 The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and mid code 16. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
 
-The whole sign-off run of `make` on the design with the start-up gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
+`signoff run signoff/keel_iref.toml --only spec` on the design with the 4 pF gate-line capacitor gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
 
 | Corner | Phase margin (deg) | Loop gain at 0.1 Hz (dB) | Unity-gain frequency (kHz) | V(A) (V) |
 |---|---|---|---|---|
-| tt | 87.03 | 84.54 | 584 | 0.6891 |
-| ss_cold | 86.47 | 93.11 | 737 | 0.7646 |
-| ss_hot | 87.67 | 88.62 | 313 | 0.5504 |
-| ff_cold | 86.05 | 76.41 | 978 | 0.7795 |
-| ff_hot | 87.47 | 88.18 | 423 | 0.5766 |
-| sf | 86.98 | 84.05 | 593 | 0.6891 |
-| fs | 87.08 | 85.00 | 575 | 0.6891 |
+| tt | 87.37 | 84.54 | 472 | 0.6891 |
+| ss_cold | 86.97 | 93.11 | 591 | 0.7646 |
+| ss_hot | 87.90 | 88.62 | 251 | 0.5504 |
+| ff_cold | 86.60 | 76.41 | 796 | 0.7795 |
+| ff_hot | 87.69 | 88.18 | 345 | 0.5766 |
+| sf | 87.33 | 84.05 | 479 | 0.6891 |
+| fs | 87.41 | 85.00 | 464 | 0.6891 |
 
 The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run.
 
@@ -267,15 +267,15 @@ We check the probe against transient runs in `tests/test_stab.py`. Each run step
 
 | Test | Netlist | Probe (deg) | Overshoot | From the step (deg) | Limit | Result |
 |---|---|---|---|---|---|---|
-| `test_phase_margin_agrees_with_the_step_response` | as generated | 87.03 | 0.170 % | 73.42 | 5 deg | fails, strict xfail |
-| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 42 um cap_cmim from A and from B to VSS | 62.76 | 8.400 % | 60.44 | 5 deg | passes |
-| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.170 % against 0.172 % predicted | | 25 % | passes |
+| `test_phase_margin_agrees_with_the_step_response` | as generated | 87.37 | 0.054 % | 74.22 | 5 deg | fails, strict xfail |
+| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 49 um cap_cmim from A and from B to VSS | 61.06 | 10.173 % | 58.40 | 5 deg | passes |
+| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.054 % against 0.055 % predicted | | 25 % | passes |
 
-At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 584 kHz. On the netlist before the start-up, where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
+At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 472 kHz. On the netlist before the start-up, where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
 
-The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 42 um by 42 um cap_cmim (about 2.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG. The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. A run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
+The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 49 um by 49 um cap_cmim (about 3.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG. The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. With the 3 pF gate-line capacitor of the earlier design, a run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
 
-The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.54 uV and 0.172 % overshoot against 648.07 uV and 0.170 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
+The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.54 uV and 0.055 % overshoot against 648.07 uV and 0.054 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
 ## Line and supply rejection
 
@@ -283,23 +283,38 @@ The line bench (benches/line.sp) finds the trim code at 27 C and 3.3 V with the 
 
 The psrr bench (benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
 
-`signoff sim signoff/keel_iref.toml line --schematic --samples 0 -j 3` and the same command for psrr gave these figures on the schematic.
+`signoff run signoff/keel_iref.toml --only spec` on the design with the 4 pF gate-line capacitor gave these figures on the schematic.
 
 | Corner | line_pct_per_v at -40, 27 and 125 C (%/V) | psrr_1mhz_db (dB) |
 |---|---|---|
-| tt | 0.00118, 0.00144, 0.00182 | 40.97 |
-| ss_cold, ss_hot | 0.00143, 0.00178, 0.00235 | 40.20, 39.42 |
-| ff_cold, ff_hot | 0.00092, 0.00109, 0.00136 | 42.55, 41.15 |
-| sf | 0.00119, 0.00145, 0.00186 | 40.99 |
-| fs | 0.00117, 0.00142, 0.00179 | 40.95 |
+| tt | 0.00118, 0.00144, 0.00182 | 41.13 |
+| ss_cold, ss_hot | 0.00143, 0.00178, 0.00235 | 40.16, 39.62 |
+| ff_cold, ff_hot | 0.00092, 0.00109, 0.00136 | 42.54, 41.42 |
+| sf | 0.00119, 0.00145, 0.00186 | 41.16 |
+| fs | 0.00117, 0.00142, 0.00179 | 41.09 |
 
-Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.58 dB, as design review finding R9 foresaw. The gate-line capacitor cannot close that gap. `tests/test_line_psrr.py::test_psrr_at_ss_hot_against_the_gate_line_capacitor` runs the psrr bench at ss_hot on copies of the schematic with the cap_cmim on G drawn 25.8, 44.7 (the design's 3 pF) and 75 um square, the largest side that the sizer's decoupling allows (about 8.4 pF), and gave 38.565, 39.420 and 39.983 dB. The capacitance from OUT to nets that follow VDD sets the floor, as the review found, so the output stage has to change for the stretch row. Sizing the capacitor with the psrr and stab benches together is still open (`plan:review:R9` in signoff/pending).
+Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.38 dB, as design review finding R9 foresaw, and the gate-line capacitor cannot close that gap (see Gate-line capacitor).
+
+### Gate-line capacitor
+
+`make size` sizes the cap_cmim from G to VDD after the corner search (`power_keel.decoupling`). It draws the best trial's design with 1, 2, 3, 4, 6 and 8 pF on the gate line, and runs the psrr bench and the stab probe on each at the nine corners of the search. The rule takes the smallest capacitor whose least phase margin is at least 60 degrees (the row's 45 and 15 kept for the layout's parasitics) and whose least psrr_1mhz_db meets the stretch row's 40 dB. When no candidate meets 40 dB, it takes the smallest within 0.5 dB of the best candidate's least psrr, since a larger capacitor then buys less than that for its area. The candidates' figures stand in `decoupling.sized_by` of design/sizing.json. The committed run gave these, each the least over the nine corners.
+
+| Capacitor | Side (um) | Least psrr_1mhz_db (dB), at ss_hot | Least phase margin (deg), at ff_cold |
+|---|---|---|---|
+| 1 pF | 25.8 | 38.565 | 83.43 |
+| 2 pF | 36.5 | 39.105 | 85.15 |
+| 3 pF | 44.7 | 39.420 | 86.05 |
+| 4 pF (chosen) | 51.6 | 39.617 | 86.60 |
+| 6 pF | 63.2 | 39.841 | 87.26 |
+| 8 pF | 73.0 | 39.963 | 87.66 |
+
+No candidate meets 40 dB, and 4 pF is the smallest within 0.5 dB of the 39.96 dB of 8 pF. The psrr rises by only 1.4 dB over an eightfold capacitor, because the capacitance from OUT to nets that follow VDD, and not the gate line, sets the floor, as design review finding R9 found. The stretch row therefore needs a change of the output stage (the review's copy with the output cascode's bulk on its source gained 2.5 dB), which is not built. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor and the 40 dB, in both orders and with missing figures, holds the committed capacitor to the rule's choice from its own table, and reruns the psrr bench at ss_hot on the committed netlist against the recorded 39.617 dB. The sizing adds 108 ngspice runs to `make size`; one run of it on six workers took 23 s wall and 2 min 11 s of CPU time. The larger capacitor slowed the start-up: the fast ramp's settle_us at ss_hot went from 9.985 to 11.569 us (see Start-up).
 
 Each figure is checked at tt against a simulation of another kind in tests/test_line_psrr.py, and `python3 -m pytest -s tests/test_line_psrr.py` printed both numbers.
 
 | Figure at tt, 27 C | Bench | Second simulation | Limit | Result |
 |---|---|---|---|---|
-| psrr_1mhz_db | 40.971 dB | 40.971 dB from a transient with 10 mV of 1 MHz ripple on VDD, read from the output's ripple in its last 3 us | 2 dB | passes |
+| psrr_1mhz_db | 41.126 dB | 41.127 dB from a transient with 10 mV of 1 MHz ripple on VDD, read from the output's ripple in its last 3 us | 2 dB | passes |
 | line_pct_per_v | 0.001440 %/V | 0.001438 %/V from a dc sweep of VDD in 10 mV steps | 10 % | passes |
 | line_pct_per_v | 0.001440 %/V | 0.001223 %/V from operating points at 2.5 and 3.6 V | 10 % | fails, strict xfail |
 
@@ -346,19 +361,19 @@ settle_us is printed once for each ramp, and signoff judges both values. pull_na
 
 The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. OUT follows VDD while the supply is below 1.0 V, so that the bench never drives the output cascode's drain above its well. The transients use Gear integration and a reltol of 1e-4, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. With the default reltol, four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us in the slow ramp did the same at most corners.
 
-`signoff sim signoff/keel_iref.toml startup --schematic -j 8` gave these figures. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
+`signoff run signoff/keel_iref.toml --only spec` on the design with the 4 pF gate-line capacitor gave these figures on the schematic. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
 
 | Corner | settle_us, fast ramp (us) | zero_settle_us (us) | pull_na (nA) |
 |---|---|---|---|
-| tt | 4.693 | 4.918 | 6.2e-7 |
-| ss_cold | 6.688 | 6.857 | 5.4e-11 |
-| ss_hot | 9.985 | 10.126 | 1.4e-4 |
-| ff_cold | 2.927 | 3.125 | 1.7e-9 |
-| ff_hot | 7.307 | 7.464 | 7.1e-4 |
-| sf | 4.788 | 5.016 | 3.8e-7 |
-| fs | 4.588 | 4.807 | 1.1e-6 |
+| tt | 5.513 | 5.738 | 6.2e-7 |
+| ss_cold | 7.425 | 7.594 | 5.4e-11 |
+| ss_hot | 11.569 | 11.711 | 1.4e-4 |
+| ff_cold | 2.879 | 3.114 | 1.7e-9 |
+| ff_hot | 8.408 | 8.571 | 7.1e-4 |
+| sf | 5.599 | 5.827 | 3.8e-7 |
+| fs | 5.419 | 5.639 | 1.1e-6 |
 
-Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same command gave settle_us from 0 to 3.674 us and zero_settle_us from 3.435 to 3.905 us. A run of the bench takes about 20 s of CPU time, and the 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes.
+Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 4.494 us and zero_settle_us from 4.265 to 4.727 us. A run of the bench takes about 20 s of CPU time, and the 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes with the 3 pF capacitor of the design before.
 
 The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the netlist in a copy and the row leaves_zero/schematic catches it with 30 us, the whole window, at every corner.
 
