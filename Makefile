@@ -53,9 +53,13 @@ first-cut: install gmid
 fault-patches:
 	$(PYTHON) -m power_keel.faultgen --sizing design/sizing.json --out tests/faults
 
+# four pytest workers, each taking whole test files, so that a file's shared
+# runs and fixtures are made once; every ngspice run keeps one thread
+TEST_WORKERS ?= 4
+
 test:
 	$(PYTHON) -m pip install --quiet '.[test]'
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist loadfile
 
 clean:
 	rm -rf build

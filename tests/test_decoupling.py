@@ -30,7 +30,7 @@ def test_the_stretch_row_just_past_its_limit(psrr, chosen):
 
 
 @pytest.mark.parametrize("margin, chosen", [(60.0, 1.0), (59.999, 2.0)])
-def test_the_phase_margin_floor_just_past_its_limit(margin, chosen):
+def test_phase_margin_floor_just_past(margin, chosen):
     table = {1.0: row(41.0, margin), 2.0: row(40.5, 61.0)}
     assert decoupling.choose(table)[0] == chosen
 
@@ -83,7 +83,7 @@ def test_summary_of_a_missing_figure_fails(broken):
 
 # the committed design
 
-def test_the_committed_capacitor_is_the_rules_choice():
+def test_committed_capacitor_is_the_rules_choice():
     cap = DESIGN["decoupling"]
     table = {entry["pf"]: entry for entry in cap["sized_by"]["candidates"]}
     assert set(table) == set(decoupling.CANDIDATES_PF)

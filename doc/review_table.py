@@ -1,0 +1,340 @@
+"""Writes doc/design_review.rst, the table of design review findings, as a grid table of at most 120 columns.
+
+python3 doc/review_table.py [--check]
+"""
+
+import re
+import sys
+import textwrap
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "doc" / "design_review.rst"
+
+COLUMNS = (("Id", 3), ("Finding", 12), ("Failing case", 20), ("Severity", 8), ("Fix", 14), ("Test or run", 44))
+
+
+def test(path, *names):
+    return ("test", path, names)
+
+
+def row(name):
+    return ("row", name)
+
+
+def fault(name):
+    return ("fault", name)
+
+
+def pending(key, what):
+    return ("pending", key, what)
+
+
+def run(text):
+    return ("run", text)
+
+
+# Id, finding, failing case, severity, fix, tests or runs
+FINDINGS = [
+    ("R1", "False low operating region",
+     "At tt and -40 C with the copy into B 2 % larger, V(A) - V(B) stays below zero up to 63 % of the operating "
+     "point, so an early release leaves the loop near a third of its current.",
+     "high",
+     "Copy into A 5 % larger than into B, held above four sigma of offset; start-up Monte Carlo rows at -40 C.",
+     [test("tests/test_sizer.py", "test_copy_into_a_keeps_a_above_b", "test_equal_copies_leave_no_margin",
+           "test_larger_copy_into_b_leaves_the_low_state"),
+      test("tests/test_mismatch.py", "test_design_holds_four_sigma", "test_offset_against_monte_carlo"),
+      test("tests/test_startup.py", "test_predicted_release_against_the_sweep"),
+      row("settling_mc"), row("leaves_zero_mc")]),
+    ("R2", "Figures not readable after extraction",
+     "Devices are renumbered in the extracted netlist, so a device probe for pull_na voids the startup run, "
+     "and the stab break of G is an inner net.",
+     "medium",
+     "pull_na from a replica in the bench biased by the probed PULLG and G; stab breaks G by net name.",
+     [test("tests/test_stab.py", "test_break_of_a_flat_extracted_netlist", "test_bench_prints_its_figures"),
+      test("tests/test_startup.py", "test_replica_reads_the_device_current",
+           "test_replica_of_another_size_is_told_apart"),
+      row("phase_margin"), row("startup_off")]),
+    ("R3", "Negative settling on the slow ramp",
+     "On a 1 ms ramp the output is inside 1 % before the ramp ends, so a figure from the ramp's end is about "
+     "-240 us, and a start-up that never settles voids its run.",
+     "medium",
+     "The control lines give 0 inside the ramp and the whole window when never settled.",
+     [test("tests/test_settle.py", "test_case_gives_its_hand_value", "test_limit_just_past_and_just_inside",
+           "test_broken_recording_fails"),
+      row("settling"), row("leaves_zero")]),
+    ("R4", "Drift proof decided by model noise",
+     "At the zero-TC design the drift is 0.24 % peak to peak, and a 1 % change of the PTAT term flips its sign.",
+     "medium",
+     "Sign and peak compared on copies with R0 times 0.9 and 1.1, the design only within a flatness band.",
+     [test("tests/test_proofs.py", "test_drift_shape_on_tilted_copies", "test_chosen_design_is_flat",
+           "test_flatness_band_just_past")]),
+    ("R5", "Shorted trim switch",
+     "A stuck low bit leaves errors within 1.6 %, because the search routes around it, so no single short fails "
+     "at tt.",
+     "medium",
+     "The fault shorts the MSB's VSS-side switch; LVS catches a short in any switch.",
+     [test("tests/test_trim.py", "test_shorted_msb_switch_fails_at_ss", "test_stuck_bit_3_is_routed_around_at_ss"),
+      pending("plan:review:R5", "the shorted_trim_switch fault and its LVS entry come with the trim layout")]),
+    ("R6", "N = 1 fault and the trim stops",
+     "N + 1 = 2 has no centred square array, so the fault copy breaks before it simulates, and the faults run "
+     "the trim search to its stops.",
+     "medium",
+     "N = 1 laid out as a pair with a warning; a command fault for the check; the search clamps and prints.",
+     [test("tests/test_bjt_array.py", "test_ratio_one_is_a_pair_with_a_warning"),
+      test("tests/test_fault_patches.py", "test_unit_ratio_flagged_entry"),
+      test("tests/test_trim.py", "test_search_clamps_and_prints"),
+      fault("unit_ratio"), fault("unit_ratio_flagged")]),
+    ("R7", "Optuna search in CI",
+     "One trial at seven corners with both start-up ramps takes 20 to 90 s on 8 cores, so a search would break "
+     "the CI budget.",
+     "medium",
+     "The search runs only in make size; CI runs the first cut for 10 and 5 uA.",
+     [test("tests/test_ci.py", "test_no_corner_search_in_ci"),
+      test("tests/test_iref.py", "test_10u_netlist_converges_at_mid_code", "test_5u_netlist_converges_at_mid_code")]),
+    ("R8", "HBT corner paired the wrong way",
+     "A wcs npn13G2 raises the output, so res wcs with hbt wcs gave -8.6 % where res wcs with hbt bcs gives "
+     "-9.8 %.",
+     "medium",
+     "ss pairs res wcs with hbt bcs and ff the reverse; the search also runs the crossed pairings.",
+     [test("tests/test_corners.py", "test_hbt_corners_against_the_review"),
+      test("tests/test_search.py", "test_corners_add_the_crossed_pairings"),
+      pending("plan:study:crossings", "the crossings study has not been run")]),
+    ("R9", "PSRR needs gate-line decoupling",
+     "Any lag of the gate line behind VDD eats the 46 dB that the output stage alone gives at 1 MHz.",
+     "low",
+     "A cap_cmim from G to VDD, sized with the psrr bench and the stab probe (4 pF).",
+     [test("tests/test_decoupling.py", "test_committed_capacitor_is_the_rules_choice",
+           "test_phase_margin_floor_just_past"),
+      run("make size (power_keel.decoupling)"), row("psrr"),
+      pending("plan:review:R9", "psrr is 39.62 dB at ss_hot against the stretch row's 40 dB")]),
+    ("R10", "Sizer before netlist",
+     "The corner search simulates keel_iref, but the netlist generator was planned after the sizer.",
+     "medium",
+     "First cut and netlist generator come before the search.",
+     [test("tests/test_sizer.py", "test_committed_file_is_the_first_cut"),
+      test("tests/test_iref.py", "test_output_current_against_ngspice")]),
+    ("R11", "Resistor mix without templates",
+     "A zero-TC mix with rsil or rhigh could not be laid out, so LVS of keel_core would fail.",
+     "medium",
+     "Templates for rppd, rsil and rhigh; the block is built with two mixes.",
+     [test("tests/test_resistor_templates.py", "test_pairs_at_the_pitch_are_drc_clean"),
+      test("tests/test_pcell_geometry.py", "test_template_shapes_match_kit_pcell"),
+      run("signoff cells keel_res_rhigh and keel_res_rsil")]),
+    ("R12", "Met on the schematic without a layout",
+     "Without a macro layout a pending list that drops a row as met would claim what no extraction has shown.",
+     "medium",
+     "Only ROW/schematic items are dropped, and each fault fails a ROW/schematic item.",
+     [fault("halved_ptat"), fault("no_startup_pull"),
+      pending("plan:review:R12", "the macro layout and its extracted rows")]),
+    ("R13", "Fault patches against a moving design file",
+     "A new make size rewrites design/sizing.json, so a patch made against the old file no longer applies.",
+     "medium",
+     "make fault-patches writes the two patches from the current file.",
+     [test("tests/test_fault_patches.py", "test_committed_patch_is_current", "test_patch_applies_cleanly")]),
+    ("R14", "First step and CI time",
+     "CI ran signoff once for drc, lvs and pex and again whole, doubling its longest step.",
+     "medium",
+     "keel_bjt alone as the first step; CI runs signoff once and whole.",
+     [test("tests/test_ci.py", "test_make_runs_signoff_once_and_whole",
+           "test_ci_calls_make_and_no_signoff_of_its_own")]),
+    ("L1", "Input pair well",
+     "The pair's bulk is its tail node, so a well shared with the VDD devices shorts the tail to VDD.",
+     "high",
+     "An n-well of its own for the pair, tied to tail.",
+     [pending("plan:review:L1", "comes with the keel_amp layout")]),
+    ("L2", "Trim switch drops",
+     "Neither switch works in triode, so a row holding its drop under 100 mV fails at every corner.",
+     "high",
+     "A trimcell bench prints V(T) in each state against the trim copy's headroom.",
+     [pending("plan:review:L2", "comes with the keel_trim layout")]),
+    ("L3", "Centroid limits of the MOS arrays",
+     "One mirror finger moved by one pitch shifts B's centroid by 0.11 um, inside the 0.5 um limit of keel_bjt.",
+     "medium",
+     "The limit is half the shift of one finger moved by one pitch.",
+     [pending("plan:review:L3", "comes with the keel_mirror layout")]),
+    ("L4", "Well ties and dummies",
+     "Arrays tied only at their ring break LU.a, and dummies sharing diffusion stay in LVS.",
+     "medium",
+     "Rows of n+ ties inside the arrays; dummies on their diffusion's net.",
+     [pending("plan:review:L4", "comes with the keel_mirror layout")]),
+    ("L5", "Start-up probes and cell benches",
+     "Labels below the top cell vanish under a layout fault, so the startup probes would void the run.",
+     "medium",
+     "PULLG and G are ports of keel_startup, labelled in the top cell; bias and startupcell benches.",
+     [test("tests/test_startup.py", "test_bench_prints_its_figures_at_tt"),
+      pending("plan:review:L5", "top-cell labels and the two cell benches come with the layouts")]),
+    ("V1", "Device voltages at 3.6 V",
+     "The trim inverters' NMOS (L = 0.5 um) see 3.6 V on the gate, rated from L = 0.6 um.",
+     "medium",
+     "L of at least 0.6 um; a command bench holds device voltages at 3.6 V.",
+     [pending("plan:review:V1", "the bench, its rows and the longer inverters")]),
+    ("T1", "Own rows before the layout",
+     "An own row of keel_iref fails as a whole without a layout and could have no pending row.",
+     "high",
+     "The locked list names the own rows until the layout; their /schematic items gate.",
+     [row("psrr_guard"), row("line_guard"), row("trim_step_min"), row("trim_step_max"),
+      pending("plan:review:T1", "the device-voltage rows and ramp_vce")]),
+    ("T2", "Wiring faults on the macro",
+     "A patch of the netlist generator alone leaves the layout correct, so the extracted row is met.",
+     "high",
+     "The macro issue extends each wiring patch to the layout.",
+     [fault("gate_cap_to_vss"), fault("pair_bulk_on_vdd"), fault("vcp_diode_open"), fault("output_cascode_on_g"),
+      pending("plan:review:T2", "the patches reach only the netlist generator")]),
+    ("T3", "PSRR budget for the layout",
+     "The schematic leaves about 12 fF on OUT for the 35 dB row, which the layout could take whole.",
+     "medium",
+     "7 fF budgeted for the layout; the capacitor sits over no cell that carries OUT.",
+     [pending("plan:review:T3", "the extracted cells and routing")]),
+    ("T4", "CI budget on 2 cores",
+     "40 minutes of signoff on 8 cores is about 160 minutes on 2.",
+     "medium",
+     "Budgets in CPU minutes: 80 for signoff run, 10 for the tests.",
+     [pending("plan:review:T4", "not measured on a 2-core machine")]),
+    ("T5", "Start-up voltage node",
+     "V(B) includes the drop on R0, so a harmless overshoot takes it over 1.0 V at -40 C.",
+     "medium",
+     "The ramp row holds V(A) and V(QB).",
+     [pending("plan:review:T5", "ramp_vce is not built")]),
+    ("S1", "Band of the settling figures",
+     "A band centred on the output's own last value passes a sample stuck in the false low state.",
+     "high",
+     "Fixed: the band is centred on the bench's own operating point.",
+     [test("tests/test_settle.py", "test_failed_starts_fail_their_row", "test_case_gives_its_hand_value"),
+      row("leaves_zero_mc")]),
+    ("S2", "Dead or swapped low trim bits",
+     "The trim rows see only the code that the search picks, so a swapped low bit passes them.",
+     "medium",
+     "Fixed: every step of the trim sweep between 0.5 and 1.5 LSB at tt.",
+     [test("tests/test_trim.py", "test_swapped_low_bits_fail_the_sweep", "test_step_just_past_fails"),
+      row("trim_step_min"), row("trim_step_max")]),
+]
+
+# mutations of a random fault draw that no binding row caught
+SURVIVORS = [
+    ("gate-line capacitor to VSS instead of VDD", "caught by psrr_guard", fault("gate_cap_to_vss")),
+    ("input pair bulk on VDD instead of the tail", "caught by psrr_guard", fault("pair_bulk_on_vdd")),
+    ("VCP diode's drain on VDD", "caught by psrr_guard", fault("vcp_diode_open")),
+    ("output cascode gated by G instead of VCP", "caught by line_guard", fault("output_cascode_on_g")),
+    ("one of the 32 segments of R1A shorted",
+     "tolerated: drift 0.94 %, trimmed error within 1.41 %, psrr and line as designed", None),
+]
+
+
+# text of the cells
+
+def reference_lines(item):
+    kind = item[0]
+    if kind == "test":
+        return [f"{item[1]}:", *item[2]]
+    if kind == "pending":
+        return [f"pending {item[1]}: {item[2]}"]
+    return [f"{kind} {item[1]}"]
+
+
+def cell_lines(text, width):
+    lines = textwrap.wrap(text, width, break_long_words=False, break_on_hyphens=False)
+    long = [line for line in lines if len(line) > width]
+    if long:
+        raise ValueError(f"'{long[0]}' does not fit a column of {width}")
+    return lines
+
+
+def grid(rows, columns=COLUMNS):
+    widths = [width for _, width in columns]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    head = "+" + "+".join("=" * (width + 2) for width in widths) + "+"
+
+    def block(cells):
+        lines = []
+        wrapped = []
+        for cell, width in zip(cells, widths):
+            parts = cell if isinstance(cell, list) else [cell]
+            wrapped.append([line for part in parts for line in cell_lines(part, width)])
+        for index in range(max(len(cell) for cell in wrapped)):
+            lines.append("| " + " | ".join((cell[index] if index < len(cell) else "").ljust(width)
+                                           for cell, width in zip(wrapped, widths)) + " |")
+        return lines
+
+    lines = [rule, *block([name for name, _ in columns]), head]
+    for cells in rows:
+        lines += block(cells)
+        lines.append(rule)
+    return lines
+
+
+def text():
+    rows = [[ident, finding, case, severity, fix, [line for item in refs for line in reference_lines(item)]]
+            for ident, finding, case, severity, fix, refs in FINDINGS]
+    survivors = [[mutation, result + (f" ({fault_ref[0]} {fault_ref[1]})" if fault_ref else "")]
+                 for mutation, result, fault_ref in SURVIVORS]
+    lines = [
+        ".. written by doc/review_table.py; edit the table there and run it again",
+        "",
+        "Design review findings",
+        "======================",
+        "",
+        *textwrap.wrap(
+            "Each finding of the design review has a test or a run that shows it once it is built. Until then it "
+            "stands in signoff/pending with what is missing. R1 to R14 come from the first review, L1 to L5 from "
+            "the review of the layout steps, V1 from the review of device voltages, T1 to T5 from the review of "
+            "the second turn, and S1 and S2 are the two cases of the second review.", 120),
+        "",
+        *grid(rows),
+        "",
+        *textwrap.wrap(
+            "A random draw of nine netlist mutations, each run with the trim, temp, supply, stab, line and psrr "
+            "benches at the locked corners, left five that no binding row caught. Four are now faults that the "
+            "own rows catch, and the fifth is tolerated with the figures of that draw.", 120),
+        "",
+        *grid(survivors, (("Mutation", 44), ("Result", 67))),
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# references that must exist
+
+def missing_references(root=ROOT):
+    pending_keys = {line.split()[0] for line in (root / "signoff" / "pending").read_text().splitlines()
+                    if line.strip() and not line.startswith("#")}
+    config = tomllib.loads((root / "signoff" / "keel_iref.toml").read_text())
+    limits = tomllib.loads((root / "signoff" / "keel_iref.limits.toml").read_text())
+    rows = {spec["name"] for spec in config.get("spec", []) + limits.get("spec", [])}
+    faults = {entry["name"] for entry in config.get("fault", [])}
+    items = [item for finding in FINDINGS for item in finding[5]]
+    items += [survivor[2] for survivor in SURVIVORS if survivor[2]]
+    missing = []
+    for item in items:
+        kind = item[0]
+        if kind == "test":
+            path = root / item[1]
+            source = path.read_text() if path.is_file() else ""
+            missing += [f"{item[1]}::{name}" for name in item[2]
+                        if not re.search(rf"^def {re.escape(name)}\(", source, re.M)]
+        elif kind == "pending" and item[1] not in pending_keys:
+            missing.append(f"pending {item[1]}")
+        elif kind == "row" and item[1] not in rows:
+            missing.append(f"row {item[1]}")
+        elif kind == "fault" and item[1] not in faults:
+            missing.append(f"fault {item[1]}")
+    return list(dict.fromkeys(missing))
+
+
+def main(argv):
+    missing = missing_references()
+    if missing:
+        print("review_table: no such " + ", ".join(missing), file=sys.stderr)
+        return 1
+    if "--check" in argv:
+        if OUTPUT.read_text() != text():
+            print(f"review_table: {OUTPUT} is stale; run python3 doc/review_table.py", file=sys.stderr)
+            return 1
+        return 0
+    OUTPUT.write_text(text())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -7,14 +7,14 @@ The first block built is keel_bjt, the npn13G2 array of the bandgap core. It is 
 | Port | Net |
 |---|---|
 | QA | collector and base of Q1 |
-| QB | collector and base of the eight units of Q2 |
+| QB | collector and base of the units of Q2 |
 | VSS | every emitter, the dummies and the guard ring |
 
 The ports sit on Metal4 at the right-hand edge. Layout and schematic (netlist/keel_bjt.spice) are both generated from design/sizing.json, which the sizer's first cut writes (see below).
 
-The resistors of the core sit in keel_res, one row of unit segments of 0.5 um by 14 um. R0 (from B to QB) and the two R1 (from A and from B to VSS) are series chains of segments, dealt out in mirrored pairs from both ends of the row, so that all three share one centroid. A dummy segment closes each end, and a p+ ring to VSS encloses the row. With the sizing of the corner search the row holds 66 rppd segments of 7249.4 ohm and 5 rsil segments of 206.5 ohm (ngspice, res_typ, 27 C): 4 rppd and 1 rsil for R0 (29.2 kohm), 30 rppd and 2 rsil for each R1 (217.9 kohm), and two rppd dummies. design/sizing.json may give each resistor a series mix of rppd, rsil and rhigh, and the generator lays out any mix it names. Two such mixes (tests/cases/sizing_mix_rhigh.json and sizing_mix_rsil.json) are built as the cells keel_res_rhigh and keel_res_rsil and go through DRC, LVS and extraction with the rest.
+The resistors of the core sit in keel_res, one row of unit segments of 0.5 um by 14 um. R0 (from B to QB) and the two R1 (from A and from B to VSS) are series chains of segments, dealt out in mirrored pairs from both ends of the row, so that all three share one centroid. A dummy segment closes each end, and a p+ ring to VSS encloses the row. With the sizing of the corner search (`resistors` in design/sizing.json) the row holds 66 rppd segments of 7249.4 ohm and 5 rsil segments of 206.5 ohm, at res_typ and 27 C as `power-keel physics` prints them: 4 rppd and 1 rsil for R0 (29.2 kohm), 30 rppd and 2 rsil for each R1 (217.9 kohm), and two rppd dummies. design/sizing.json may give each resistor a series mix of rppd, rsil and rhigh, and the generator lays out any mix it names. Two such mixes (tests/cases/sizing_mix_rhigh.json and sizing_mix_rsil.json) are built as the cells keel_res_rhigh and keel_res_rsil and go through DRC, LVS and extraction with the rest.
 
-keel_core places keel_bjt above keel_res and joins them on Metal4 straps at the right edge. It is 58.7 um by 79.7 um.
+keel_core places keel_bjt above keel_res and joins them on Metal4 straps at the right edge. It is 126.6 um by 82.8 um, the bounding box of the top cell of build/gds/keel_core.gds as `power-keel core` writes it, read with the klayout module.
 
 | Port | Net |
 |---|---|
@@ -30,7 +30,7 @@ Both commands do all their own set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | installs the package, writes every netlist and layout from design/sizing.json, and runs `signoff run signoff/keel_iref.toml` once and whole |
-| `make test` | installs the package with pytest and runs the tests |
+| `make test` | installs the package with pytest and pytest-xdist and runs the tests on four workers |
 
 CI runs .ci/run, which calls both in a virtual environment of its own and prints signoff/pending. The other targets run outside CI.
 
@@ -90,19 +90,19 @@ where Vbe1 is taken at the PTAT current that Q1 carries and n(T) is the effectiv
 | First-order TC of rppd, rsil and rhigh segments | +148, +3100 and -2300 ppm/K |
 | Trim for -16.7 % to +19.1 % in steps of at most 2.6 % of a unit | 5 bits, B = 1.6 units, LSB 2.59 % of a unit, corrects -16.7 % to +25.1 % |
 
-These figures come from `power-keel physics`. The trim's spread is the corners' -9.8 % to +12.2 % with 6.9 % more each way for 3-sigma mismatch. Mid code must give 2 units, so the range is made symmetric about 2 units with the wider side, which sets 1.6 to 2.4 units.
+These figures come from `power-keel physics`. Its trim row is worked for the command's default spread (`--spread -16.7 19.1`), an earlier corner spread of -9.8 % to +12.2 % widened each way by the 3-sigma mismatch of the First cut section. The sizer works the trim from its own corner runs instead (see Corner search). Mid code must give 2 units, so the range is made symmetric about 2 units with the wider side, which sets 1.6 to 2.4 units.
 
-The fit uses one unit only, so the 1:8 core is a real test of it. tests/test_proofs.py runs the core bench on the schematic keel_core at tt and compares. The slope and the current must agree within 3 %. The drift's sign and peak are compared on two copies with R0 times 0.9 and 1.1, drawn with longer or shorter R0 segments, because on the flat design both are set by sub-percent model differences (design review finding R4). There the drift only has to stay within a flatness band of 1 %, half of the specification's 2 %.
+The fit uses one unit only, so the core is a real test of it. tests/test_proofs.py runs the core bench on the schematic keel_core at tt and compares. The slope and the current must agree within 3 %. The drift's sign and peak are compared on two copies with R0 times 0.9 and 1.1, drawn with longer or shorter R0 segments, because on the flat design both are set by sub-percent model differences (design review finding R4). There the drift only has to stay within a flatness band of 1 %, half of the specification's 2 %.
 
 | Proof | Predicted | ngspice |
 |---|---|---|
 | Delta-Vbe slope | 193.66 uV/K | 193.79 uV/K |
-| Branch current at 27 C | 5.0279 uA | 5.0229 uA |
+| Branch current at 27 C | 5.0219 uA | 5.017 uA |
 | Drift of the design | 0.52 % | 0.50 % |
-| R0 times 0.9: drift, peak at | +2.13 %, 125 C | +2.14 %, 125 C |
-| R0 times 1.1: drift, peak at | -2.30 %, -40 C | -2.29 %, -40 C |
+| R0 times 0.9: drift, peak at | +2.12 %, 125 C | +2.13 %, 125 C |
+| R0 times 1.1: drift, peak at | -2.32 %, -40 C | -2.31 %, -40 C |
 
-These numbers are printed by `python3 -m pytest -s tests/test_proofs.py`, on the keel_core of the first cut (R0 of 4 rppd and 1 rsil segments). The core bench forces equal currents into A and B, so it leaves out the 5 % larger copy into A that keel_iref has.
+These numbers are printed by `python3 -m pytest -s tests/test_proofs.py` on the committed netlist/keel_core.spice. The core bench forces equal currents into A and B, so it leaves out the larger copy into A that keel_iref has.
 
 ## Sizer
 
@@ -112,7 +112,7 @@ design/sizing.json is the design decision, and every netlist and layout is built
 
 `power-keel size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125` takes about 3 s. It goes in this order:
 
-1. N is the smallest count with N + 1 an odd square (8), so Q1 sits in the centre of the array.
+1. N is the smallest count with N + 1 an odd square, so Q1 sits in the centre of the array.
 2. One npn13G2 unit and one segment of each resistor kind are simulated at the resistor and HBT sections of the locked tt, ss and ff corners, and fitted as in the Equations section. The corner pairing is read from the locked limits file.
 3. The zero-TC design is solved in fractional rppd segments, and whole rppd counts around it are tried with rsil or rhigh segments in series. Among the mixes within 1 % of the wanted branch current the flattest wins. The loop is solved with the copy into A larger than the copy into B, so the current already includes the imbalance.
 4. The corner spread of the untrimmed current at 27 C, widened by 6.9 % for 3-sigma mismatch, sets the trim through the trim-bit formula. One LSB is one mirror finger, so a unit is 39 fingers. The fixed part is the largest that still corrects the whole demand, and the mid code is 16. A mix whose spread would need a sixth bit is passed over, because the macro has five trim inputs.
@@ -124,19 +124,19 @@ design/sizing.json is the design decision, and every netlist and layout is built
 
 ### Corner search
 
-`make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over four choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22). Each trial keeps the first cut's 2 pF on the gate line, which the decoupling sizing below replaces. Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
+`make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over four choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22). Each trial keeps the first cut's capacitor on the gate line, which the decoupling sizing below replaces. Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
 
-The committed file comes from one `make size` run with the decoupling sizing, in which trial 9 of 10 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the two searches before it. The run took 262 s wall on four workers, and its ngspice runs took 835 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its ten trials to an operating point at 125 C that did not converge.
+The committed file comes from one `make size` run with the decoupling sizing, in which trial 9 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the two searches before it. The run took 262 s wall on four workers, and its ngspice runs took 835 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
 
 | Figure (10 uA design) | Predicted | Where it was compared |
 |---|---|---|
 | Unit (branch B) current | 5.200 uA | |
-| Output at code 16, tt, 27 C | 10.031 uA | 10.022 uA in ngspice, tests/test_iref.py |
+| Output at mid code, tt, 27 C | 10.031 uA | 10.022 uA in ngspice, tests/test_iref.py |
 | Drift of the branch current, -40 to 125 C | 0.47 % | |
 | Corner spread at 27 C (ss, ff) | -9.69 %, +12.01 % | |
 | Trim corrects | -16.67 % to +27.12 % | |
-| Supply current at mid code, with the start-up | 30.7 uA | 31.10 uA from the supply bench at tt, 27 C and 3.3 V |
-| Least V(A) - V(B), 0.5 uA to 90 % of the operating point, tt | 8.31 mV at -40 C, 0.5 uA | 8.309 mV in ngspice, tests/test_sizer.py |
+| Supply current at mid code, with the start-up | 30.7 uA | 31.10 uA from the supply bench at tt, 27 C and 3.3 V in the sign-off run of `make` (see keel_iref benches) |
+| Least V(A) - V(B) at tt, from the branch current of step 7 to 90 % of the operating point | 8.31 mV at -40 C and the lowest current | 8.309 mV in ngspice, tests/test_sizer.py |
 | Input offset of the amplifier, sigma | 1.136 mV | 0.864 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
 | Least V(A) - V(B) over its sigma, every corner and temperature | 6.02 (ff, -40 C) | at least 4 |
@@ -148,7 +148,7 @@ The committed file comes from one `make size` run with the decoupling sizing, in
 
 `make gmid` (part of `make`) sweeps sg13_hv_nmos and sg13_hv_pmos at W = 10 um in batch ngspice at mos_tt, mos_ss and mos_ff, 27 C, for L of the kit's minimum (0.45 um NMOS, 0.40 um PMOS), 0.6, 1, 2, 4 and 8 um, VDS of 0.2, 0.5, 1.0, 1.65 and 2.5 V, and VGS from 0 to 3.3 V in 10 mV steps. gm and gds are the model's own operating-point values. The 36 runs take about 2.5 s on two workers and write one table per device and corner to build/gmid. power_keel.gmid looks up VGS, ID/W and gm/gds against gm/ID, and gm/ID against VGS, between the swept L (in log L) and VDS. It refuses anything outside the tables. We do not use pygmid, because its lookup reads MATLAB .mat files and answers off the grid with NaN, where we want an error.
 
-As a check against the plan, a diode-connected hv PMOS of W/L = 10/2 at 5 uA gave a |VGS| of 0.907 V at tt, 0.963 V at ss and 0.851 V at ff in ngspice operating points at 27 C, inside the plan's 0.77 to 1.00 V. tests/test_gmid.py holds the tt table to the same range.
+As a check against the plan, a diode-connected hv PMOS of W/L = 10/2 at 5 uA gave a |VGS| of 0.907 V at tt, 0.963 V at ss and 0.851 V at ff, inside the plan's 0.77 to 1.00 V. These come from one ngspice operating point per corner at 27 C (`.lib cornerMOShv.lib mos_tt` and so on, the diode fed 5 uA). `python3 -m pytest -s tests/test_gmid.py -k 5ua` prints the tt figure from a small sweep of its own and holds it to the same range.
 
 ## Tools the project needs
 
@@ -156,17 +156,17 @@ As a check against the plan, a diode-connected hv PMOS of W/L = 10/2 at 5 uA gav
 
 The rest comes with the machine: ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
-From PyPI the package uses laygo2 0.6.9, numpy, scipy, sympy, PyYAML, matplotlib and the klayout module. laygo2 imports numpy, PyYAML and matplotlib without declaring them, so pyproject.toml lists them. laygo2's GDS export goes through gdspy and writes wrong units, so the GDS is written from laygo2's database with the klayout module instead, and gdspy is not used.
+From PyPI the package uses laygo2 0.6.9, numpy, scipy, sympy, PyYAML, matplotlib and the klayout module. The tests use pytest and pytest-xdist. laygo2 imports numpy, PyYAML and matplotlib without declaring them, so pyproject.toml lists them. laygo2's GDS export goes through gdspy and writes wrong units, so the GDS is written from laygo2's database with the klayout module instead, and gdspy is not used.
 
 ## Open items
 
-signoff/pending lists every row of the specification and every part of the plan that is not built or met yet, each with its reason. doc/design_review.rst maps each design review finding to the test or run that covers it.
+signoff/pending lists every row of the specification and every part of the plan that is not built or met yet, each with its reason. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
 
 ## Results
 
 The bjt bench (benches/bjt.sp) feeds 2 uA into QA and QB and sweeps -40 to 125 C. On the extracted keel_bjt it gives a delta-Vbe slope of 193.63 to 193.64 uV/K over the seven locked corners, and 193.64 uV/K on the schematic at tt (`signoff sim signoff/keel_iref.toml bjt --corner tt --schematic`). The own row bjt_dvbe_slope holds the slope within 3 % of that schematic value.
 
-The core bench (benches/core.sp) forces the same current into A and B of keel_core, sweeps it from 3 to 9 uA, and reads the current at which V(A) equals V(B). That is where an ideal amplifier and mirror would hold the loop. It repeats this at nine temperatures from -40 to 125 C. The bench starts above 3 uA so that it never reads the false low crossing of design review finding R1. With the resistors of the corner search (R0 of 4 rppd and 1 rsil segments, each R1 of 30 rppd and 2 rsil segments), `signoff sim signoff/keel_iref.toml core --schematic` gave these figures. The extracted figure at tt is in the sign-off run's spec/table.md.
+The core bench (benches/core.sp) forces the same current into A and B of keel_core, sweeps it from 3 to 9 uA, and reads the current at which V(A) equals V(B). That is where an ideal amplifier and mirror would hold the loop. It repeats this at nine temperatures from -40 to 125 C. The bench starts above 3 uA so that it never reads the false low crossing of design review finding R1. With the resistors of the corner search (see keel_res above), `signoff sim signoff/keel_iref.toml core --schematic` gave these figures. The extracted figure at tt is in the sign-off run's spec/table.md.
 
 | Corner | Netlist | Current at 27 C (uA) | V(A) at 27 C (V) | Drift, peak to peak (%) |
 |---|---|---|---|---|
@@ -175,11 +175,11 @@ The core bench (benches/core.sp) forces the same current into A and B of keel_co
 | ff_cold, ff_hot | schematic | 5.6185 | 0.6929 | 0.59 |
 | sf, fs | schematic | 5.0169 | 0.6822 | 0.50 |
 
-The slow and fast corners move the current by -9.7 % and +12.0 %, close to the -9.8 % and +12.2 % that the trim must correct. The bench sweeps its own temperatures, so the ss and ff corners give the same figures at either end of their range. The own rows core_branch_current (within 1 % of the schematic at tt, now 4.967 to 5.067 uA) and core_drift (at most 2 %) hold the extracted core. tests/test_core_bench.py checks the current at 27 C against V(A)/R1 + (V(A) - V(QB))/R0 with the segment values above.
+The slow and fast corners move the current by -9.7 % and +12.0 %, close to the corner spread that the sizer predicts (see Corner search). The bench sweeps its own temperatures, so the ss and ff corners give the same figures at either end of their range. The own rows core_branch_current (within 1 % of the schematic at tt, now 4.967 to 5.067 uA) and core_drift (at most 2 %) hold the extracted core. tests/test_core_bench.py checks the current at 27 C against V(A)/R1 + (V(A) - V(QB))/R0 with the segment values above.
 
 ## keel_iref benches
 
-The supply and temp benches run the whole macro. Each feeds VDD from the corner's supply and holds OUT at 1.0 V with a source. The supply bench sets mid code 16 by tying TRIM4 to VDD and TRIM0 to TRIM3 to VSS. The temp bench drives the trim inputs from sources and first finds its code with the search of the trim bench (see Trim). Neither bench starts the loop with a .nodeset, because keel_startup removes the zero-current state (see Start-up).
+The supply and temp benches run the whole macro. Each feeds VDD from the corner's supply and holds OUT at 1.0 V with a source. The supply bench sets the mid code by tying TRIM4 to VDD and TRIM0 to TRIM3 to VSS. The temp bench drives the trim inputs from sources and first finds its code with the search of the trim bench (see Trim). Neither bench starts the loop with a .nodeset, because keel_startup removes the zero-current state (see Start-up).
 
 | Bench | Analysis | Figures |
 |---|---|---|
@@ -196,9 +196,9 @@ keel_iref has no layout yet, so signoff holds the schematic to the rows. The who
 | sf | 31.360, 31.151, 30.718 | 10.022 | 0.6891 |
 | fs | 31.237, 31.054, 30.647 | 10.022 | 0.6891 |
 
-With the trim search in the temp bench, the same run gave a drift of 0.465 % at tt at code 16 (9.977 to 10.024 uA), against the 2 % of the drift row, which holds at tt only. For comparison, `signoff sim signoff/keel_iref.toml temp --schematic --corner ss_cold,ff_hot,sf,fs -j 3` gave 0.644 % at ss_cold (code 24) and 0.817 % at ff_hot (code 8), both at 2.5 V, and 0.465 % at sf and fs (code 16). The supply bench takes about 1 s per run and the temp bench about 10 s, so the two add 22 ngspice runs and about 20 s on two cores to a sign-off run.
+With the trim search in the temp bench, the same run gave a drift of 0.465 % at tt at code 16 (9.977 to 10.024 uA), against the 2 % of the drift row, which holds at tt only. For comparison, `signoff sim signoff/keel_iref.toml temp --schematic --corner ss_cold,ff_hot,sf,fs -j 3` gave 0.644 % at ss_cold (code 24) and 0.817 % at ff_hot (code 8), both at 2.5 V, and 0.465 % at sf and fs (code 16). A run of the supply bench takes about 0.6 s of CPU time and one of the temp bench about 5 s, so the two add 22 ngspice runs and about 18 s of CPU time to a sign-off run. These times, and those of the trim, trim sweep, line and psrr benches below, are for the bench's tt deck, copied out of the sign-off run's folder under build/signoff and run alone with `ngspice -b run.sp` beside the kit's .spiceinit.
 
-tests/test_iref.py runs keel_iref at tt, 3.3 V and 27 C on its own decks, which set the trim inputs from `power_keel.netlist.iref.trim_levels`. The step of code 16 over code 0 came out 16.0003 times that of code 1, and the step of code 24 8.0001 times that of code 3, so TRIM4 is the MSB. The supply current stayed at 31.1034 uA for codes 0, 1, 3, 16 and 24, and the test holds it within 0.5 %. The output-current proof compares the sizer's predicted output at mid code, 10.031 uA, with the supply bench on netlist/keel_iref.spice, 10.022 uA, which is 0.09 % apart against a tolerance of 3 %. These numbers are printed by `python3 -m pytest -s tests/test_iref.py`.
+tests/test_iref.py runs keel_iref at tt, 3.3 V and 27 C on its own decks, which set the trim inputs from `power_keel.netlist.iref.trim_levels`. The step of code 16 over code 0 came out 16.0003 times that of code 1, and the step of code 24 8.0001 times that of code 3, so TRIM4 is the MSB. The supply current stayed at 31.1034 uA for codes 0, 1, 3, 16 and 24, and the test holds it within 0.5 %. The output-current proof compares the sizer's predicted output at mid code (see Corner search) with the supply bench on netlist/keel_iref.spice, 10.022 uA, which is 0.09 % apart against a tolerance of 3 %. These numbers are printed by `python3 -m pytest -s tests/test_iref.py`.
 
 ## Trim
 
@@ -207,13 +207,13 @@ The trim bench (benches/trim.sp) finds the code as a tester would, with the corn
 | Figure | Meaning |
 |---|---|
 | error_pct | 100 (I_out / 10 uA - 1) at the row's supply and temperature |
-| untrimmed_error_pct | the same at mid code 16 |
+| untrimmed_error_pct | the same at mid code |
 | code | the held code |
 | va_v | V(A) at the row's point, which shows a loop caught in its false state |
 
 Codes 0 and 31 are the stops. If even code 31 is below 10 uA the search ends at 31, and if code 0 is already above it ends at 0. The bench then still prints its figures, and the rows judge error_pct as at any other code. Every figure is computed in the control block, so no failed measure can void the run.
 
-signoff sets the row's temperature with .temp, and it refused a deck that set option temp at corners away from 27 C. Each 27 C point of the search is therefore a one-point `dc temp 27 27 1`, after which ngspice runs the next analysis at the row's temperature again. One fresh operating point at 125 C and 2.5 V (tt, mismatch sample 6) once did not converge, so away from 27 C the bench starts each code at 27 C and carries it to the row's temperature by a DC sweep of temperature in ten steps. A run takes about 6 s. The temp bench runs the same search before its sweep.
+signoff sets the row's temperature with .temp, and it refused a deck that set option temp at corners away from 27 C. Each 27 C point of the search is therefore a one-point `dc temp 27 27 1`, after which ngspice runs the next analysis at the row's temperature again. One fresh operating point at 125 C and 2.5 V (tt, mismatch sample 6) once did not converge, so away from 27 C the bench starts each code at 27 C and carries it to the row's temperature by a DC sweep of temperature in ten steps. A run takes about 3.5 s of CPU time, at 27 C as at 125 C. The temp bench runs the same search before its sweep.
 
 The whole sign-off run of `make` on the design with the start-up gave these figures on the schematic. The error after trim covers -40, 27 and 125 C at 2.5, 3.3 and 3.6 V, and every corner meets the 5 % of trimmed_spread.
 
@@ -226,11 +226,11 @@ The whole sign-off run of `make` on the design with the start-up gave these figu
 
 Over mismatch the same run gave codes 11 to 20 in the 40 samples at tt, and errors from -2.071 to +2.029 % over the 240 runs of trimmed_spread_mc (-40, 27 and 125 C at 2.5 and 3.6 V). The sigma of the error was 0.36 % at 27 C, 0.66 % at -40 C and 0.79 % at 125 C, at either supply. The stretch row untrimmed_3sigma gave -7.53 to +8.66 % (mean and three sigma at tt, 27 C and 3.3 V).
 
-The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99998 and 1.00006 LSB. The same limits become own signoff rows (trim_step_min and trim_step_max) on the extracted keel_iref once the macro is laid out. Until then signoff could only judge them on the schematic, and an own row of keel_iref has no place on the locked pending list. A run of the trim sweep takes about 23 s.
+The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99998 and 1.00006 LSB. The own rows trim_step_min and trim_step_max (at least 0.5 and at most 1.5 LSB, at tt) hold the same limits in every sign-off run. keel_iref has no layout yet, so both stand pending as a whole and their /schematic items gate, which `signoff sim signoff/keel_iref.toml trimsweep --schematic --corner tt --samples 0` met with 0.99998 and 1.00006 LSB. A run of the trim sweep takes about 16 s of CPU time (its tt deck from build/signoff/keel_iref.sim.trimsweep).
 
 The spec check of the earlier `signoff run signoff/keel_iref.toml --only spec -v -j 3` took 660 s on three cores, 11 min in all. It made 381 ngspice runs, of which 343 were the trim bench (63 at the corners, 240 for trimmed_spread_mc and 40 for untrimmed_3sigma) and one was the trim sweep. The fault unit_ratio (N = 1) adds 63 runs of the trim bench. The whole sign-off run of `make` on the design with the start-up caught it through trimmed_spread/schematic (57 of 63 values outside, down to -43.62 % at ss_cold, 125 C and 3.6 V), and halved_ptat through drift/schematic (14.88 %). Its faults check took 159 s. The earlier `signoff run signoff/keel_iref.toml --only faults -v -j 2`, which also ran the clean spec check first, took 32 min on two cores.
 
-`python3 -m pytest -s tests/test_trim.py` prints the hand check and the cases below, all at the corner's own temperature and supply. At tt, 27 C and 3.3 V the output is 7.88380 uA at code 0 and 12.02607 uA at code 31, so one LSB is 0.13362 uA and a unit of 39 fingers 5.2112 uA. The fixed part is 59.00 LSB, the 59 fingers of design/sizing.json. For the found code 16 this predicts 10.02175 uA, and the trim bench gives 10.02175 uA.
+`python3 -m pytest -s tests/test_trim.py` prints the hand check and the cases below, all at the corner's own temperature and supply. At tt, 27 C and 3.3 V the output is 7.88380 uA at code 0 and 12.02607 uA at code 31, so one LSB is 0.13362 uA and a unit 5.2112 uA. The fixed part is 59.00 LSB, against the 59 fingers of `output.fixed_fingers` in design/sizing.json. For the found code 16 this predicts 10.02175 uA, and the trim bench gives 10.02175 uA.
 
 | Case (copy of the schematic) | Corner | Code | Error (%) |
 |---|---|---|---|
@@ -247,9 +247,9 @@ With bit 3 dead the search keeps it, since the output stays under 10 uA, and the
 
 The amplifier and the PMOS mirror form one loop through the gate line G, and we measure its phase margin by breaking G. `power_keel.stab` flattens a copy of the keel_iref netlist and moves every source or drain terminal on G onto a net of its own. In keel_iref these are the drains of the output cascodes MNC2 and MLC2. Everything else on G stays on the load side: the gates of the mirror copies, of the amplifier's tail and of the bias copies, and the decoupling capacitor. A series AC voltage probe and a shunt AC current probe join the two sides, and two AC analyses, one for each probe, give the loop gain by the method of "Striving for small-signal stability" (M. Tian et al., IEEE Circuits and Devices Magazine, 2001). The method stays accurate when neither side of the break is an ideal source or load. The break is found by net name alone, so it also works on an extracted netlist with renumbered devices, where the pieces of an RC-extracted line (G__1 and so on) count as G.
 
-The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and mid code 16. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
+The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and the mid code. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
 
-`signoff run signoff/keel_iref.toml --only spec` on the design with the 4 pF gate-line capacitor gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
+`signoff run signoff/keel_iref.toml --only spec` on the committed design gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
 
 | Corner | Phase margin (deg) | Loop gain at 0.1 Hz (dB) | Unity-gain frequency (kHz) | V(A) (V) |
 |---|---|---|---|---|
@@ -261,7 +261,7 @@ The stab bench (benches/stab.py) is a command bench. It reads the netlist and th
 | sf | 87.33 | 84.05 | 479 | 0.6891 |
 | fs | 87.41 | 85.00 | 464 | 0.6891 |
 
-The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run.
+The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run (`python3 benches/stab.py` on the sign-off run's tt folder took 2.9 s of CPU time).
 
 We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 648.07 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the current netlist/keel_iref.spice.
 
@@ -271,9 +271,9 @@ We check the probe against transient runs in `tests/test_stab.py`. Each run step
 | `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 49 um cap_cmim from A and from B to VSS | 61.06 | 10.173 % | 58.40 | 5 deg | passes |
 | `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.054 % against 0.055 % predicted | | 25 % | passes |
 
-At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 472 kHz. On the netlist before the start-up, where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
+At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 472 kHz. On the netlist before the start-up (netlist/keel_iref.spice of commit 8778327, through `benches/stab.py` at tt), where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
 
-The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 49 um by 49 um cap_cmim (about 3.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG. The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. With the 3 pF gate-line capacitor of the earlier design, a run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
+The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 49 um by 49 um cap_cmim (about 3.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG (82.36 degrees from `benches/stab.py` at tt on a copy of the netlist with XCG cut to 1.5 um by 1.5 um). The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. With the 3 pF gate-line capacitor of the earlier design, a run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
 
 The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.54 uV and 0.055 % overshoot against 648.07 uV and 0.054 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
@@ -283,7 +283,7 @@ The line bench (benches/line.sp) finds the trim code at 27 C and 3.3 V with the 
 
 The psrr bench (benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
 
-`signoff run signoff/keel_iref.toml --only spec` on the design with the 4 pF gate-line capacitor gave these figures on the schematic.
+`signoff run signoff/keel_iref.toml --only spec` on the committed design gave these figures on the schematic.
 
 | Corner | line_pct_per_v at -40, 27 and 125 C (%/V) | psrr_1mhz_db (dB) |
 |---|---|---|
@@ -297,7 +297,7 @@ Every point meets the 1 %/V of line by a wide margin, because the output copy is
 
 ### Gate-line capacitor
 
-`make size` sizes the cap_cmim from G to VDD after the corner search (`power_keel.decoupling`). It draws the best trial's design with 1, 2, 3, 4, 6 and 8 pF on the gate line, and runs the psrr bench and the stab probe on each at the nine corners of the search. The rule takes the smallest capacitor whose least phase margin is at least 60 degrees (the row's 45 and 15 kept for the layout's parasitics) and whose least psrr_1mhz_db meets the stretch row's 40 dB. When no candidate meets 40 dB, it takes the smallest within 0.5 dB of the best candidate's least psrr, since a larger capacitor then buys less than that for its area. The candidates' figures stand in `decoupling.sized_by` of design/sizing.json. The committed run gave these, each the least over the nine corners.
+`make size` sizes the cap_cmim from G to VDD after the corner search (`power_keel.decoupling`). It draws the best trial's design with each capacitor of the table below on the gate line, and runs the psrr bench and the stab probe on each at the nine corners of the search. The rule takes the smallest capacitor whose least phase margin is at least 60 degrees (the row's 45 and 15 kept for the layout's parasitics) and whose least psrr_1mhz_db meets the stretch row's 40 dB. When no candidate meets 40 dB, it takes the smallest within 0.5 dB of the best candidate's least psrr, since a larger capacitor then buys less than that for its area. The candidates' figures stand in `decoupling.sized_by` of design/sizing.json. The committed run gave these, each the least over the nine corners.
 
 | Capacitor | Side (um) | Least psrr_1mhz_db (dB), at ss_hot | Least phase margin (deg), at ff_cold |
 |---|---|---|---|
@@ -308,7 +308,20 @@ Every point meets the 1 %/V of line by a wide margin, because the output copy is
 | 6 pF | 63.2 | 39.841 | 87.26 |
 | 8 pF | 73.0 | 39.963 | 87.66 |
 
-No candidate meets 40 dB, and 4 pF is the smallest within 0.5 dB of the 39.96 dB of 8 pF. The psrr rises by only 1.4 dB over an eightfold capacitor, because the capacitance from OUT to nets that follow VDD, and not the gate line, sets the floor, as design review finding R9 found. The stretch row therefore needs a change of the output stage (the review's copy with the output cascode's bulk on its source gained 2.5 dB), which is not built. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor and the 40 dB, in both orders and with missing figures, holds the committed capacitor to the rule's choice from its own table, and reruns the psrr bench at ss_hot on the committed netlist against the recorded 39.617 dB. The sizing adds 108 ngspice runs to `make size`; one run of it on six workers took 23 s wall and 2 min 11 s of CPU time. The larger capacitor slowed the start-up: the fast ramp's settle_us at ss_hot went from 9.985 to 11.569 us (see Start-up).
+No candidate meets 40 dB, and the chosen one is the smallest within 0.5 dB of the largest. The psrr rises by only 1.4 dB over an eightfold capacitor, because the capacitance from OUT to nets that follow VDD, and not the gate line, sets the floor, as design review finding R9 found. The stretch row therefore needs a change of the output stage. In a copy of the schematic with the bulk of the fixed output cascode (XMCF) on its source instead of VDD, the psrr decks of `power_keel.decoupling` gave 42.54 dB at ss_hot and 42.54 to 44.86 dB over the seven locked corners, 2.3 to 3.0 dB above the design. That cascode then needs an n-well of its own in keel_mirror, so the change waits for the mirror layout. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor and the 40 dB, in both orders and with missing figures, holds the committed capacitor to the rule's choice from its own table, and reruns the psrr bench at ss_hot on the committed netlist against the recorded 39.617 dB. The sizing adds 108 ngspice runs to `make size`. A call of `power_keel.decoupling.size` on the committed design with six workers, outside `make size`, took 23 s wall and 2 min 11 s of CPU time. The larger capacitor slowed the start-up: the fast ramp's settle_us at ss_hot went from 9.985 to 11.569 us (see Start-up).
+
+### Own rows and wiring faults
+
+The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0024 %/V at most, and the stretch row gates nothing. Two own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB) and line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C). keel_iref has no layout yet, so both stand pending as a whole while their /schematic items gate. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each figure below is the range over the locked corners from our own runs of the psrr and line decks on the patched netlist (the line at -40, 27 and 125 C), before the faults were configured.
+
+| Fault (tests/faults) | Wiring error | psrr_1mhz_db (dB) | line_pct_per_v (%/V) | Caught by |
+|---|---|---|---|---|
+| gate_cap_to_vss | gate-line capacitor from G to VSS | -14.78 to -11.21 | as designed | psrr_guard |
+| pair_bulk_on_vdd | input pair's bulk on VDD instead of tail | 24.39 to 30.24 | as designed | psrr_guard |
+| vcp_diode_open | VCP diode's drain on VDD, so VCP falls | 33.08 to 34.04 | 0.00089 to 0.0042 | psrr_guard |
+| output_cascode_on_g | fixed output cascode gated by G | 36.85 to 38.26 | 0.179 to 0.262 | line_guard |
+
+The patches change power_keel/netlist/iref.py only, so they will stop reaching the extracted macro once it is laid out (design review finding T2), and the macro's layout generator has to take them up then.
 
 Each figure is checked at tt against a simulation of another kind in tests/test_line_psrr.py, and `python3 -m pytest -s tests/test_line_psrr.py` printed both numbers.
 
@@ -318,13 +331,13 @@ Each figure is checked at tt against a simulation of another kind in tests/test_
 | line_pct_per_v | 0.001440 %/V | 0.001438 %/V from a dc sweep of VDD in 10 mV steps | 10 % | passes |
 | line_pct_per_v | 0.001440 %/V | 0.001223 %/V from operating points at 2.5 and 3.6 V | 10 % | fails, strict xfail |
 
-The output at tt peaks near 3.2 V (10.02176 uA) and falls to 10.02160 uA at 3.6 V, so its two ends span less than its maximum and minimum, and the comparison with two operating points cannot agree. It stays in as a strict xfail and as the row miss:line:two_operating_points in signoff/pending. The arithmetic of both .ctl files is tested on recorded results: a sweep with its maximum before its minimum and the other way round, spreads just inside and just past 1 %/V, a ripple just inside and just past 40 dB, and missing or broken results, which give -1.
+The output at tt peaks near 3.2 V (10.02176 uA) and falls to 10.02160 uA at 3.6 V (the twelve points of the line bench's tt deck at 27 C, printed with `print line_ua`), so its two ends span less than its maximum and minimum, and the comparison with two operating points cannot agree. It stays in as a strict xfail and as the row miss:line:two_operating_points in signoff/pending. The arithmetic of both .ctl files is tested on recorded results: a sweep with its maximum before its minimum and the other way round, spreads just inside and just past 1 %/V, a ripple just inside and just past 40 dB, and missing or broken results, which give -1.
 
-The line bench runs 21 times in a sign-off run (7 corners at three temperatures, about 6 s each) and the psrr bench 7 times (about 1 s each), about 2 CPU minutes, and again in the faults group's clean run.
+The line bench runs 21 times in a sign-off run (7 corners at three temperatures, about 7 s each) and the psrr bench 7 times (about 1 s each), about 2.5 CPU minutes, and again in the faults group's clean run.
 
 ## Start-up
 
-keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 0.3 um by 8 um in series) drains G to VSS while PULLG is high. In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to within about 25 mV of VSS and MP carries only its leakage.
+keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 0.3 um by 8 um in series) drains G to VSS while PULLG is high. In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to about 20 mV above VSS (19 to 22 mV in the operating points of the supply bench's decks at 3.3 V, with V(PULLG) printed) and MP carries only its leakage.
 
 The resistor is what makes the release steady. MN's gate sits I R above the diode's own gate-source voltage, so in weak inversion MN carries about exp(I R / n Vt) times the diode current I. The release, where MN's current equals the leak's, therefore moves only with the logarithm of the leak, which itself changes by several times over supply, temperature and corner. The pull device's gate can see the full supply, so its L is far above the 0.6 um at which the hv NMOS gate is rated for that.
 
@@ -333,23 +346,23 @@ The resistor is what makes the release steady. MN's gate sits I R above the diod
 | G | gate line, drain of the pull device |
 | PULLG | gate of the pull device, output of the comparator |
 
-The sizer aims the release at the geometric middle of 0.2 to 0.75 of the unit's branch current, which is 1.04 to 3.9 uA for the 10 uA design. The diode is sized for gm/ID = 20 at the release at L = 2 um from the mos_tt table. The resistor is the whole number of segments nearest to 2 n Vt over the sensed current, with n Vt taken from the table's peak gm/ID. The sink is as wide as makes it carry the leak at the target. The leak is read from the PMOS table at a source-gate voltage of 3.3 V, with a stack of three read as one device of three times the length, at half the supply for the release and at the table's highest drain voltage (2.5 V) for the settled state, where PULLG sits near VSS. design/sizing.json keeps the sizes in `startup`, beside the predicted release at tt (`predicted_release_ua`), the current of the pull device from the table at a gate voltage of 0 V (`predicted_pull_off_na`), the leak (`leak_ua`, which the sizer's check adds to the supply current) and the release from a DC sweep at every corner and temperature (`release_ua`). The sizer refuses a design whose release leaves the window at any of them.
+The sizer aims the release at the geometric middle of 0.2 to 0.75 of the unit's branch current, which is 1.04 to 3.9 uA for the 10 uA design. The diode is sized for gm/ID = 20 at the release at L = 2 um from the mos_tt table. The resistor is the whole number of segments nearest to 2 n Vt over the sensed current, with n Vt taken from the table's peak gm/ID. The sink is as wide as makes it carry the leak at the target. The leak is read from the PMOS table at a source-gate voltage of 3.3 V, with the stack read as one device of its whole length, at half the supply for the release and at the table's highest drain voltage (2.5 V) for the settled state, where PULLG sits near VSS. design/sizing.json keeps the sizes in `startup`, beside the predicted release at tt (`predicted_release_ua`), the current of the pull device from the table at a gate voltage of 0 V (`predicted_pull_off_na`), the leak (`leak_ua`, which the sizer's check adds to the supply current) and the release from a DC sweep at every corner and temperature (`release_ua`). The sizer refuses a design whose release leaves the window at any of them.
 
-The sweep (`power_keel.startup.sweep`) runs keel_startup alone. It forces G with a source, reads the branch current from a copy of B (39 fingers, drain at VDD - 0.55 V) and interpolates the current at which PULLG falls through VDD/2. `python3 -m pytest -s tests/test_startup.py` printed these figures for the committed design, the leak and the pull device from an operating point of keel_iref.
+The sweep (`power_keel.startup.sweep`) runs keel_startup alone. It forces G with a source, reads the branch current from a copy of B (drain at VDD - 0.55 V) and interpolates the current at which PULLG falls through VDD/2. `python3 -m pytest -s tests/test_startup.py` printed these figures for the committed design, the leak and the pull device from an operating point of keel_iref.
 
 | Figure | From the gm/ID tables | From ngspice |
 |---|---|---|
 | Release at tt, 27 C and 3.3 V | 2.013 uA | 1.946 uA (3.5 % apart, the test allows 20 %) |
-| Lowest release, 18 points | | 1.172 uA at ss_cold and 125 C |
-| Highest release, 18 points | | 2.476 uA at ff_cold and -40 C |
+| Lowest release, every point | | 1.172 uA at ss_cold and 125 C |
+| Highest release, every point | | 2.476 uA at ff_cold and -40 C |
 | Leak, settled, tt | 1.002 uA | 1.272 uA (the test allows 30 %) |
 | Pull device, settled, tt | 6.51e-7 nA | 6.24e-7 nA (the test allows 30 %) |
 
-The 18 points are every locked corner at its own temperature and at -40, 27 and 125 C, less those that repeat. The lowest release still lies above the 0.5 uA from which the larger copy into A pushes the loop upward (design review finding R1), and the highest leaves the pull released at the lowest operating branch current of any corner.
+The points are every locked corner at its own temperature and at -40, 27 and 125 C, less those that repeat. The lowest release still lies above the branch current from which the larger copy into A pushes the loop upward (step 7 of the First cut, design review finding R1), and the highest leaves the pull released at the lowest operating branch current of any corner.
 
 ### The startup bench
 
-benches/startup.sp first solves the operating point at the corner's supply and temperature, with a nodeset of A at 0.68 V. Its output current is the centre of the 1 % band (see Settling), and the bench prints it as target_ua, with V(A) as va_v. It then runs three transients at mid code 16, with TRIM4 tied to VDD.
+benches/startup.sp first solves the operating point at the corner's supply and temperature, with a nodeset of A at 0.68 V. Its output current is the centre of the 1 % band (see Settling), and the bench prints it as target_ua, with V(A) as va_v. It then runs three transients at the mid code, with TRIM4 tied to VDD.
 
 | Run | Supply | Window | Figure |
 |---|---|---|---|
@@ -357,11 +370,11 @@ benches/startup.sp first solves the operating point at the corner's supply and t
 | fast ramp | 0 V to VDD in 1 us | 1 to 31 us | settle_us |
 | slow ramp | 0 V to VDD in 1 ms | 1000 to 1030 us | settle_us |
 
-settle_us is printed once for each ramp, and signoff judges both values. pull_na is the channel current of a replica of the pull device in the bench, whose gate and drain sources are set to the probed V(PULLG) and V(G) of the settled operating point. Devices are renumbered on an extracted netlist, so the bench reads no device of the macro. `tests/test_startup.py::test_replica_reads_the_device_current` compares the replica with the pull device itself on the schematic at tt. Settled, both gave 6.24e-7 nA, and held at zero 6612.49 nA against 6612.49 nA, within the test's 10 %. A replica of half the width misses the 10 % in the held state, and `test_replica_is_the_pull_device_of_the_design` holds the bench's replica to the sizes in design/sizing.json.
+settle_us is printed once for each ramp, and signoff judges both values. pull_na is the channel current of a replica of the pull device in the bench, whose gate and drain sources are set to the probed V(PULLG) and V(G) of the settled operating point. Devices are renumbered on an extracted netlist, so the bench reads no device of the macro. `tests/test_startup.py::test_replica_reads_the_device_current` compares the replica with the pull device itself on the schematic at tt. Settled, both gave 6.24e-7 nA, and held at zero 6612.49 nA against 6612.49 nA, within the test's 10 %. A replica of half the width misses the 10 % in the held state (`test_replica_of_another_size_is_told_apart`), and `test_replica_is_the_pull_device_of_the_design` holds the bench's replica to the sizes in design/sizing.json.
 
-The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. OUT follows VDD while the supply is below 1.0 V, so that the bench never drives the output cascode's drain above its well. The transients use Gear integration and a reltol of 1e-4, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. With the default reltol, four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us in the slow ramp did the same at most corners.
+The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. OUT follows VDD while the supply is below 1.0 V, so that the bench never drives the output cascode's drain above its well. The transients use Gear integration and a reltol of 1e-4, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. In a whole sign-off run of `make` with the default reltol, four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us in the slow ramp did the same at most corners.
 
-`signoff run signoff/keel_iref.toml --only spec` on the design with the 4 pF gate-line capacitor gave these figures on the schematic. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
+`signoff run signoff/keel_iref.toml --only spec` on the committed design gave these figures on the schematic. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
 
 | Corner | settle_us, fast ramp (us) | zero_settle_us (us) | pull_na (nA) |
 |---|---|---|---|
@@ -373,11 +386,11 @@ The bench holds G through a switch rather than with an .ic, because an operating
 | sf | 5.599 | 5.827 | 3.8e-7 |
 | fs | 5.419 | 5.639 | 1.1e-6 |
 
-Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 4.494 us and zero_settle_us from 4.265 to 4.727 us. A run of the bench takes about 20 s of CPU time, and the 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes with the 3 pF capacitor of the design before.
+Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 4.494 us and zero_settle_us from 4.265 to 4.727 us. The 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes with the 3 pF capacitor of the design before, about 20 s each. The tt deck of the committed design takes 27 s of CPU time when run alone as in keel_iref benches.
 
 The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the netlist in a copy and the row leaves_zero/schematic catches it with 30 us, the whole window, at every corner.
 
-No bench sets a .nodeset or an initial condition to start the loop any more, apart from the startup bench's nodeset for the band's centre. signoff runs every simulation with `rshunt=1e12` (the [spice] table of signoff/keel_iref.toml), 1e12 ohm from each node to ground. Without it a fresh operating point at 125 C failed to converge in four of the ten trials of the corner search, with gmin and source stepping both failing on the npn13G2 units. The corner search, the stab bench and our own decks add the same option, and the few pA it draws are far below the leakage of the devices at 125 C.
+No bench sets a .nodeset or an initial condition to start the loop any more, apart from the startup bench's nodeset for the band's centre. signoff runs every simulation with `rshunt=1e12` (the [spice] table of signoff/keel_iref.toml), 1e12 ohm from each node to ground. Without it a fresh operating point at 125 C failed to converge in four trials of the corner search, with gmin and source stepping both failing on the npn13G2 units. The corner search, the stab bench and our own decks add the same option, and the few pA it draws are far below the leakage of the devices at 125 C.
 
 ## Settling
 
