@@ -19,7 +19,7 @@ build: install gmid
 		--cell keel_res_$(mix) --gds build/gds/keel_res_$(mix).gds --spice build/netlist/keel_res_$(mix).spice;)
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_bjt.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_res.gds
-	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_core.gds --pair A QB
+	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_core.gds
 
 # one whole run: drc, lvs, pex, every bench and the faults
 signoff: build
@@ -46,7 +46,7 @@ mc: build
 
 # the sizer's first cut rewrites design/sizing.json, which is committed
 first-cut: install gmid
-	$(PYTHON) -m power_keel.cli size --first-cut --current 10u --vdd 2.5:3.6 --temp=-40:125
+	$(PYTHON) -m power_keel.cli size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125
 	$(MAKE) fault-patches
 
 # the halved_ptat and unit_ratio patches follow design/sizing.json, so run this whenever it changes

@@ -2,13 +2,31 @@
 
 import math
 import tomllib
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import sizing
+from .physics import SWEEP_TEMPS_C
 
 LIMITS = "signoff/keel_iref.limits.toml"
 SUPPLY_ROW = "supply_current"
+# the locked specification is for 10 uA; a design for another current gets its
+# supply row scaled by the ratio of the currents unless a budget is given
+SPEC_CURRENT_A = 10e-6
+
+# first cuts were run from 2.5 to 45 uA; 3 to 30 uA met their targets, while
+# 2.8 uA missed the margin of V(A) over V(B) and 35 uA did not settle its trim
+CURRENT_RANGE_A = (3e-6, 30e-6)
+# the npn13G2 unit is fitted over the temperatures of its sweep, and the trim is set at 27 C
+TEMP_RANGE_C = (min(SWEEP_TEMPS_C), max(SWEEP_TEMPS_C))
+TRIM_TEMP_C = 27
+# the mirror and its cascode need this much left over at the low end of the supply
+LEAST_HEADROOM_V = 0.0
+
+# names of the target's figures in the sizer's options and in a sizing file
+OPTIONS = {"current": "--current", "vdd": "--vdd", "temp": "--temp"}
+FIELDS = {"current": "target.current_a", "vdd": "target.vdd_v", "temp": "target.temp_c"}
 
 # five binary trim units, TRIM4 the MSB, and mid code at the MSB alone
 TRIM_FINGERS = [1, 2, 4, 8, 16]
@@ -73,11 +91,15 @@ def trim_units(data):
     return value
 
 
-def demanded(data):
-    value = _field(data, "trim.demanded_pct")
+def pair(data, dotted):
+    value = _field(data, dotted)
     if not isinstance(value, list) or len(value) != 2 or not all(_is_number(item) for item in value):
-        raise sizing.SizingError(f"sizing: trim.demanded_pct must be two numbers, low and high, not {value!r}")
+        raise sizing.SizingError(f"sizing: {dotted} must be two numbers, low and high, not {value!r}")
     return value
+
+
+def demanded(data):
+    return pair(data, "trim.demanded_pct")
 
 
 def supply_limit(path=LIMITS):
@@ -86,13 +108,57 @@ def supply_limit(path=LIMITS):
     try:
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except FileNotFoundError:
-        raise CheckError(f"check: {path} does not exist, so the supply limit is unknown") from None
+        raise CheckError(f"{path} does not exist, so the supply limit is unknown; run from the "
+                         f"project's folder or give --limits or --supply-budget") from None
+    except IsADirectoryError:
+        raise CheckError(f"--limits {path} is a folder, not the locked specification") from None
     except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"check: {path} is not valid TOML ({error})") from None
+        raise CheckError(f"{path} is not valid TOML ({error})") from None
     found = [row for row in rows if isinstance(row, dict) and row.get("name") == SUPPLY_ROW]
     if len(found) != 1 or not _is_number(found[0].get("max")):
-        raise CheckError(f"check: {path} has no single row {SUPPLY_ROW} with a numeric max")
+        raise CheckError(f"{path} has no single row {SUPPLY_ROW} with a numeric max")
     return float(found[0]["max"])
+
+
+def supply_budget(current_a, budget_ua=None, limits=LIMITS):
+    """Supply budget in uA and where it comes from: the given budget, or the row scaled to current_a."""
+    if budget_ua is not None:
+        if not _is_number(budget_ua) or budget_ua <= 0:
+            raise CheckError(f"--supply-budget must be above 0 uA, not {budget_ua} uA")
+        return budget_ua, "--supply-budget"
+    limit = supply_limit(limits)
+    return (limit * current_a / SPEC_CURRENT_A,
+            f"row {SUPPLY_ROW}, {limit:g} uA at {1e6 * SPEC_CURRENT_A:g} uA, for {1e6 * current_a:g} uA")
+
+
+def target_problems(current_a, vdd_v, temp_c, names=OPTIONS):
+    """Lines naming each figure of the target that the sizer cannot size for."""
+    found = []
+    low, high = CURRENT_RANGE_A
+    if not low <= current_a <= high:
+        shown = f"{1e6 * current_a:g} uA" if abs(current_a) < 1e-3 else f"{current_a:g} A"
+        found.append(f"{names['current']}: {shown} is outside {1e6 * low:g} to {1e6 * high:g} uA, "
+                     f"the currents for which first cuts were run and met their targets")
+    if not 0 < vdd_v[0] < vdd_v[1]:
+        found.append(f"{names['vdd']}: the supply range {vdd_v[0]:g} to {vdd_v[1]:g} V must rise from above 0 V")
+    coldest, hottest = TEMP_RANGE_C
+    if not temp_c[0] < temp_c[1]:
+        found.append(f"{names['temp']}: the temperature range {temp_c[0]:g} to {temp_c[1]:g} C does not rise")
+    elif temp_c[0] < coldest or temp_c[1] > hottest:
+        found.append(f"{names['temp']}: {temp_c[0]:g} to {temp_c[1]:g} C reaches outside {coldest:g} to {hottest:g} C, "
+                     f"over which the npn13G2 unit is fitted")
+    elif not temp_c[0] <= TRIM_TEMP_C <= temp_c[1]:
+        found.append(f"{names['temp']}: {temp_c[0]:g} to {temp_c[1]:g} C must hold {TRIM_TEMP_C} C, "
+                     f"where the current is sized and trimmed")
+    return found
+
+
+def headroom_problem(headroom_v, vdd_low_v, name="predicted.mirror_headroom_v"):
+    """A line when the low end of the supply leaves the mirror and its cascode no headroom, else None."""
+    if headroom_v > LEAST_HEADROOM_V:
+        return None
+    return (f"{name} = {headroom_v:+.3f} V: the low supply of {vdd_low_v:g} V leaves the mirror and its cascode "
+            f"no headroom above V(A); the low end must be above {vdd_low_v - headroom_v:.3f} V")
 
 
 def supply_ua(data):
@@ -113,9 +179,16 @@ def supply_ua(data):
 
 # limits
 
-def problems(data, limit_ua):
+def problems(data, limit_ua, budget_source=f"row {SUPPLY_ROW}"):
     """Lines naming each limit the design misses, and its figures."""
     found = []
+
+    # target and supply headroom
+    vdd_v = pair(data, "target.vdd_v")
+    found += target_problems(number(data, "target.current_a"), vdd_v, pair(data, "target.temp_c"), FIELDS)
+    headroom = headroom_problem(number(data, "predicted.mirror_headroom_v"), vdd_v[0])
+    if headroom:
+        found.append(headroom)
 
     # core ratio
     ratio = count(data, "core.N")
@@ -175,17 +248,36 @@ def problems(data, limit_ua):
     supply = supply_ua(data)
     predicted = number(data, "predicted.supply_current_ua")
     if max(supply, predicted) > limit_ua:
-        found.append(f"supply current over the locked limit of {limit_ua:g} uA (row {SUPPLY_ROW}): "
+        found.append(f"supply current over the budget of {limit_ua:g} uA ({budget_source}): "
                      f"the fingers give {supply:.3f} uA, predicted.supply_current_ua is {predicted:g} uA")
 
     return found, Figures(ratio, low, high, step, 100 * imbalance, supply)
 
 
-def run(path, limits=LIMITS):
+def generator_problems(data, source):
+    """What the netlist generator refuses; its schematic holds every block, the core's included."""
+    from .netlist import iref
+
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        try:
+            iref.schematic(data, source)
+        except ValueError as error:
+            return [f"netlist: {error}"]
+    return []
+
+
+def verdict(data, source, limits=LIMITS, budget_ua=None):
+    """Problems of a loaded design, its figures and the supply budget it was judged against."""
+    limit_ua, origin = supply_budget(number(data, "target.current_a"), budget_ua, limits)
+    found, figures = problems(data, limit_ua, origin)
+    return found or generator_problems(data, source), figures, limit_ua
+
+
+def run(path, limits=LIMITS, budget_ua=None):
     """Exit status and lines to print: 0 where the design stands, 1 with its problems."""
-    data = sizing.load(path)
-    limit_ua = supply_limit(limits)
-    found, figures = problems(data, limit_ua)
+    data = sizing.load(path, macro=True)
+    found, figures, limit_ua = verdict(data, path, limits, budget_ua)
     if found:
         return 1, found
     return 0, [f"{path} stands: N = {figures.ratio}, trim {figures.low_pct:+.2f} % to {figures.high_pct:+.2f} % "

@@ -1,79 +1,116 @@
 """power-keel command line."""
 
 import argparse
+import re
 import sys
 import warnings
-from pathlib import Path
+from contextlib import contextmanager
 
-from . import sizing
+from . import check, gmid, output, sizing, spice
+
+# options whose value may begin with a minus sign, such as --temp -40:125
+SIGNED = ("--current", "--vdd", "--temp", "--supply-budget")
+NEGATIVE = re.compile(r"-\.?\d")
+
+
+def join_signed(argv):
+    """--temp -40:125 as --temp=-40:125, since argparse takes -40:125 for an option of its own."""
+    joined, index = [], 0
+    while index < len(argv):
+        if argv[index] in SIGNED and index + 1 < len(argv) and NEGATIVE.match(argv[index + 1]):
+            joined.append(f"{argv[index]}={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(argv[index])
+            index += 1
+    return joined
+
+
+@contextmanager
+def _warnings_to_stderr():
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        yield
+    for warning in caught:
+        print(f"warning: {warning.message}", file=sys.stderr)
+
+
+def _write(outputs):
+    """Write each (path, text or GdsWriter) whole, once all of them are made."""
+    for path, content in outputs:
+        if isinstance(content, str):
+            output.write_whole(path, content)
+        else:
+            content.write(path)
 
 
 def _build_bjt(args):
     from .layout import bjt as bjt_layout
+    from .layout.gds import render
     from .netlist import bjt as bjt_netlist
 
+    gds = output.check_file("--gds", args.gds)
+    netlist = output.check_file("--spice", args.spice)
     data = sizing.load(args.sizing)
     ratio = data["core"]["N"]
-    with warnings.catch_warnings(record=True) as caught:
-        warnings.simplefilter("always")
-        Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
-        bjt_layout.write(ratio, args.gds)
-        Path(args.spice).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.spice).write_text(bjt_netlist.schematic(ratio, args.sizing))
-    for warning in caught:
-        print(f"warning: {warning.message}", file=sys.stderr)
-    print(f"keel_bjt: N = {ratio}, wrote {args.gds} and {args.spice}")
+    with _warnings_to_stderr():
+        layout = render(bjt_layout.build(ratio), bjt_layout.CELL)
+        text = bjt_netlist.schematic(ratio, args.sizing)
+    _write([(gds, layout), (netlist, text)])
+    print(f"keel_bjt: N = {ratio}, wrote {gds} and {netlist}")
     return 0
 
 
 def _build_core(args):
     from .layout import core as core_layout
     from .layout import resblock
+    from .layout.gds import render
     from .netlist import core as core_netlist
 
+    gds = output.check_folder("--gds-dir", args.gds_dir)
+    netlists = output.check_folder("--spice-dir", args.spice_dir)
+    res_gds, core_gds = (output.check_file("--gds-dir", gds / f"{cell}.gds") for cell in ("keel_res", "keel_core"))
+    res_spice, core_spice = (output.check_file("--spice-dir", netlists / f"{cell}.spice")
+                             for cell in ("keel_res", "keel_core"))
     data = sizing.load(args.sizing)
     groups = resblock.groups_from_sizing(data)
     ratio = data["core"]["N"]
-    gds = Path(args.gds_dir)
-    spice = Path(args.spice_dir)
-    gds.mkdir(parents=True, exist_ok=True)
-    spice.mkdir(parents=True, exist_ok=True)
-    with warnings.catch_warnings(record=True) as caught:
-        warnings.simplefilter("always")
-        resblock.write(groups, gds / "keel_res.gds")
-        (spice / "keel_res.spice").write_text(core_netlist.resistor_block(groups, args.sizing))
-        core_layout.write(ratio, groups, gds / "keel_core.gds")
-        (spice / "keel_core.spice").write_text(core_netlist.core(ratio, groups, args.sizing))
-    for warning in caught:
-        print(f"warning: {warning.message}", file=sys.stderr)
+    with _warnings_to_stderr():
+        made = [(res_gds, render(resblock.build(groups), resblock.CELL)),
+                (res_spice, core_netlist.resistor_block(groups, args.sizing)),
+                (core_gds, render(core_layout.build(ratio, groups), core_layout.CELL)),
+                (core_spice, core_netlist.core(ratio, groups, args.sizing))]
+    _write(made)
     counts = ", ".join(f"{name} {len(kinds)}" for name, kinds in groups.items())
-    print(f"keel_res and keel_core: segments {counts}, wrote {gds} and {spice}")
+    print(f"keel_res and keel_core: segments {counts}, wrote {gds} and {netlists}")
     return 0
 
 
 def _build_resistors(args):
     from .layout import resblock
+    from .layout.gds import render
     from .netlist import core as core_netlist
 
+    gds = output.check_file("--gds", args.gds or f"build/gds/{args.cell}.gds")
+    netlist = output.check_file("--spice", args.spice or f"build/netlist/{args.cell}.spice")
     groups = resblock.groups_from_sizing(sizing.load(args.sizing))
-    Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.spice).parent.mkdir(parents=True, exist_ok=True)
-    resblock.write(groups, args.gds, cell=args.cell)
-    Path(args.spice).write_text(core_netlist.resistor_block(groups, args.sizing, cell=args.cell))
-    print(f"{args.cell}: wrote {args.gds} and {args.spice}")
+    made = [(gds, render(resblock.build(groups, cell=args.cell), args.cell)),
+            (netlist, core_netlist.resistor_block(groups, args.sizing, cell=args.cell))]
+    _write(made)
+    print(f"{args.cell}: wrote {gds} and {netlist}")
     return 0
 
 
 def _layout_check(args):
-    from .layout import check
+    from .layout import check as drawn
 
     try:
-        report = check.check(args.gds, pair=tuple(args.pair), ground=args.ground, cellname=args.cell)
-    except check.LayoutCheckError as error:
+        report = drawn.check(args.gds, pair=args.pair and tuple(args.pair), ground=args.ground, cellname=args.cell)
+    except drawn.LayoutCheckError as error:
         print(f"layout check: {error}", file=sys.stderr)
         print("LAYOUT CHECK FAIL")
         return 2
-    print(check.format_report(report))
+    print(drawn.format_report(report))
     return 0 if report.passed else 1
 
 
@@ -82,6 +119,8 @@ def _physics(args):
 
     from . import equations, physics
 
+    spice.check_section("cornerHBT.lib", args.hbt, "--hbt")
+    spice.check_section("cornerRES.lib", args.res, "--res")
     print(f"k/q = {1e6 * physics.K_OVER_Q:.4f} uV/K, Vt at 27 C = {1e3 * float(physics.thermal_voltage(27)):.4f} mV")
     unit = physics.unit_vbe_model(args.hbt)
     print(f"npn13G2 unit, {args.hbt}: Vg0 {unit.vg0:.4f} V, Vbe0 {unit.vbe0:.4f} V at 1 uA, eta {unit.eta:.3f}, "
@@ -102,16 +141,41 @@ def _physics(args):
     return 0
 
 
+def _parsed(option, parse, text):
+    from .sizer import SizerError
+
+    try:
+        return parse(text)
+    except SizerError as error:
+        raise SizerError(f"{option}: {error}") from None
+
+
+def _budget_ua(text):
+    from .sizer import parse_value
+
+    return None if text is None else 1e6 * _parsed("--supply-budget", parse_value, text)
+
+
 def _size(args):
     from . import sizer
 
     if not args.first_cut:
         print("power-keel size: only --first-cut is built; the corner search is not", file=sys.stderr)
         return 2
-    low_temp, high_temp = sizer.parse_range(args.temp)
-    data = sizer.first_cut(sizer.parse_value(args.current), sizer.parse_range(args.vdd), (low_temp, high_temp),
-                           ratio=args.ratio)
-    sizer.write(data, args.out)
+    out = output.check_file("--out", args.out)
+    current = _parsed("--current", sizer.parse_value, args.current)
+    vdd = _parsed("--vdd", sizer.parse_range, args.vdd)
+    temp = _parsed("--temp", sizer.parse_range, args.temp)
+    budget = _budget_ua(args.supply_budget)
+    sizer.check_target(current, vdd, temp)
+    sizer.read_limits(args.limits)
+    check.supply_budget(current, budget, args.limits)
+    data = sizer.first_cut(current, vdd, temp, ratio=args.ratio, tables=args.tables, limits=args.limits)
+
+    # the first cut is judged by the check before it is written, and written even where it fails
+    sizing.validate_macro(sizing.validate(data))
+    found, _, _ = check.verdict(data, out, args.limits, budget)
+    sizer.write(data, out)
     predicted = data["predicted"]
     print(f"first cut for {1e6 * data['target']['current_a']:g} uA: N = {data['core']['N']}, "
           f"R0 {data['resistors']['R0']['ohm'] / 1e3:.2f} kohm, R1 {data['resistors']['R1']['ohm'] / 1e3:.2f} kohm, "
@@ -119,33 +183,26 @@ def _size(args):
     print(f"predicted: output {predicted['output_mid_code_ua']:.3f} uA at code {data['output']['mid_code']}, "
           f"drift {predicted['drift_pct']:.2f} %, supply {predicted['supply_current_ua']:.1f} uA, "
           f"V(A) - V(B) at least {predicted['imbalance_margin_mv']:.2f} mV")
-    print(f"wrote {args.out}")
+    print(f"wrote {out}")
+    for line in found:
+        print(f"warning: the first cut fails its own check: {line}", file=sys.stderr)
     return 0
 
 
 def _netlist(args):
     from .netlist import iref
 
+    out = output.check_file("--out", args.out)
     data = sizing.load(args.sizing, macro=True)
-    with warnings.catch_warnings(record=True) as caught:
-        warnings.simplefilter("always")
+    with _warnings_to_stderr():
         text = iref.schematic(data, args.sizing)
-    for warning in caught:
-        print(f"warning: {warning.message}", file=sys.stderr)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(text)
-    print(f"keel_iref: wrote {args.out}")
+    output.write_whole(out, text)
+    print(f"keel_iref: wrote {out}")
     return 0
 
 
 def _check(args):
-    from . import check
-
-    try:
-        status, lines = check.run(args.sizing, args.limits)
-    except (sizing.SizingError, check.CheckError) as error:
-        print(error)
-        return 2
+    status, lines = check.run(args.sizing, args.limits, _budget_ua(args.supply_budget))
     for line in lines:
         print(line)
     return status
@@ -170,21 +227,22 @@ def main(argv=None):
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")
     build_resistors.add_argument("--cell", default="keel_res")
-    build_resistors.add_argument("--gds", required=True)
-    build_resistors.add_argument("--spice", required=True)
+    build_resistors.add_argument("--gds", help="layout to write (build/gds/CELL.gds)")
+    build_resistors.add_argument("--spice", help="schematic to write (build/netlist/CELL.spice)")
     build_resistors.set_defaults(run=_build_resistors)
 
     layout_check = commands.add_parser("layout-check", help="guard ring and common centroid of an npn13G2 array")
     layout_check.add_argument("gds")
     layout_check.add_argument("--cell", help="cell to check, if the file has more than one top cell")
-    layout_check.add_argument("--pair", nargs=2, default=["QA", "QB"], metavar=("Q1", "Q2"),
-                              help="nets of the two groups whose centroids must meet")
+    layout_check.add_argument("--pair", nargs=2, metavar=("Q1", "Q2"),
+                              help="nets of the two groups whose centroids must meet; by default QA and QB, "
+                                   "or A and QB in a cell without QA (keel_core)")
     layout_check.add_argument("--ground", default="VSS", help="net of the guard ring")
     layout_check.set_defaults(run=_layout_check)
 
     physics = commands.add_parser("physics", help="k/q, the fitted npn13G2 unit, the resistor coefficients and the trim")
-    physics.add_argument("--hbt", default="hbt_typ")
-    physics.add_argument("--res", default="res_typ")
+    physics.add_argument("--hbt", default="hbt_typ", help="section of the kit's cornerHBT.lib")
+    physics.add_argument("--res", default="res_typ", help="section of the kit's cornerRES.lib")
     physics.add_argument("--ratio", type=int, default=8)
     physics.add_argument("--spread", type=float, nargs=2, default=[-16.7, 19.1], metavar=("LOW", "HIGH"),
                          help="unit current error the trim must correct, in %%")
@@ -192,11 +250,17 @@ def main(argv=None):
     physics.set_defaults(run=_physics)
 
     size = commands.add_parser("size", help="size keel_iref for a current, a supply range and a temperature range")
-    size.add_argument("--current", default="10u", help="output current at mid code (10u)")
+    size.add_argument("--current", default="10u", help="output current at mid code, 3u to 30u (10u)")
     size.add_argument("--vdd", default="2.5:3.6", help="supply range, LOW:HIGH in V")
-    size.add_argument("--temp", default="-40:125", help="temperature range, LOW:HIGH in C")
+    size.add_argument("--temp", default="-40:125", help="temperature range, LOW:HIGH in C, inside -40:125 and "
+                                                        "holding 27")
     size.add_argument("--ratio", type=int, default=8, help="units of Q2; N + 1 must be an odd square")
     size.add_argument("--first-cut", action="store_true", help="equations and gm/ID tables only")
+    size.add_argument("--supply-budget", metavar="CURRENT",
+                      help="largest supply current of the design, such as 40u; by default the specification's "
+                           "40 uA at 10 uA, scaled with --current")
+    size.add_argument("--limits", default=check.LIMITS, help="locked specification, for its corners and supply row")
+    size.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     size.add_argument("--out", default="design/sizing.json")
     size.set_defaults(run=_size)
 
@@ -205,15 +269,18 @@ def main(argv=None):
     netlist.add_argument("--out", default="netlist/keel_iref.spice")
     netlist.set_defaults(run=_netlist)
 
-    check = commands.add_parser("check", help="the sizer's check of a sizing file; exit 1 where it does not stand")
-    check.add_argument("sizing", nargs="?", default="design/sizing.json")
-    check.add_argument("--limits", default="signoff/keel_iref.limits.toml", help="locked specification")
-    check.set_defaults(run=_check)
+    judge = commands.add_parser("check", help="the sizer's check of a sizing file; exit 1 where it does not stand")
+    judge.add_argument("sizing", nargs="?", default="design/sizing.json")
+    judge.add_argument("--limits", default=check.LIMITS, help="locked specification")
+    judge.add_argument("--supply-budget", metavar="CURRENT",
+                       help="largest supply current, such as 40u; by default the specification's 40 uA at 10 uA, "
+                            "scaled with the design's target current")
+    judge.set_defaults(run=_check)
 
-    args = parser.parse_args(argv)
+    args = parser.parse_args(join_signed(sys.argv[1:] if argv is None else list(argv)))
     try:
         return args.run(args)
-    except ValueError as error:
+    except (ValueError, OSError, spice.SpiceError, gmid.GmidError) as error:
         print(f"power-keel: {error}", file=sys.stderr)
         return 2
 

@@ -1,8 +1,6 @@
 """k/q, the thermal voltage, and models of our unit devices fitted to the kit in ngspice."""
 
 import math
-import shutil
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -142,13 +140,9 @@ def read_sweep(folder, temps_c=SWEEP_TEMPS_C):
 
 def unit_vbe_model(hbt="hbt_typ", folder=None):
     """Sweep one unit in ngspice and fit VbeModel to it."""
-    own = folder is None
-    folder = Path(tempfile.mkdtemp(prefix="keel_vbe_")) if own else Path(folder)
-    spice.run(unit_sweep_deck(hbt), ["points"], folder)
-    model = fit_vbe(*read_sweep(folder))
-    if own:
-        shutil.rmtree(folder)
-    return model
+    with spice.run_folder("keel_vbe_", folder) as place:
+        spice.run(unit_sweep_deck(hbt), ["points"], place)
+        return fit_vbe(*read_sweep(place))
 
 
 @dataclass(frozen=True)

@@ -1,7 +1,6 @@
 """The equations against ngspice on the schematic keel_core at tt."""
 
 import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -138,13 +137,9 @@ def tilted_netlist(text, length_um):
 
 def simulated_curve(netlist_text, folder=None):
     """benches/core.sp on a keel_core netlist at tt, on the schematic."""
-    own = tempfile.TemporaryDirectory(prefix="keel_core_") if folder is None else None
-    folder = Path(own.name if own else folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "keel_core.spice"
-    netlist.write_text(netlist_text)
-    found = spice.run(spice.bench_deck(BENCH, [netlist]), [*CURRENT_NAMES, "dvbe_slope_uv_per_k"], folder / "run")
-    if own:
-        own.cleanup()
+    with spice.run_folder("keel_core_", folder) as place:
+        netlist = place / "keel_core.spice"
+        netlist.write_text(netlist_text)
+        found = spice.run(spice.bench_deck(BENCH, [netlist]), [*CURRENT_NAMES, "dvbe_slope_uv_per_k"], place / "run")
     return Curve(TEMPS_C, tuple(found[name] for name in CURRENT_NAMES), found["dvbe_slope_uv_per_k"])
 

@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,9 +13,11 @@ from scipy import optimize
 from . import __version__, check, equations, gmid, mismatch, physics, startup
 from .devices import SEGMENT_OHM
 from .layout.tech import KIT
+from .output import write_whole
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "keel_iref.limits.toml"
+# the project's files are read from the working folder, never from beside the package
+LIMITS = Path(check.LIMITS)
+TABLES = "build/gmid"
 
 TEMPS_C = (-40, -15, 10, 27, 35, 60, 85, 110, 125)
 KINDS = tuple(SEGMENT_OHM)
@@ -97,9 +98,22 @@ def parse_range(text):
     return low, high
 
 
+def read_limits(limits=LIMITS):
+    """The locked specification, or a SizerError that names the file."""
+    path = Path(limits)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizerError(f"{path} does not exist; run from the project's folder or give --limits") from None
+    except IsADirectoryError:
+        raise SizerError(f"{path} is a folder; give --limits the locked specification") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path} is not valid TOML ({error})") from None
+
+
 def corner_pairs(limits=LIMITS):
     """Resistor and HBT sections of the locked ss and ff corners, keyed ss and ff, with tt."""
-    data = tomllib.loads(Path(limits).read_text())
+    data = read_limits(limits)
     pairs = {"tt": ("res_typ", "hbt_typ")}
     for corner in data.get("corner", []):
         process = corner.get("process")
@@ -118,6 +132,10 @@ def fit_models(pairs, workers=2):
     """Vbe of one npn13G2 unit and R(T) of each segment kind, at every section the corners use."""
     hbts = sorted({hbt for _, hbt in pairs.values()})
     resistors = sorted({res for res, _ in pairs.values()})
+    for section in hbts:
+        physics.spice.check_section("cornerHBT.lib", section)
+    for section in resistors:
+        physics.spice.check_section("cornerRES.lib", section)
     with ThreadPoolExecutor(workers) as pool:
         vbe = dict(zip(hbts, pool.map(physics.unit_vbe_model, hbts)))
         jobs = [(kind, res) for kind in KINDS for res in resistors]
@@ -181,7 +199,10 @@ def zero_tc_counts(vbe_model, segments, ratio, imbalance, branch_a, temps=TEMPS_
 
     def count1_for(ratio_01):
         at_27 = list(temps).index(27)
-        return optimize.brentq(lambda count: currents(ratio_01, count)[at_27] - branch_a, 1.0, 2000.0, xtol=1e-4)
+        error = lambda count: currents(ratio_01, count)[at_27] - branch_a
+        if not error(1.0) > 0 > error(2000.0):
+            raise SizerError(f"no R1 of 1 to 2000 rppd segments gives a branch current of {1e6 * branch_a:.3g} uA")
+        return optimize.brentq(error, 1.0, 2000.0, xtol=1e-4)
 
     def drift(ratio_01):
         values = currents(ratio_01, count1_for(ratio_01))
@@ -413,15 +434,32 @@ def decoupling(farad=DECOUPLING_F):
 
 # first cut
 
+def check_target(current_a, vdd_v, temp_c):
+    refused = check.target_problems(current_a, vdd_v, temp_c)
+    if refused:
+        raise SizerError("; ".join(refused))
+
+
+def check_tables(tables=TABLES):
+    """Both hv tables at mos_tt, read before any ngspice run."""
+    for device in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        try:
+            gmid.load(device, "mos_tt", tables)
+        except gmid.GmidError as error:
+            raise SizerError(f"{error} (or give --tables the folder of the tables)") from None
+
+
 def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mismatch_pct=MISMATCH_PCT,
-              step_pct=STEP_PCT, models=None, tables="build/gmid", choices=None):
+              step_pct=STEP_PCT, models=None, tables=TABLES, choices=None, limits=LIMITS):
     unknown = set(choices or {}) - set(CHOICES)
     if unknown:
         raise SizerError(f"unknown sizing choices: {', '.join(sorted(unknown))}")
     choices = {**CHOICES, **(choices or {})}
     if (ratio + 1) ** 0.5 % 1 or int(round((ratio + 1) ** 0.5)) % 2 == 0 or ratio < 8:
         raise SizerError(f"N = {ratio}: N + 1 must be an odd square of 9 or more (8, 24, 48)")
-    pairs = corner_pairs()
+    check_target(current_a, vdd_v, temp_c)
+    pairs = corner_pairs(limits)
+    check_tables(tables)
     vbe, segments = models or fit_models(pairs)
     temps = sorted({*TEMPS_C, *temp_c})
     if min(temps) < temp_c[0] or max(temps) > temp_c[1]:
@@ -489,8 +527,11 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
     # start-up from the tables at tt, its release then simulated at every corner and temperature
     starter = startup.size(branch, unit, devices["mirror"]["vsg_v"], tables=tables)
 
-    headroom = vdd_v[0] - devices["mirror"]["vsd_v"] - float(typical.operating_point(temp_c[0])["v"]) \
-        - 2 / devices["mirror"]["cascode_gm_id"]
+    headroom = round(vdd_v[0] - devices["mirror"]["vsd_v"] - float(typical.operating_point(temp_c[0])["v"])
+                     - 2 / devices["mirror"]["cascode_gm_id"], 3)
+    short = check.headroom_problem(headroom, vdd_v[0], "--vdd: the mirror's headroom")
+    if short:
+        raise SizerError(short)
 
     def resistor(mix):
         parts = [{"kind": kind, "segments": count, "ohm": round(count * SEGMENT_OHM[kind], 1)}
@@ -530,25 +571,26 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
             "mirror_sigma_pct": round(100 * mirror_rel, 4),
             "r1_margin": r1_table,
             "r1_least_sigmas": worst["sigmas"],
-            "mirror_headroom_v": round(headroom, 3),
+            "mirror_headroom_v": headroom,
         },
     }
     data["predicted"]["supply_current_ua"] = round(check.supply_ua(data), 3)
-    starter["release_ua"] = release_check(data)
+    starter["release_ua"] = release_check(data, limits=limits)
     return data
 
 
-def release_check(data, workers=4):
+def release_check(data, workers=4, limits=LIMITS):
     """Release of the start-up at every corner and temperature, refused outside its window."""
     from .netlist import iref
 
-    with tempfile.TemporaryDirectory(prefix="keel_startup_") as folder:
-        netlist = Path(folder) / "keel_startup.spice"
-        netlist.write_text("\n".join(iref.startup(data)) + "\n")
-        try:
-            releases = startup.release_over_corners(netlist, data, Path(folder) / "runs", workers=workers)
-        except (startup.StartupError, physics.spice.SpiceError) as error:
-            raise SizerError(f"start-up: {error}") from None
+    corners = startup.corner_libraries(limits)
+    try:
+        with physics.spice.run_folder("keel_startup_") as folder:
+            netlist = folder / "keel_startup.spice"
+            netlist.write_text("\n".join(iref.startup(data)) + "\n")
+            releases = startup.release_over_corners(netlist, data, folder / "runs", corners, workers=workers)
+    except (startup.StartupError, physics.spice.SpiceError) as error:
+        raise SizerError(f"start-up: {error}") from None
     missed = startup.outside(releases, data["startup"]["release_window_ua"])
     if missed:
         low, high = data["startup"]["release_window_ua"]
@@ -558,5 +600,4 @@ def release_check(data, workers=4):
 
 
 def write(data, path):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(data, indent=2) + "\n")
+    write_whole(path, json.dumps(data, indent=2) + "\n")

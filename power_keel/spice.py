@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 from .layout.tech import KIT
@@ -12,6 +13,10 @@ from .layout.tech import KIT
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR = re.compile(r"^\s*(Error\b|.*\bfailed!)")
 PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+SECTION = re.compile(r"^\.LIB\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+# run folders that we make ourselves are removed after the run unless this is set
+KEEP_RUNS = "POWER_KEEL_KEEP_RUNS"
 
 
 class SpiceError(RuntimeError):
@@ -19,13 +24,62 @@ class SpiceError(RuntimeError):
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
+    root = os.environ.get("PDK_ROOT", "").strip()
     if not root:
-        raise SpiceError("PDK_ROOT is not set")
+        raise SpiceError(f"PDK_ROOT is not set or empty; set it to the folder that holds {KIT}")
     path = Path(root) / KIT / "libs.tech" / "ngspice"
     if not (path / ".spiceinit").is_file():
-        raise SpiceError(f"no ngspice set-up of {KIT} under {path}")
+        raise SpiceError(f"no ngspice set-up of {KIT} under {path}; set PDK_ROOT to the folder that holds {KIT}")
     return path
+
+
+def sections(library):
+    """Section names of one of the kit's corner libraries, such as cornerHBT.lib."""
+    path = kit_root() / "models" / library
+    try:
+        return SECTION.findall(path.read_text())
+    except FileNotFoundError:
+        raise SpiceError(f"the kit has no {path}; set PDK_ROOT to the folder that holds {KIT}") from None
+
+
+def check_section(library, section, option=None):
+    """section, or a SpiceError that names the option and the sections there are."""
+    found = sections(library)
+    if section not in found:
+        plain = sorted(name for name in found if not name.endswith(("_mismatch", "_stat")))
+        where = f"{option} {section}" if option else section
+        raise SpiceError(f"{where}: {library} of {KIT} has no section {section}; choose one of {', '.join(plain)}")
+    return section
+
+
+def keep_runs():
+    return os.environ.get(KEEP_RUNS, "").strip() not in ("", "0")
+
+
+@contextmanager
+def run_folder(prefix, folder=None):
+    """The given folder, or a new one of our own in the system's temporary folder.
+
+    Our own folder is removed afterwards unless POWER_KEEL_KEEP_RUNS is set. An
+    error raised inside then says whether its folder was kept.
+    """
+    if folder is not None:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        yield folder
+        return
+    folder = Path(tempfile.mkdtemp(prefix=prefix))
+    keep = keep_runs()
+    try:
+        yield folder
+    except Exception as error:
+        note = (f"run folder {folder} kept" if keep
+                else f"run folder removed; set {KEEP_RUNS}=1 to keep it")
+        error.args = (f"{error} ({note})", *error.args[1:])
+        raise
+    finally:
+        if not keep:
+            shutil.rmtree(folder, ignore_errors=True)
 
 
 def run(deck, names, folder=None, seed=None):
@@ -35,9 +89,11 @@ def run(deck, names, folder=None, seed=None):
     figure, a figure printed twice or a failed run raises SpiceError.
     """
     setup = kit_root()
-    own = folder is None
-    folder = Path(tempfile.mkdtemp(prefix="keel_spice_")) if own else Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    with run_folder("keel_spice_", folder) as place:
+        return _run(setup, deck, names, place, seed)
+
+
+def _run(setup, deck, names, folder, seed):
     shutil.copy(setup / ".spiceinit", folder / ".spiceinit")
     if seed is not None:
         # agauss draws while the deck is read; a 'set rndseed' in .spiceinit did not
@@ -69,8 +125,6 @@ def run(deck, names, folder=None, seed=None):
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"ngspice printed no {', '.join(missing)} in {folder}")
-    if own:
-        shutil.rmtree(folder)
     return found
 
 

@@ -20,8 +20,7 @@ from .devices import SEGMENT_OHM
 
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "keel_iref.limits.toml"
+LIMITS = Path("signoff/keel_iref.limits.toml")
 
 # release window, in parts of the branch current at 27 C; the target is its geometric middle
 RELEASE_WINDOW = (0.2, 0.75)

@@ -23,8 +23,14 @@ def case_copy(sizing_copy):
 
 
 def run_check(path, limits=LIMITS, capsys=None):
+    """Exit status and printed lines: the verdict on stdout, or an unreadable input on stderr alone."""
     status = cli.main(["check", str(path), "--limits", str(limits)])
-    return status, capsys.readouterr().out.splitlines()
+    captured = capsys.readouterr()
+    if status == 2:
+        assert not captured.out, captured.out
+        return status, captured.err.splitlines()
+    assert not captured.err, captured.err
+    return status, captured.out.splitlines()
 
 
 def ratio(value):
@@ -92,9 +98,9 @@ PAST = [
     (lambda data: data["output"].update(trim_fingers=[1, 2, 4, 8, 17]), "must be exactly 1, 2, 4, 8 and 16"),
     (lambda data: data["output"].update(trim_fingers=[16, 8, 4, 2, 1]), "must be exactly 1, 2, 4, 8 and 16"),
     (lambda data: data["output"].update(mid_code=15), "output.mid_code = 15: mid code must be 16"),
-    (supply(SUPPLY_MAX + 0.01), f"over the locked limit of {SUPPLY_MAX:g} uA"),
+    (supply(SUPPLY_MAX + 0.01), f"over the budget of {SUPPLY_MAX:g} uA (row supply_current, "),
     (lambda data: data["predicted"].update(supply_current_ua=SUPPLY_MAX + 0.01),
-     f"over the locked limit of {SUPPLY_MAX:g} uA"),
+     f"over the budget of {SUPPLY_MAX:g} uA (row supply_current, "),
 ]
 
 INSIDE = [
@@ -139,7 +145,7 @@ def test_every_problem_has_its_own_line(case_copy, capsys):
 def test_missing_file(tmp_path, capsys):
     status, lines = run_check(tmp_path / "none.json", capsys=capsys)
     assert status == 2
-    assert lines == [f"sizing: {tmp_path / 'none.json'} does not exist"]
+    assert lines == [f"power-keel: sizing: {tmp_path / 'none.json'} does not exist"]
 
 
 def test_file_that_is_not_json(tmp_path, capsys):
@@ -152,7 +158,7 @@ def test_file_that_is_not_json(tmp_path, capsys):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data["mirror"].pop("a_fingers"), "'mirror.a_fingers' is missing"),
-    (lambda data: data.pop("output"), "'output.fixed_fingers' is missing"),
+    (lambda data: data.pop("output"), "'output' is missing"),
     (lambda data: data["core"].pop("N"), "'core.N' is missing"),
     (lambda data: data["predicted"].pop("supply_current_ua"), "'predicted.supply_current_ua' is missing"),
     (lambda data: data["mirror"].update(b_fingers="39"), "mirror.b_fingers must be a whole number"),
@@ -198,4 +204,4 @@ def test_command_exit_codes(case_copy, tmp_path):
 
     missing = command(str(tmp_path / "none.json"))
     assert missing.returncode == 2
-    assert "does not exist" in missing.stdout
+    assert "does not exist" in missing.stderr and not missing.stdout

@@ -34,6 +34,8 @@ TEXTS = ("Metal1.text", "Metal2.text", "Metal3.text", "Metal4.text")
 
 NPN = "npn13G2"
 RESISTORS = "resistors"
+# groups whose centroids must meet, where none are named
+PAIRS = (("QA", "QB"), ("A", "QB"))
 
 
 class LayoutCheckError(RuntimeError):
@@ -409,7 +411,15 @@ def _ring_failures(family, ring, ground):
     return []
 
 
-def check(path, pair=("QA", "QB"), ground="VSS", cellname=None, tolerance=CENTROID_TOLERANCE_UM):
+def default_pair(groups):
+    """QA and QB as in keel_bjt, or A and QB as in keel_core, whose Q1 sits on A."""
+    for pair in PAIRS:
+        if all(name in groups for name in pair):
+            return pair
+    return PAIRS[0]
+
+
+def check(path, pair=None, ground="VSS", cellname=None, tolerance=CENTROID_TOLERANCE_UM):
     layout, top = _open(path, cellname)
     shapes = Shapes(layout, top, _layer_indexes(layout, top, path))
     units, npn_bodies = find_units(shapes)
@@ -417,8 +427,10 @@ def check(path, pair=("QA", "QB"), ground="VSS", cellname=None, tolerance=CENTRO
     if not units and not segments:
         raise LayoutCheckError(f"{path}: cell {top.name} has no npn13G2 and no resistor segment")
 
-    report = Report(cell=top.name, units=units, groups=group_units(units), segments=segments,
-                    chains=chain_segments(segments), pair=tuple(pair))
+    groups = group_units(units)
+    pair = tuple(pair) if pair else default_pair(groups)
+    report = Report(cell=top.name, units=units, groups=groups, segments=segments,
+                    chains=chain_segments(segments), pair=pair)
     if units:
         report.rings[NPN] = find_ring(shapes, npn_bodies, ground)
         report.failures += _ring_failures(NPN, report.rings[NPN], ground)

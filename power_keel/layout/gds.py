@@ -7,6 +7,7 @@
 import klayout.db as kdb
 from laygo2.object.physical import Text
 
+from ..output import write_whole
 from .tech import DBU_UM, LAYERS
 
 TRANSFORMS = {
@@ -84,11 +85,16 @@ class GdsWriter:
         return top
 
     def write(self, path):
-        self.layout.write(str(path))
+        write_whole(path, lambda name: self.layout.write(str(name)))
+
+
+def render(design, cellname=None):
+    writer = GdsWriter()
+    writer.add_design(design, cellname)
+    return writer
 
 
 def write_design(design, path, cellname=None):
-    writer = GdsWriter()
-    writer.add_design(design, cellname)
+    writer = render(design, cellname)
     writer.write(path)
     return writer

@@ -41,7 +41,7 @@ CI runs .ci/run, which calls both in a virtual environment of its own and prints
 | `make fault-patches` | writes tests/faults/unit_ratio.patch and halved_ptat.patch from the current design/sizing.json |
 | `make gmid` | the gm/ID tables in build/gmid (also part of `make`) |
 
-`power-keel bjt` writes build/gds/keel_bjt.gds and netlist/keel_bjt.spice on its own, and `power-keel core` writes keel_res and keel_core. `power-keel resistors --sizing FILE --cell NAME` writes one resistor block of another sizing under a name of its own. A ratio N of 1 is laid out as a pair of units inside the dummy ring, with a warning, so that a planted fault can still reach simulation. Any other N must make N + 1 an odd square (9, 25, ...). `power-keel netlist` writes the schematic of the whole macro, netlist/keel_iref.spice.
+`power-keel bjt` writes build/gds/keel_bjt.gds and netlist/keel_bjt.spice on its own, and `power-keel core` writes keel_res and keel_core. Every command checks its inputs and its output paths before it writes anything, and writes each file under a temporary name in the same folder before renaming it, so a command that fails leaves its earlier outputs as they were. `power-keel resistors --sizing FILE --cell NAME` writes one resistor block of another sizing under a name of its own, into build/gds/NAME.gds and build/netlist/NAME.spice unless `--gds` and `--spice` name other files. A ratio N of 1 is laid out as a pair of units inside the dummy ring, with a warning, so that a planted fault can still reach simulation. Any other N must make N + 1 an odd square (9, 25, ...). `power-keel netlist` writes the schematic of the whole macro, netlist/keel_iref.spice.
 
 | Subcell of keel_iref | Contents |
 |---|---|
@@ -59,17 +59,19 @@ The gate line G also carries the decoupling capacitor to VDD.
 An RC extraction shows neither a missing guard ring nor a moved unit, so `power-keel layout-check build/gds/keel_bjt.gds` reads the GDS for both, and `make` runs it before sign-off. It finds every npn13G2 from its emitter window inside TRANS and groups the units by the Metal1 nets of their collector and base contacts, named by the labels on the metal text layers. It then looks for a loop of p+ tap (Activ with pSD) that encloses every unit with no gap and whose contacts sit on VSS. It fails when the ring is missing, open or on another net, or when the centroids of QA and QB lie more than 0.5 um apart. A correctly drawn array meets to within the 5 nm grid, while one unit of Q2 moved by one pitch (7.6 um) already moves the centroid of Q2 by 0.95 um. Exit status 0 is a pass, 1 a failed check and 2 an input that can't be read.
 
 ```
-layout check of keel_bjt: 25 npn13G2 units
-guard ring: closed, encloses 25 of 25 units, on VSS
-group        units        x um        y um
-QA               1      15.200      19.200
-QB               8      15.200      19.200
-VSS             16      15.200      19.200
+layout check of keel_bjt: 25 npn13G2 units, 0 resistor segments
+guard ring of the npn13G2: closed, encloses 25 of 25, on VSS
+npn group      units        x um        y um
+QA                 1      15.200      19.200   1 npn13G2
+QB                 8      15.200      19.200   8 npn13G2
+VSS               16      15.200      19.200   16 npn13G2
 centroid offset QA to QB: 0.000 um (limit 0.5 um)
 LAYOUT CHECK PASS
 ```
 
 On keel_res and keel_core the check also finds every resistor segment, follows each series chain through its unlabelled inner nets, and fails when the centroids of the chains lie more than 0.5 um apart or when the resistors have no closed ring of their own.
+
+The pair whose centroids must meet is QA and QB, or A and QB in a cell without QA. In keel_core, Q1 sits on the port A, so `power-keel layout-check build/gds/keel_core.gds` checks A against QB without further options. `--pair NET NET` names another pair.
 
 Two planted faults in tests/faults/ show that it catches both. missing_guard_ring draws keel_bjt without its ring, and broken_centroid swaps Q1 with the unit of Q2 above it, which keeps LVS clean. `signoff run` plants each in a copy of the project and expects the check to fail with its message.
 
@@ -110,7 +112,7 @@ design/sizing.json is the design decision, and every netlist and layout is built
 
 ### First cut
 
-`power-keel size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125` takes about 3 s. It goes in this order:
+`power-keel size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125` takes about 3 s. It reads signoff/keel_iref.limits.toml and the gm/ID tables in build/gmid from the working folder, so it is run from the project's folder, or with `--limits FILE` and `--tables FOLDER`. It goes in this order:
 
 1. N is the smallest count with N + 1 an odd square, so Q1 sits in the centre of the array.
 2. One npn13G2 unit and one segment of each resistor kind are simulated at the resistor and HBT sections of the locked tt, ss and ff corners, and fitted as in the Equations section. The corner pairing is read from the locked limits file.
@@ -121,6 +123,19 @@ design/sizing.json is the design decision, and every netlist and layout is built
 7. The amplifier's pair, sinks and loads are grown, the largest share first, until the input offset (from the kit's Pelgrom coefficients) fits the margin that the imbalance gives at 0.5 uA over four sigma, with a quarter held back.
 8. The gate line gets a cap_cmim to VDD, 2 pF in the first cut. The area capacitance is read from the kit's cornerCAP.lib. `make size` sizes it after the corner search (see Gate-line capacitor).
 9. The start-up is sized from the gm/ID tables, and its release is then swept in ngspice at every corner and temperature (see Start-up). These 18 DC sweeps take about 1 s on four workers.
+
+The sizer refuses a target that it cannot size for, with the option that is out of range, before it starts ngspice. Values that begin with a minus sign may follow their option (`--temp -40:125`) or be joined to it (`--temp=-40:125`).
+
+| Option | Accepted values |
+|---|---|
+| `--current` | 3 to 30 uA. First cuts from 3 to 30 uA met their targets, while 2.8 uA missed the margin of V(A) over V(B) and 35 uA did not settle its trim. |
+| `--vdd` | a rising range above 0 V whose low end leaves the mirror and its cascode headroom above V(A) at the lowest temperature (`mirror_headroom_v`, 1.136 V at 2.5 V for the 10 uA first cut) |
+| `--temp` | a rising range inside -40 to 125 C, over which the npn13G2 unit is fitted, that holds 27 C |
+| `--supply-budget` | the largest supply current of the design, such as 40u |
+
+Every branch of keel_iref is a copy of the unit current, so the supply scales with the output. Without `--supply-budget` the budget is therefore the specification's 40 uA at 10 uA, scaled with `--current` (80 uA for 20 uA). When the first cut fails its own check against that budget, or against any other limit of `power-keel check`, it says so in a warning and writes the file all the same.
+
+The ngspice runs of the tool go into folders named keel_spice_*, keel_vbe_* and keel_startup_* in the system's temporary folder, which are removed after the run. With POWER_KEEL_KEEP_RUNS=1 in the environment they are kept, and the message of a failed run names its folder.
 
 ### Corner search
 
@@ -142,7 +157,7 @@ The committed file comes from one `make size` run with the decoupling sizing, in
 | Least V(A) - V(B) over its sigma, every corner and temperature | 6.02 (ff, -40 C) | at least 4 |
 | Gate-line capacitor | 3.994 pF | 4.002 pF from the kit model at 1 MHz, tests/test_sizer.py |
 
-`power-keel check design/sizing.json` rejects a design that the tool cannot stand behind, with one line for each problem. It is not part of the build, so a planted fault still reaches the simulation.
+`power-keel check design/sizing.json` rejects a design that the tool cannot stand behind, with one line for each problem and exit status 1. It judges the target and the mirror's headroom as the sizer does, and refuses every field that a generator would refuse. A file that it cannot read or judge ends in one line on stderr and exit status 2, as in the other commands. The supply is judged against `--supply-budget` or, without it, against the specification's 40 uA scaled with the design's target current. The check is not part of the build, so a planted fault still reaches the simulation.
 
 ## gm/ID tables
 
