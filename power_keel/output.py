@@ -21,8 +21,6 @@ def check_file(option, path):
     path = Path(path)
     if path.is_dir():
         raise OutputError(f"{option} {path} is a folder; give the name of a file")
-    if path.name in ("", ".", ".."):
-        raise OutputError(f"{option} {path} names no file")
     existing = _nearest_existing(path.parent)
     if not existing.is_dir():
         raise OutputError(f"{option} {path}: {existing} is a file, not a folder; give a path in a folder")

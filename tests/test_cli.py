@@ -305,6 +305,41 @@ def test_unknown_corner_section(capsys, option, library):
     assert "_typ" in err and "_mismatch" not in err
 
 
+def test_corner_library_missing_from_the_kit(capsys, monkeypatch, tmp_path):
+    setup = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    setup.mkdir(parents=True)
+    (setup / ".spiceinit").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    err = refused(capsys, "physics")
+    assert f"the kit has no {setup / 'models' / 'cornerHBT.lib'}; set PDK_ROOT" in err
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("folder", "is a folder; give --limits the locked specification"),
+    ("garbled", "is not valid TOML"),
+])
+def test_unreadable_limits_before_any_run(capsys, no_kit, tmp_path, kind, message):
+    limits = tmp_path / "limits.toml"
+    if kind == "folder":
+        limits.mkdir()
+    else:
+        limits.write_text("[[corner]\nname = tt\n")
+    err = refused(capsys, "size", "--first-cut", "--limits", limits, "--out", tmp_path / "cut.json")
+    assert f"{limits} {message}" in err
+
+
+def test_check_limits_that_are_a_folder(capsys, tmp_path):
+    err = refused(capsys, "check", CASE, "--limits", tmp_path)
+    assert f"--limits {tmp_path} is a folder" in err
+
+
+def test_garbled_tables_before_any_run(capsys, no_kit, tmp_path):
+    (tmp_path / "sg13_hv_nmos_mos_tt.npz").write_text("not a table")
+    err = refused(capsys, "size", "--first-cut", "--tables", tmp_path, "--limits", LIMITS,
+                  "--out", tmp_path / "cut.json")
+    assert "sg13_hv_nmos_mos_tt.npz is garbled" in err and "--tables" in err
+
+
 def test_missing_tables_before_any_run(capsys, no_kit, tmp_path):
     err = refused(capsys, "size", "--first-cut", "--tables", tmp_path / "none", "--limits", LIMITS,
                   "--out", tmp_path / "cut.json")
@@ -314,8 +349,15 @@ def test_missing_tables_before_any_run(capsys, no_kit, tmp_path):
 def test_garbled_supply_budget(capsys, tmp_path):
     err = refused(capsys, "check", CASE, "--supply-budget", "forty")
     assert "--supply-budget: 'forty' is not a number" in err
-    err = refused(capsys, "check", CASE, "--supply-budget", "0")
-    assert "--supply-budget must be above 0 uA" in err
+    for value in ("0", "-40u"):
+        err = refused(capsys, "check", CASE, "--supply-budget", value)
+        assert "--supply-budget must be above 0 uA" in err
+
+
+@pytest.mark.parametrize("option", ["--current", "--vdd", "--temp"])
+def test_garbled_target_names_its_option(capsys, no_kit, tmp_path, option):
+    err = refused(capsys, "size", "--first-cut", option, "ten", "--out", tmp_path / "cut.json")
+    assert err.startswith(f"power-keel: {option}: ")
 
 
 # the target, checked before ngspice starts
@@ -343,10 +385,11 @@ def test_impossible_temperature_range_is_named(capsys, no_kit, tmp_path, value, 
     assert message in err
 
 
-def test_current_beyond_the_segment_count_is_named(sizer_models):
+@pytest.mark.parametrize("branch", [0.02e-6, 1e-3])
+def test_current_beyond_the_segment_count_is_named(sizer_models, branch):
     vbe, segments = sizer_models
     with pytest.raises(sizer.SizerError, match="no R1 of 1 to 2000 rppd segments"):
-        sizer.zero_tc_counts(vbe["hbt_typ"], segments, 8, 0.05, 0.02e-6)
+        sizer.zero_tc_counts(vbe["hbt_typ"], segments, 8, 0.05, branch)
 
 
 # the project's files from the working folder
@@ -421,6 +464,12 @@ def test_failed_run_is_kept_on_request(temporary, monkeypatch, value):
 def test_failed_unit_sweep_leaves_no_folder(temporary):
     with pytest.raises(spice.SpiceError, match="run folder removed"):
         physics.unit_vbe_model("nokit")
+    assert list(temporary.iterdir()) == []
+
+
+def test_unit_sweep_without_the_kit_leaves_no_folder(temporary, no_kit):
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
+        physics.unit_vbe_model()
     assert list(temporary.iterdir()) == []
 
 
