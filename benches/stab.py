@@ -1,6 +1,5 @@
 """keel_iref stab bench: phase margin of the amplifier loop, broken at G in a copy of the netlist."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -14,13 +13,8 @@ FIGURES = ["phase_margin_deg", "loop_gain_db", "unity_gain_hz", "va_v"]
 
 def main():
     try:
-        netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"stab: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    except ValueError as error:
+        netlist, header, folder, vdd, temp = spice.signoff_inputs()
+    except spice.SpiceError as error:
         print(f"stab: {error}", file=sys.stderr)
         return 2
 

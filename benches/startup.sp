@@ -42,6 +42,8 @@ let slow_settle_us = 0
 let settle_us = 0
 let from_us = 0
 let to_us = 0
+let ramp_vce_max_v = 0
+let peak_v = 0
 
 * settled state, the band's centre
 op
@@ -61,6 +63,7 @@ let from_us = 3
 let to_us = 33
 .include settle.ctl
 let zero_settle_us = unsettled_us
+.include ramp.ctl
 
 * fast ramp
 alterparam hold_v = 0
@@ -71,6 +74,7 @@ let from_us = 1
 let to_us = 31
 .include settle.ctl
 let fast_settle_us = unsettled_us
+.include ramp.ctl
 
 * slow ramp
 * The longest step is 100 ns, because with 500 ns or 1 us the slow ramp
@@ -83,6 +87,7 @@ let from_us = 1000
 let to_us = 1030
 .include settle.ctl
 let slow_settle_us = unsettled_us
+.include ramp.ctl
 
 let settle_us = fast_settle_us
 print settle_us
@@ -92,6 +97,7 @@ print zero_settle_us
 print pull_na
 print target_ua
 print va_v
+print ramp_vce_max_v
 .endc
 
 .end

@@ -167,20 +167,23 @@ cases of the second review.
 |     |              |                      |          | startupcell    |                                              |
 |     |              |                      |          | benches.       |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| V1  | Device       | The trim inverters'  | medium   | L of at least  | pending plan:review:V1: the bench, its rows  |
-|     | voltages at  | NMOS (L = 0.5 um)    |          | 0.6 um; a      | and the longer inverters                     |
-|     | 3.6 V        | see 3.6 V on the     |          | command bench  |                                              |
-|     |              | gate, rated from L = |          | holds device   |                                              |
-|     |              | 0.6 um.              |          | voltages at    |                                              |
-|     |              |                      |          | 3.6 V.         |                                              |
+| V1  | Device       | The trim inverters'  | medium   | L of at least  | tests/test_voltages.py:                      |
+|     | voltages at  | NMOS (L = 0.5 um)    |          | 0.6 um; a      | test_short_inverters_fail_short_gate         |
+|     | 3.6 V        | see 3.6 V on the     |          | command bench  | test_committed_design_has_no_short_gate      |
+|     |              | gate, rated from L = |          | holds device   | test_npn_vce_is_v_a_printed_by_ngspice       |
+|     |              | 0.6 um.              |          | voltages at    | run bench devices (benches/devices.py)       |
+|     |              |                      |          | 3.6 V.         | row npn_vce                                  |
+|     |              |                      |          |                | row npn_veb_reverse                          |
+|     |              |                      |          |                | row short_gate                               |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T1  | Own rows     | An own row of        | high     | The locked     | row psrr_guard                               |
 |     | before the   | keel_iref fails as a |          | list names the | row line_guard                               |
 |     | layout       | whole without a      |          | own rows until | row trim_step_min                            |
 |     |              | layout and could     |          | the layout;    | row trim_step_max                            |
-|     |              | have no pending row. |          | their          | pending plan:review:T1: the device-voltage   |
-|     |              |                      |          | /schematic     | rows and ramp_vce                            |
-|     |              |                      |          | items gate.    |                                              |
+|     |              | have no pending row. |          | their          | row npn_vce                                  |
+|     |              |                      |          | /schematic     | row npn_veb_reverse                          |
+|     |              |                      |          | items gate.    | row short_gate                               |
+|     |              |                      |          |                | row ramp_vce                                 |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T2  | Wiring       | A patch of the       | high     | The macro      | fault gate_cap_to_vss                        |
 |     | faults on    | netlist generator    |          | issue extends  | fault pair_bulk_on_vdd                       |
@@ -203,10 +206,10 @@ cases of the second review.
 |     |              | on 2.                |          | run, 10 for    |                                              |
 |     |              |                      |          | the tests.     |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| T5  | Start-up     | V(B) includes the    | medium   | The ramp row   | pending plan:review:T5: ramp_vce is not      |
-|     | voltage node | drop on R0, so a     |          | holds V(A) and | built                                        |
-|     |              | harmless overshoot   |          | V(QB).         |                                              |
-|     |              | takes it over 1.0 V  |          |                |                                              |
+| T5  | Start-up     | V(B) includes the    | medium   | The ramp row   | row ramp_vce                                 |
+|     | voltage node | drop on R0, so a     |          | holds V(A) and | run bench startup (benches/ramp.ctl)         |
+|     |              | harmless overshoot   |          | V(QB).         | pending plan:review:L5: QB is labelled in    |
+|     |              | takes it over 1.0 V  |          |                | the top cell with the macro layout           |
 |     |              | at -40 C.            |          |                |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | S1  | Band of the  | A band centred on    | high     | Fixed: the     | tests/test_settle.py:                        |

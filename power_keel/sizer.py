@@ -52,7 +52,10 @@ SATURATION_MARGIN_V = 0.2
 TAIL_UNITS = 0.4
 # trim switches and the TRIM inverters carry at most 16 LSB; their size is not critical
 SWITCH = {"w_um": 1.0, "l_um": 0.5}
-INVERTER = {"p_w_um": 1.0, "n_w_um": 0.5, "l_um": 0.5}
+INVERTER = {"p_w_um": 1.0, "p_l_um": 0.5, "n_w_um": 0.5, "n_l_um": 0.6}
+# the hv gate is rated for 3.3 V only from these lengths up (SG13G2 Process
+# Specification, section 2.4); 3.6 V across a device of rated length is allowed
+RATED_L_UM = {"nmos": 0.6, "pmos": 0.5}
 # first-cut decoupling of the gate line to VDD; the corner search's trials keep it,
 # and power_keel.decoupling sizes it with the psrr bench and the stab probe after
 DECOUPLING_F = 2e-12
@@ -575,8 +578,22 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
         },
     }
     data["predicted"]["supply_current_ua"] = round(check.supply_ua(data), 3)
+    full_supply_gates(data)
     starter["release_ua"] = release_check(data, limits=limits)
     return data
+
+
+def full_supply_gates(data):
+    """Refuse a design whose devices with the whole supply on a gate are shorter than their rated length."""
+    devices = [("inverter NMOS", "nmos", data["inverter"]["n_l_um"]),
+               ("inverter PMOS", "pmos", data["inverter"]["p_l_um"]),
+               ("trim switch", "pmos", data["switch"]["l_um"]),
+               ("start-up pull device", "nmos", data["startup"]["pull"]["l_um"]),
+               ("start-up sink", "nmos", data["startup"]["sink"]["l_um"])]
+    short = [f"{name} (L = {length:g} um, rated from {RATED_L_UM[kind]:g} um)" for name, kind, length in devices
+             if length < RATED_L_UM[kind] - 1e-9]
+    if short:
+        raise SizerError("the whole supply reaches the gate of the " + ", ".join(short))
 
 
 def release_check(data, workers=4, limits=LIMITS):

@@ -77,7 +77,7 @@ MACRO = {
     "bias": {"fingers": "count", "vcn_diode": {"w_um": "um", "l_um": "um", "stack": "count"},
              "vcp_diode": {"w_um": "um", "l_um": "um", "stack": "count"}},
     "switch": {"w_um": "um", "l_um": "um"},
-    "inverter": {"p_w_um": "um", "n_w_um": "um", "l_um": "um"},
+    "inverter": {"p_w_um": "um", "p_l_um": "um", "n_w_um": "um", "n_l_um": "um"},
     "decoupling": {"kind": "cap_cmim", "w_um": "um", "l_um": "um"},
     "startup": {"sense_fingers": "count", "diode": {"w_um": "um", "l_um": "um"}, "sink": {"w_um": "um", "l_um": "um"},
                 "resistor": {"kind": "rppd", "segments": "count"},

@@ -166,3 +166,15 @@ def bench_deck(bench, includes, libs=(("cornerRES.lib", "res_typ"), ("cornerHBT.
     head = [f".lib {name} {section}" for name, section in libs]
     head += [f".include {Path(path).resolve()}" for path in includes]
     return "\n".join([title, OPTIONS, *head, body])
+
+
+def signoff_inputs():
+    """Netlist, model header, run folder, supply and temperature that signoff gives a command bench."""
+    try:
+        netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
+        folder = os.environ["SIGNOFF_DIR"]
+        return netlist, header, folder, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise SpiceError(f"{missing.args[0]} is not set") from None
+    except ValueError as error:
+        raise SpiceError(str(error)) from None

@@ -309,3 +309,25 @@ def test_equal_copies_leave_no_margin(tmp_path):
     print(f"least V(A) - V(B) with equal copies: {simulated:.4f} mV")
     assert abs(simulated) < 0.05
 
+
+
+# devices with the whole supply on a gate
+
+@pytest.mark.parametrize("part, key, length, refused", [
+    ("inverter", "n_l_um", 0.59, True), ("inverter", "n_l_um", 0.6, False),
+    ("inverter", "p_l_um", 0.49, True), ("switch", "l_um", 0.5, False),
+])
+def test_full_supply_gates_at_their_rated_length(part, key, length, refused):
+    data = json.loads(json.dumps(DESIGN))
+    data[part][key] = length
+    if refused:
+        with pytest.raises(sizer.SizerError, match=f"L = {length:g} um"):
+            sizer.full_supply_gates(data)
+    else:
+        sizer.full_supply_gates(data)
+
+
+def test_committed_inverters_and_start_up_keep_their_rated_length():
+    sizer.full_supply_gates(DESIGN)
+    assert DESIGN["inverter"]["n_l_um"] >= sizer.RATED_L_UM["nmos"]
+    assert DESIGN["startup"]["pull"]["l_um"] >= sizer.RATED_L_UM["nmos"]

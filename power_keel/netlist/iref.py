@@ -90,8 +90,8 @@ def trim(data):
     lines = [f".subckt keel_trim VDD VSS OUT {bits} {inputs}"]
     for bit in range(BITS):
         lines += [
-            _mos(f"MIP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDD", "VDD", PMOS, inverter["p_w_um"], inverter["l_um"]),
-            _mos(f"MIN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", NMOS, inverter["n_w_um"], inverter["l_um"]),
+            _mos(f"MIP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VDD", "VDD", PMOS, inverter["p_w_um"], inverter["p_l_um"]),
+            _mos(f"MIN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", NMOS, inverter["n_w_um"], inverter["n_l_um"]),
             _mos(f"MSO{bit}", "OUT", f"TRIMB{bit}", f"T{bit}", "VDD", PMOS, switch["w_um"], switch["l_um"]),
             _mos(f"MSD{bit}", "VSS", f"TRIM{bit}", f"T{bit}", "VDD", PMOS, switch["w_um"], switch["l_um"]),
         ]

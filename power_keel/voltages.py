@@ -1,0 +1,168 @@
+"""Voltages across the devices of keel_iref at an operating point, against the kit's ratings."""
+
+import math
+import re
+from pathlib import Path
+
+from . import spice, stab
+from .netlist import iref
+
+TOP = "keel_iref"
+
+# SG13G2 Process Specification, sections 2.4 and 2.5: the hv gate is rated for 3.3 V
+# from these lengths up
+RATED_L_UM = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
+NPN = {"npn13g2"}
+PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "ptap1", "ntap1"}
+CODES = (0, 31)
+FIGURES = ("npn_vce_max_v", "npn_veb_reverse_max_v", "short_gate_max_v")
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+LENGTH = re.compile(r"^l=([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)$", re.IGNORECASE)
+
+
+class VoltageError(RuntimeError):
+    pass
+
+
+# the netlist
+
+def devices(text, top=TOP):
+    """Ports of top and its flat elements, our own subcircuits expanded."""
+    try:
+        return stab.flatten(text, top)
+    except stab.LoopError as error:
+        raise VoltageError(str(error)) from None
+
+
+def length_um(item):
+    for token in item.rest[1:]:
+        match = LENGTH.match(token)
+        if match:
+            return float(match.group(1)) * SCALE[match.group(2).lower()] * 1e6
+    raise VoltageError(f"{item.name} gives no length l=")
+
+
+def deck_node(node, ports):
+    """ngspice's name of a flat node of top when top is instantiated as Xdut on the bench's nets."""
+    if node == "0":
+        return "0"
+    if node.lower() in ports:
+        return ports[node.lower()]
+    return f"xdut.{node.lower()}"
+
+
+# the operating point
+
+def bench_nets(ports):
+    nets = {"vdd": "vdd", "vss": "0", "out": "out"}
+    nets.update({f"trim{bit}": f"trim{bit}" for bit in range(iref.BITS)})
+    unknown = [port for port in ports if port.lower() not in nets]
+    if unknown:
+        raise VoltageError(f"{TOP} has ports the bench does not know: {' '.join(unknown)}")
+    return {port.lower(): nets[port.lower()] for port in ports}
+
+
+def deck(netlist, ports, nodes, code, vdd, temp=None, includes=()):
+    """One operating point at code that prints the voltage of every node as n0, n1 and so on."""
+    nets = bench_nets(ports)
+    levels = iref.trim_levels(code, vdd)
+    lines = [f"keel_iref device voltages at {vdd} V, code {code}", spice.OPTIONS]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    lines += [f".include {Path(netlist).resolve()}",
+              f"Vdd vdd 0 {vdd}",
+              "Vout out 0 1.0",
+              *(f"Vtrim{bit} trim{bit} 0 {level}" for bit, level in enumerate(levels)),
+              f"Xdut {' '.join(nets[port.lower()] for port in ports)} {TOP}",
+              ".control", "set num_threads=1", "op"]
+    for index, node in enumerate(nodes):
+        name = deck_node(node, nets)
+        lines.append(f"let n{index} = {'0' if name == '0' else f'v({name})'}")
+        lines.append(f"print n{index}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(netlist, folder, code, vdd, temp=None, includes=()):
+    """Voltage of every node of the flat netlist, by its flat name."""
+    ports, elements = devices(Path(netlist).read_text())
+    nodes = sorted({node for item in elements for node in item.nodes})
+    found = spice.run(deck(netlist, ports, nodes, code, vdd, temp, includes),
+                      [f"n{index}" for index in range(len(nodes))], folder)
+    return {node: found[f"n{index}"] for index, node in enumerate(nodes)}
+
+
+# the walk
+
+def walk(elements, voltages):
+    """The largest Vce and reverse Veb of any npn13G2 and gate voltage of any short hv MOS, with the device."""
+    def volt(item, node):
+        if node == "0":
+            return 0.0
+        value = voltages.get(node)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise VoltageError(f"node {node} of {item.name} has no voltage in the operating point")
+        return float(value)
+
+    worst = {name: (None, None) for name in FIGURES}
+
+    def keep(name, value, device):
+        if worst[name][0] is None or value > worst[name][0]:
+            worst[name] = (value, device)
+
+    npn = mos = 0
+    for item in elements:
+        if item.kind in "RC":
+            continue
+        model = item.model.lower()
+        if item.kind != "X" or not model:
+            raise VoltageError(f"{item.name} is a device kind the walk does not know")
+        if model in NPN:
+            if len(item.nodes) != 4:
+                raise VoltageError(f"{item.name} has {len(item.nodes)} nodes, npn13G2 has four")
+            collector, base, emitter = (volt(item, node) for node in item.nodes[:3])
+            keep("npn_vce_max_v", collector - emitter, item.name)
+            # a forward-biased junction has no reverse voltage
+            keep("npn_veb_reverse_max_v", max(0.0, emitter - base), item.name)
+            npn += 1
+        elif model in RATED_L_UM:
+            if len(item.nodes) != 4:
+                raise VoltageError(f"{item.name} has {len(item.nodes)} nodes, {model} has four")
+            drain, gate, source = (volt(item, node) for node in item.nodes[:3])
+            if length_um(item) < RATED_L_UM[model] - 1e-9:
+                keep("short_gate_max_v", max(abs(gate - source), abs(gate - drain)), item.name)
+            mos += 1
+        elif model not in PASSIVE:
+            raise VoltageError(f"{item.name} is a {item.model}, a device kind the walk does not know")
+    if not npn:
+        raise VoltageError("the walk found no npn13G2")
+    if not mos:
+        raise VoltageError("the walk found no hv MOS")
+    if worst["short_gate_max_v"][0] is None:
+        worst["short_gate_max_v"] = (0.0, "none")
+    return worst
+
+
+def combine(results):
+    """The worst of each figure over several walks, each given as (label, walk)."""
+    if not results:
+        raise VoltageError("no operating point was walked")
+    worst = {}
+    for label, found in results:
+        for name in FIGURES:
+            value, device = found[name]
+            if name not in worst or value > worst[name][0]:
+                worst[name] = (value, f"{device} at {label}")
+    return worst
+
+
+def check(netlist, folder, vdd, temp=None, includes=(), codes=CODES):
+    """Walk the operating points of every code and return the worst of each figure."""
+    _, elements = devices(Path(netlist).read_text())
+    results = []
+    for code in codes:
+        voltages = operating_point(netlist, Path(folder) / f"code{code}", code, vdd, temp, includes)
+        results.append((f"code {code}", walk(elements, voltages)))
+    return combine(results)

@@ -141,7 +141,7 @@ The ngspice runs of the tool go into folders named keel_spice_*, keel_vbe_* and 
 
 `make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over four choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22). Each trial keeps the first cut's capacitor on the gate line, which the decoupling sizing below replaces. Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
 
-The committed file comes from one `make size` run with the decoupling sizing, in which trial 9 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the two searches before it. The run took 262 s wall on four workers, and its ngspice runs took 835 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
+The committed file comes from one `make size` run with the decoupling sizing and the trim inverters at their rated length, in which trial 9 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the two searches before it. The run took 522 s wall on four workers, and its ngspice runs took 852 s of CPU time. Other jobs shared the machine during that run. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
 
 | Figure (10 uA design) | Predicted | Where it was compared |
 |---|---|---|
@@ -423,3 +423,21 @@ The startup bench computes its settling figures with the control lines in benche
 | false_low | 5 to 45 | rests at 4 uA | zero_settle_us 40.0 |
 
 limit_past fails the 20 us of settling and limit_inside meets it. Centred on its own last value, false_low would give 1.98 us and pass leaves_zero. A recording cut off inside its third point and one with a letter O for a zero are refused by the test, with the file and line, before a deck is written, because ngspice 45 read both in a PWL list without a warning.
+
+## Device voltages
+
+signoff does not judge voltages across devices, so the devices command bench (benches/devices.py, with `power_keel.voltages`) does. At each corner it solves the operating point of the netlist that signoff gives it at VDD = 3.6 V, at codes 0 and 31, and reads the voltage of every node. It then walks every device of the flattened netlist and prints the worst of each figure below with the device and code that set it. A device kind that the walk does not know, a node without a voltage, a netlist without npn13G2 or hv MOS, or a failed operating point ends the bench with a non-zero status. The rated lengths are those of the SG13G2 Process Specification (sections 2.4 and 2.5): the hv gate is rated for 3.3 V, the NMOS from L = 0.6 um and the PMOS from L = 0.5 um. The kit's IO library runs the same devices at 3.6 V in its fast corner, so 3.6 V across a device of rated length is allowed.
+
+| Figure | Meaning | Own row |
+|---|---|---|
+| npn_vce_max_v | largest collector-emitter voltage of any npn13G2 | npn_vce, at most 1.0 V |
+| npn_veb_reverse_max_v | largest emitter-above-base voltage of any npn13G2, 0 for a forward-biased junction | npn_veb_reverse, at most 0.5 V |
+| short_gate_max_v | largest gate-source or gate-drain voltage of any hv NMOS under 0.6 um or hv PMOS under 0.5 um, 0 when there is none | short_gate, at most 3.3 V |
+
+The trim inverters' NMOS were 0.5 um long, and with their bit low their gate saw the whole 3.6 V from the drain (design review finding V1). The sizer now draws them at 0.6 um (`inverter.n_l_um` in design/sizing.json), and `sizer.full_supply_gates` refuses a design whose inverters, trim switches, start-up pull device or its sink are shorter than their rated length. The start-up's pull device has L = 8 um.
+
+`signoff sim signoff/keel_iref.toml devices --schematic --samples 0 -j 4` gave 0.7795 V for npn_vce_max_v at most (Q1, XQQ1_1 of keel_bjt, at ff_cold and -40 C), 0 V for npn_veb_reverse_max_v and 0 V for short_gate_max_v at every locked corner at -40 and 125 C. The 14 points make 28 ngspice runs, about 33 s of CPU time. The rows stand pending as a whole until keel_iref is laid out, and their /schematic items gate.
+
+tests/test_voltages.py runs the walk on small netlists with voltages just inside and just past each row, with two devices in both orders, and with a missing node, an unknown device kind, an empty or garbled operating point and a netlist without npn13G2 or MOS, each of which must fail. On the operating points recorded at tt and 3.6 V (tests/cases/voltages_tt_3v6.json, written by tests/cases/record_voltages.py) for the netlist with 0.5 um inverters, short_gate_max_v is 3.6 V at XMIN0. `python3 -m pytest -s tests/test_voltages.py` printed npn_vce_max_v of 0.689102 V at tt, 3.6 V, 27 C and code 16, equal to V(A) printed by ngspice in the same operating point, against the test's 1 mV.
+
+The startup bench also prints ramp_vce_max_v, the largest V(A) and V(QB) over its three transients (benches/ramp.ctl). These are the collector-emitter voltages of Q1 and Q2, whose emitters sit on VSS. V(B) is not one, because R0 lies between B and QB and its drop grows with a start-up overshoot (design review finding T5). The own row ramp_vce holds it under 1.0 V. `make size`'s run of `signoff sim signoff/keel_iref.toml startup --schematic --samples 0 -j 4` gave 0.5505 V (ss_hot) to 0.8423 V (ff_cold).
