@@ -6,7 +6,7 @@ import sys
 import warnings
 from contextlib import contextmanager
 
-from . import check, gmid, output, sizing, spice
+from . import check, gmid, output, plan, sizing, spice
 
 # options whose value may begin with a minus sign, such as --temp -40:125
 SIGNED = ("--current", "--vdd", "--temp", "--supply-budget")
@@ -73,7 +73,7 @@ def _build_core(args):
     res_spice, core_spice = (output.check_file("--spice-dir", netlists / f"{cell}.spice")
                              for cell in ("keel_res", "keel_core"))
     data = sizing.load(args.sizing)
-    groups = resblock.groups_from_sizing(data)
+    groups = plan.groups_from_sizing(data)
     ratio = data["core"]["N"]
     with _warnings_to_stderr():
         made = [(res_gds, render(resblock.build(groups), resblock.CELL)),
@@ -93,7 +93,7 @@ def _build_resistors(args):
 
     gds = output.check_file("--gds", args.gds or f"build/gds/{args.cell}.gds")
     netlist = output.check_file("--spice", args.spice or f"build/netlist/{args.cell}.spice")
-    groups = resblock.groups_from_sizing(sizing.load(args.sizing))
+    groups = plan.groups_from_sizing(sizing.load(args.sizing))
     made = [(gds, render(resblock.build(groups, cell=args.cell), args.cell)),
             (netlist, core_netlist.resistor_block(groups, args.sizing, cell=args.cell))]
     _write(made)

@@ -1,6 +1,6 @@
 """Values of our unit devices on the kit's typical models."""
 
-from .layout.resistors import SEGMENT_L_NM, SEGMENT_W_NM
+from .plan import SEGMENT_L_NM, SEGMENT_W_NM
 
 # one straight segment (w = 0.5 um, l = 14 um, b = 0) on res_typ at 27 C, from
 # ngspice; tests/test_devices.py simulates it again

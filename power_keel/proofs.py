@@ -8,7 +8,7 @@ import numpy as np
 
 from . import equations, physics, spice
 from .devices import segment_deck
-from .layout.resistors import SEGMENT_L_NM
+from .plan import SEGMENT_L_NM
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "core.sp"

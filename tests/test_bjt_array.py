@@ -7,10 +7,11 @@ from power_keel.layout import bjt
 from power_keel.layout.tech import LAYERS
 from power_keel.layout.templates import NPN_COLLECTOR_M1
 from power_keel.netlist.bjt import schematic
+from power_keel.plan import ArrayWarning, array_plan
 
 
 def test_plan_puts_q1_in_the_centre():
-    plan = bjt.array_plan(8)
+    plan = array_plan(8)
     assert len(plan) == 5 and all(len(row) == 5 for row in plan)
     assert plan[2][2] == "Q1"
     flat = [role for row in plan for role in row]
@@ -56,12 +57,12 @@ def test_written_gds_centroids_meet(tmp_path):
 
 
 def test_ratio_one_is_a_pair_with_a_warning():
-    with pytest.warns(bjt.ArrayWarning, match="pair"):
-        plan = bjt.array_plan(1)
+    with pytest.warns(ArrayWarning, match="pair"):
+        plan = array_plan(1)
     assert plan[1][1:3] == ["Q1", "Q2"]
     assert [role for row in plan for role in row].count("D") == 10
     with warnings.catch_warnings():
-        warnings.simplefilter("ignore", bjt.ArrayWarning)
+        warnings.simplefilter("ignore", ArrayWarning)
         found = bjt.unit_positions(bjt.build(1))
     assert len(found["Q1"]) == 1 and len(found["Q2"]) == 1
 
@@ -69,7 +70,7 @@ def test_ratio_one_is_a_pair_with_a_warning():
 @pytest.mark.parametrize("ratio", [2, 3, 15])
 def test_ratio_without_an_odd_square_is_refused(ratio):
     with pytest.raises(ValueError, match="odd square"):
-        bjt.array_plan(ratio)
+        array_plan(ratio)
 
 
 def test_schematic_repeats_instances():
@@ -83,4 +84,4 @@ def test_schematic_repeats_instances():
 
 def test_ratio_below_one_is_refused():
     with pytest.raises(ValueError, match="at least one unit"):
-        bjt.array_plan(0)
+        array_plan(0)

@@ -39,12 +39,12 @@ def test_committed_schematic_is_the_generated_one():
 
 def test_committed_core_schematics_are_the_generated_ones():
     from power_keel import sizing
-    from power_keel.layout import resblock
+    from power_keel import plan
     from power_keel.netlist import core
 
     # the CLI passes its --sizing default on as the source line
     source = "design/sizing.json"
     data = sizing.load(ROOT / source)
-    groups = resblock.groups_from_sizing(data)
+    groups = plan.groups_from_sizing(data)
     assert (ROOT / "netlist" / "keel_res.spice").read_text() == core.resistor_block(groups, source)
     assert (ROOT / "netlist" / "keel_core.spice").read_text() == core.core(data["core"]["N"], groups, source)

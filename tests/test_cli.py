@@ -10,8 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from power_keel import check, cli, output, physics, sizer, spice
-from power_keel.layout import bjt, resblock
+from power_keel import check, cli, output, physics, plan, sizer, spice
+from power_keel.layout import bjt
 from power_keel.layout import check as drawn
 from power_keel.layout import core as core_layout
 
@@ -501,7 +501,7 @@ def test_pair_from_the_groups_found(names, pair):
 def test_keel_core_passes_without_a_pair(capsys, sizing_copy, tmp_path):
     data = json.loads(sizing_copy().read_text())
     path = tmp_path / "keel_core.gds"
-    core_layout.write(data["core"]["N"], resblock.groups_from_sizing(data), path)
+    core_layout.write(data["core"]["N"], plan.groups_from_sizing(data), path)
     status, out, err = run(capsys, "layout-check", path)
     assert status == 0, out + err
     assert "centroid offset A to QB: 0.000 um" in out

@@ -3,8 +3,8 @@ from collections import Counter
 
 import pytest
 
-from power_keel.layout import resblock
 from power_keel.netlist.core import resistor_block
+from power_keel.plan import ENDS, RES_PORTS, BlockError, row_plan
 
 DESIGN = {"R0": ["rppd"] * 4, "R1A": ["rppd"] * 30, "R1B": ["rppd"] * 30}
 MIX = {"R0": ["rppd"] * 3 + ["rhigh"],
@@ -28,7 +28,7 @@ def slot_centroids(plan):
 
 @pytest.mark.parametrize("groups", [DESIGN, MIX], ids=["design", "mix"])
 def test_plan_has_end_dummies_and_shared_centroid(groups):
-    plan = resblock.row_plan(groups)
+    plan = row_plan(groups)
     middle = (len(plan) - 1) / 2
     assert plan[0][0] == plan[-1][0] == "D"
     assert sum(name == "D" for name, _ in plan) == 2
@@ -40,7 +40,7 @@ def test_plan_has_end_dummies_and_shared_centroid(groups):
 
 @pytest.mark.parametrize("groups", [DESIGN, MIX], ids=["design", "mix"])
 def test_plan_keeps_every_segment_and_kind(groups):
-    plan = resblock.row_plan(groups)
+    plan = row_plan(groups)
     for name, kinds in groups.items():
         assert Counter(kind for owner, kind in plan if owner == name) == Counter(kinds), name
 
@@ -49,22 +49,22 @@ def test_plan_does_not_depend_on_dict_order():
     # row_plan sorts the names, so the whole plan must match, not only the centroids
     reversed_mix = dict(reversed(list(MIX.items())))
     assert list(reversed_mix) != list(MIX)
-    assert resblock.row_plan(reversed_mix) == resblock.row_plan(MIX)
+    assert row_plan(reversed_mix) == row_plan(MIX)
 
 
 def test_empty_groups_are_refused():
-    with pytest.raises(resblock.BlockError, match="no resistor to place"):
-        resblock.row_plan({})
+    with pytest.raises(BlockError, match="no resistor to place"):
+        row_plan({})
 
 
 def test_resistor_without_segments_is_refused():
-    with pytest.raises(resblock.BlockError, match="R1A has no segments"):
-        resblock.row_plan({**DESIGN, "R1A": []})
+    with pytest.raises(BlockError, match="R1A has no segments"):
+        row_plan({**DESIGN, "R1A": []})
 
 
 def test_unknown_kind_is_refused():
-    with pytest.raises(resblock.BlockError, match="nokind"):
-        resblock.row_plan({**DESIGN, "R0": ["rppd", "nokind"]})
+    with pytest.raises(BlockError, match="nokind"):
+        row_plan({**DESIGN, "R0": ["rppd", "nokind"]})
 
 
 # schematic
@@ -91,7 +91,7 @@ def test_schematic_has_one_instance_per_segment(groups):
 @pytest.mark.parametrize("groups", [DESIGN, MIX], ids=["design", "mix"])
 def test_schematic_chains_join_their_end_nets(groups):
     found = instances(resistor_block(groups))
-    for name, (first_net, last_net) in resblock.ENDS.items():
+    for name, (first_net, last_net) in ENDS.items():
         chain = [item for item in found if item[0].startswith(f"X{name}_")]
         assert Counter(kind for *_, kind in chain) == Counter(groups[name])
 
@@ -104,10 +104,10 @@ def test_schematic_chains_join_their_end_nets(groups):
             left.remove(item)
             node = item[2] if item[1] == node else item[1]
             if left:
-                assert node not in resblock.PORTS, f"{name} touches port {node} inside its chain"
+                assert node not in RES_PORTS, f"{name} touches port {node} inside its chain"
         assert node == last_net, name
 
     # inner nodes belong to a single chain
     inner = Counter(node for _, first, second, _ in found for node in (first, second)
-                    if node not in resblock.PORTS)
+                    if node not in RES_PORTS)
     assert all(count == 2 for count in inner.values())

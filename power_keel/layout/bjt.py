@@ -6,21 +6,19 @@ Metal3 rail through each row. The tracks end on Metal4 straps at the right,
 which carry the ports, and the VSS rails also drop onto the guard ring.
 """
 
-import math
-import warnings
-
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Pin
 
+from ..plan import BJT_CELL, array_plan, net_of
 from . import templates
 from .gds import write_design
 from .rings import guard_ring
 from .templates import NPN_BBOX, NPN_BASE_M1, NPN_COLLECTOR_M1, NPN_EMITTER_M2, layer, rect
 from .tech import METAL_SPACE, METAL_WIDTH, VIA_SIZE
 
-CELL = "keel_bjt"
+CELL = BJT_CELL
 
 PITCH_X = 7600
 PITCH_Y = 9600
@@ -33,35 +31,6 @@ STRIP_X = (-300, 300)
 RING_GAP = 1000
 STRAP_WIDTH = 1000
 STRAP_ORDER = ("QA", "QB", "VSS")
-
-
-class ArrayWarning(UserWarning):
-    pass
-
-
-def array_plan(ratio):
-    """Rows of 'Q1', 'Q2' and 'D', the dummies ringing the matched units."""
-    if ratio < 1:
-        raise ValueError(f"N = {ratio}: the array needs at least one unit of Q2")
-    if ratio == 1:
-        warnings.warn("N = 1 has no square array with Q1 in the centre; "
-                      "laying Q1 and Q2 out as a pair inside the dummy ring", ArrayWarning, stacklevel=2)
-        inner = [["Q1", "Q2"]]
-    else:
-        side = math.isqrt(ratio + 1)
-        if side * side != ratio + 1 or side % 2 == 0:
-            raise ValueError(f"N = {ratio}: N + 1 must be an odd square (9, 25, ...) so that Q1 sits in the centre")
-        inner = [["Q2"] * side for _ in range(side)]
-        inner[side // 2][side // 2] = "Q1"
-    cols = len(inner[0]) + 2
-    plan = [["D"] * cols]
-    plan += [["D"] + row + ["D"] for row in inner]
-    plan += [["D"] * cols]
-    return plan
-
-
-def net_of(role):
-    return {"Q1": "QA", "Q2": "QB", "D": "VSS"}[role]
 
 
 def _via(design, name, cx, cy):

@@ -12,17 +12,15 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
+from ..plan import ENDS, RES_CELL, RES_PORTS, BlockError, row_plan
 from . import resistors, templates
 from .gds import write_design
 from .rings import guard_ring
 from .tech import VIA_SIZE
 from .templates import layer, rect
 
-CELL = "keel_res"
-
-# resistor, its two end nets (first end, last end)
-ENDS = {"R0": ("B", "QB"), "R1A": ("A", "VSS"), "R1B": ("B", "VSS")}
-PORTS = ("A", "QB", "VSS", "B")
+CELL = RES_CELL
+PORTS = RES_PORTS
 
 # a row of one kind abuts its implants; kinds with other implants need room
 SAME_KIND_PITCH = resistors.SEGMENT_PITCH_NM
@@ -36,75 +34,6 @@ STRAP_WIDTH = 1000
 STRAP_SPACE = 1000
 DUMMY_BAR_GAP = 300
 DUMMY_BAR_WIDTH = 500
-
-
-class BlockError(ValueError):
-    pass
-
-
-def _pairs(kinds):
-    """Mirrored pairs of one resistor's segments, alike kinds together, and the lone one left."""
-    counts = {}
-    for kind in kinds:
-        counts[kind] = counts.get(kind, 0) + 1
-    pairs, singles = [], []
-    for kind in sorted(counts):
-        pairs += [(kind, kind)] * (counts[kind] // 2)
-        if counts[kind] % 2:
-            singles.append(kind)
-    while len(singles) >= 2:
-        pairs.append((singles.pop(0), singles.pop(0)))
-    return pairs, singles
-
-
-def row_plan(groups):
-    """Slots of the row as (resistor, kind), dummies 'D' at both ends.
-
-    groups maps a resistor to the list of its segment kinds. Pairs are dealt
-    out in proportion to each resistor's count, from the ends inwards, so the
-    resistors interleave along the whole row.
-    """
-    if not groups:
-        raise BlockError("no resistor to place")
-    for name, kinds in groups.items():
-        if not kinds:
-            raise BlockError(f"{name} has no segments")
-        for kind in kinds:
-            try:
-                resistors.segment(kind)
-            except ValueError as error:
-                raise BlockError(f"{name}: {error}") from None
-
-    dealt = {name: _pairs(kinds) for name, kinds in groups.items()}
-    total = sum(len(kinds) for kinds in groups.values())
-    slots = [None] * total
-    used = {name: 0 for name in groups}
-    order = sorted(groups)
-    for step in range(sum(len(pairs) for pairs, _ in dealt.values())):
-        name = max((name for name in order if used[name] < len(dealt[name][0])),
-                   key=lambda name: (1 - used[name] / len(dealt[name][0]), -order.index(name)))
-        left_kind, right_kind = dealt[name][0][used[name]]
-        used[name] += 1
-        slots[step] = (name, left_kind)
-        slots[total - 1 - step] = (name, right_kind)
-    singles = [(name, kind) for name in order for kind in dealt[name][1]]
-    free = [index for index, slot in enumerate(slots) if slot is None]
-    for index, single in zip(free, singles):
-        slots[index] = single
-
-    dummy_left, dummy_right = slots[0][1], slots[-1][1]
-    return [("D", dummy_left)] + slots + [("D", dummy_right)]
-
-
-def groups_from_sizing(data):
-    """Segment kinds of R0, R1 of A and R1 of B from design/sizing.json."""
-    found = {}
-    for name, source in (("R0", "R0"), ("R1A", "R1"), ("R1B", "R1")):
-        kinds = []
-        for part in data["resistors"][source]["mix"]:
-            kinds += [part["kind"]] * part["segments"]
-        found[name] = kinds
-    return found
 
 
 def _via(design, name, cx, cy):

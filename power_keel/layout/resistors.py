@@ -6,15 +6,10 @@ import numpy as np
 from laygo2.object.physical import Pin
 from laygo2.object.template import UserDefinedTemplate
 
+from ..plan import RESISTOR_KINDS as KINDS
+from ..plan import SEGMENT_L_NM, SEGMENT_W_NM
 from .tech import CONT_SIZE
 from .templates import _virtual, layer, rect
-
-KINDS = ("rppd", "rsil", "rhigh")
-
-# One segment is w = 0.5 um by l = 14 um with no bend. On res_typ at 27 C an
-# rppd segment is 7.249 kohm, so 29 kohm is four segments in series.
-SEGMENT_W_NM = 500
-SEGMENT_L_NM = 14000
 
 # Gat.b (0.18 um) between the poly heads of neighbours sets the pitch. Their
 # implant and block layers overlap at this pitch and merge, so the bboxes of

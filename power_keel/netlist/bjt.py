@@ -1,6 +1,6 @@
 """Schematic of keel_bjt, from the same array plan as its layout."""
 
-from ..layout.bjt import CELL, array_plan, net_of
+from ..plan import BJT_CELL, array_plan, net_of
 
 NPN = "npn13G2 Nx=1 le=0.9u we=0.07u"
 
@@ -8,8 +8,8 @@ NPN = "npn13G2 Nx=1 le=0.9u we=0.07u"
 def schematic(ratio, source="design/sizing.json"):
     plan = array_plan(ratio)
     lines = [
-        f"* {CELL}, written by power_keel.netlist.bjt from {source}; do not edit",
-        f".subckt {CELL} QA QB VSS",
+        f"* {BJT_CELL}, written by power_keel.netlist.bjt from {source}; do not edit",
+        f".subckt {BJT_CELL} QA QB VSS",
     ]
     counts = {}
     for row in plan:

@@ -1,17 +1,16 @@
 """Schematics of keel_res and keel_core, from the same row plan as their layouts."""
 
-from ..layout import resblock
-from ..layout.resistors import SEGMENT_L_NM, SEGMENT_W_NM
+from ..plan import ENDS, RES_CELL, RES_PORTS, SEGMENT_L_NM, SEGMENT_W_NM, row_plan
 from .bjt import schematic as bjt_schematic
 
 SIZE = f"w={SEGMENT_W_NM / 1000:g}u l={SEGMENT_L_NM / 1000:g}u b=0"
 
 
-def resistor_block(groups, source="design/sizing.json", cell=resblock.CELL):
-    plan = resblock.row_plan(groups)
+def resistor_block(groups, source="design/sizing.json", cell=RES_CELL):
+    plan = row_plan(groups)
     lines = [
         f"* {cell}, written by power_keel.netlist.core from {source}; do not edit",
-        f".subckt {cell} {' '.join(resblock.PORTS)}",
+        f".subckt {cell} {' '.join(RES_PORTS)}",
     ]
     chains = {}
     for name, kind in plan:
@@ -21,7 +20,7 @@ def resistor_block(groups, source="design/sizing.json", cell=resblock.CELL):
         if name == "D":
             lines += [f"XRD_{index + 1} VSS VSS VSS {kind} {SIZE}" for index, kind in enumerate(kinds)]
             continue
-        first, last = resblock.ENDS[name]
+        first, last = ENDS[name]
         nets = [first] + [f"{name}_{index + 1}" for index in range(len(kinds) - 1)] + [last]
         lines += [f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} VSS {kind} {SIZE}"
                   for index, kind in enumerate(kinds)]
@@ -36,7 +35,7 @@ def core(ratio, groups, source="design/sizing.json"):
         resistor_block(groups, source).rstrip("\n"),
         ".subckt keel_core A B QB VSS",
         "Xbjt A QB VSS keel_bjt",
-        f"Xres {' '.join(resblock.PORTS)} {resblock.CELL}",
+        f"Xres {' '.join(RES_PORTS)} {RES_CELL}",
         ".ends",
     ]
     return "\n".join(lines) + "\n"

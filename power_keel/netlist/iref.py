@@ -2,7 +2,7 @@
 
 import numbers
 
-from ..layout import resblock
+from ..plan import groups_from_sizing
 from .core import SIZE as SEGMENT
 from .core import core as core_schematic
 
@@ -131,7 +131,7 @@ def schematic(data, source="design/sizing.json"):
     if len(data["output"]["trim_fingers"]) != BITS:
         raise ValueError(f"keel_iref has {BITS} trim inputs, the sizing names {len(data['output']['trim_fingers'])} "
                          "trim units")
-    groups = resblock.groups_from_sizing(data)
+    groups = groups_from_sizing(data)
     cap = data["decoupling"]
     bits = " ".join(f"T{bit}" for bit in range(BITS))
     lines = [f"* keel_iref, written by power_keel.netlist.iref from {source}; do not edit",
