@@ -2,6 +2,7 @@
 
 import math
 import warnings
+from fractions import Fraction
 
 # keel_bjt
 
@@ -71,6 +72,19 @@ def _pairs(kinds):
     return pairs, singles
 
 
+def _deal(counts):
+    """Names in the order their pairs are dealt, each in proportion to its count, ties to the first name."""
+    order = sorted(name for name, count in counts.items() if count)
+    used = dict.fromkeys(order, 0)
+    dealt = []
+    for _ in range(sum(counts.values())):
+        name = min((name for name in order if used[name] < counts[name]),
+                   key=lambda name: Fraction(used[name], counts[name]))
+        used[name] += 1
+        dealt.append(name)
+    return dealt
+
+
 def row_plan(groups):
     """Slots of the row as (resistor, kind), dummies 'D' at both ends.
 
@@ -90,16 +104,12 @@ def row_plan(groups):
     dealt = {name: _pairs(kinds) for name, kinds in groups.items()}
     total = sum(len(kinds) for kinds in groups.values())
     slots = [None] * total
-    used = {name: 0 for name in groups}
-    order = sorted(groups)
-    for step in range(sum(len(pairs) for pairs, _ in dealt.values())):
-        name = max((name for name in order if used[name] < len(dealt[name][0])),
-                   key=lambda name: (1 - used[name] / len(dealt[name][0]), -order.index(name)))
-        left_kind, right_kind = dealt[name][0][used[name]]
-        used[name] += 1
+    queues = {name: iter(pairs) for name, (pairs, _) in dealt.items()}
+    for step, name in enumerate(_deal({name: len(pairs) for name, (pairs, _) in dealt.items()})):
+        left_kind, right_kind = next(queues[name])
         slots[step] = (name, left_kind)
         slots[total - 1 - step] = (name, right_kind)
-    singles = [(name, kind) for name in order for kind in dealt[name][1]]
+    singles = [(name, kind) for name in sorted(groups) for kind in dealt[name][1]]
     free = [index for index, slot in enumerate(slots) if slot is None]
     for index, single in zip(free, singles):
         slots[index] = single
@@ -116,4 +126,38 @@ def groups_from_sizing(data):
         for part in data["resistors"][source]["mix"]:
             kinds += [part["kind"]] * part["segments"]
         found[name] = kinds
+    return found
+
+
+# keel_mirror
+
+MIRROR_FIELDS = (("A", "mirror", "a_fingers"), ("B", "mirror", "b_fingers"), ("F", "output", "fixed_fingers"))
+
+
+class PlanError(ValueError):
+    pass
+
+
+def _count(label, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise PlanError(f"{label} = {value!r} is not a whole number, 1 or more")
+    return value
+
+
+def _sizing_field(data, table, key):
+    try:
+        return data[table][key]
+    except (KeyError, TypeError):
+        raise PlanError(f"sizing: {table}.{key} is missing") from None
+
+
+def mirror_groups(data):
+    """Fingers of A, B, the fixed output part F and the trim units T0 up, from design/sizing.json."""
+    found = {name: _count(f"sizing: {table}.{key}", _sizing_field(data, table, key))
+             for name, table, key in MIRROR_FIELDS}
+    trims = _sizing_field(data, "output", "trim_fingers")
+    if not isinstance(trims, list) or not trims:
+        raise PlanError(f"sizing: output.trim_fingers = {trims!r}: it must list the fingers of every trim unit")
+    for bit, fingers in enumerate(trims):
+        found[f"T{bit}"] = _count(f"sizing: output.trim_fingers[{bit}]", fingers)
     return found

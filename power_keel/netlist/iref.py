@@ -2,7 +2,7 @@
 
 import numbers
 
-from ..plan import groups_from_sizing
+from ..plan import groups_from_sizing, mirror_groups
 from .core import SIZE as SEGMENT
 from .core import core as core_schematic
 
@@ -20,9 +20,7 @@ def mirror(data):
     """A, B, the fixed output part and the trim units, each with its cascode."""
     size = data["mirror"]
     width, length, cascode = size["finger_w_um"], size["l_um"], size["cascode_l_um"]
-    copies = [("A", "A", size["a_fingers"]), ("B", "B", size["b_fingers"]),
-              ("F", "OUT", data["output"]["fixed_fingers"])]
-    copies += [(f"T{bit}", f"T{bit}", fingers) for bit, fingers in enumerate(data["output"]["trim_fingers"])]
+    copies = [(name, "OUT" if name == "F" else name, fingers) for name, fingers in mirror_groups(data).items()]
     lines = [".subckt keel_mirror VDD G VCP A B OUT T0 T1 T2 T3 T4"]
     for name, drain, fingers in copies:
         lines.append(_mos(f"M{name}", f"s{name.lower()}", "G", "VDD", "VDD", PMOS, fingers * width, length, fingers))
