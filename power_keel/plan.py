@@ -1,7 +1,9 @@
 """Which unit, segment or finger of each array takes which slot and net, read by the netlists and the layouts."""
 
 import math
+import numbers
 import warnings
+from dataclasses import dataclass
 from fractions import Fraction
 
 # keel_bjt
@@ -138,9 +140,24 @@ class PlanError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class MirrorPlan:
+    """slots[row][column] holds a group or 'D', row 0 at the bottom and column 0 at the left."""
+
+    rows: int
+    columns: int
+    slots: tuple
+
+
 def _count(label, value):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise PlanError(f"{label} = {value!r} is not a whole number, 1 or more")
+    return value
+
+
+def _pitch(label, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not 0 < value < math.inf:
+        raise PlanError(f"{label} = {value!r}: a pitch must be a positive number")
     return value
 
 
@@ -161,3 +178,136 @@ def mirror_groups(data):
     for bit, fingers in enumerate(trims):
         found[f"T{bit}"] = _count(f"sizing: output.trim_fingers[{bit}]", fingers)
     return found
+
+
+def _mirror_counts(groups):
+    """The groups checked, in the order of their names."""
+    if not isinstance(groups, dict) or not groups:
+        raise PlanError(f"no group of fingers to place in {groups!r}")
+    for name in groups:
+        if not isinstance(name, str) or not name or name == "D":
+            raise PlanError(f"group name {name!r}: it must be a string other than 'D', which marks a dummy")
+    return {name: _count(f"group {name}", groups[name]) for name in sorted(groups)}
+
+
+def _odd_groups(counts):
+    """The group taking the centre (a list of at most one) and the odd groups taking a triplet each."""
+    single = [name for name, count in counts.items() if count == 1]
+    if len(single) > 1:
+        raise PlanError(f"groups {', '.join(single)} have one finger each, and only one can take the centre")
+    return single, [name for name, count in counts.items() if count % 2 and count > 1]
+
+
+def mirror_slots(groups):
+    """Slots a mirror plan of the groups fills, the dummy centre and a lone triplet's mirror image included."""
+    counts = _mirror_counts(groups)
+    single, triplets = _odd_groups(counts)
+    return sum(counts.values()) + 1 - len(single) + 3 * (len(triplets) % 2)
+
+
+def mirror_plan(groups, rows, columns):
+    """Every group's fingers placed point-symmetric about the centre slot, so its centroid sits on the centre.
+
+    The one-finger group takes the centre. Each other odd group takes a
+    triplet (0, 2k), (1, -k), (-1, -k) in (column, row) offsets, whose sum
+    is zero, and the next odd group takes its mirror image with the same k.
+    The rest is filled in point-symmetric pairs, walked from the centre out,
+    with every group dealt pairs in proportion to its count and the dummy
+    pairs left at the outside.
+    """
+    counts = _mirror_counts(groups)
+    for label, value in (("rows", rows), ("columns", columns)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1 or value % 2 == 0:
+            raise PlanError(f"{label} = {value!r}: the array needs an odd whole count, so that it has a centre slot")
+    single, triplets = _odd_groups(counts)
+    needed = mirror_slots(counts)
+    if rows * columns < needed:
+        raise PlanError(f"{rows} x {columns} = {rows * columns} slots, but the groups need {needed}")
+    reach = (len(triplets) + 1) // 2
+    if triplets and (columns < 3 or 4 * reach > rows - 1):
+        raise PlanError(f"odd groups {', '.join(triplets)} need a zero-sum triplet each, which takes 3 columns "
+                        f"and {4 * reach + 1} rows, not {rows} x {columns}")
+
+    # centre and triplets
+    placed = {(0, 0): single[0] if single else "D"}
+    for index, name in enumerate(triplets):
+        k = index // 2 + 1
+        flip = -1 if index % 2 else 1
+        for column, row in ((0, 2 * k), (1, -k), (-1, -k)):
+            placed[(column, flip * row)] = name
+    for column, row in list(placed):
+        placed.setdefault((-column, -row), "D")
+
+    # Point-symmetric pairs, walked outwards in units of the array's half
+    # width and half height, so that a long array is dealt along its length.
+    half_columns, half_rows = columns // 2, rows // 2
+    walk = sorted(((column, row) for row in range(half_rows + 1) for column in range(-half_columns, half_columns + 1)
+                   if (row, column) > (0, 0) and (column, row) not in placed),
+                  key=lambda spot: (spot[1] ** 2 * columns ** 2 + spot[0] ** 2 * rows ** 2, spot[1], spot[0]))
+    left = {name: count - sum(owner == name for owner in placed.values()) for name, count in counts.items()}
+    dealt = _deal({name: fingers // 2 for name, fingers in left.items()})
+    for (column, row), name in zip(walk, dealt + ["D"] * (len(walk) - len(dealt))):
+        placed[(column, row)] = placed[(-column, -row)] = name
+
+    slots = tuple(tuple(placed[(column - half_columns, row - half_rows)] for column in range(columns))
+                  for row in range(rows))
+    return MirrorPlan(rows, columns, slots)
+
+
+def _spots(plan):
+    """(column, row) offsets from the centre of every group's fingers."""
+    found = {}
+    for row, names in enumerate(plan.slots):
+        for column, name in enumerate(names):
+            if name != "D":
+                found.setdefault(name, []).append((column - plan.columns // 2, row - plan.rows // 2))
+    return found
+
+
+def centroids(plan, column_pitch, row_pitch):
+    """Centroid (x, y) of every group relative to the centre slot, for uniform pitches."""
+    column_pitch, row_pitch = _pitch("column pitch", column_pitch), _pitch("row pitch", row_pitch)
+    return {name: (column_pitch * sum(column for column, _ in spots) / len(spots),
+                   row_pitch * sum(row for _, row in spots) / len(spots))
+            for name, spots in _spots(plan).items()}
+
+
+def finger_shift(plan, group, pitch):
+    """How far the group's centroid moves when one of its fingers moves by one pitch."""
+    spots = _spots(plan)
+    if group not in spots:
+        raise PlanError(f"the plan has no group {group!r}, only {', '.join(sorted(spots))}")
+    return _pitch("pitch", pitch) / len(spots[group])
+
+
+def centroid_limit(plan, pitch):
+    """Half the shift of one finger of the largest group moved by one pitch, the tightest of any group."""
+    return min(finger_shift(plan, group, pitch) for group in _spots(plan)) / 2
+
+
+def mirror_shape(total, row_pitch, column_pitch):
+    """(rows, columns), both odd, holding total slots with the fewest empty ones, then the squarest footprint.
+
+    Ties of both go to the fewer rows.
+    """
+    _count("total", total)
+    row_pitch, column_pitch = _pitch("row pitch", row_pitch), _pitch("column pitch", column_pitch)
+    shapes = []
+    for rows in range(1, total + 2, 2):
+        columns = -(-total // rows)
+        columns += 1 - columns % 2
+        height, width = rows * Fraction(row_pitch), columns * Fraction(column_pitch)
+        shapes.append((rows * columns - total, max(height, width) / min(height, width), rows, columns))
+    _, _, rows, columns = min(shapes)
+    return rows, columns
+
+
+def picture(plan):
+    """The plan as text, top row first, one character per slot: a group's last character, '.' for a dummy."""
+    symbols = {"D": "."}
+    for name in sorted({name for names in plan.slots for name in names} - {"D"}):
+        if name[-1] in symbols.values():
+            raise PlanError(f"group {name} ends in '{name[-1]}' like another group or a dummy, "
+                            "so the picture cannot tell them apart")
+        symbols[name] = name[-1]
+    return "\n".join("".join(symbols[name] for name in names) for names in reversed(plan.slots)) + "\n"
