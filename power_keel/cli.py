@@ -86,6 +86,25 @@ def _build_core(args):
     return 0
 
 
+def _build_mirror(args):
+    from . import plan
+    from .layout import mirror as mirror_layout
+    from .layout.gds import render
+    from .netlist import mirror as mirror_netlist
+
+    gds = output.check_file("--gds", args.gds)
+    spice = output.check_file("--spice", args.spice)
+    data = sizing.load(args.sizing, macro=True)
+    groups = plan.mirror_groups(data)
+    with _warnings_to_stderr():
+        design = mirror_layout.build(groups)
+        made = [(gds, render(design, mirror_layout.CELL)), (spice, mirror_netlist.schematic(data, args.sizing))]
+    _write(made)
+    print(f"keel_mirror: {sum(groups.values())} fingers in {design.params['rows']} rows and "
+          f"{design.params['columns']} columns, wrote {gds} and {spice}")
+    return 0
+
+
 def _build_resistors(args):
     from .layout import resblock
     from .layout.gds import render
@@ -223,6 +242,12 @@ def main(argv=None):
     build_core.add_argument("--gds-dir", default="build/gds")
     build_core.add_argument("--spice-dir", default="netlist")
     build_core.set_defaults(run=_build_core)
+
+    build_mirror = commands.add_parser("mirror", help="write the layout and schematic of keel_mirror")
+    build_mirror.add_argument("--sizing", default="design/sizing.json")
+    build_mirror.add_argument("--gds", default="build/gds/keel_mirror.gds")
+    build_mirror.add_argument("--spice", default="netlist/keel_mirror.spice")
+    build_mirror.set_defaults(run=_build_mirror)
 
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")
