@@ -150,10 +150,10 @@ cases of the second review.
 |     |              | the 0.5 um limit of  |          | pitch.         |                                              |
 |     |              | keel_bjt.            |          |                |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| L4  | Well ties    | Arrays tied only at  | medium   | Rows of n+     | pending plan:review:L4: comes with the       |
-|     | and dummies  | their ring break     |          | ties inside    | keel_mirror layout                           |
-|     |              | LU.a, and dummies    |          | the arrays;    |                                              |
-|     |              | sharing diffusion    |          | dummies on     |                                              |
+| L4  | Well ties    | Arrays tied only at  | medium   | Rows of n+     | tests/test_mirror_layout.py:                 |
+|     | and dummies  | their ring break     |          | ties inside    | test_every_finger_of_every_group_is_placed   |
+|     |              | LU.a, and dummies    |          | the arrays;    | run signoff cell keel_mirror: drc (LU.a) and |
+|     |              | sharing diffusion    |          | dummies on     | lvs with its dummies dropped                 |
 |     |              | stay in LVS.         |          | their          |                                              |
 |     |              |                      |          | diffusion's    |                                              |
 |     |              |                      |          | net.           |                                              |

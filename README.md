@@ -441,3 +441,44 @@ The trim inverters' NMOS were 0.5 um long, and with their bit low their gate saw
 tests/test_voltages.py runs the walk on small netlists with voltages just inside and just past each row, with two devices in both orders, and with a missing node, an unknown device kind, an empty or garbled operating point and a netlist without npn13G2 or MOS, each of which must fail. On the operating points recorded at tt and 3.6 V (tests/cases/voltages_tt_3v6.json, written by tests/cases/record_voltages.py) for the netlist with 0.5 um inverters, short_gate_max_v is 3.6 V at XMIN0. `python3 -m pytest -s tests/test_voltages.py` printed npn_vce_max_v of 0.689102 V at tt, 3.6 V, 27 C and code 16, equal to V(A) printed by ngspice in the same operating point, against the test's 1 mV.
 
 The startup bench also prints ramp_vce_max_v, the largest V(A) and V(QB) over its three transients (benches/ramp.ctl). These are the collector-emitter voltages of Q1 and Q2, whose emitters sit on VSS. V(B) is not one, because R0 lies between B and QB and its drop grows with a start-up overshoot (design review finding T5). The own row ramp_vce holds it under 1.0 V. `make size`'s run of `signoff sim signoff/keel_iref.toml startup --schematic --samples 0 -j 4` gave 0.5505 V (ss_hot) to 0.8423 V (ff_cold).
+
+## keel_mirror
+
+keel_mirror holds the copies of G into A, B, the fixed output part and the five trim units, each with its cascode. `power-keel mirror` writes its layout (build/gds/keel_mirror.gds) and its schematic (netlist/keel_mirror.spice, the keel_mirror subcircuit of keel_iref) from design/sizing.json.
+
+| Port | Net |
+|---|---|
+| VDD | sources, n-well and its n+ ring, Metal2 |
+| G | mirror gates, Metal4 strap |
+| VCP | cascode gates, Metal4 strap |
+| A, B, OUT, T0 to T4 | drains of the cascodes, Metal3 buses |
+
+Every finger is one strip of active, 0.39 um wide, with the mirror gate (L = 4 um) and its cascode gate (L = 1 um) in series. Its left contact is VDD, its middle contact the inner net of its group (sa, sb and so on) and its right contact the group's output. The fingers of a column share one G strip and one VCP strip of poly and a VDD line on Metal1. The inner nets leave each finger on Metal1 to Metal2 tracks over the G strip, and the outputs to Metal2 tracks right of the strip. The tracks end on Metal3 buses, the inner nets above the array and the outputs below. The fixed part's output track sits first, next to the contacts. Of the track orders tried, this one left OUT with the least capacitance to VDD, VCP and G. The plan asked for the cascodes as a second array above the mirror. We put each cascode in the same strip as its mirror finger instead, so the inner nets need no routing between two arrays and each cascode stays next to its own copy.
+
+The fingers follow `power_keel.plan.mirror_plan` on 19 rows and 9 columns. These are the 171 fingers exactly, and an array that is low in rows keeps every P+ within 10 um of the ring, which LU.a asks within 20 um without rows of ties inside the array. T0 takes the centre slot. B and F, the other odd groups, each get one triplet of slots whose offsets sum to zero, and every other slot is paired with its point image, so each group's centroid falls exactly on the centre. `plan.picture` prints the plan, top row first, one character per slot (A, B, F, and the trim units by their bit):
+
+```
+AFFAAFAAF
+FFB4AAFBB
+432BFF34B
+ABA3A4FAF
+ABFFAAFFB
+BBFAFFBFF
+44F324BAF
+FABFB14BF
+BBBFAFFAA
+FFAB0BAFF
+AAFBABBBB
+FB41FFBAF
+FAB423F44
+FFBFFAFBB
+BFFAAFFBA
+FAF4A3ABA
+B43FFB234
+BBFAA4BFF
+FAAFAAFFA
+```
+
+A dummy finger closes both ends of every column, and a dummy column both sides of the array. A dummy has poly of its own, and its gates, contacts and poly sit on VDD, so LVS drops it. One n-well holds everything, inside a closed n+ ring to VDD.
+
+`signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_mirror in all three checks. The cell is 108.21 um by 25.90 um (2802.6 um2, signoff's keel_mirror.area_um2). Its extracted netlist (build/signoff/keel_iref/netlists/keel_mirror.spice) holds 4.60 fF from OUT to VDD, 1.61 fF to VCP and 0.68 fF to G, 6.89 fF together, which is nearly all of the 7 fF that the plan gives the whole layout (design review finding T3). The rest of OUT's capacitance in the cell is to A (30.4 fF), B (21.8 fF) and T0 (18.7 fF), mostly between neighbouring Metal2 tracks and Metal3 buses. Those nets do not follow VDD.
