@@ -201,6 +201,21 @@ def _netlist(args):
     return 0
 
 
+def _mirror_bias(args):
+    from . import mirror, sizer
+
+    out = output.check_file("--out", args.out)
+    if args.jobs < 1:
+        raise ValueError(f"-j {args.jobs}: give 1 or more ngspice runs at once")
+    sizer.read_limits(args.limits)
+    data = sizing.load(args.sizing, macro=True)
+    code = data["output"]["mid_code"]
+    rows = mirror.bias_rows(args.netlist, args.limits, code, workers=args.jobs)
+    output.write_whole(out, mirror.table_text(rows, args.netlist, args.limits, code))
+    print(f"keel_mirror bias: {len(rows)} corners at code {code}, wrote {out}")
+    return 0
+
+
 def _check(args):
     status, lines = check.run(args.sizing, args.limits, _budget_ua(args.supply_budget))
     for line in lines:
@@ -268,6 +283,15 @@ def main(argv=None):
     netlist.add_argument("--sizing", default="design/sizing.json")
     netlist.add_argument("--out", default="netlist/keel_iref.spice")
     netlist.set_defaults(run=_netlist)
+
+    bias = commands.add_parser("mirror-bias", help="V(G) and V(VCP) of keel_iref at every locked corner, for the "
+                                                   "mirror bench")
+    bias.add_argument("--netlist", default="netlist/keel_iref.spice")
+    bias.add_argument("--sizing", default="design/sizing.json", help="for the mid code")
+    bias.add_argument("--limits", default=check.LIMITS, help="locked specification, for its corners")
+    bias.add_argument("--out", default="benches/mirror_bias.csv")
+    bias.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
+    bias.set_defaults(run=_mirror_bias)
 
     judge = commands.add_parser("check", help="the sizer's check of a sizing file; exit 1 where it does not stand")
     judge.add_argument("sizing", nargs="?", default="design/sizing.json")

@@ -1,0 +1,215 @@
+"""keel_mirror on its own: copy ratios at the gate and cascode voltages that keel_iref sets."""
+
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import spice
+
+CELL = "keel_mirror"
+PORTS = ("VDD", "G", "VCP", "A", "B", "OUT", "T0", "T1", "T2", "T3", "T4")
+TRIMS = PORTS[6:]
+COPIES = ("A", "B", "OUT", *TRIMS)
+TABLE = Path("benches/mirror_bias.csv")
+GENERATOR = "power-keel mirror-bias"
+
+# A and B near the V(A) of keel_iref, OUT and the trim units at the output's 1.0 V
+COPY_V = 0.68
+OUTPUT_V = 1.0
+
+COLUMNS = ("corner", "vdd_v", "temp_c", "g_v", "vcp_v", "a_v", "b_v")
+NODES = ("G", "VCP", "A", "B")
+FIGURES = ("ratio_ab", "ratio_fixed", *(f"ratio_{trim.lower()}" for trim in TRIMS), "i_b_ua")
+
+# a row is for the run's supply and temperature only when both agree to this much
+SAME = 1e-6
+
+
+class MirrorError(ValueError):
+    pass
+
+
+# nominal finger counts
+
+def load_fingers(path):
+    """Finger counts of the copies from a sizing file."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise MirrorError(f"{path} does not exist") from None
+    except json.JSONDecodeError as error:
+        raise MirrorError(f"{path} is not valid JSON ({error.msg}, line {error.lineno})") from None
+    return fingers(data)
+
+
+def fingers(data):
+    """Fingers of every copy, keyed by its port, from the mirror and output tables of a sizing."""
+    try:
+        counts = {"A": data["mirror"]["a_fingers"], "B": data["mirror"]["b_fingers"],
+                  "OUT": data["output"]["fixed_fingers"]}
+        trims = data["output"]["trim_fingers"]
+    except (KeyError, TypeError) as error:
+        raise MirrorError(f"the sizing gives no finger count {error}") from None
+    if not isinstance(trims, list) or len(trims) != len(TRIMS):
+        raise MirrorError(f"output.trim_fingers must list {len(TRIMS)} counts, not {trims!r}")
+    counts.update(zip(TRIMS, trims))
+    for port, count in counts.items():
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise MirrorError(f"the copy on {port} needs a whole number of fingers, 1 or more, not {count!r}")
+    return counts
+
+
+# figures
+
+def ratios(currents, counts):
+    """Each copy's current over that of B, over its nominal finger ratio, and I(B) in uA."""
+    for port in COPIES:
+        value = currents.get(port)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise MirrorError(f"no current of the copy on {port}: {value!r}")
+    into_b = currents["B"]
+    if into_b <= 0:
+        raise MirrorError(f"the copy on B carries {into_b:g} uA, so no ratio can be taken over it")
+
+    def over_b(port):
+        return (currents[port] / into_b) / (counts[port] / counts["B"])
+
+    figures = {"ratio_ab": over_b("A"), "ratio_fixed": over_b("OUT")}
+    figures.update({f"ratio_{trim.lower()}": over_b(trim) for trim in TRIMS})
+    figures["i_b_ua"] = into_b
+    return figures
+
+
+# the bias table
+
+def bias_point(netlist, libraries, vdd, temp, code, folder=None):
+    """V(G), V(VCP), V(A) and V(B) of keel_iref at code, with OUT at 1.0 V."""
+    # imported here because the netlist tools load laygo2, about 2 s of CPU time that
+    # the bench, run at every corner and sample, does not need
+    from . import voltages
+
+    ports, _ = voltages.devices(Path(netlist).read_text())
+    with spice.run_folder("keel_mirror_bias_", folder) as place:
+        header = place / "corner.lib"
+        header.write_text("".join(f".lib {name} {section}\n" for name, section in libraries))
+        deck = voltages.deck(netlist, ports, NODES, code, vdd, temp, [header])
+        found = spice.run(deck, [f"n{index}" for index in range(len(NODES))], place / "op")
+    return {f"{node.lower()}_v": found[f"n{index}"] for index, node in enumerate(NODES)}
+
+
+def bias_rows(netlist, limits, code, folder=None, workers=4):
+    """One row of the table for every locked corner, in the order of the limits file."""
+    from . import startup
+
+    corners = startup.corner_libraries(limits)
+
+    def one(name):
+        corner = corners[name]
+        place = None if folder is None else Path(folder) / name
+        found = bias_point(netlist, corner["libraries"], corner["vdd"], corner["temp"], code, place)
+        return {"corner": name, "vdd_v": float(corner["vdd"]), "temp_c": float(corner["temp"]), **found}
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, corners))
+
+
+def table_text(rows, netlist, limits, code):
+    lines = [f"# written by {GENERATOR} from {netlist} at code {code} and the corners of {limits}; do not edit",
+             ",".join(COLUMNS)]
+    for row in rows:
+        lines.append(",".join([row["corner"], f"{row['vdd_v']:g}", f"{row['temp_c']:g}",
+                               *(f"{row[name]:.6f}" for name in COLUMNS[3:])]))
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """Rows of a bias table by corner, or a MirrorError that names the file and line."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MirrorError(f"{path} does not exist; write it with {GENERATOR}") from None
+    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines or tuple(field.strip() for field in lines[0][1].split(",")) != COLUMNS:
+        raise MirrorError(f"{path} does not begin with the columns {','.join(COLUMNS)}")
+
+    rows = {}
+    for number, line in lines[1:]:
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(COLUMNS):
+            raise MirrorError(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
+        name = fields[0]
+        if name in rows:
+            raise MirrorError(f"{path} line {number} repeats the corner {name}")
+        row = {"corner": name}
+        for column, field in zip(COLUMNS[1:], fields[1:]):
+            try:
+                value = float(field)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MirrorError(f"{path} line {number}: {column} is not a number: {field!r}")
+            row[column] = value
+        rows[name] = row
+    if not rows:
+        raise MirrorError(f"{path} holds no corner")
+    return rows
+
+
+def bias_for(rows, corner, vdd, temp):
+    """The row of corner, checked against the run's supply and temperature."""
+    if corner not in rows:
+        raise MirrorError(f"the bias table has no row for the corner {corner}; write it with {GENERATOR}")
+    row = rows[corner]
+    if abs(row["vdd_v"] - vdd) > SAME or abs(row["temp_c"] - temp) > SAME:
+        raise MirrorError(f"the bias table's row {corner} is for {row['vdd_v']:.10g} V and {row['temp_c']:.10g} C, "
+                          f"the run is at {vdd:.10g} V and {temp:.10g} C")
+    # a PMOS cascode's gate lies below the gate of its copy, so this also catches swapped columns
+    if not 0 < row["vcp_v"] < row["g_v"] < vdd:
+        raise MirrorError(f"the bias table's row {corner} does not have 0 < VCP ({row['vcp_v']:g} V) "
+                          f"< G ({row['g_v']:g} V) < VDD ({vdd:g} V)")
+    return row
+
+
+# the bench
+
+def cell_ports(text, cell=CELL):
+    """Ports of cell as its .subckt line lists them, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("+") and lines:
+            lines[-1] += " " + raw.lstrip()[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
+            return [token for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
+    raise MirrorError(f"the netlist holds no subcircuit {cell}")
+
+
+def bench_deck(netlist, includes, vdd, temp, bias):
+    """keel_mirror with every port on a source, printing the current into each copy in uA."""
+    levels = {"VDD": vdd, "G": bias["g_v"], "VCP": bias["vcp_v"], "A": COPY_V, "B": COPY_V, "OUT": OUTPUT_V,
+              **{trim: OUTPUT_V for trim in TRIMS}}
+    lines = [f"{CELL} copy ratios at {vdd:g} V, G {bias['g_v']:.6f} V and VCP {bias['vcp_v']:.6f} V", spice.OPTIONS]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += [f".temp {temp:g}", f".include {Path(netlist).resolve()}"]
+    lines += [f"V{port.lower()} {port.lower()} 0 {level}" for port, level in levels.items()]
+    lines += [f"Xdut {' '.join(port.lower() for port in PORTS)} {CELL}", ".control", "set num_threads=1", "op"]
+    for port in COPIES:
+        lines += [f"let i_{port.lower()} = 1e6 * i(v{port.lower()})", f"print i_{port.lower()}"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def bench(netlist, includes, folder, corner, vdd, temp, table, counts):
+    """The figures of the mirror bench at one corner, with G and VCP from the table's row of it."""
+    ports = cell_ports(Path(netlist).read_text())
+    if [port.upper() for port in ports] != list(PORTS):
+        raise MirrorError(f"{CELL} has the ports {' '.join(ports)}, the bench wires {' '.join(PORTS)}")
+    bias = bias_for(read_table(table), corner, vdd, temp)
+    found = spice.run(bench_deck(netlist, includes, vdd, temp, bias), [f"i_{port.lower()}" for port in COPIES],
+                      folder)
+    return ratios({port: found[f"i_{port.lower()}"] for port in COPIES}, counts)
