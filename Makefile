@@ -34,6 +34,7 @@ gmid: install
 size: install gmid
 	$(PYTHON) -m power_keel.search --current 10u --vdd 2.5:3.6 --temp=-40:125
 	$(PYTHON) -m power_keel.cli netlist
+	$(PYTHON) -m power_keel.cli mirror-bias
 	$(MAKE) fault-patches
 	$(SIGNOFF) sim $(CONFIG) startup --schematic --samples 0 -j 4
 

@@ -36,7 +36,7 @@ CI runs .ci/run, which calls both in a virtual environment of its own and prints
 
 | Target | What it does |
 |---|---|
-| `make size` | the corner search, which rewrites design/sizing.json, the netlist and the fault patches, then the startup bench at every locked corner (about 4 min on four workers) |
+| `make size` | the corner search, which rewrites design/sizing.json, the netlist, the mirror bench's bias table and the fault patches, then the startup bench at every locked corner (about 4 min on four workers) |
 | `make first-cut` | the sizer's first cut alone, into design/sizing.json |
 | `make fault-patches` | writes tests/faults/unit_ratio.patch and halved_ptat.patch from the current design/sizing.json |
 | `make gmid` | the gm/ID tables in build/gmid (also part of `make`) |
@@ -441,3 +441,39 @@ The trim inverters' NMOS were 0.5 um long, and with their bit low their gate saw
 tests/test_voltages.py runs the walk on small netlists with voltages just inside and just past each row, with two devices in both orders, and with a missing node, an unknown device kind, an empty or garbled operating point and a netlist without npn13G2 or MOS, each of which must fail. On the operating points recorded at tt and 3.6 V (tests/cases/voltages_tt_3v6.json, written by tests/cases/record_voltages.py) for the netlist with 0.5 um inverters, short_gate_max_v is 3.6 V at XMIN0. `python3 -m pytest -s tests/test_voltages.py` printed npn_vce_max_v of 0.689102 V at tt, 3.6 V, 27 C and code 16, equal to V(A) printed by ngspice in the same operating point, against the test's 1 mV.
 
 The startup bench also prints ramp_vce_max_v, the largest V(A) and V(QB) over its three transients (benches/ramp.ctl). These are the collector-emitter voltages of Q1 and Q2, whose emitters sit on VSS. V(B) is not one, because R0 lies between B and QB and its drop grows with a start-up overshoot (design review finding T5). The own row ramp_vce holds it under 1.0 V. `make size`'s run of `signoff sim signoff/keel_iref.toml startup --schematic --samples 0 -j 4` gave 0.5505 V (ss_hot) to 0.8423 V (ff_cold).
+
+## Mirror bench
+
+The mirror bench (benches/mirror.py) runs keel_mirror on its own, so that the copy ratios of its layout can be judged apart from the loop. It is a command bench, because a plain deck learns its corner only through the model header, .temp and {vdd}, and tt, sf and fs share 3.3 V and 27 C (as do ss_hot and ff_hot). Each port is held by a source.
+
+| Port | Bench |
+|---|---|
+| VDD | the corner's supply |
+| G, VCP | V(G) and V(VCP) of keel_iref at the same corner, from benches/mirror_bias.csv |
+| A, B | 0.68 V |
+| OUT, T0 to T4 | 1.0 V |
+
+The bench reads the current through each source and divides it by that of B, and by the nominal finger ratio of the two copies. The finger counts come from design/sizing.json (`mirror.a_fingers`, `mirror.b_fingers`, `output.fixed_fingers` and `output.trim_fingers`).
+
+| Figure | Meaning |
+|---|---|
+| ratio_ab | (I(A) / I(B)) / (a_fingers / b_fingers) |
+| ratio_fixed | (I(OUT) / I(B)) / (fixed_fingers / b_fingers) |
+| ratio_t0 to ratio_t4 | the same for each trim unit (1, 2, 4, 8 and 16 fingers) |
+| i_b_ua | I(B) in uA |
+
+`power-keel mirror-bias` writes benches/mirror_bias.csv. It solves keel_iref from netlist/keel_iref.spice at mid code (TRIM4 at VDD) with OUT at 1.0 V, at every corner of signoff/keel_iref.limits.toml with its libraries, supply and temperature, and keeps V(G), V(VCP), V(A) and V(B) of each. The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when the row's supply or temperature differ from the run's by more than 1e-6 V or 1e-6 C, when VCP does not lie between 0 V and G or G not below VDD, and when a value cannot be read. It also fails when the netlist's keel_mirror does not list the ports VDD G VCP A B OUT T0 T1 T2 T3 T4 in this order. A mismatch sample keeps the row of its corner and takes its draw from the header that signoff gives it. `make size` rewrites the table after the netlist. Any other change of design/sizing.json or of the netlist needs `power-keel mirror-bias` run again, and tests/test_mirror_bench.py fails while the committed table is more than 1 mV away from what the generator writes.
+
+| Corner | V(G) (V) | V(VCP) (V) | V(A) (V) | ratio_fixed | ratio_t0 | i_b_ua |
+|---|---|---|---|---|---|---|
+| tt | 2.3731 | 2.0589 | 0.6891 | 0.99999 | 0.99996 | 5.2114 |
+| ss_cold | 1.5046 | 1.2464 | 0.7646 | 0.99999 | 0.99996 | 4.6957 |
+| ss_hot | 1.5934 | 1.2172 | 0.5504 | 0.99999 | 0.99997 | 4.6774 |
+| ff_cold | 2.6909 | 2.4160 | 0.7795 | 0.99997 | 0.99994 | 5.7965 |
+| ff_hot | 1.6632 | 1.2645 | 0.5766 | 0.99999 | 0.99997 | 5.8358 |
+| sf | 2.4013 | 2.0907 | 0.6891 | 0.99999 | 0.99996 | 5.2114 |
+| fs | 2.3444 | 2.0263 | 0.6891 | 0.99999 | 0.99996 | 5.2114 |
+
+These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. One run of the bench takes about 0.4 s of CPU time, so the seven corners and 40 samples add about 19 s to a sign-off run. signoff refuses a bench whose cell has no [[cell]] entry, so the bench and its rows are registered with the keel_mirror layout.
+
+tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
