@@ -291,20 +291,19 @@ def test_bench_prints_its_figures(tmp_path):
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == list(mirror.FIGURES)
 
 
-@pytest.mark.parametrize("case, arguments, changes, status, message", [
-    ("a garbled table", ["--table", "garbled"], {}, 1, "g_v is not a number"),
-    ("no table", ["--table", "missing"], {}, 1, "does not exist; write it with power-keel mirror-bias"),
-    ("no row of the corner", [], {"SIGNOFF_CORNER": "ss_cold_crossed"}, 1, "no row for the corner ss_cold_crossed"),
-    ("another supply", [], {"SIGNOFF_VDD": "3.6"}, 1, "the run is at 3.6 V"),
-    ("no corner", [], {"SIGNOFF_CORNER": None}, 2, "SIGNOFF_CORNER is not set"),
-    ("no supply", [], {"SIGNOFF_VDD": None}, 2, "SIGNOFF_VDD is not set"),
-    ("a netlist without keel_mirror", [], {"SIGNOFF_NETLIST": str(ROOT / "netlist" / "keel_core.spice")}, 1,
+@pytest.mark.parametrize("case, table, changes, status, message", [
+    ("a garbled table", "garbled.csv", {}, 1, "g_v is not a number"),
+    ("no table", "missing.csv", {}, 1, "does not exist; write it with power-keel mirror-bias"),
+    ("no row of the corner", None, {"SIGNOFF_CORNER": "ss_cold_crossed"}, 1, "no row for the corner ss_cold_crossed"),
+    ("another supply", None, {"SIGNOFF_VDD": "3.6"}, 1, "the run is at 3.6 V"),
+    ("no corner", None, {"SIGNOFF_CORNER": None}, 2, "SIGNOFF_CORNER is not set"),
+    ("no supply", None, {"SIGNOFF_VDD": None}, 2, "SIGNOFF_VDD is not set"),
+    ("a netlist without keel_mirror", None, {"SIGNOFF_NETLIST": str(ROOT / "netlist" / "keel_core.spice")}, 1,
      "holds no subcircuit keel_mirror"),
 ])
-def test_bench_fails_without_a_figure(case, arguments, changes, status, message, tmp_path):
-    garbled = tmp_path / "garbled"
-    garbled.write_text(TABLE.read_text().replace("2.373088", "2.37x088"))
-    arguments = [str(tmp_path / name) if name in ("garbled", "missing") else name for name in arguments]
+def test_bench_fails_without_a_figure(case, table, changes, status, message, tmp_path):
+    (tmp_path / "garbled.csv").write_text(TABLE.read_text().replace("2.373088", "2.37x088"))
+    arguments = ["--table", str(tmp_path / table)] if table else []
     result = bench(tmp_path, *arguments, **changes)
     assert result.returncode == status
     assert message in result.stderr
