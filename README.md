@@ -515,6 +515,6 @@ The bench reads the current through each source and divides it by that of B, and
 | sf | 2.4013 | 2.0907 | 0.6891 | 0.99999 | 0.99996 | 5.2114 |
 | fs | 2.3444 | 2.0263 | 0.6891 | 0.99999 | 0.99996 | 5.2114 |
 
-These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. One run of the bench takes about 0.4 s of CPU time, so the seven corners and 40 samples add about 19 s to a sign-off run. signoff refuses a bench whose cell has no [[cell]] entry, so the bench and its rows are registered with the keel_mirror layout.
+These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. On the extracted keel_mirror, `signoff sim signoff/keel_iref.toml mirror --samples 0 -j 4` gave the same figures to five digits at every corner (ratio_ab 1.00000, ratio_fixed 0.99997 to 0.99999, ratio_t0 0.99994 to 0.99997), and `signoff sim signoff/keel_iref.toml mirror --corner tt --samples 40 -j 4` a sigma of ratio_ab of 0.394 %, against the row's 0.632 %. The extracted cell holds each finger as a device of its own, where the schematic merges each group into one device of ng fingers, and the two draw their mismatch differently. The own rows mirror_ratio_ab, mirror_ratio_fixed and mirror_ratio_t0 to mirror_ratio_t4 (within 0.5 % and 2 % of 1 at every locked corner) and mirror_ratio_ab_mc (sigma at most 1.3 times the predicted 0.486 %) hold the extracted cell. The 40 samples took 64 s of CPU time on the extracted netlist, about 1.6 s a run.
 
 tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
