@@ -3,6 +3,7 @@ import os
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import pytest
@@ -55,6 +56,43 @@ def kit():
         env = dict(os.environ, KLAYOUT_PATH=str(tech))
         result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
         return result, out_path
+
+    return run
+
+
+@pytest.fixture(scope="session")
+def kit_drc():
+    """Runner of the kit's KLayout DRC deck, giving (status, violated rules, rules known) of one cell."""
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not installed, so the kit's DRC cannot run")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's DRC cannot be found")
+    script = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+    if not script.is_file():
+        pytest.fail(f"no {script}")
+
+    def run(gds, folder, cell):
+        # Density is left out because a test cell of a few square um can never
+        # meet the global metal density (M1.j 35 %), which is a chip-level rule.
+        run_dir = folder / "drc"
+        python = os.environ.get("PYTHON_EXE") or sys.executable
+        command = [python, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
+                   "--mp=1", "--no_density"]
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / "drc.log").write_text(result.stdout + result.stderr)
+
+        reports = sorted(run_dir.glob("*.lyrdb"))
+        assert len(reports) == 1, (f"expected one merged DRC report in {run_dir}, "
+                                   f"found {[path.name for path in reports]}:\n{result.stderr[-3000:]}")
+        root_element = ET.parse(reports[0]).getroot()
+        assert root_element.findtext("top-cell") == cell
+        known = {category.findtext("name") for category in root_element.find("categories")}
+        violated = {}
+        for item in root_element.find("items"):
+            rule = item.findtext("category").strip("'")
+            violated[rule] = violated.get(rule, 0) + 1
+        return result.returncode, violated, known
 
     return run
 

@@ -1,10 +1,3 @@
-import os
-import shutil
-import subprocess
-import sys
-import xml.etree.ElementTree as ET
-from pathlib import Path
-
 import numpy as np
 import pytest
 from laygo2.object.database import Design
@@ -157,50 +150,17 @@ def write_pairs(pitch, path):
     return path
 
 
-def kit_drc(gds, folder):
-    """Run the kit's KLayout DRC deck on gds and return (status, violated rules, rules known)."""
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not installed, so the kit's DRC cannot run")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit's DRC cannot be found")
-    script = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    if not script.is_file():
-        pytest.fail(f"no {script}")
-
-    # Density is left out because a test cell of a few square um can never
-    # meet the global metal density (M1.j 35 %), which is a chip-level rule.
-    run_dir = folder / "drc"
-    python = os.environ.get("PYTHON_EXE") or sys.executable
-    command = [python, str(script), f"--path={gds}", f"--topcell={CELL}", f"--run_dir={run_dir}",
-               "--mp=1", "--no_density"]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / "drc.log").write_text(result.stdout + result.stderr)
-
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    assert len(reports) == 1, (f"expected one merged DRC report in {run_dir}, "
-                               f"found {[path.name for path in reports]}:\n{result.stderr[-3000:]}")
-    root_element = ET.parse(reports[0]).getroot()
-    assert root_element.findtext("top-cell") == CELL
-    known = {category.findtext("name") for category in root_element.find("categories")}
-    violated = {}
-    for item in root_element.find("items"):
-        rule = item.findtext("category").strip("'")
-        violated[rule] = violated.get(rule, 0) + 1
-    return result.returncode, violated, known
-
-
-def test_pairs_at_the_pitch_are_drc_clean(tmp_path):
+def test_pairs_at_the_pitch_are_drc_clean(kit_drc, tmp_path):
     gds = write_pairs(resistors.SEGMENT_PITCH_NM, tmp_path / f"{CELL}.gds")
-    status, violated, known = kit_drc(gds, tmp_path)
+    status, violated, known = kit_drc(gds, tmp_path, CELL)
     assert RESISTOR_RULES <= known, f"the DRC report lacks rules {sorted(RESISTOR_RULES - known)}"
     assert not violated, f"DRC violations at a pitch of {resistors.SEGMENT_PITCH_NM} nm: {violated}"
     assert status == 0, f"run_drc.py ended with status {status}, see {tmp_path / 'drc.log'}"
 
 
-def test_pairs_closer_than_the_pitch_break_gat_b(tmp_path):
+def test_pairs_closer_than_the_pitch_break_gat_b(kit_drc, tmp_path):
     gds = write_pairs(resistors.SEGMENT_PITCH_NM - 5, tmp_path / f"{CELL}.gds")
-    status, violated, known = kit_drc(gds, tmp_path)
+    status, violated, known = kit_drc(gds, tmp_path, CELL)
     assert RESISTOR_RULES <= known, f"the DRC report lacks rules {sorted(RESISTOR_RULES - known)}"
     assert set(violated) == {"Gat.b"}, violated
     assert status != 0

@@ -7,7 +7,7 @@ from laygo2.object.physical import Pin
 from laygo2.object.template import UserDefinedTemplate
 
 from .tech import CONT_SIZE
-from .templates import _virtual, layer, rect
+from .templates import _virtual, layer, length_nm, outline, rect
 
 KINDS = ("rppd", "rsil", "rhigh")
 
@@ -90,34 +90,20 @@ def _boxes(kind):
     return boxes
 
 
-def _outline(boxes):
-    return (min(box[0] for _, box in boxes), min(box[1] for _, box in boxes),
-            max(box[2] for _, box in boxes), max(box[3] for _, box in boxes))
-
-
-BBOX = {kind: _outline(_boxes(kind)) for kind in KINDS}
+BBOX = {kind: outline(_boxes(kind)) for kind in KINDS}
 PLUS_M1 = {kind: _top_metal(STYLES[kind]) for kind in KINDS}
 MINUS_M1 = {kind: _mirrored(_top_metal(STYLES[kind])) for kind in KINDS}
 
 
 # size parameters
 
-def _length_nm(name, value):
-    if not isinstance(value, str) or not value.strip().endswith("u"):
-        raise ValueError(f"{name} = {value!r} must be a length in um such as '0.5u'")
-    try:
-        return round(float(value.strip()[:-1]) * 1000, 6)
-    except ValueError:
-        raise ValueError(f"{name} = {value!r} is not a length in um") from None
-
-
 def _checked(kind, params):
     params = dict(params or {})
     unknown = set(params) - {"role", "w", "l", "b"}
     if unknown:
         raise ValueError(f"{kind} segment has no parameters {sorted(unknown)}")
-    if _length_nm("w", params.get("w", "0.5u")) != SEGMENT_W_NM \
-            or _length_nm("l", params.get("l", "14u")) != SEGMENT_L_NM:
+    if length_nm("w", params.get("w", "0.5u")) != SEGMENT_W_NM \
+            or length_nm("l", params.get("l", "14u")) != SEGMENT_L_NM:
         raise ValueError(f"{kind} template draws the w=0.5u l=14u segment, not {params}")
     if str(params.get("b", "0")).strip() != "0":
         raise ValueError(f"{kind} template draws a straight segment (b=0), not b={params['b']!r}")
@@ -133,7 +119,7 @@ def _checked(kind, params):
 # templates
 
 def _maker(kind):
-    outline = BBOX[kind]
+    extent = BBOX[kind]
 
     def pins(params):
         return {
@@ -144,13 +130,13 @@ def _maker(kind):
         }
 
     def bbox(params):
-        return np.array([outline[:2], outline[2:]])
+        return np.array([extent[:2], extent[2:]])
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         params = _checked(kind, params)
         shapes = [rect(layer_name, *box) for layer_name, box in _boxes(kind)]
         return _virtual(f"{kind}_segment", shapes, pins(params),
-                        (outline[2] - outline[0], outline[3] - outline[1]),
+                        (extent[2] - extent[0], extent[3] - extent[1]),
                         name=name, transform=transform, params=params)
 
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=f"{kind}_segment")

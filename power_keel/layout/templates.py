@@ -38,6 +38,22 @@ def cut_row(name, x0, x1, y0, size, space):
             for i in range(count)]
 
 
+def outline(boxes):
+    """Bounding box of (layer, box) pairs."""
+    return (min(box[0] for _, box in boxes), min(box[1] for _, box in boxes),
+            max(box[2] for _, box in boxes), max(box[3] for _, box in boxes))
+
+
+def length_nm(name, value):
+    """A PCell length such as '0.5u' in nm, unrounded."""
+    if not isinstance(value, str) or not value.strip().endswith("u"):
+        raise ValueError(f"{name} = {value!r} must be a length in um such as '0.5u'")
+    try:
+        return round(float(value.strip()[:-1]) * 1000, 6)
+    except ValueError:
+        raise ValueError(f"{name} = {value!r} is not a length in um") from None
+
+
 def _virtual(cellname, shapes, pins, size, polygons=(), name=None, transform="R0", params=None):
     elements = {f"s{i}": shape for i, shape in enumerate(shapes)}
     extra = dict(params or {})
