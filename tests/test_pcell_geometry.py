@@ -35,7 +35,7 @@ CASES = {
     },
     "ptap1": {
         "template": templates.ptap1,
-        "params": {"w": pcell_length(templates.PTAP_SIZE), "l": pcell_length(templates.PTAP_SIZE)},
+        "params": {"w": pcell_length(templates.TIE_SIZE), "l": pcell_length(templates.TIE_SIZE)},
         "anchor": "Activ",
     },
     **{kind: resistor_case(kind) for kind in resistors.KINDS},

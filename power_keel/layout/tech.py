@@ -7,6 +7,7 @@ LAYERS = {
     "Activ": (1, 0),
     "Activ.mask": (1, 20),
     "GatPoly": (5, 0),
+    "GatPoly.pin": (5, 2),
     "Cont": (6, 0),
     "nSD": (7, 0),
     "nSD.block": (7, 21),
@@ -25,8 +26,12 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "NWell.pin": (31, 2),
+    "nBuLay": (32, 0),
     "EmWind": (33, 0),
     "Substrate": (40, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
@@ -51,6 +56,26 @@ VIA_ENCLOSURE = 100
 
 METAL_WIDTH = 500
 METAL_SPACE = 500
+
+# front-end rules of the hv MOS templates and the well tie
+ACTIV_SPACE = 210               # Act.b
+ACTIV_OVER_CONT = 70            # Cnt.c
+POLY_OVER_CONT = 70             # Cnt.d
+GATE_CONT_TO_ACTIV = 140        # Cnt.e
+CONT_TO_GATE = 110              # Cnt.f
+POLY_ENDCAP = 180               # Gat.c
+HV_NMOS_MIN_L = 450             # Gat.a3
+HV_PMOS_MIN_L = 400             # Gat.a4
+METAL1_SPACE = 180              # M1.b
+METAL1_ENDCAP = 50              # M1.c1
+METAL1_MIN_AREA = 90000         # M1.d, in nm2
+PSD_OVER_PACTIV = 180           # pSD.c
+PSD_OVER_HV_GATE = 400          # pSD.i1
+NWELL_OVER_HV_PACTIV = 620      # NW.c1
+NWELL_OVER_TIE = 240            # NW.e
+TGO_OVER_ACTIV = 270            # TGO.a
+TGO_TO_ACTIV = 270              # TGO.b
+TGO_OVER_GATE = 340             # TGO.c
 
 # layout grid of the kit
 MANUFACTURING_GRID = 5

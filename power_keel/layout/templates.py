@@ -4,7 +4,7 @@ import numpy as np
 from laygo2.object.physical import Pin, Rect, Text, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from .tech import CONT_SIZE, CONT_SPACE, VIA_SIZE
+from .tech import CONT_SIZE, CONT_SPACE, METAL1_ENDCAP, NWELL_OVER_TIE, VIA_SIZE
 
 LIBNAME = "power_keel"
 
@@ -145,45 +145,77 @@ npn13g2 = UserDefinedTemplate(bbox_func=_npn_bbox, pins_func=_npn_pins, generate
                               name="npn13G2")
 
 
-# ptap1 substrate tie, square, origin at its lower left corner
+# ptap1 substrate tie and ntap1 well tie, square, origin at the lower left corner of Activ
 
-PTAP_SIZE = 780
+TIE_SIZE = 780
+TIE_CONT_INSET = 140
+TIE_METAL1 = (TIE_CONT_INSET, TIE_CONT_INSET - METAL1_ENDCAP, TIE_SIZE - TIE_CONT_INSET,
+              TIE_SIZE - TIE_CONT_INSET + METAL1_ENDCAP)
+PTAP_PIN = (TIE_CONT_INSET, TIE_CONT_INSET, TIE_SIZE - TIE_CONT_INSET, TIE_SIZE - TIE_CONT_INSET)
+NTAP_PIN = TIE_METAL1
 
 
-def _ptap_shapes(size=PTAP_SIZE):
-    shapes = [
-        rect("Activ", 0, 0, size, size),
-        rect("Substrate", 0, 0, size, size),
-        rect("pSD", -30, -30, size + 30, size + 30),
-        rect("Metal1", 140, 90, size - 140, size - 90),
-        rect("Metal1", 140, 140, size - 140, size - 140),
-        rect("Metal1.pin", 140, 140, size - 140, size - 140),
-    ]
+def _tie_core():
+    shapes = [rect("Activ", 0, 0, TIE_SIZE, TIE_SIZE), rect("Metal1", *TIE_METAL1)]
     for row in range(2):
-        y0 = 140 + row * (CONT_SIZE + CONT_SPACE)
-        shapes += cut_row("Cont", 140, size - 140, y0, CONT_SIZE, CONT_SPACE)
+        y0 = TIE_CONT_INSET + row * (CONT_SIZE + CONT_SPACE)
+        shapes += cut_row("Cont", TIE_CONT_INSET, TIE_SIZE - TIE_CONT_INSET, y0, CONT_SIZE, CONT_SPACE)
     return shapes
 
 
+def _ptap_shapes():
+    return _tie_core() + [
+        rect("Substrate", 0, 0, TIE_SIZE, TIE_SIZE),
+        rect("pSD", -30, -30, TIE_SIZE + 30, TIE_SIZE + 30),
+        rect("Metal1.pin", *PTAP_PIN),
+    ]
+
+
+def _ntap_shapes():
+    # NWell at NW.e holds only outside ThickGateOx, where NW.e1 asks 0.62 um
+    return _tie_core() + [
+        rect("NWell", -NWELL_OVER_TIE, -NWELL_OVER_TIE, TIE_SIZE + NWELL_OVER_TIE, TIE_SIZE + NWELL_OVER_TIE),
+        rect("Metal1.pin", *NTAP_PIN),
+    ]
+
+
+def _tie_pin(netname, box):
+    return Pin(xy=np.array([box[:2], box[2:]]), layer=layer("Metal1.pin"), netname=netname)
+
+
 def _ptap_pins(params):
-    size = params.get("size", PTAP_SIZE)
-    return {"SUB": Pin(xy=np.array([[140, 140], [size - 140, size - 140]]), layer=layer("Metal1.pin"),
-                       netname="SUB")}
+    return {"SUB": _tie_pin("SUB", PTAP_PIN)}
 
 
-def _ptap_bbox(params):
-    size = params.get("size", PTAP_SIZE)
-    return np.array([[0, 0], [size, size]])
+def _ntap_pins(params):
+    return {"B": _tie_pin("B", NTAP_PIN)}
+
+
+def _tie_bbox(params):
+    return np.array([[0, 0], [TIE_SIZE, TIE_SIZE]])
+
+
+def _tie_params(device, params):
+    params = dict(params or {})
+    if params.get("size", TIE_SIZE) != TIE_SIZE:
+        raise ValueError(f"{device} template draws the 0.78 um square tie, not {params}")
+    params["size"] = TIE_SIZE
+    return params
 
 
 def _ptap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    params = dict(params or {})
-    if params.get("size", PTAP_SIZE) != PTAP_SIZE:
-        raise ValueError(f"ptap1 template draws the 0.78 um square tie, not {params}")
-    params["size"] = PTAP_SIZE
-    return _virtual("ptap1_tile", _ptap_shapes(), _ptap_pins(params), (PTAP_SIZE, PTAP_SIZE),
-                    name=name, transform=transform, params=params)
+    """ptap1 tile, a p+ tie to the substrate with its pin SUB."""
+    return _virtual("ptap1_tile", _ptap_shapes(), _ptap_pins(params), (TIE_SIZE, TIE_SIZE),
+                    name=name, transform=transform, params=_tie_params("ptap1", params))
 
 
-ptap1 = UserDefinedTemplate(bbox_func=_ptap_bbox, pins_func=_ptap_pins, generate_func=_ptap_generate,
+def _ntap_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+    """ntap1 tile, an n+ tie in its own NWell with its pin B, the body of hv PMOS."""
+    return _virtual("ntap1_tile", _ntap_shapes(), _ntap_pins(params), (TIE_SIZE, TIE_SIZE),
+                    name=name, transform=transform, params=_tie_params("ntap1", params))
+
+
+ptap1 = UserDefinedTemplate(bbox_func=_tie_bbox, pins_func=_ptap_pins, generate_func=_ptap_generate,
                             name="ptap1")
+ntap1 = UserDefinedTemplate(bbox_func=_tie_bbox, pins_func=_ntap_pins, generate_func=_ntap_generate,
+                            name="ntap1")
