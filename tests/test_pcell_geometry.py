@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from laygo2.object.database import Design
 
-from power_keel.layout import resistors, templates
+from power_keel.layout import mos, resistors, templates
 from power_keel.layout.gds import write_design
 from power_keel.layout.tech import DBU_UM, LAYERS
 
@@ -38,8 +38,33 @@ CASES = {
         "params": {"w": pcell_length(templates.TIE_SIZE), "l": pcell_length(templates.TIE_SIZE)},
         "anchor": "Activ",
     },
+    "ntap1": {
+        "template": templates.ntap1,
+        "params": {"w": pcell_length(templates.TIE_SIZE), "l": pcell_length(templates.TIE_SIZE)},
+        "anchor": "Activ",
+    },
     **{kind: resistor_case(kind) for kind in resistors.KINDS},
 }
+
+# hv MOS at the sizes of keel_iref: the mirror's 0.39 um fingers at l = 4u and
+# 1u, the sinks' 3.83 um and the cascodes' 2.28 um fingers. The input pair's
+# w = 33.4u over ng = 7 gives fingers off the 5 nm grid, which our template
+# refuses, so it is compared at the 4.77 um finger that the PCell draws for it.
+MOS_SIZES = {
+    "pmosHV_0.39x4": ("pmosHV", "0.39u", "4u", 1),
+    "pmosHV_0.39x4_ng2": ("pmosHV", "0.78u", "4u", 2),
+    "pmosHV_0.39x1": ("pmosHV", "0.39u", "1u", 1),
+    "pmosHV_0.39x1_ng4": ("pmosHV", "1.56u", "1u", 4),
+    "pmosHV_4.77x2_ng7": ("pmosHV", "33.39u", "2u", 7),
+    "nmosHV_3.83x8": ("nmosHV", "3.83u", "8u", 1),
+    "nmosHV_3.83x8_ng4": ("nmosHV", "15.32u", "8u", 4),
+    "nmosHV_2.28x1": ("nmosHV", "2.28u", "1u", 1),
+}
+for case, (device, w, l, ng) in MOS_SIZES.items():
+    CASES[case] = {"template": mos.TEMPLATES[device], "device": device, "anchor": "Activ",
+                   "params": {"w": w, "l": l, "ng": str(ng)}, "ours": {"w": w, "l": l, "ng": ng}}
+NARROW_MOS = [case for case, (device, w, l, ng) in MOS_SIZES.items()
+              if mos.size_of(device, CASES[case]["ours"]).finger < mos.LEAST_COLUMN_METAL]
 
 # the emitter window and the resistor body are aligned on their centres, the tie on its corner
 CENTRED = {"EmWind", "PolyRes"}
@@ -47,7 +72,7 @@ CENTRED = {"EmWind", "PolyRes"}
 
 def draw_ours(device, path):
     design = Design(name=f"{device}_ours", libname=templates.LIBNAME)
-    instance = CASES[device]["template"].generate(name="X0")
+    instance = CASES[device]["template"].generate(name="X0", params=CASES[device].get("ours"))
     instance.xy = np.array([0, 0])
     design.append(instance)
     write_design(design, path, cellname=f"{device}_ours")
@@ -56,7 +81,8 @@ def draw_ours(device, path):
 
 def draw_kit(kit, folder, device):
     spec = {"top": f"{device}_kit",
-            "placements": [{"device": device, "params": CASES[device]["params"], "x": KIT_SPOT[0], "y": KIT_SPOT[1]}]}
+            "placements": [{"device": CASES[device].get("device", device), "params": CASES[device]["params"],
+                            "x": KIT_SPOT[0], "y": KIT_SPOT[1]}]}
     result, out_path = kit(folder, spec)
     assert result.returncode == 0, f"kit_pcells.py failed:\n{result.stdout}{result.stderr}"
     return out_path
@@ -123,17 +149,19 @@ def text_um(texts):
     return ", ".join(f"'{string}' at ({x * DBU_UM:.3f}, {y * DBU_UM:.3f})" for string, x, y in sorted(texts))
 
 
-def shape_differences(ours, kit):
-    """One line per layer whose merged shapes or bounding box differ."""
-    lines = []
+def shape_differences(ours, kit, window=None):
+    """One line per layer whose merged shapes or bounding box differ, inside window if one is given."""
+    lines = {}
     empty = (kdb.Region(), set())
     for key in sorted(set(ours) | set(kit)):
         our_region, kit_region = ours.get(key, empty)[0], kit.get(key, empty)[0]
+        if window is not None:
+            our_region, kit_region = our_region & window, kit_region & window
         xor = our_region ^ kit_region
         if not xor.is_empty() or our_region.bbox() != kit_region.bbox():
             area = xor.area() * DBU_UM * DBU_UM
-            lines.append(f"{layer_label(key)}: XOR {area:.6f} um2, "
-                         f"ours {box_um(our_region.bbox())}, kit {box_um(kit_region.bbox())}")
+            lines[key] = (f"{layer_label(key)}: XOR {area:.6f} um2, "
+                          f"ours {box_um(our_region.bbox())}, kit {box_um(kit_region.bbox())}")
     return lines
 
 
@@ -168,23 +196,90 @@ def _judge(device, found, what):
         pytest.fail(report)
 
 
+# Layers that differ from the PCell on purpose, by case, each under its miss.
+MISS_REASONS = {
+    "mos_gate_head": "our gates join in a poly strap above Activ with a row of contacts and the Metal1 bar "
+                     "of G, where the PCell leaves each gate bare",
+    "mos_pins": "every pin of ours is on Metal1, each S and D column and G, where the PCell pins the first S "
+                "and D on Metal1 and G on GatPoly",
+    "pmos_substrate_pin": "pmosHV draws its B pin as a Substrate square on the last column, and our body is "
+                          "reached through the ntap1 tie instead",
+    "ntap1_nbulay": "ntap1 draws nBuLay under its tie, which ours leaves to the nBuLay that the kit generates "
+                    "under wide NWell, to keep the NBL spacings of up to 1 um to other Activ off every tie",
+    "ntap1_well_pin": "ntap1 draws its WELL terminal on NWell.pin, and our tie has its one pin B on Metal1",
+    "ntap1_well_text": "our ntap1 tile has no 'well' text on TEXT and NWell, which would make the whole NWell "
+                       "of its PMOS group the well of an ntap1 device",
+    "mos_narrow_column_metal": "on 0.39 um fingers our column Metal1 reaches below Activ to meet M1.d, which "
+                               "the PCell's columns of 0.0624 um2 miss",
+}
+MOS_MISSES = {"GatPoly": "mos_gate_head", "Cont": "mos_gate_head", "Metal1": "mos_gate_head",
+              "Metal1.pin": "mos_pins", "GatPoly.pin": "mos_pins"}
+SHAPE_MISSES = {
+    "ntap1": {"nBuLay": "ntap1_nbulay", "NWell.pin": "ntap1_well_pin"},
+    **{case: dict(MOS_MISSES, **({"Substrate": "pmos_substrate_pin"} if device == "pmosHV" else {}))
+       for case, (device, *_) in MOS_SIZES.items()},
+}
+
+
+def miss(name):
+    return pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                             reason=f"miss:pcell_geometry:{name}: {MISS_REASONS[name]}")
+
+
 @pytest.mark.parametrize("device", sorted(CASES))
 def test_template_shapes_match_kit_pcell(device, drawn):
     ours, kit_layers = drawn[device]
     assert ours and kit_layers
-    _judge(device, shape_differences(ours, kit_layers), "shapes")
+    listed = {LAYERS[name] for name in SHAPE_MISSES.get(device, {})}
+    found = shape_differences(ours, kit_layers)
+    _judge(device, [line for key, line in found.items() if key not in listed], "shapes")
+
+
+@pytest.mark.parametrize("device, name", [
+    pytest.param(device, name, marks=miss(missed), id=f"{device}-{name}")
+    for device, layers in SHAPE_MISSES.items() for name, missed in layers.items()])
+def test_listed_layer_matches_kit_pcell(device, name, drawn):
+    ours, kit_layers = drawn[device]
+    found = shape_differences(ours, kit_layers)
+    _judge(device, [found[LAYERS[name]]] if LAYERS[name] in found else [], "shapes")
+
+
+# Below the end of the PCell's gates, where our gate head does not reach, the
+# gates, contacts and Metal1 must match. On 0.39 um fingers our column Metal1
+# runs on below Activ to meet M1.d (0.09 um2), which the PCell's 0.0624 um2
+# misses (miss:pcell_geometry:mos_narrow_column_metal).
+FAR = 10 ** 8
+BODY_CASES = [
+    pytest.param(case, name, marks=[miss("mos_narrow_column_metal")] if name == "Metal1" and case in NARROW_MOS
+                 else [], id=f"{case}-{name}")
+    for case in MOS_SIZES for name in ("GatPoly", "Cont", "Metal1")]
+
+
+@pytest.mark.parametrize("device, name", BODY_CASES)
+def test_mos_body_matches_kit_pcell(device, name, drawn):
+    ours, kit_layers = drawn[device]
+    top = kit_layers[LAYERS["GatPoly"]][0].bbox().top
+    window = kdb.Region(kdb.Box(-FAR, -FAR, FAR, top))
+    found = shape_differences(ours, kit_layers, window)
+    assert LAYERS[name] in ours and LAYERS[name] in kit_layers
+    _judge(device, [found[LAYERS[name]]] if LAYERS[name] in found else [], f"{name} below the gate head")
 
 
 # The kit's LVS extracts a ptap1 device wherever a 'sub!' text touches
 # Substrate. Our guard ring tiles are plain ties that the schematic does not
 # hold as devices, so their text stays out (miss:pcell_geometry:ptap1_sub_text).
+# The same holds for ntap1 and its 'well' text on TEXT and NWell, which would
+# make the whole NWell of a PMOS group an ntap1 device
+# (miss:pcell_geometry:ntap1_well_text).
 #
 # The resistor PCells write their own estimate of R on TEXT ('rppd r=7333.676')
 # and the kind on HeatRes. Neither the kit's DRC nor its LVS reads a text at a
 # resistor, so our segments draw no texts (miss:pcell_geometry:resistor_texts).
 TEXT_CASES = [
     "npn13G2",
+    *MOS_SIZES,
     pytest.param("ptap1", marks=pytest.mark.xfail(strict=True, reason="miss:pcell_geometry:ptap1_sub_text")),
+    pytest.param("ntap1", marks=miss("ntap1_well_text")),
     *[pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason="miss:pcell_geometry:resistor_texts"))
       for kind in resistors.KINDS],
 ]
