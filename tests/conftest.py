@@ -62,7 +62,10 @@ def kit():
 
 @pytest.fixture(scope="session")
 def kit_drc():
-    """Runner of the kit's KLayout DRC deck, giving (status, violated rules, rules known) of one cell."""
+    """The kit's KLayout DRC deck on one cell, failing unless it flags exactly the rules expected.
+
+    rules are those whose absence from the report would mean that the deck did not check the cell's shapes.
+    """
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not installed, so the kit's DRC cannot run")
     root = os.environ.get("PDK_ROOT")
@@ -72,7 +75,7 @@ def kit_drc():
     if not script.is_file():
         pytest.fail(f"no {script}")
 
-    def run(gds, folder, cell):
+    def run(gds, folder, cell, rules, expected=()):
         # Density is left out because a test cell of a few square um can never
         # meet the global metal density (M1.j 35 %), which is a chip-level rule.
         run_dir = folder / "drc"
@@ -88,11 +91,14 @@ def kit_drc():
         root_element = ET.parse(reports[0]).getroot()
         assert root_element.findtext("top-cell") == cell
         known = {category.findtext("name") for category in root_element.find("categories")}
+        assert rules <= known, f"the DRC report lacks rules {sorted(rules - known)}"
         violated = {}
         for item in root_element.find("items"):
             rule = item.findtext("category").strip("'")
             violated[rule] = violated.get(rule, 0) + 1
-        return result.returncode, violated, known
+        assert set(violated) == set(expected), f"DRC of {cell} violates {violated}, expected {sorted(expected)}"
+        assert (result.returncode == 0) == (not expected), \
+            f"run_drc.py ended with status {result.returncode}, see {folder / 'drc.log'}"
 
     return run
 

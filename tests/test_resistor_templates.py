@@ -152,15 +152,9 @@ def write_pairs(pitch, path):
 
 def test_pairs_at_the_pitch_are_drc_clean(kit_drc, tmp_path):
     gds = write_pairs(resistors.SEGMENT_PITCH_NM, tmp_path / f"{CELL}.gds")
-    status, violated, known = kit_drc(gds, tmp_path, CELL)
-    assert RESISTOR_RULES <= known, f"the DRC report lacks rules {sorted(RESISTOR_RULES - known)}"
-    assert not violated, f"DRC violations at a pitch of {resistors.SEGMENT_PITCH_NM} nm: {violated}"
-    assert status == 0, f"run_drc.py ended with status {status}, see {tmp_path / 'drc.log'}"
+    kit_drc(gds, tmp_path, CELL, RESISTOR_RULES)
 
 
 def test_pairs_closer_than_the_pitch_break_gat_b(kit_drc, tmp_path):
     gds = write_pairs(resistors.SEGMENT_PITCH_NM - 5, tmp_path / f"{CELL}.gds")
-    status, violated, known = kit_drc(gds, tmp_path, CELL)
-    assert RESISTOR_RULES <= known, f"the DRC report lacks rules {sorted(RESISTOR_RULES - known)}"
-    assert set(violated) == {"Gat.b"}, violated
-    assert status != 0
+    kit_drc(gds, tmp_path, CELL, RESISTOR_RULES, {"Gat.b"})
