@@ -238,3 +238,22 @@ def test_rows_at_the_activ_space_are_drc_clean(kit_drc, tmp_path):
 def test_rows_closer_than_the_activ_space_break_act_b(kit_drc, tmp_path):
     gds = write_rows(tech.ACTIV_SPACE - 5, tmp_path / f"{CELL}.gds")
     kit_drc(gds, tmp_path, CELL, MOS_RULES, {"Act.b"})
+
+
+# the netlist's devices against the templates' grid
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:sizer:finger_grid: XMP1 and XMP2 (w=33.4u, ng=7) and XML1 and XML2 (w=3.15u, ng=8) "
+                   "have fingers of 4771.43 and 393.75 nm, off the 5 nm grid, so no template draws them at the "
+                   "schematic's width; the sizer does not round finger widths to the grid yet")
+def test_every_finger_of_the_netlist_is_on_the_grid():
+    import re
+    text = (Path(__file__).resolve().parent.parent / "netlist" / "keel_iref.spice").read_text()
+    off = []
+    for line in text.splitlines():
+        match = re.match(r"^(X\S+) .* sg13_hv_[np]mos w=(\S+)u l=\S+ ng=(\d+)$", line)
+        if match:
+            finger_nm = float(match.group(2)) * 1000 / int(match.group(3))
+            if abs(finger_nm - 5 * round(finger_nm / 5)) > 1e-6:
+                off.append(f"{match.group(1)} ({finger_nm:.2f} nm)")
+    assert not off, "fingers off the 5 nm grid: " + ", ".join(off)

@@ -33,8 +33,6 @@ LAYERS = {
     "Substrate": (40, 0),
     "ThickGateOx": (44, 0),
     "Via3": (49, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
     "Metal4": (50, 0),
     "Metal4.pin": (50, 2),
     "Metal4.text": (50, 25),
