@@ -123,8 +123,11 @@ def _build_resistors(args):
 def _layout_check(args):
     from .layout import check as drawn
 
+    length = drawn.MIRROR_L_UM if args.length is None else args.length
+    matched = tuple(args.matched or drawn.MIRROR_MATCHED)
     try:
-        report = drawn.check(args.gds, pair=args.pair and tuple(args.pair), ground=args.ground, cellname=args.cell)
+        report = drawn.check(args.gds, pair=args.pair and tuple(args.pair), ground=args.ground, cellname=args.cell,
+                             supply=args.supply, length_um=length, matched=matched)
     except drawn.LayoutCheckError as error:
         print(f"layout check: {error}", file=sys.stderr)
         print("LAYOUT CHECK FAIL")
@@ -256,13 +259,20 @@ def main(argv=None):
     build_resistors.add_argument("--spice", help="schematic to write (build/netlist/CELL.spice)")
     build_resistors.set_defaults(run=_build_resistors)
 
-    layout_check = commands.add_parser("layout-check", help="guard ring and common centroid of an npn13G2 array")
+    layout_check = commands.add_parser("layout-check",
+                                       help="guard rings and common centroids of npn13G2, resistor and MOS arrays")
     layout_check.add_argument("gds")
     layout_check.add_argument("--cell", help="cell to check, if the file has more than one top cell")
     layout_check.add_argument("--pair", nargs=2, metavar=("Q1", "Q2"),
                               help="nets of the two groups whose centroids must meet; by default QA and QB, "
                                    "or A and QB in a cell without QA (keel_core)")
     layout_check.add_argument("--ground", default="VSS", help="net of the guard ring")
+    layout_check.add_argument("--supply", default="VDD", help="net of the n-well ring and of the MOS sources")
+    layout_check.add_argument("--length", type=float, metavar="UM",
+                              help="gate length of the matched MOS fingers, by default 4 um")
+    layout_check.add_argument("--matched", nargs="+", metavar="NET",
+                              help="drain nets of the MOS groups whose centroids must meet; by default sa, sb "
+                                   "and sf, the copies into A, B and OUT")
     layout_check.set_defaults(run=_layout_check)
 
     physics = commands.add_parser("physics", help="k/q, the fitted npn13G2 unit, the resistor coefficients and the trim")

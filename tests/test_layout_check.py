@@ -228,5 +228,5 @@ def test_resistors_without_ring(tmp_path):
 
 def test_cell_without_devices(tmp_path):
     path = arrays.draw(tmp_path / "ring_only.gds", [], ring=(0, 0, 20000, 20000))
-    with pytest.raises(check.LayoutCheckError, match="no npn13G2 .* and no resistor"):
+    with pytest.raises(check.LayoutCheckError, match="no npn13G2 .*, no resistor .* and no MOS gate"):
         check.check(path)

@@ -5,11 +5,14 @@ reads the drawn shapes. npn13G2 units are found from their emitter windows
 inside TRANS and grouped by the nets of their collector and base contacts, as
 the kit's LVS sees them. Resistor segments of rppd, rsil and rhigh are found
 from their bodies and grouped into series chains named by the labelled nets
-at their ends. Each family of devices must sit inside a closed loop of p+ tap
-(Activ with pSD) on the ground net, and its matched groups must share one
-centroid.
+at their ends. MOS fingers are the gates of one length, the mirror's, grouped
+by the net on their drain side. The npn units and the resistors must each sit
+inside a closed loop of p+ tap (Activ with pSD) on the ground net, the MOS
+fingers inside a closed loop of n+ tap in the n-well on the supply net, and
+the matched groups of each family must share one centroid.
 """
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,14 +29,27 @@ from .tech import LAYERS
 # sheet resistance over 0.5 um is 5 ppm between the resistors.
 CENTROID_TOLERANCE_UM = 0.5
 
+# The MOS limit comes from the drawn fingers instead: half the shift that one
+# finger of the largest matched group moved by the least finger pitch would
+# cause. In keel_mirror that is 0.64 um over 59 fingers, halved, or 5.4 nm.
+# Its centroids coincide by construction, while 0.5 um would pass a finger of
+# A or B moved by a whole column (9.8 um over 39 fingers is 0.25 um).
+MIRROR_L_UM = 4.0
+# drain nets of the mirror's copies into A, B and OUT
+MIRROR_MATCHED = ("sa", "sb", "sf")
+
 NEEDED = ("Cont", "Metal1")
 OPTIONAL = ("Activ", "pSD", "EmWind", "TRANS", "Activ.mask", "nSD.block", "GatPoly", "PolyRes", "EXTBlock", "SalBlock",
-            "nSD", "RES")
+            "nSD", "RES", "NWell")
 METALS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 TEXTS = ("Metal1.text", "Metal2.text", "Metal3.text", "Metal4.text")
 
 NPN = "npn13G2"
 RESISTORS = "resistors"
+MOS = "MOS fingers"
+# what each family's ring is called and made of
+RINGS = {NPN: ("guard ring", "p+ tap"), RESISTORS: ("guard ring", "p+ tap"),
+         MOS: ("n-well ring", "n+ tap in the n-well")}
 # groups whose centroids must meet, where none are named
 PAIRS = (("QA", "QB"), ("A", "QB"))
 
@@ -48,6 +64,14 @@ class Unit:
     y: float
     collector: str
     base: str
+
+
+@dataclass
+class Finger:
+    x: float
+    y: float
+    drain: str
+    output: str = ""
 
 
 @dataclass
@@ -97,6 +121,13 @@ class Report:
     pair: tuple = ("QA", "QB")
     offset_um: float = None
     resistor_offset_um: float = None
+    fingers: list = field(default_factory=list)
+    mos_groups: dict = field(default_factory=dict)
+    length_um: float = MIRROR_L_UM
+    matched: tuple = MIRROR_MATCHED
+    pitch_um: float = None
+    mos_limit_um: float = None
+    mos_offset_um: float = None
     failures: list = field(default_factory=list)
 
     @property
@@ -147,9 +178,10 @@ def _layer_indexes(layout, top, path):
         raise LayoutCheckError(f"{path}: cell {top.name} has no shapes on {', '.join(missing)}")
     npn = "EmWind" in found and "TRANS" in found
     resistors = "GatPoly" in found and "PolyRes" in found
-    if not npn and not resistors:
-        raise LayoutCheckError(f"{path}: cell {top.name} has no npn13G2 (EmWind in TRANS) "
-                               f"and no resistor (PolyRes over GatPoly)")
+    mos = "GatPoly" in found and "Activ" in found
+    if not npn and not resistors and not mos:
+        raise LayoutCheckError(f"{path}: cell {top.name} has no npn13G2 (EmWind in TRANS), "
+                               f"no resistor (PolyRes over GatPoly) and no MOS gate (GatPoly over Activ)")
     return found
 
 
@@ -317,6 +349,80 @@ def matched_chains(chains, ground):
     return {name: group for name, group in chains.items() if name != f"{ground}-{ground}"}
 
 
+# MOS fingers
+
+def _gate_length(gate, sides, diffusion_edges):
+    """Extent of a gate along its current, its area over its width, which is the edge it shares with each side."""
+    shared = (kdb.Region(gate).edges() & diffusion_edges).length()
+    if not shared:
+        return None
+    return _um(gate.area() * min(sides, 2) / shared)
+
+
+def find_fingers(shapes, length_um=MIRROR_L_UM, supply="VDD"):
+    """Gates of the given length, each with the net on its drain side, and the region of those gates.
+
+    The side on the supply is the source, so a finger with the supply on both
+    sides is a dummy and takes the supply as its drain. The output is the net
+    beyond the next gate on the drain side (the cascode), for the report.
+    """
+    active, poly = shapes["Activ"], shapes["GatPoly"]
+    gates = (active & poly).merged()
+    diffusion = (active - poly).merged()
+    diffusion_edges = diffusion.edges()
+    nets = {}
+
+    def net(piece, where):
+        if piece not in nets:
+            nets[piece] = shapes.terminal_net(kdb.Region(piece), where)
+        return nets[piece]
+
+    fingers, bodies = [], kdb.Region()
+    for gate in gates.each():
+        sides = list(diffusion.interacting(kdb.Region(gate)).each())
+        length = _gate_length(gate, len(sides), diffusion_edges)
+        if length is None or round(length, 3) != round(length_um, 3):
+            continue
+        box = gate.bbox()
+        where = _where("MOS gate", box.center())
+        if len(sides) != 2:
+            raise LayoutCheckError(f"{where}: diffusion on {len(sides)} sides, not 2")
+        ends = [net(piece, f"{where}, side {index + 1}") for index, piece in enumerate(sides)]
+
+        output = ""
+        if ends.count(supply) == 1:
+            index = 1 - ends.index(supply)
+            drain, drain_side = ends[index], sides[index]
+            beyond = set()
+            for other in gates.interacting(kdb.Region(drain_side)).each():
+                if other != gate:
+                    far = diffusion.interacting(kdb.Region(other)).each()
+                    beyond |= {net(piece, where) for piece in far if piece != drain_side}
+            output = ", ".join(sorted(beyond))
+        elif ends.count(supply) == 2:
+            drain = supply
+        else:
+            drain = "/".join(sorted(ends))
+        fingers.append(Finger(_um((box.left + box.right) / 2), _um((box.bottom + box.top) / 2), drain, output))
+        bodies.insert(gate)
+    return fingers, bodies
+
+
+def group_fingers(fingers):
+    groups = {}
+    for finger in fingers:
+        groups.setdefault(finger.drain, Group(finger.drain)).units.append(finger)
+    return groups
+
+
+def finger_pitch(fingers):
+    """Least distance in um between the centres of two fingers, to the nm, or None for fewer than two."""
+    points = sorted({(finger.x, finger.y) for finger in fingers})
+    distances = [round(math.dist(first, second), 3)
+                 for index, first in enumerate(points) for second in points[index + 1:]]
+    return min(distances, default=None)
+
+
 # judging
 
 def centroid_offset(first, second):
@@ -335,21 +441,55 @@ def judge_centroid(groups, pair, tolerance=CENTROID_TOLERANCE_UM):
     return offset, []
 
 
-def judge_shared_centroid(groups, tolerance=CENTROID_TOLERANCE_UM):
-    """Greatest offset between any two groups, and the failures, for groups that must share one centroid."""
+def _worst_pair(groups):
+    """Greatest offset between any two groups and those two, taken in the order of their names."""
     names = sorted(groups)
-    if len(names) < 2:
-        return None, [f"resistor centroid: {len(names)} matched chain found, at least 2 are needed"]
     worst, worst_pair = -1.0, None
     for index, first in enumerate(names):
         for second in names[index + 1:]:
             offset = centroid_offset(groups[first], groups[second])
             if offset > worst:
                 worst, worst_pair = offset, (first, second)
+    return worst, worst_pair
+
+
+def judge_shared_centroid(groups, tolerance=CENTROID_TOLERANCE_UM):
+    """Greatest offset between any two groups, and the failures, for groups that must share one centroid."""
+    if len(groups) < 2:
+        return None, [f"resistor centroid: {len(groups)} matched chain found, at least 2 are needed"]
+    worst, worst_pair = _worst_pair(groups)
     if worst > tolerance:
         return worst, [f"resistor centroid: {worst_pair[0]} and {worst_pair[1]} are {worst:.3f} um apart, "
                        f"more than {tolerance} um"]
     return worst, []
+
+
+def largest_group(groups, names):
+    """The group of names with the most fingers, ties to the first name in order."""
+    return min(names, key=lambda name: (-len(groups[name].units), name))
+
+
+def judge_matched(groups, matched, pitch):
+    """Greatest offset between the matched groups, its limit, and the failures.
+
+    The limit is half the shift of the largest group's centroid when one of its fingers moves by pitch.
+    """
+    matched = sorted(set(matched))
+    if len(matched) < 2:
+        return None, None, [f"MOS centroid: {len(matched)} matched group named, at least 2 are needed"]
+    absent = [name for name in matched if name not in groups]
+    if absent:
+        return None, None, [f"MOS centroid: no fingers on {', '.join(absent)} "
+                            f"(groups found: {', '.join(sorted(groups))})"]
+    if pitch is None:
+        return None, None, ["MOS centroid: one finger only, so no pitch sets the limit"]
+    largest = largest_group(groups, matched)
+    limit = pitch / len(groups[largest].units) / 2
+    worst, pair = _worst_pair({name: groups[name] for name in matched})
+    if worst > limit:
+        return worst, limit, [f"MOS centroid: {pair[0]} and {pair[1]} are {worst:.4f} um apart, "
+                              f"more than {limit:.4f} um"]
+    return worst, limit, []
 
 
 def _enclosed(devices, polygon):
@@ -358,8 +498,16 @@ def _enclosed(devices, polygon):
     return devices.inside(hull).not_interacting(kdb.Region(polygon)).count()
 
 
-def find_ring(shapes, devices, ground):
-    tap = (shapes["Activ"] & shapes["pSD"]).merged()
+def p_tap(shapes):
+    return (shapes["Activ"] & shapes["pSD"]).merged()
+
+
+def n_tap(shapes):
+    """n+ active in the n-well, poly cutting it apart as a gate would."""
+    return ((shapes["Activ"] - shapes["pSD"] - shapes["GatPoly"]) & shapes["NWell"]).merged()
+
+
+def find_ring(shapes, devices, tap):
     total = devices.count()
 
     enclosing = []
@@ -399,15 +547,16 @@ def find_ring(shapes, devices, ground):
     return Ring(closed=False, gaps=gaps)
 
 
-def _ring_failures(family, ring, ground):
+def _ring_failures(family, ring, net):
+    title, tap = RINGS[family]
     if ring.missing:
-        return [f"guard ring of the {family}: missing, no p+ tap surrounds them"]
+        return [f"{title} of the {family}: missing, no {tap} surrounds them"]
     if not ring.closed:
         places = "; ".join(f"({_um(box.left):.3f}, {_um(box.bottom):.3f}) to ({_um(box.right):.3f}, "
                            f"{_um(box.top):.3f}) um" for box in ring.gaps) or "not located"
-        return [f"guard ring of the {family}: open, gap at {places}"]
-    if ring.net != ground:
-        return [f"guard ring of the {family}: closed but tied to {ring.net}, not {ground}"]
+        return [f"{title} of the {family}: open, gap at {places}"]
+    if ring.net != net:
+        return [f"{title} of the {family}: closed but tied to {ring.net}, not {net}"]
     return []
 
 
@@ -419,27 +568,38 @@ def default_pair(groups):
     return PAIRS[0]
 
 
-def check(path, pair=None, ground="VSS", cellname=None, tolerance=CENTROID_TOLERANCE_UM):
+def check(path, pair=None, ground="VSS", cellname=None, tolerance=CENTROID_TOLERANCE_UM, supply="VDD",
+          length_um=MIRROR_L_UM, matched=MIRROR_MATCHED):
     layout, top = _open(path, cellname)
     shapes = Shapes(layout, top, _layer_indexes(layout, top, path))
     units, npn_bodies = find_units(shapes)
     segments, resistor_region = find_segments(shapes)
-    if not units and not segments:
-        raise LayoutCheckError(f"{path}: cell {top.name} has no npn13G2 and no resistor segment")
+    fingers, gates = find_fingers(shapes, length_um, supply)
+    if not units and not segments and not fingers:
+        raise LayoutCheckError(f"{path}: cell {top.name} has no npn13G2, no resistor segment "
+                               f"and no MOS finger of L = {length_um:g} um")
 
     groups = group_units(units)
     pair = tuple(pair) if pair else default_pair(groups)
     report = Report(cell=top.name, units=units, groups=groups, segments=segments,
-                    chains=chain_segments(segments), pair=pair)
+                    chains=chain_segments(segments), pair=pair, fingers=fingers, mos_groups=group_fingers(fingers),
+                    length_um=length_um, matched=tuple(matched))
     if units:
-        report.rings[NPN] = find_ring(shapes, npn_bodies, ground)
+        report.rings[NPN] = find_ring(shapes, npn_bodies, p_tap(shapes))
         report.failures += _ring_failures(NPN, report.rings[NPN], ground)
         report.offset_um, failures = judge_centroid(report.groups, pair, tolerance)
         report.failures += failures
     if segments:
-        report.rings[RESISTORS] = find_ring(shapes, resistor_region, ground)
+        report.rings[RESISTORS] = find_ring(shapes, resistor_region, p_tap(shapes))
         report.failures += _ring_failures(RESISTORS, report.rings[RESISTORS], ground)
         report.resistor_offset_um, failures = judge_shared_centroid(matched_chains(report.chains, ground), tolerance)
+        report.failures += failures
+    if fingers:
+        report.rings[MOS] = find_ring(shapes, gates, n_tap(shapes))
+        report.failures += _ring_failures(MOS, report.rings[MOS], supply)
+        report.pitch_um = finger_pitch(fingers)
+        report.mos_offset_um, report.mos_limit_um, failures = judge_matched(report.mos_groups, matched,
+                                                                            report.pitch_um)
         report.failures += failures
     return report
 
@@ -454,17 +614,39 @@ def _table(title, groups):
     return lines
 
 
+def _finger_table(report):
+    """Groups of fingers, each with its offset from the largest matched group when that one is found."""
+    groups = report.mos_groups
+    present = [name for name in report.matched if name in groups]
+    reference = largest_group(groups, present) if present else None
+    lines = [f"{'MOS group':<14}{'output':<10}{'fingers':>8}{'x um':>12}{'y um':>12}"
+             + (f"{'to ' + reference + ' um':>14}" if reference else "")]
+    for name in sorted(groups):
+        group = groups[name]
+        x, y = group.centroid
+        outputs = ", ".join(sorted({finger.output for finger in group.units} - {""})) or "-"
+        line = f"{name:<14}{outputs:<10}{len(group.units):>8}{x:>12.3f}{y:>12.3f}"
+        if reference:
+            line += f"{centroid_offset(group, groups[reference]):>14.4f}"
+        lines.append(line)
+    return lines
+
+
 def format_report(report, tolerance=CENTROID_TOLERANCE_UM):
-    lines = [f"layout check of {report.cell}: {len(report.units)} npn13G2 units, "
-             f"{len(report.segments)} resistor segments"]
+    header = (f"layout check of {report.cell}: {len(report.units)} npn13G2 units, "
+              f"{len(report.segments)} resistor segments")
+    if report.fingers:
+        header += f", {len(report.fingers)} MOS fingers of L = {report.length_um:g} um"
+    lines = [header]
+    counts = {NPN: len(report.units), RESISTORS: len(report.segments), MOS: len(report.fingers)}
     for family, ring in report.rings.items():
-        count = len(report.units) if family == NPN else len(report.segments)
+        title = f"{RINGS[family][0]} of the {family}"
         if ring.missing:
-            lines.append(f"guard ring of the {family}: missing")
+            lines.append(f"{title}: missing")
         elif ring.closed:
-            lines.append(f"guard ring of the {family}: closed, encloses {ring.enclosed} of {count}, on {ring.net}")
+            lines.append(f"{title}: closed, encloses {ring.enclosed} of {counts[family]}, on {ring.net}")
         else:
-            lines.append(f"guard ring of the {family}: open")
+            lines.append(f"{title}: open")
     if report.units:
         lines += _table("npn group", report.groups)
     if report.offset_um is not None:
@@ -475,6 +657,14 @@ def format_report(report, tolerance=CENTROID_TOLERANCE_UM):
     if report.resistor_offset_um is not None:
         lines.append(f"greatest centroid offset between resistor chains: {report.resistor_offset_um:.3f} um "
                      f"(limit {tolerance} um)")
+    if report.fingers:
+        lines += _finger_table(report)
+    if report.mos_offset_um is not None:
+        largest = len(report.mos_groups[largest_group(report.mos_groups, report.matched)].units)
+        *others, last = sorted(set(report.matched))
+        lines.append(f"greatest centroid offset between {', '.join(others)} and {last}: "
+                     f"{report.mos_offset_um:.4f} um (limit {report.mos_limit_um:.4f} um, half the shift of "
+                     f"one of {largest} fingers moved by {report.pitch_um:.3f} um)")
     lines += report.failures
     lines.append("LAYOUT CHECK PASS" if report.passed else "LAYOUT CHECK FAIL")
     return "\n".join(lines)
