@@ -21,6 +21,7 @@ build: install gmid
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_bjt.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_res.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_core.gds
+	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_mirror.gds
 
 # one whole run: drc, lvs, pex, every bench and the faults
 signoff: build
