@@ -2,6 +2,7 @@ import os
 import shlex
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -13,12 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 FAULTS = {fault["name"]: fault for fault in tomllib.loads((ROOT / "signoff" / "keel_iref.toml").read_text())["fault"]}
 
 
-def planted(folder, fault):
-    """A small copy of the project with the committed patch of fault applied to design/sizing.json."""
+def planted(folder, fault, package=False):
+    """A small copy of the project, with the package if asked, and the committed patch of fault applied."""
     (folder / "design").mkdir(parents=True)
     (folder / "signoff").mkdir()
     shutil.copy(ROOT / "design" / "sizing.json", folder / "design")
     shutil.copy(ROOT / "signoff" / "keel_iref.limits.toml", folder / "signoff")
+    if package:
+        shutil.copytree(ROOT / "power_keel", folder / "power_keel", ignore=shutil.ignore_patterns("__pycache__"))
     if fault:
         result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
                                 cwd=folder, capture_output=True, text=True)
@@ -75,4 +78,19 @@ def test_unit_ratio_flagged_entry(tmp_path, fault, status):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     result = subprocess.run(shlex.split(entry["command"]), cwd=folder, env=env, capture_output=True, text=True)
     assert result.returncode == status, result.stdout + result.stderr
+    assert (entry["says"] in result.stdout) == bool(fault), result.stdout
+
+
+# the layout faults of keel_mirror as signoff runs them: built and checked in a patched copy of the package
+
+@pytest.mark.parametrize("fault", [None, "plant"])
+@pytest.mark.parametrize("name", ["open_well_ring", "mirror_row_swap"])
+def test_mirror_layout_fault_entry(tmp_path, name, fault):
+    entry = FAULTS[name]
+    folder = planted(tmp_path, fault and Path(entry["patch"]).stem, package=True)
+    path = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
+    env = dict(os.environ, PYTHONPATH=str(folder), PATH=path)
+    for command, status in ((entry["build"], 0), (entry["command"], 1 if fault else 0)):
+        result = subprocess.run(shlex.split(command), cwd=folder, env=env, capture_output=True, text=True)
+        assert result.returncode == status, result.stdout + result.stderr
     assert (entry["says"] in result.stdout) == bool(fault), result.stdout

@@ -1,9 +1,14 @@
+import math
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
 import arrays
-from power_keel import cli
-from power_keel.layout import bjt, check
+from power_keel import cli, plan, sizing
+from power_keel.layout import bjt, check, mirror
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # Q2 on a ring of eight around the origin, 12 um apart so no two units touch
 RING_OF_EIGHT = [(x, y, "QB") for x in (-12000, 0, 12000) for y in (-12000, 0, 12000) if (x, y) != (0, 0)]
@@ -230,3 +235,170 @@ def test_cell_without_devices(tmp_path):
     path = arrays.draw(tmp_path / "ring_only.gds", [], ring=(0, 0, 20000, 20000))
     with pytest.raises(check.LayoutCheckError, match="no npn13G2 .*, no resistor .* and no MOS gate"):
         check.check(path)
+
+
+# MOS fingers of keel_mirror
+
+# sa, sb and sf point-symmetric about the origin on a 9.8 um by 0.64 um grid,
+# a dummy at each end and a trim unit off the centre
+MOS_FINGERS = [
+    (-4900, -960, "sf", "OUT"), (4900, 960, "sf", "OUT"), (-4900, 960, "sf", "OUT"), (4900, -960, "sf", "OUT"),
+    (-4900, -320, "sa", "A"), (4900, 320, "sa", "A"),
+    (-4900, 320, "sb", "B"), (4900, -320, "sb", "B"),
+    (-4900, -1600, "VDD", "VDD"), (4900, 1600, "VDD", "VDD"),
+    (4900, 2240, "st0", "T0"),
+]
+MOS_RING = (-10000, -4000, 11000, 4000)
+
+
+def _mos_case(tmp_path, fingers=MOS_FINGERS, name="fingers.gds", **options):
+    options.setdefault("ring", MOS_RING)
+    return arrays.draw_fingers(tmp_path / name, fingers, **options)
+
+
+def _moved(fingers, index, dx=0, dy=0):
+    x, y, drain, output = fingers[index]
+    return fingers[:index] + [(x + dx, y + dy, drain, output)] + fingers[index + 1:]
+
+
+@pytest.fixture(scope="module")
+def mirror_gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("mirror") / "keel_mirror.gds"
+    mirror.write(plan.mirror_groups(sizing.load(ROOT / "design" / "sizing.json")), path)
+    return path
+
+
+def test_keel_mirror_passes(mirror_gds):
+    report = check.check(mirror_gds)
+    assert report.passed, report.failures
+    counts = {name: len(group.units) for name, group in report.mos_groups.items()}
+    assert counts == {"sa": 42, "sb": 39, "sf": 59, "st0": 1, "st1": 2, "st2": 4, "st3": 8, "st4": 16, "VDD": 60}
+    outputs = {name: {finger.output for finger in group.units} for name, group in report.mos_groups.items()}
+    assert outputs == {"sa": {"A"}, "sb": {"B"}, "sf": {"OUT"}, "VDD": {""},
+                       **{f"st{bit}": {f"T{bit}"} for bit in range(5)}}
+    ring = report.rings[check.MOS]
+    assert ring.closed and ring.enclosed == 231 and ring.net == "VDD"
+    assert report.pitch_um == 0.64
+    assert report.mos_limit_um == pytest.approx(0.64 / 59 / 2)
+    assert report.mos_offset_um < 1e-9
+    reference = report.mos_groups["sf"]
+    assert all(check.centroid_offset(group, reference) < 1e-9 for group in report.mos_groups.values())
+
+
+def test_mirror_length_is_the_drawn_one():
+    assert check.MIRROR_L_UM * 1000 == mirror.MIRROR_L
+    assert check.MIRROR_L_UM == sizing.load(ROOT / "design" / "sizing.json")["mirror"]["l_um"]
+
+
+def test_keel_mirror_with_a_finger_of_b_moved_one_row(mirror_gds):
+    report = check.check(mirror_gds)
+    groups = report.mos_groups
+    finger = groups["sb"].units[0]
+    groups["sb"].units[0] = check.Finger(finger.x, finger.y + 0.64, finger.drain, finger.output)
+    offset, limit, failures = check.judge_matched(groups, check.MIRROR_MATCHED, report.pitch_um)
+    assert offset == pytest.approx(0.64 / 39)
+    # sa and sf still share a centroid, so the worst pair is sb with either
+    [failure] = failures
+    assert failure.startswith("MOS centroid: s") and "sb" in failure
+    assert failure.endswith(f"are {0.64 / 39:.4f} um apart, more than {limit:.4f} um")
+
+
+def test_mos_case_passes(tmp_path):
+    report = check.check(_mos_case(tmp_path))
+    assert report.passed, report.failures
+    assert {name: len(group.units) for name, group in report.mos_groups.items()} == \
+        {"sa": 2, "sb": 2, "sf": 4, "VDD": 2, "st0": 1}
+    assert report.rings[check.MOS].closed and report.rings[check.MOS].enclosed == 11
+    assert report.pitch_um == 0.64 and report.mos_limit_um == pytest.approx(0.08)
+    # the trim unit is reported but not judged
+    assert check.centroid_offset(report.mos_groups["st0"], report.mos_groups["sf"]) == pytest.approx(math.hypot(4.9, 2.24))
+    assert "st0           T0               1       4.900       2.240        5.3877" in check.format_report(report)
+
+
+@pytest.mark.parametrize("shift, passes", [(315, True), (325, False)])
+def test_mos_centroid_limit(tmp_path, shift, passes):
+    # one of four fingers of sf moved along its row: the limit is 0.64 um / 4 / 2 = 80 nm
+    report = check.check(_mos_case(tmp_path, _moved(MOS_FINGERS, 0, dx=shift)))
+    assert report.pitch_um == 0.64
+    assert report.mos_offset_um == pytest.approx(shift / 4000)
+    assert report.passed is passes
+    assert (not passes) == any(text.startswith("MOS centroid: sa and sf are") for text in report.failures)
+
+
+def test_matched_groups_in_both_orders():
+    def group(name, x, count):
+        return check.Group(name, [check.Finger(x, 0.0, name)] * count)
+
+    groups = {"sa": group("sa", 0.0, 3), "sb": group("sb", 0.1, 2), "sf": group("sf", -0.02, 5)}
+    backward = dict(reversed(groups.items()))
+    first = check.judge_matched(groups, ("sa", "sb", "sf"), 0.64)
+    second = check.judge_matched(backward, ("sf", "sb", "sa"), 0.64)
+    assert first == second
+    offset, limit, failures = first
+    assert offset == pytest.approx(0.12) and limit == pytest.approx(0.064)
+    assert failures == ["MOS centroid: sb and sf are 0.1200 um apart, more than 0.0640 um"]
+    assert check.largest_group(groups, ["sa", "sb", "sf"]) == check.largest_group(backward, ["sf", "sb", "sa"]) == "sf"
+
+
+def test_least_pitch_in_both_orders():
+    fingers = [check.Finger(0.0, 0.0, "sa"), check.Finger(0.0, 0.64, "sb"), check.Finger(9.8, 0.0, "sf"),
+               check.Finger(9.8, 1.0, "sa")]
+    assert check.finger_pitch(fingers) == check.finger_pitch(list(reversed(fingers))) == 0.64
+    assert check.finger_pitch(fingers[:1]) is None
+
+
+def test_matched_group_absent_or_alone_fails():
+    groups = {"sa": check.Group("sa", [check.Finger(0.0, 0.0, "sa")])}
+    assert "no fingers on sb, sf" in check.judge_matched(groups, check.MIRROR_MATCHED, 0.64)[2][0]
+    assert "at least 2" in check.judge_matched(groups, ("sa", "sa"), 0.64)[2][0]
+    groups["sb"] = check.Group("sb", [check.Finger(0.0, 0.0, "sb")])
+    assert "no pitch" in check.judge_matched(groups, ("sa", "sb"), None)[2][0]
+
+
+def test_missing_well_ring(tmp_path):
+    report = check.check(_mos_case(tmp_path, ring=None))
+    assert report.rings[check.MOS].missing
+    assert "n-well ring of the MOS fingers: missing, no n+ tap in the n-well surrounds them" in report.failures
+
+
+def test_ring_outside_the_well_is_missing(tmp_path):
+    report = check.check(_mos_case(tmp_path, well=False))
+    assert report.rings[check.MOS].missing and not report.passed
+
+
+def test_open_well_ring(tmp_path):
+    report = check.check(_mos_case(tmp_path, gap=5))
+    assert not report.rings[check.MOS].closed and not report.rings[check.MOS].missing
+    [gap] = report.rings[check.MOS].gaps
+    assert gap.left == MOS_RING[0] and gap.height() == 5
+    assert any(text.startswith("n-well ring of the MOS fingers: open, gap at") for text in report.failures)
+
+
+def test_well_ring_on_another_net(tmp_path):
+    report = check.check(_mos_case(tmp_path, ring_net="VSS"))
+    assert "n-well ring of the MOS fingers: closed but tied to VSS, not VDD" in report.failures
+
+
+def test_unlabelled_drain_fails(tmp_path):
+    fingers = [(x, y, None if drain == "sb" else drain, output) for x, y, drain, output in MOS_FINGERS]
+    report = check.check(_mos_case(tmp_path, fingers))
+    assert not report.passed
+    assert any(text.startswith("MOS centroid: no fingers on sb") for text in report.failures)
+
+
+def test_garbled_keel_mirror(mirror_gds, tmp_path):
+    path = tmp_path / "cut.gds"
+    path.write_bytes(mirror_gds.read_bytes()[:len(mirror_gds.read_bytes()) // 2])
+    with pytest.raises(check.LayoutCheckError, match="not a readable layout"):
+        check.check(path)
+
+
+def test_mirror_command_exit_status(mirror_gds, tmp_path, capsys):
+    assert cli.main(["layout-check", str(mirror_gds)]) == 0
+    assert capsys.readouterr().out.rstrip().endswith("LAYOUT CHECK PASS")
+    moved = _mos_case(tmp_path, _moved(MOS_FINGERS, 6, dy=-640 * 4), name="moved.gds")
+    assert cli.main(["layout-check", str(moved)]) == 1
+    assert "are 1.2800 um apart, more than 0.0800 um\nLAYOUT CHECK FAIL" in capsys.readouterr().out
+    assert cli.main(["layout-check", str(tmp_path / "keel_mirror.gds")]) == 2
+    captured = capsys.readouterr()
+    assert "no such file" in captured.err and "LAYOUT CHECK FAIL" in captured.out

@@ -1,10 +1,10 @@
-"""Small npn13G2 layouts for the layout check, drawn from our template."""
+"""Small npn13G2, resistor and PMOS layouts for the layout check, drawn from our templates."""
 
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Text
 
-from power_keel.layout import templates
+from power_keel.layout import mirror, templates
 from power_keel.layout.gds import write_design
 from power_keel.layout.templates import NPN_BASE_M1, NPN_COLLECTOR_M1, layer, rect
 
@@ -90,7 +90,7 @@ def draw_resistors(path, segments, length=4000, ring=None, ground="VSS"):
     return path
 
 
-def _ring(design, ring, gap, ground):
+def _ring(design, ring, gap, ground, implant="pSD"):
     x0, y0, x1, y1 = ring
     width = 780
     middle = (y0 + y1) // 2 // 5 * 5
@@ -101,7 +101,44 @@ def _ring(design, ring, gap, ground):
         pieces += [(x0, y0, x0 + width, middle), (x0, middle + gap, x0 + width, y1)]
     for bx0, by0, bx1, by1 in pieces:
         design.append(rect("Activ", bx0, by0, bx1, by1))
-        design.append(rect("pSD", bx0 - 30, by0 - 30, bx1 + 30, by1 + 30))
+        if implant:
+            design.append(rect(implant, bx0 - 30, by0 - 30, bx1 + 30, by1 + 30))
         design.append(rect("Metal1", bx0 + 140, by0 + 140, bx1 - 140, by1 - 140))
     design.append(rect("Cont", x1 - 470, y0 + 310, x1 - 310, y0 + 470))
     _label(design, ground, x1 - 390, y0 + 390)
+
+
+# PMOS fingers: the mirror and cascode gates of keel_mirror in series on one strip
+
+GATE_X = (mirror.G_X0 + mirror.G_X1) // 2
+GATE_Y = mirror.WIDTH // 2
+
+
+def draw_fingers(path, fingers, ring=None, gap=None, supply="VDD", ring_net=None, well=True):
+    """fingers: (x, y, drain, output) in nm, centres of the mirror gates, sources on supply; ring as for draw.
+
+    A drain or output of None is left unlabelled. The ring is n+ tap, inside
+    an n-well unless well is False, and tied to ring_net (supply by default).
+    """
+    design = Design(name="fingers", libname=templates.LIBNAME)
+    for index, (x, y, drain, output) in enumerate(fingers):
+        x0, y0 = x - GATE_X, y - GATE_Y
+        finger = mirror.stack_finger.generate(name=f"F{index}")
+        finger.xy = np.array([x0, y0])
+        design.append(finger)
+        for gate_x0, gate_x1 in ((mirror.G_X0, mirror.G_X1), (mirror.VCP_X0, mirror.VCP_X1)):
+            design.append(rect("GatPoly", x0 + gate_x0, y0 - mirror.ENDCAP, x0 + gate_x1,
+                               y0 + mirror.WIDTH + mirror.ENDCAP))
+        design.append(rect("pSD", x0 - 300, y0 - 300, x0 + mirror.ACTIVE_X1 + 300, y0 + mirror.WIDTH + 300))
+        for net, contact_x in ((supply, mirror.VDD_CONT), (drain, mirror.MID_CONT), (output, mirror.OUT_CONT)):
+            if net is not None:
+                _label(design, net, x0 + contact_x + mirror.CONT // 2, y)
+
+    if ring is not None:
+        _ring(design, ring, gap, ring_net or supply, implant=None)
+        if well:
+            x0, y0, x1, y1 = ring
+            design.append(rect("NWell", x0 - 620, y0 - 620, x1 + 620, y1 + 620))
+
+    write_design(design, path, "fingers")
+    return path
