@@ -33,7 +33,7 @@ CENTROID_TOLERANCE_UM = 0.5
 # finger of the largest matched group moved by the least finger pitch would
 # cause. In keel_mirror that is 0.64 um over 59 fingers, halved, or 5.4 nm.
 # Its centroids coincide by construction, while 0.5 um would pass a finger of
-# A or B moved by a whole column (9.8 um over 39 fingers is 0.25 um).
+# B moved by a whole column (9.875 um over 39 fingers is 0.25 um).
 MIRROR_L_UM = 4.0
 # drain nets of the mirror's copies into A, B and OUT
 MIRROR_MATCHED = ("sa", "sb", "sf")

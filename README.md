@@ -71,9 +71,39 @@ LAYOUT CHECK PASS
 
 On keel_res and keel_core the check also finds every resistor segment, follows each series chain through its unlabelled inner nets, and fails when the centroids of the chains lie more than 0.5 um apart or when the resistors have no closed ring of their own.
 
+On keel_mirror the check finds every MOS finger as the part of a GatPoly strip over Activ whose length along the current is the mirror's 4 um, so the 1 um cascode gates are left out. The side of a finger on VDD is its source, and the fingers are grouped by the net on the other side, the drain of the mirror device, named by the labels of the inner buses (sa, sb, sf and st0 to st4). We group by the drain rather than by the output beyond the cascode because the drain belongs to the matched device itself, and the output is printed only to show which copy a group feeds. Dummy fingers have VDD on both sides and form the VDD group. The fingers must sit inside a closed loop of n+ tap (Activ without pSD) in the n-well, tied to VDD. The centroids of sa, sb and sf, the copies into A, B and OUT, must lie within half the shift that one finger of the largest of them, moved by the least finger pitch, would cause. The drawn centroids coincide by construction, and the trim groups are printed with their offsets from sf but not judged.
+
+| Figure of keel_mirror | Value |
+|---|---|
+| Least finger pitch (one row) | 0.64 um |
+| Limit, 0.64 um over the 59 fingers of sf, halved | 5.4 nm |
+| One finger of B moved by one row | 16.4 nm |
+| One finger of B moved by one column (9.875 um) | 0.25 um |
+
+The 0.5 um limit of the npn arrays would therefore pass a finger of B moved by a whole column.
+
+```
+layout check of keel_mirror: 0 npn13G2 units, 0 resistor segments, 231 MOS fingers of L = 4 um
+n-well ring of the MOS fingers: closed, encloses 231 of 231, on VDD
+MOS group     output     fingers        x um        y um      to sf um
+VDD           -               60      51.715       5.955        0.0000
+sa            A               42      51.715       5.955        0.0000
+sb            B               39      51.715       5.955        0.0000
+sf            OUT             59      51.715       5.955        0.0000
+st0           T0               1      51.715       5.955        0.0000
+st1           T1               2      51.715       5.955        0.0000
+st2           T2               4      51.715       5.955        0.0000
+st3           T3               8      51.715       5.955        0.0000
+st4           T4              16      51.715       5.955        0.0000
+greatest centroid offset between sa, sb and sf: 0.0000 um (limit 0.0054 um, half the shift of one of 59 fingers moved by 0.640 um)
+LAYOUT CHECK PASS
+```
+
+`--supply`, `--length` and `--matched` name another supply net, gate length or set of drain nets.
+
 The pair whose centroids must meet is QA and QB, or A and QB in a cell without QA. In keel_core, Q1 sits on the port A, so `power-keel layout-check build/gds/keel_core.gds` checks A against QB without further options. `--pair NET NET` names another pair.
 
-Two planted faults in tests/faults/ show that it catches both. missing_guard_ring draws keel_bjt without its ring, and broken_centroid swaps Q1 with the unit of Q2 above it, which keeps LVS clean. `signoff run` plants each in a copy of the project and expects the check to fail with its message.
+Planted faults in tests/faults/ show that it catches both kinds of error. missing_guard_ring draws keel_bjt without its ring, and broken_centroid swaps Q1 with the unit of Q2 above it, which keeps LVS clean. On keel_mirror, open_well_ring cuts a 1 um gap into the active of the n+ ring and leaves its Metal1 closed, and mirror_row_swap trades a finger of B with the finger of F above it, which puts sb and sf 27.3 nm apart (16.4 nm from B and 10.8 nm from F). `signoff run` plants each in a copy of the project and expects the check to fail with its message.
 
 ## Equations
 
