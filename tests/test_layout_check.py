@@ -311,7 +311,8 @@ def test_mos_case_passes(tmp_path):
     assert report.rings[check.MOS].closed and report.rings[check.MOS].enclosed == 11
     assert report.pitch_um == 0.64 and report.mos_limit_um == pytest.approx(0.08)
     # the trim unit is reported but not judged
-    assert check.centroid_offset(report.mos_groups["st0"], report.mos_groups["sf"]) == pytest.approx(math.hypot(4.9, 2.24))
+    trim = check.centroid_offset(report.mos_groups["st0"], report.mos_groups["sf"])
+    assert trim == pytest.approx(math.hypot(4.9, 2.24))
     assert "st0           T0               1       4.900       2.240        5.3877" in check.format_report(report)
 
 
