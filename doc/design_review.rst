@@ -143,12 +143,13 @@ cases of the second review.
 |     |              |                      |          | copy's         |                                              |
 |     |              |                      |          | headroom.      |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| L3  | Centroid     | One mirror finger    | medium   | The limit is   | pending plan:review:L3: comes with the       |
-|     | limits of    | moved by one pitch   |          | half the shift | keel_mirror layout                           |
-|     | the MOS      | shifts B's centroid  |          | of one finger  |                                              |
-|     | arrays       | by 0.11 um, inside   |          | moved by one   |                                              |
-|     |              | the 0.5 um limit of  |          | pitch.         |                                              |
-|     |              | keel_bjt.            |          |                |                                              |
+| L3  | Centroid     | One mirror finger    | medium   | The limit is   | tests/test_layout_check.py:                  |
+|     | limits of    | moved by one pitch   |          | half the shift | test_mirror_with_a_b_finger_moved_one_row    |
+|     | the MOS      | shifts B's centroid  |          | of one finger  | test_mos_centroid_limit                      |
+|     | arrays       | by 0.11 um, inside   |          | moved by one   | test_matched_groups_in_both_orders           |
+|     |              | the 0.5 um limit of  |          | pitch.         | fault mirror_row_swap                        |
+|     |              | keel_bjt.            |          |                | pending plan:review:L3: the amplifier's      |
+|     |              |                      |          |                | input pair comes with keel_amp               |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L4  | Well ties    | Arrays tied only at  | medium   | Rows of n+     | tests/test_mirror_layout.py:                 |
 |     | and dummies  | their ring break     |          | ties inside    | test_every_finger_of_every_group_is_placed   |

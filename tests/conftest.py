@@ -60,12 +60,7 @@ def kit():
     return run
 
 
-@pytest.fixture(scope="session")
-def kit_drc():
-    """The kit's KLayout DRC deck on one cell, failing unless it flags exactly the rules expected.
-
-    rules are those whose absence from the report would mean that the deck did not check the cell's shapes.
-    """
+def _kit_drc_script():
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not installed, so the kit's DRC cannot run")
     root = os.environ.get("PDK_ROOT")
@@ -74,33 +69,96 @@ def kit_drc():
     script = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
     if not script.is_file():
         pytest.fail(f"no {script}")
+    return script
 
+
+def run_kit_drc(gds, folder, cell):
+    """The kit's KLayout DRC deck on one cell: (status, rules known, [(rule, x in um of the marker)])."""
+    # Density is left out because a test cell of a few square um can never
+    # meet the global metal density (M1.j 35 %), which is a chip-level rule.
+    script = _kit_drc_script()
+    run_dir = folder / "drc"
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    command = [python, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
+               "--mp=1", "--no_density"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "drc.log").write_text(result.stdout + result.stderr)
+
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    assert len(reports) == 1, (f"expected one merged DRC report in {run_dir}, "
+                               f"found {[path.name for path in reports]}:\n{result.stderr[-3000:]}")
+    root_element = ET.parse(reports[0]).getroot()
+    assert root_element.findtext("top-cell") == cell
+    known = {category.findtext("name") for category in root_element.find("categories")}
+    # the deck runs in deep mode, so each marker names the cell whose shapes it is in
+    markers = [(item.findtext("category").strip("'"), (item.findtext("cell") or "").strip("'"))
+               for item in root_element.find("items")]
+    return result.returncode, known, markers
+
+
+@pytest.fixture
+def kit_drc():
+    """The kit's KLayout DRC deck on one cell, failing unless it flags exactly the rules expected.
+
+    rules are those whose absence from the report would mean that the deck did not check the cell's shapes.
+    """
     def run(gds, folder, cell, rules, expected=()):
-        # Density is left out because a test cell of a few square um can never
-        # meet the global metal density (M1.j 35 %), which is a chip-level rule.
-        run_dir = folder / "drc"
-        python = os.environ.get("PYTHON_EXE") or sys.executable
-        command = [python, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
-                   "--mp=1", "--no_density"]
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / "drc.log").write_text(result.stdout + result.stderr)
-
-        reports = sorted(run_dir.glob("*.lyrdb"))
-        assert len(reports) == 1, (f"expected one merged DRC report in {run_dir}, "
-                                   f"found {[path.name for path in reports]}:\n{result.stderr[-3000:]}")
-        root_element = ET.parse(reports[0]).getroot()
-        assert root_element.findtext("top-cell") == cell
-        known = {category.findtext("name") for category in root_element.find("categories")}
+        status, known, markers = run_kit_drc(gds, folder, cell)
         assert rules <= known, f"the DRC report lacks rules {sorted(rules - known)}"
         violated = {}
-        for item in root_element.find("items"):
-            rule = item.findtext("category").strip("'")
+        for rule, _ in markers:
             violated[rule] = violated.get(rule, 0) + 1
         assert set(violated) == set(expected), f"DRC of {cell} violates {violated}, expected {sorted(expected)}"
-        assert (result.returncode == 0) == (not expected), \
-            f"run_drc.py ended with status {result.returncode}, see {folder / 'drc.log'}"
+        assert (status == 0) == (not expected), f"run_drc.py ended with status {status}, see {folder / 'drc.log'}"
 
     return run
+
+
+@pytest.fixture(scope="session")
+def kit_drc_pair():
+    """drc_side_by_side, for the module fixtures that share one run."""
+    return drc_side_by_side
+
+
+def drc_side_by_side(left, right, folder, cell):
+    """One DRC run over two designs, right placed clear of left: (rules known, {side: {rule: count}}).
+
+    Every marker must lie in the cell of one side or below it; a marker of the top cell or of a cell that
+    both sides share fails, since its side cannot be told.
+
+    A clean case and its case just past a rule share one run of the deck, which is most of their time.
+    """
+    import klayout.db as kdb
+
+    from power_keel.layout.gds import render
+
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    owner = {}
+    right_edge = None
+    for side, design in (("left", left), ("right", right)):
+        writer = render(design, f"{cell}_{side}")
+        part = layout.create_cell(f"{cell}_{side}")
+        part.copy_tree(writer.layout.cell(f"{cell}_{side}"))
+        for index in part.called_cells():
+            owner[layout.cell(index).name] = side
+        owner[part.name] = side
+        box = part.bbox()
+        offset = 0 if right_edge is None else right_edge + 20000 - box.left
+        top.insert(kdb.CellInstArray(part.cell_index(), kdb.Trans(offset, 0)))
+        right_edge = box.right + offset
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{cell}.gds"
+    layout.write(str(gds))
+    _, known, markers = run_kit_drc(gds, folder, cell)
+    sides = {"left": {}, "right": {}}
+    for rule, where in markers:
+        if where not in owner:
+            pytest.fail(f"a {rule} marker in cell '{where}' belongs to neither side")
+        side = sides[owner[where]]
+        side[rule] = side.get(rule, 0) + 1
+    return known, sides
 
 
 @pytest.fixture(scope="session")

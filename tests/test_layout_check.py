@@ -290,7 +290,7 @@ def test_mirror_length_is_the_drawn_one():
     assert check.MIRROR_L_UM == sizing.load(ROOT / "design" / "sizing.json")["mirror"]["l_um"]
 
 
-def test_keel_mirror_with_a_finger_of_b_moved_one_row(mirror_gds):
+def test_mirror_with_a_b_finger_moved_one_row(mirror_gds):
     report = check.check(mirror_gds)
     groups = report.mos_groups
     finger = groups["sb"].units[0]

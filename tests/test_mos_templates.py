@@ -225,19 +225,22 @@ def rows_design(gap):
     return design
 
 
-def write_rows(gap, path):
-    write_design(rows_design(gap), path, cellname=CELL)
-    return path
+@pytest.fixture(scope="module")
+def rows_drc(kit_drc_pair, tmp_path_factory):
+    # the rows at the Activ space on the left, and 5 nm closer on the right, in one run of the deck
+    return kit_drc_pair(rows_design(tech.ACTIV_SPACE), rows_design(tech.ACTIV_SPACE - 5),
+                        tmp_path_factory.mktemp("mos_rows"), CELL)
 
 
-def test_rows_at_the_activ_space_are_drc_clean(kit_drc, tmp_path):
-    gds = write_rows(tech.ACTIV_SPACE, tmp_path / f"{CELL}.gds")
-    kit_drc(gds, tmp_path, CELL, MOS_RULES)
+def test_rows_at_the_activ_space_are_drc_clean(rows_drc):
+    known, sides = rows_drc
+    assert MOS_RULES <= known, f"the DRC report lacks rules {sorted(MOS_RULES - known)}"
+    assert sides["left"] == {}
 
 
-def test_rows_closer_than_the_activ_space_break_act_b(kit_drc, tmp_path):
-    gds = write_rows(tech.ACTIV_SPACE - 5, tmp_path / f"{CELL}.gds")
-    kit_drc(gds, tmp_path, CELL, MOS_RULES, {"Act.b"})
+def test_rows_closer_than_the_activ_space_break_act_b(rows_drc):
+    known, sides = rows_drc
+    assert set(sides["right"]) == {"Act.b"}
 
 
 # the netlist's devices against the templates' grid

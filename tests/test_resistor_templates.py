@@ -139,22 +139,31 @@ def pair_design(pitch):
     return design, vias
 
 
-def write_pairs(pitch, path):
-    design, vias = pair_design(pitch)
+def check_vias(vias):
     for index, (x0, y0, x1, y1) in enumerate(vias):
         assert (x1 - x0, y1 - y0) == (VIA_SIZE, VIA_SIZE)
         for other in vias[index + 1:]:
             gap = max(other[0] - x1, x0 - other[2], other[1] - y1, y0 - other[3])
             assert gap >= VIA_SPACE, f"Via1 {vias[index]} and {other} are {gap} nm apart"
-    write_design(design, path, cellname=CELL)
-    return path
 
 
-def test_pairs_at_the_pitch_are_drc_clean(kit_drc, tmp_path):
-    gds = write_pairs(resistors.SEGMENT_PITCH_NM, tmp_path / f"{CELL}.gds")
-    kit_drc(gds, tmp_path, CELL, RESISTOR_RULES)
+@pytest.fixture(scope="module")
+def pairs_drc(kit_drc_pair, tmp_path_factory):
+    # the pairs at the pitch on the left, and 5 nm closer on the right, in one run of the deck
+    designs = []
+    for pitch in (resistors.SEGMENT_PITCH_NM, resistors.SEGMENT_PITCH_NM - 5):
+        design, vias = pair_design(pitch)
+        check_vias(vias)
+        designs.append(design)
+    return kit_drc_pair(*designs, tmp_path_factory.mktemp("resistor_pairs"), CELL)
 
 
-def test_pairs_closer_than_the_pitch_break_gat_b(kit_drc, tmp_path):
-    gds = write_pairs(resistors.SEGMENT_PITCH_NM - 5, tmp_path / f"{CELL}.gds")
-    kit_drc(gds, tmp_path, CELL, RESISTOR_RULES, {"Gat.b"})
+def test_pairs_at_the_pitch_are_drc_clean(pairs_drc):
+    known, sides = pairs_drc
+    assert RESISTOR_RULES <= known, f"the DRC report lacks rules {sorted(RESISTOR_RULES - known)}"
+    assert sides["left"] == {}
+
+
+def test_pairs_closer_than_the_pitch_break_gat_b(pairs_drc):
+    known, sides = pairs_drc
+    assert set(sides["right"]) == {"Gat.b"}
