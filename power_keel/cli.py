@@ -105,6 +105,23 @@ def _build_mirror(args):
     return 0
 
 
+def _build_bias(args):
+    from .layout import bias as bias_layout
+    from .layout.gds import render
+    from .netlist import bias as bias_netlist
+
+    gds = output.check_file("--gds", args.gds)
+    spice = output.check_file("--spice", args.spice)
+    data = sizing.load(args.sizing, macro=True)
+    with _warnings_to_stderr():
+        design = bias_layout.build(data)
+        made = [(gds, render(design, bias_layout.CELL)), (spice, bias_netlist.schematic(data, args.sizing))]
+    _write(made)
+    devices = len(design.params["pmos"]) + len(design.params["nmos"])
+    print(f"keel_bias: {devices} devices, wrote {gds} and {spice}")
+    return 0
+
+
 def _build_resistors(args):
     from .layout import resblock
     from .layout.gds import render
@@ -266,6 +283,12 @@ def main(argv=None):
     build_mirror.add_argument("--gds", default="build/gds/keel_mirror.gds")
     build_mirror.add_argument("--spice", default="netlist/keel_mirror.spice")
     build_mirror.set_defaults(run=_build_mirror)
+
+    build_bias = commands.add_parser("bias", help="write the layout and schematic of keel_bias")
+    build_bias.add_argument("--sizing", default="design/sizing.json")
+    build_bias.add_argument("--gds", default="build/gds/keel_bias.gds")
+    build_bias.add_argument("--spice", default="netlist/keel_bias.spice")
+    build_bias.set_defaults(run=_build_bias)
 
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")

@@ -548,3 +548,35 @@ The bench reads the current through each source and divides it by that of B, and
 These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. On the extracted keel_mirror, `signoff sim signoff/keel_iref.toml mirror --samples 0 -j 4` gave the same figures to five digits at every corner (ratio_ab 1.00000, ratio_fixed 0.99997 to 0.99999, ratio_t0 0.99994 to 0.99997), and `signoff sim signoff/keel_iref.toml mirror --corner tt --samples 40 -j 4` a sigma of ratio_ab of 0.394 %, against the row's 0.632 %. The extracted cell holds each finger as a device of its own, where the schematic merges each group into one device of ng fingers, and the two draw their mismatch differently. The own rows mirror_ratio_ab, mirror_ratio_fixed and mirror_ratio_t0 to mirror_ratio_t4 (within 0.5 % and 2 % of 1 at every locked corner) and mirror_ratio_ab_mc (sigma at most 1.3 times the predicted 0.486 %) hold the extracted cell. The 40 samples took 64 s of CPU time on the extracted netlist, about 1.6 s a run.
 
 tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
+
+## keel_bias
+
+keel_bias sets the bias voltages of the amplifier from copies of the gate line G. XMBN and XMBC copy G into the NMOS diode stacks XMNB (VBN) and XMNCN (VCN), and XMNCP, a copy of the sink's stack on VBN, pulls its current out of the PMOS diode XMPCP (VCP). `power-keel bias` writes its layout (build/gds/keel_bias.gds) and its schematic (netlist/keel_bias.spice, the keel_bias subcircuit of keel_iref) from design/sizing.json, with the sizes of `bias`, `amplifier.sink` and `mirror`.
+
+| Port | Net |
+|---|---|
+| VDD | sources of the PMOS, the n-well and its n+ ring, Metal2 |
+| VSS | sources of the NMOS and the p+ guard ring, Metal2 |
+| G | gates of XMBN and XMBC, Metal2 strap |
+| VBN | drain of XMBN, the XMNB diode and the gates of XMNCP, Metal3 bus |
+| VCN | drain of XMBC and the XMNCN diode, Metal3 bus |
+| VCP | the XMPCP diode and the drain of XMNCP, Metal3 bus |
+
+| Devices | Kind | W (um) | L (um) | Fingers | In series |
+|---|---|---|---|---|---|
+| XMBN, XMBC | sg13_hv_pmos | 1.56 | 4 | 4 | 1 |
+| XMNB, XMNCP | sg13_hv_nmos | 3.83 | 8 | 1 | 2 |
+| XMNCN | sg13_hv_nmos | 0.58 | 8 | 1 | 2 |
+| XMPCP | sg13_hv_pmos | 0.38 | 4 | 1 | 1 |
+
+The devices are drawn with the sg13_hv_pmos and sg13_hv_nmos templates of power_keel.layout.mos. The PMOS sit in one row inside a ring of ntap1 tiles to VDD, and the NMOS in one row inside a guard ring of ptap1 tiles to VSS, 2 um below the n-well. Where the last contact column of one device and the first of the next are on the same net, the two share a strip of active and that column. So XMBN and XMBC share a VDD column, the devices of each stack share their middle diffusion, and the stacks XMNB and XMNCP meet at a shared VSS column, all four devices on one strip. XMNCN and XMPCP have strips of their own, because their widths differ, and so would the copies with an odd finger count, whose last columns are drains. Every source column on VDD or VSS runs down to its ring on Metal1. The gate bars of neighbours on one net are joined on Metal1, and each diode's drain column rises into its bar. Every drain column of VBN, VCN and VCP has a Metal2 track to a Metal3 bus between the two rings, and the ports sit at the right-hand ends of the buses. G is a Metal2 strap over the copies' gate bars with a via on every finger. The cell has no dummies, since its copies need not match those of keel_mirror.
+
+`signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_bias in all three checks (9 devices and 6 ports match). The cell is 53.88 um by 13.43 um (723.61 um2, signoff's keel_bias.area_um2), with 57.99 fF of wiring capacitance. Its extracted netlist (build/signoff/keel_iref/netlists/keel_bias.spice) holds these capacitances of the bias nets:
+
+| Net | To VDD (fF) | To G (fF) | To VSS (fF) |
+|---|---|---|---|
+| VBN | 1.08 | 0.54 | 22.05 |
+| VCN | 0.37 | 0.29 | 5.67 |
+| VCP | 1.35 | 0.03 | 1.45 |
+
+Between the buses it holds 5.42 fF from VBN to VCN and 4.10 fF from VCN to VCP. `power-keel layout-check` looks for the matched copies of keel_mirror, which keel_bias does not have, so `make` does not run it on keel_bias.
