@@ -147,9 +147,11 @@ cases of the second review.
 |     | limits of    | moved by one pitch   |          | half the shift | test_mirror_with_a_b_finger_moved_one_row    |
 |     | the MOS      | shifts B's centroid  |          | of one finger  | test_mos_centroid_limit                      |
 |     | arrays       | by 0.11 um, inside   |          | moved by one   | test_matched_groups_in_both_orders           |
-|     |              | the 0.5 um limit of  |          | pitch.         | fault mirror_row_swap                        |
-|     |              | keel_bjt.            |          |                | pending plan:review:L3: the amplifier's      |
-|     |              |                      |          |                | input pair comes with keel_amp               |
+|     |              | the 0.5 um limit of  |          | pitch. The     | fault mirror_row_swap                        |
+|     |              | keel_bjt.            |          | input pair has | tests/test_sizer.py:                         |
+|     |              |                      |          | an even finger | test_pair_fingers_are_even                   |
+|     |              |                      |          | count.         | pending plan:review:L3: the input pair's     |
+|     |              |                      |          |                | common-centroid row comes with keel_amp      |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L4  | Well ties    | Arrays tied only at  | medium   | Rows of n+     | tests/test_mirror_layout.py:                 |
 |     | and dummies  | their ring break     |          | ties inside    | test_every_finger_of_every_group_is_placed   |

@@ -12,7 +12,7 @@ from scipy import optimize
 
 from . import __version__, check, equations, gmid, mismatch, physics, startup
 from .devices import SEGMENT_OHM
-from .layout.tech import KIT
+from .layout.tech import KIT, MANUFACTURING_GRID
 from .output import write_whole
 
 # the project's files are read from the working folder, never from beside the package
@@ -68,8 +68,12 @@ CHOICES = {
     "pair_gm_id": PAIR["gm_id"],
     "decoupling_pf": 1e12 * DECOUPLING_F,
 }
+# A device's width is sized in steps of GRID_UM. The finger of a device of several
+# fingers then goes to the kit's own grid, because our layout templates refuse any other.
 GRID_UM = 0.01
+FINGER_GRID_UM = MANUFACTURING_GRID / 1000
 MIN_W_UM = 0.3
+WIDEST_FINGER_UM = 5.0
 
 
 class SizerError(ValueError):
@@ -284,6 +288,32 @@ def _round_w(width_um):
     return max(MIN_W_UM, round(round(width_um / GRID_UM) * GRID_UM, 2))
 
 
+def _check_width(width_um):
+    if isinstance(width_um, bool) or not isinstance(width_um, (int, float)) or not 0 < width_um < math.inf:
+        raise SizerError(f"a width of {width_um!r} um is not a positive length")
+
+
+def split(width_um, fingers):
+    """Finger width on the kit's grid nearest width_um / fingers, and the total width of the fingers.
+
+    The finger is never narrower than MIN_W_UM, the least finger that takes a contact.
+    """
+    _check_width(width_um)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise SizerError(f"{fingers!r} is not a finger count of 1 or more")
+    finger = max(MIN_W_UM, round(round(width_um / fingers / FINGER_GRID_UM) * FINGER_GRID_UM, 3))
+    return finger, round(finger * fingers, 3)
+
+
+def pair_fingers(width_um):
+    """Finger count of one side of a matched pair: even, with fingers of at most WIDEST_FINGER_UM.
+
+    An even count lets the two sides of the pair share one centroid in a single row.
+    """
+    _check_width(width_um)
+    return 2 * max(1, math.ceil(width_um / (2 * WIDEST_FINGER_UM) - 1e-9))
+
+
 def gm_id_at(curve, id_w):
     """gm/ID of a curve at a current density, by inverting its ID/W(gm/ID)."""
     grid = np.linspace(3.0, 24.0, 421)
@@ -319,12 +349,13 @@ def _width(device, current_a, gm_id, length_um, stack, vds, corner, tables):
 
 
 def amplifier_for_offset(tail_a, load_a, bias_a, budget_v, corner="mos_tt", tables="build/gmid",
-                         pair_gm_id=PAIR["gm_id"], load_gm_id=MIRROR["gm_id"]):
+                         pair_gm_id=PAIR["gm_id"], load_gm_id=MIRROR["gm_id"], load_fingers=1):
     """Pair, sinks and loads of the folded cascode, grown until the input offset meets budget_v.
 
     Each step takes the device kind that adds most to the offset one length up its
     ladder, at the same gm/ID, so its area grows about four times and its share of
     the offset halves. Past 8 um (the longest swept L) devices of 8 um are stacked.
+    The offset is that of the widths after their fingers went to the kit's grid.
     """
     kit = mismatch.kit_parameters()
     pmos, nmos = "sg13_hv_pmos", "sg13_hv_nmos"
@@ -340,12 +371,14 @@ def amplifier_for_offset(tail_a, load_a, bias_a, budget_v, corner="mos_tt", tabl
         sink_l, sink_stack = ladders["sink"][step["sink"]]
         load_l, load_stack = ladders["load"][step["load"]]
         pair_w = _width(pmos, tail_a / 2, pair_gm_id, pair_l, 1, 1.0, corner, tables)
+        pair_ng = pair_fingers(pair_w)
+        _, pair_w = split(pair_w, pair_ng)
+        _, load_w = split(_width(pmos, load_a, load_gm_id, load_l, load_stack, 0.5, corner, tables), load_fingers)
         return {
-            "pair": {"w_um": pair_w, "l_um": pair_l, "ng": max(1, math.ceil(pair_w / 5.0)), "gm_id": pair_gm_id},
+            "pair": {"w_um": pair_w, "l_um": pair_l, "ng": pair_ng, "gm_id": pair_gm_id},
             "sink": {"finger_w_um": _width(nmos, bias_a, SINK["gm_id"], sink_l, sink_stack, 0.5, corner, tables),
                      "l_um": sink_l, "stack": sink_stack, "fingers": sink_fingers, "gm_id": SINK["gm_id"]},
-            "load": {"w_um": _width(pmos, load_a, load_gm_id, load_l, load_stack, 0.5, corner, tables),
-                     "l_um": load_l, "stack": load_stack, "gm_id": load_gm_id},
+            "load": {"w_um": load_w, "l_um": load_l, "stack": load_stack, "gm_id": load_gm_id},
         }
 
     while True:
@@ -391,7 +424,7 @@ def transistors(unit_current_a, unit_fingers, corner="mos_tt", tables="build/gmi
     sink_vds = 2 / SINK["gm_id"] + SATURATION_MARGIN_V
 
     amplifier = amplifier_for_offset(tail_a, load_a, bias_a, offset_budget_v, corner, tables, pair_gm_id,
-                                     mirror_gm_id)
+                                     mirror_gm_id, load_fingers)
     return {
         "mirror": {"finger_w_um": finger_w, "l_um": MIRROR["l_um"], "cascode_l_um": CASCODE_L_UM,
                    "gm_id": mirror_gm_id, "vsg_v": round(vsg, 4),

@@ -245,10 +245,6 @@ def test_rows_closer_than_the_activ_space_break_act_b(rows_drc):
 
 # the netlist's devices against the templates' grid
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:sizer:finger_grid: XMP1 and XMP2 (w=33.4u, ng=7) and XML1 and XML2 (w=3.15u, ng=8) "
-                   "have fingers of 4771.43 and 393.75 nm, off the 5 nm grid, so no template draws them at the "
-                   "schematic's width; the sizer does not round finger widths to the grid yet")
 def test_every_finger_of_the_netlist_is_on_the_grid():
     import re
     text = (Path(__file__).resolve().parent.parent / "netlist" / "keel_iref.spice").read_text()

@@ -1,10 +1,12 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from power_keel import equations, sizer, spice
+from power_keel.layout import mos
 from power_keel.netlist import iref
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,6 +156,52 @@ def test_whole_segments_meet_the_current(typical, branch):
     assert float(model.branch_current(27.0)) == pytest.approx(branch, rel=sizer.CURRENT_TOLERANCE)
 
 
+# fingers on the kit's grid
+
+@pytest.mark.parametrize("width, fingers, finger, total", [
+    (33.4, 8, 4.175, 33.4),
+    (3.15, 8, 0.395, 3.16),
+    (0.39, 1, 0.39, 0.39),
+    # either side of the midpoint of 0.39 and 0.395 um
+    (3.139, 8, 0.39, 3.12),
+    (3.141, 8, 0.395, 3.16),
+    # one grid step under the least finger
+    (2.4, 8, 0.3, 2.4),
+    (2.36, 8, 0.3, 2.4),
+])
+def test_split_puts_the_finger_on_the_kit_grid(width, fingers, finger, total):
+    assert sizer.split(width, fingers) == (finger, total)
+
+
+@pytest.mark.parametrize("width, fingers, message", [
+    (float("nan"), 8, "not a positive length"), (0.0, 8, "not a positive length"),
+    (-3.15, 8, "not a positive length"), (None, 8, "not a positive length"), ("3.15", 8, "not a positive length"),
+    (3.15, 0, "not a finger count"), (3.15, 8.0, "not a finger count"), (3.15, True, "not a finger count"),
+    (3.15, None, "not a finger count"),
+])
+def test_split_refuses_a_bad_width_or_count(width, fingers, message):
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer.split(width, fingers)
+
+
+@pytest.mark.parametrize("width, fingers", [(33.4, 8), (40.0, 8), (40.01, 10), (10.0, 2), (10.01, 4), (0.6, 2),
+                                            (105.07, 22)])
+def test_pair_fingers_are_even(width, fingers):
+    assert sizer.pair_fingers(width) == fingers
+    assert width / fingers <= sizer.WIDEST_FINGER_UM
+
+
+@pytest.mark.parametrize("width", [float("nan"), float("inf"), 0.0, -33.4, None])
+def test_pair_fingers_refuse_a_bad_width(width):
+    with pytest.raises(sizer.SizerError, match="not a positive length"):
+        sizer.pair_fingers(width)
+
+
+def test_netlist_prints_a_width_to_the_nanometre():
+    line = iref._mos("MP1", "f1", "INP", "tail", "tail", iref.PMOS, 22 * 4.775, 2.0, 22)
+    assert line.endswith(" w=105.05u l=2u ng=22")
+
+
 # first cut
 
 @pytest.fixture(scope="module")
@@ -195,6 +243,17 @@ def test_first_cut_meets_its_targets(cuts, current):
     low, high = cut["trim"]["corrects_pct"]
     assert low <= cut["trim"]["demanded_pct"][0] and high >= cut["trim"]["demanded_pct"][1]
     assert cut["generator"].startswith("power-keel size --first-cut")
+
+
+@pytest.mark.parametrize("current", [10e-6, 5e-6])
+def test_first_cut_fingers_are_on_the_kit_grid(cuts, current):
+    amplifier = cuts[current]["amplifier"]
+    assert amplifier["pair"]["ng"] % 2 == 0
+    assert amplifier["pair"]["w_um"] / amplifier["pair"]["ng"] <= sizer.WIDEST_FINGER_UM
+    # the layout templates refuse a finger off the grid
+    devices = re.findall(r"sg13_hv_([np])mos w=(\S+) l=(\S+) ng=(\d+)", iref.schematic(cuts[current]))
+    for kind, width, length, fingers in devices:
+        mos.size_of(f"{kind}mosHV", {"w": width, "l": length, "ng": int(fingers)})
 
 
 def test_other_current_scales_the_supply(cuts):

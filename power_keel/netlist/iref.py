@@ -13,7 +13,7 @@ BITS = 5
 
 
 def _mos(name, drain, gate, source, bulk, kind, w_um, l_um, fingers=1):
-    return f"X{name} {drain} {gate} {source} {bulk} {kind} w={w_um:.4g}u l={l_um:g}u ng={fingers}"
+    return f"X{name} {drain} {gate} {source} {bulk} {kind} w={round(w_um, 3):.10g}u l={l_um:g}u ng={fingers}"
 
 
 def mirror(data):

@@ -150,7 +150,7 @@ design/sizing.json is the design decision, and every netlist and layout is built
 4. The corner spread of the untrimmed current at 27 C, widened by 6.9 % for 3-sigma mismatch, sets the trim through the trim-bit formula. One LSB is one mirror finger, so a unit is 39 fingers. The fixed part is the largest that still corrects the whole demand, and the mid code is 16. A mix whose spread would need a sixth bit is passed over, because the macro has five trim inputs.
 5. The fixed part and the mid code set the unit current, and steps 3 and 4 repeat until it settles.
 6. The transistors come from the gm/ID tables at tt. The cascodes have L = 1 um, and the cascode gates are biased by diodes that leave 2 / (gm/ID) + 0.2 V across the device below each cascode. The extra 0.2 V covers the body effect of the cascodes, which the tables (source at bulk) do not hold.
-7. The amplifier's pair, sinks and loads are grown, the largest share first, until the input offset (from the kit's Pelgrom coefficients) fits the margin that the imbalance gives at 0.5 uA over four sigma, with a quarter held back.
+7. The amplifier's pair, sinks and loads are grown, the largest share first, until the input offset (from the kit's Pelgrom coefficients) fits the margin that the imbalance gives at 0.5 uA over four sigma, with a quarter held back. Widths are sized in 10 nm steps, and a device of several fingers then takes the finger nearest W / ng on the kit's 5 nm grid, because the layout templates refuse any other. The input pair gets an even finger count with fingers of at most 5 um, so that its two sides can share one centroid in a row (design review finding L3). The offset is that of the rounded widths.
 8. The gate line gets a cap_cmim to VDD, 2 pF in the first cut. The area capacitance is read from the kit's cornerCAP.lib. `make size` sizes it after the corner search (see Gate-line capacitor).
 9. The start-up is sized from the gm/ID tables, and its release is then swept in ngspice at every corner and temperature (see Start-up). These 18 DC sweeps take about 1 s on four workers.
 
@@ -171,7 +171,7 @@ The ngspice runs of the tool go into folders named keel_spice_*, keel_vbe_* and 
 
 `make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over four choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22). Each trial keeps the first cut's capacitor on the gate line, which the decoupling sizing below replaces. Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
 
-The committed file comes from one `make size` run with the decoupling sizing and the trim inverters at their rated length, in which trial 9 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the two searches before it. The run took 522 s wall on four workers, and its ngspice runs took 852 s of CPU time. Other jobs shared the machine during that run. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
+The committed file comes from one `make size` run with the decoupling sizing, the trim inverters at their rated length and every finger on the kit's grid, in which trial 9 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the three searches before it. The run took 364 s wall on four workers, and its ngspice runs took 881 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
 
 | Figure (10 uA design) | Predicted | Where it was compared |
 |---|---|---|
@@ -182,10 +182,12 @@ The committed file comes from one `make size` run with the decoupling sizing and
 | Trim corrects | -16.67 % to +27.12 % | |
 | Supply current at mid code, with the start-up | 30.7 uA | 31.10 uA from the supply bench at tt, 27 C and 3.3 V in the sign-off run of `make` (see keel_iref benches) |
 | Least V(A) - V(B) at tt, from the branch current of step 7 to 90 % of the operating point | 8.31 mV at -40 C and the lowest current | 8.309 mV in ngspice, tests/test_sizer.py |
-| Input offset of the amplifier, sigma | 1.136 mV | 0.864 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
+| Input offset of the amplifier, sigma | 1.136 mV | 1.383 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
 | Least V(A) - V(B) over its sigma, every corner and temperature | 6.02 (ff, -40 C) | at least 4 |
 | Gate-line capacitor | 3.994 pF | 4.002 pF from the kit model at 1 MHz, tests/test_sizer.py |
+
+The Monte Carlo offset in the table was 0.864 mV before the input pair went from seven to eight fingers a side. The kit's model takes another branch for an even finger count, and the pair's 40 samples changed with it. Over 400 samples of the same deck the two netlists gave 1.208 and 1.161 mV.
 
 `power-keel check design/sizing.json` rejects a design that the tool cannot stand behind, with one line for each problem and exit status 1. It judges the target and the mirror's headroom as the sizer does, and refuses every field that a generator would refuse. A file that it cannot read or judge ends in one line on stderr and exit status 2, as in the other commands. The supply is judged against `--supply-budget` or, without it, against the specification's 40 uA scaled with the design's target current. The check is not part of the build, so a planted fault still reaches the simulation.
 
@@ -243,7 +245,7 @@ keel_iref has no layout yet, so signoff holds the schematic to the rows. The who
 
 With the trim search in the temp bench, the same run gave a drift of 0.465 % at tt at code 16 (9.977 to 10.024 uA), against the 2 % of the drift row, which holds at tt only. For comparison, `signoff sim signoff/keel_iref.toml temp --schematic --corner ss_cold,ff_hot,sf,fs -j 3` gave 0.644 % at ss_cold (code 24) and 0.817 % at ff_hot (code 8), both at 2.5 V, and 0.465 % at sf and fs (code 16). A run of the supply bench takes about 0.6 s of CPU time and one of the temp bench about 5 s, so the two add 22 ngspice runs and about 18 s of CPU time to a sign-off run. These times, and those of the trim, trim sweep, line and psrr benches below, are for the bench's tt deck, copied out of the sign-off run's folder under build/signoff and run alone with `ngspice -b run.sp` beside the kit's .spiceinit.
 
-tests/test_iref.py runs keel_iref at tt, 3.3 V and 27 C on its own decks, which set the trim inputs from `power_keel.netlist.iref.trim_levels`. The step of code 16 over code 0 came out 16.0003 times that of code 1, and the step of code 24 8.0001 times that of code 3, so TRIM4 is the MSB. The supply current stayed at 31.1034 uA for codes 0, 1, 3, 16 and 24, and the test holds it within 0.5 %. The output-current proof compares the sizer's predicted output at mid code (see Corner search) with the supply bench on netlist/keel_iref.spice, 10.022 uA, which is 0.09 % apart against a tolerance of 3 %. These numbers are printed by `python3 -m pytest -s tests/test_iref.py`.
+tests/test_iref.py runs keel_iref at tt, 3.3 V and 27 C on its own decks, which set the trim inputs from `power_keel.netlist.iref.trim_levels`. The step of code 16 over code 0 came out 16.0004 times that of code 1, and the step of code 24 8.0001 times that of code 3, so TRIM4 is the MSB. The supply current stayed at 31.1034 uA for codes 0, 1, 3, 16 and 24, and the test holds it within 0.5 %. The output-current proof compares the sizer's predicted output at mid code (see Corner search) with the supply bench on netlist/keel_iref.spice, 10.022 uA, which is 0.09 % apart against a tolerance of 3 %. These numbers are printed by `python3 -m pytest -s tests/test_iref.py`.
 
 ## Trim
 
@@ -308,19 +310,19 @@ The stab bench (benches/stab.py) is a command bench. It reads the netlist and th
 
 The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run (`python3 benches/stab.py` on the sign-off run's tt folder took 2.9 s of CPU time).
 
-We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 648.07 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the current netlist/keel_iref.spice.
+We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 647.70 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the current netlist/keel_iref.spice.
 
 | Test | Netlist | Probe (deg) | Overshoot | From the step (deg) | Limit | Result |
 |---|---|---|---|---|---|---|
 | `test_phase_margin_agrees_with_the_step_response` | as generated | 87.37 | 0.054 % | 74.22 | 5 deg | fails, strict xfail |
-| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 49 um cap_cmim from A and from B to VSS | 61.06 | 10.173 % | 58.40 | 5 deg | passes |
-| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.054 % against 0.055 % predicted | | 25 % | passes |
+| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 49 um cap_cmim from A and from B to VSS | 61.05 | 10.188 % | 58.38 | 5 deg | passes |
+| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.054 % against 0.056 % predicted | | 25 % | passes |
 
 At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 472 kHz. On the netlist before the start-up (netlist/keel_iref.spice of commit 8778327, through `benches/stab.py` at tt), where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
 
 The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 49 um by 49 um cap_cmim (about 3.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG (82.36 degrees from `benches/stab.py` at tt on a copy of the netlist with XCG cut to 1.5 um by 1.5 um). The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. With the 3 pF gate-line capacitor of the earlier design, a run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
 
-The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.54 uV and 0.055 % overshoot against 648.07 uV and 0.054 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
+The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.17 uV and 0.056 % overshoot against 647.70 uV and 0.054 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
 ## Line and supply rejection
 
@@ -346,12 +348,12 @@ Every point meets the 1 %/V of line by a wide margin, because the output copy is
 
 | Capacitor | Side (um) | Least psrr_1mhz_db (dB), at ss_hot | Least phase margin (deg), at ff_cold |
 |---|---|---|---|
-| 1 pF | 25.8 | 38.565 | 83.43 |
-| 2 pF | 36.5 | 39.105 | 85.15 |
-| 3 pF | 44.7 | 39.420 | 86.05 |
+| 1 pF | 25.8 | 38.566 | 83.44 |
+| 2 pF | 36.5 | 39.105 | 85.16 |
+| 3 pF | 44.7 | 39.421 | 86.05 |
 | 4 pF (chosen) | 51.6 | 39.617 | 86.60 |
-| 6 pF | 63.2 | 39.841 | 87.26 |
-| 8 pF | 73.0 | 39.963 | 87.66 |
+| 6 pF | 63.2 | 39.842 | 87.26 |
+| 8 pF | 73.0 | 39.964 | 87.66 |
 
 No candidate meets 40 dB, and the chosen one is the smallest within 0.5 dB of the largest. The psrr rises by only 1.4 dB over an eightfold capacitor, because the capacitance from OUT to nets that follow VDD, and not the gate line, sets the floor, as design review finding R9 found. The stretch row therefore needs a change of the output stage. In a copy of the schematic with the bulk of the fixed output cascode (XMCF) on its source instead of VDD, the psrr decks of `power_keel.decoupling` gave 42.54 dB at ss_hot and 42.54 to 44.86 dB over the seven locked corners, 2.3 to 3.0 dB above the design. That cascode then needs an n-well of its own in keel_mirror, so the change waits for the mirror layout. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor and the 40 dB, in both orders and with missing figures, holds the committed capacitor to the rule's choice from its own table, and reruns the psrr bench at ss_hot on the committed netlist against the recorded 39.617 dB. The sizing adds 108 ngspice runs to `make size`. A call of `power_keel.decoupling.size` on the committed design with six workers, outside `make size`, took 23 s wall and 2 min 11 s of CPU time. The larger capacitor slowed the start-up: the fast ramp's settle_us at ss_hot went from 9.985 to 11.569 us (see Start-up).
 
