@@ -311,3 +311,47 @@ def picture(plan):
                             "so the picture cannot tell them apart")
         symbols[name] = name[-1]
     return "\n".join("".join(symbols[name] for name in names) for names in reversed(plan.slots)) + "\n"
+
+
+# input pair of keel_amp
+
+PAIR_HALVES = ("A", "B")
+
+
+def pair_plan(fingers_per_half, rows):
+    """Rows of 'A', 'B' and 'D', bottom row first, for the two halves of a differential pair.
+
+    Every finger shares its drain with one neighbour of its own half, so a
+    row is dealt in pairs of fingers, ABBA along the row and with the halves
+    swapped on every other row, and a dummy closes both ends.
+    """
+    fingers_per_half, rows = _count("fingers per half", fingers_per_half), _count("rows", rows)
+    if fingers_per_half % rows:
+        raise PlanError(f"{fingers_per_half} fingers a half do not split evenly into {rows} rows")
+    per_row = fingers_per_half // rows
+    if per_row % 2:
+        raise PlanError(f"{per_row} fingers a half in each row: the count must be even, since the fingers of "
+                        "a half pair up about their shared drains")
+    plan = []
+    for row in range(rows):
+        first, second = PAIR_HALVES[::-1] if row % 2 else PAIR_HALVES
+        dealt = [(first, second, second, first)[slot % 4] for slot in range(per_row)]
+        plan.append(("D", *(half for half in dealt for _ in range(2)), "D"))
+    centres = pair_centroids(plan)
+    if centres["A"] != centres["B"]:
+        apart = float(centres["B"][0] - centres["A"][0])
+        raise PlanError(f"{per_row} fingers a half in each of {rows} rows leave the halves' centroids {apart:g} "
+                        "fingers apart; take an even number of rows")
+    return tuple(plan)
+
+
+def pair_centroids(plan):
+    """Centroid (finger, row) of each half of a pair plan, as exact fractions."""
+    found = {}
+    for row, fingers in enumerate(plan):
+        for finger, half in enumerate(fingers):
+            if half != "D":
+                found.setdefault(half, []).append((finger, row))
+    return {half: (Fraction(sum(spot[0] for spot in spots), len(spots)),
+                   Fraction(sum(spot[1] for spot in spots), len(spots)))
+            for half, spots in found.items()}

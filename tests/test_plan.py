@@ -4,6 +4,7 @@ import subprocess
 import sys
 from collections import Counter
 from dataclasses import replace
+from itertools import groupby
 from pathlib import Path
 
 import pytest
@@ -344,3 +345,36 @@ def test_picture_puts_row_zero_at_the_bottom():
 def test_picture_refuses_groups_it_cannot_tell_apart():
     with pytest.raises(plan.PlanError, match="ends in '1'"):
         plan.picture(plan.mirror_plan({"X1": 2, "Y1": 2}, 1, 5))
+
+
+# input pair of keel_amp
+
+def test_pair_plan_of_the_amplifier():
+    assert plan.pair_plan(8, 2) == (tuple("DAABBBBAAD"), tuple("DBBAAAABBD"))
+
+
+@pytest.mark.parametrize("fingers, rows", [(8, 2), (8, 1), (8, 4), (4, 1), (4, 2), (12, 2), (16, 2)])
+def test_pair_halves_share_one_centroid(fingers, rows):
+    pairs = plan.pair_plan(fingers, rows)
+    assert [Counter(row)["D"] for row in pairs] == [2] * rows
+    assert all(row[0] == row[-1] == "D" for row in pairs)
+    assert Counter(half for row in pairs for half in row) == Counter({"A": fingers, "B": fingers, "D": 2 * rows})
+    centres = plan.pair_centroids(pairs)
+    assert centres["A"] == centres["B"]
+
+
+def test_pair_fingers_of_a_half_come_in_pairs():
+    for row in plan.pair_plan(12, 2):
+        assert all(len(list(run)) % 2 == 0 for _, run in groupby(row[1:-1]))
+
+
+@pytest.mark.parametrize("fingers, rows, message", [
+    (6, 2, "3 fingers a half in each row: the count must be even"),
+    (7, 1, "7 fingers a half in each row: the count must be even"),
+    (8, 3, "8 fingers a half do not split evenly into 3 rows"),
+    (6, 1, "centroids 0.666667 fingers apart; take an even number of rows"),
+    (0, 2, "fingers per half = 0"),
+])
+def test_pair_plan_refusals(fingers, rows, message):
+    with pytest.raises(plan.PlanError, match=message):
+        plan.pair_plan(fingers, rows)
