@@ -16,12 +16,14 @@ build: install gmid
 	$(PYTHON) -m power_keel.cli core
 	$(PYTHON) -m power_keel.cli netlist
 	$(PYTHON) -m power_keel.cli mirror
+	$(PYTHON) -m power_keel.cli amp
 	$(foreach mix,$(MIXES),$(PYTHON) -m power_keel.cli resistors --sizing tests/cases/sizing_mix_$(mix).json \
 		--cell keel_res_$(mix) --gds build/gds/keel_res_$(mix).gds --spice build/netlist/keel_res_$(mix).spice;)
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_bjt.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_res.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_core.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_mirror.gds
+	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_amp.gds --length 2 --matched f1 f2 --supply tail
 
 # one whole run: drc, lvs, pex, every bench and the faults
 signoff: build

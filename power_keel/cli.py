@@ -105,6 +105,26 @@ def _build_mirror(args):
     return 0
 
 
+def _build_amp(args):
+    from .layout import amp as amp_layout
+    from .layout.gds import render
+    from .netlist import amp as amp_netlist
+
+    gds = output.check_file("--gds", args.gds)
+    spice = output.check_file("--spice", args.spice)
+    data = sizing.load(args.sizing, macro=True)
+    with _warnings_to_stderr():
+        design = amp_layout.build(data)
+        layout = render(design, amp_layout.CELL)
+        made = [(gds, layout), (spice, amp_netlist.schematic(data, args.sizing))]
+    _write(made)
+    box = layout.layout.cell(amp_layout.CELL).dbbox()
+    halves = [half for half, _, _ in design.params["fingers"]]
+    print(f"keel_amp: pair of {halves.count('A')} fingers a side and {halves.count('D')} dummies in "
+          f"{amp_layout.PAIR_ROWS} rows, {box.width():.2f} um by {box.height():.2f} um, wrote {gds} and {spice}")
+    return 0
+
+
 def _build_resistors(args):
     from .layout import resblock
     from .layout.gds import render
@@ -266,6 +286,12 @@ def main(argv=None):
     build_mirror.add_argument("--gds", default="build/gds/keel_mirror.gds")
     build_mirror.add_argument("--spice", default="netlist/keel_mirror.spice")
     build_mirror.set_defaults(run=_build_mirror)
+
+    build_amp = commands.add_parser("amp", help="write the layout and schematic of keel_amp")
+    build_amp.add_argument("--sizing", default="design/sizing.json")
+    build_amp.add_argument("--gds", default="build/gds/keel_amp.gds")
+    build_amp.add_argument("--spice", default="netlist/keel_amp.spice")
+    build_amp.set_defaults(run=_build_amp)
 
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")

@@ -32,7 +32,7 @@ def layout_modules(names):
 # the netlists need no layout
 
 @pytest.mark.parametrize("module", ["power_keel.plan", "power_keel.netlist.bjt", "power_keel.netlist.core",
-                                    "power_keel.netlist.iref"])
+                                    "power_keel.netlist.iref", "power_keel.netlist.amp"])
 def test_netlist_imports_no_layout(module):
     assert layout_modules(loaded_modules(module)) == []
 

@@ -35,21 +35,22 @@ def _tile_ring(design, inner, template, prefix):
     return (left, bottom, right + TIE_SIZE, top + TIE_SIZE), (right + inset, right + far)
 
 
-def guard_ring(design, inner):
+def guard_ring(design, inner, prefix="TAP"):
     """ptap1 tiles around the box inner, joined by a closed Metal1 loop.
 
+    prefix names the tiles, so that a design can hold more than one ring.
     Returns the ring's outer box and the x span of the Metal1 of its right side.
     """
-    return _tile_ring(design, inner, templates.ptap1, "TAP")
+    return _tile_ring(design, inner, templates.ptap1, prefix)
 
 
-def well_ring(design, inner):
+def well_ring(design, inner, prefix="NTAP"):
     """ntap1 tiles around the box inner in one NWell that also fills the inside, for a PMOS group.
 
     The ties are not thick-oxide ties, so inner must keep TGO.b (0.27 um) from
-    every ThickGateOx of the group. Returns what guard_ring returns.
+    every ThickGateOx of the group. prefix and the return are those of guard_ring.
     """
-    outer, right_metal = _tile_ring(design, inner, templates.ntap1, "NTAP")
+    outer, right_metal = _tile_ring(design, inner, templates.ntap1, prefix)
     left, bottom, right, top = outer
     design.append(templates.rect("NWell", left - NWELL_OVER_TIE, bottom - NWELL_OVER_TIE,
                                  right + NWELL_OVER_TIE, top + NWELL_OVER_TIE))
