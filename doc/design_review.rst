@@ -129,10 +129,10 @@ cases of the second review.
 |     |              | doubling its longest |          | signoff once   |                                              |
 |     |              | step.                |          | and whole.     |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| L1  | Input pair   | The pair's bulk is   | high     | An n-well of   | pending plan:review:L1: comes with the       |
-|     | well         | its tail node, so a  |          | its own for    | keel_amp layout                              |
-|     |              | well shared with the |          | the pair, tied |                                              |
-|     |              | VDD devices shorts   |          | to tail.       |                                              |
+| L1  | Input pair   | The pair's bulk is   | high     | An n-well of   | tests/test_amp_layout.py:                    |
+|     | well         | its tail node, so a  |          | its own for    | test_wells_keep_nw_b1_apart                  |
+|     |              | well shared with the |          | the pair, tied | run signoff cell keel_amp: drc (NW.b1) and   |
+|     |              | VDD devices shorts   |          | to tail.       | lvs with the pair's bulk on tail             |
 |     |              | the tail to VDD.     |          |                |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L2  | Trim switch  | Neither switch works | high     | A trimcell     | pending plan:review:L2: comes with the       |
@@ -147,9 +147,13 @@ cases of the second review.
 |     | limits of    | moved by one pitch   |          | half the shift | test_mirror_with_a_b_finger_moved_one_row    |
 |     | the MOS      | shifts B's centroid  |          | of one finger  | test_mos_centroid_limit                      |
 |     | arrays       | by 0.11 um, inside   |          | moved by one   | test_matched_groups_in_both_orders           |
-|     |              | the 0.5 um limit of  |          | pitch.         | fault mirror_row_swap                        |
-|     |              | keel_bjt.            |          |                | pending plan:review:L3: the amplifier's      |
-|     |              |                      |          |                | input pair comes with keel_amp               |
+|     |              | the 0.5 um limit of  |          | pitch.         | tests/test_plan.py:                          |
+|     |              | keel_bjt.            |          |                | test_pair_halves_share_one_centroid          |
+|     |              |                      |          |                | tests/test_amp_layout.py:                    |
+|     |              |                      |          |                | test_pair_halves_share_one_centroid          |
+|     |              |                      |          |                | fault mirror_row_swap                        |
+|     |              |                      |          |                | pending plan:review:L3: a planted fault of   |
+|     |              |                      |          |                | the amplifier's input pair                   |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L4  | Well ties    | Arrays tied only at  | medium   | Rows of n+     | tests/test_mirror_layout.py:                 |
 |     | and dummies  | their ring break     |          | ties inside    | test_every_finger_of_every_group_is_placed   |

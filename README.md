@@ -99,7 +99,18 @@ greatest centroid offset between sa, sb and sf: 0.0000 um (limit 0.0054 um, half
 LAYOUT CHECK PASS
 ```
 
-`--supply`, `--length` and `--matched` name another supply net, gate length or set of drain nets.
+`--supply`, `--length` and `--matched` name another supply net, gate length or set of drain nets. `make` also checks the input pair of keel_amp with `power-keel layout-check build/gds/keel_amp.gds --length 2 --matched f1 f2 --supply tail`. Its fingers are the only ones of L = 2 um, the dummies have tail on both sides, and the ring of the pair's well must be on tail.
+
+```
+layout check of keel_amp: 0 npn13G2 units, 0 resistor segments, 20 MOS fingers of L = 2 um
+n-well ring of the MOS fingers: closed, encloses 20 of 20, on tail
+MOS group     output     fingers        x um        y um      to f1 um
+f1            tail             8      -0.000      22.315        0.0000
+f2            tail             8      -0.000      22.315        0.0000
+tail          -                4       0.000      22.315        0.0000
+greatest centroid offset between f1 and f2: 0.0000 um (limit 0.1487 um, half the shift of one of 8 fingers moved by 2.380 um)
+LAYOUT CHECK PASS
+```
 
 The pair whose centroids must meet is QA and QB, or A and QB in a cell without QA. In keel_core, Q1 sits on the port A, so `power-keel layout-check build/gds/keel_core.gds` checks A against QB without further options. `--pair NET NET` names another pair.
 
@@ -548,3 +559,32 @@ The bench reads the current through each source and divides it by that of B, and
 These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. On the extracted keel_mirror, `signoff sim signoff/keel_iref.toml mirror --samples 0 -j 4` gave the same figures to five digits at every corner (ratio_ab 1.00000, ratio_fixed 0.99997 to 0.99999, ratio_t0 0.99994 to 0.99997), and `signoff sim signoff/keel_iref.toml mirror --corner tt --samples 40 -j 4` a sigma of ratio_ab of 0.394 %, against the row's 0.632 %. The extracted cell holds each finger as a device of its own, where the schematic merges each group into one device of ng fingers, and the two draw their mismatch differently. The own rows mirror_ratio_ab, mirror_ratio_fixed and mirror_ratio_t0 to mirror_ratio_t4 (within 0.5 % and 2 % of 1 at every locked corner) and mirror_ratio_ab_mc (sigma at most 1.3 times the predicted 0.486 %) hold the extracted cell. The 40 samples took 64 s of CPU time on the extracted netlist, about 1.6 s a run.
 
 tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
+
+## keel_amp
+
+keel_amp is the PMOS-input folded cascode that drives the gate line G. `power-keel amp` writes its layout (build/gds/keel_amp.gds) and its schematic (netlist/keel_amp.spice, the keel_amp subcircuit of keel_iref) from design/sizing.json. Every device is drawn from the sg13_hv_pmos and sg13_hv_nmos templates of power_keel/layout/mos.py, at the sizes that `amplifier()` in power_keel/netlist/iref.py reads.
+
+| Port | Net | Layer |
+|---|---|---|
+| VDD | sources of XMT, XML1 and XML2, and the n+ ring of their well | Metal2 |
+| VSS | sources of XMN1_2 and XMN2_2, and the p+ ring | Metal2 |
+| G | gates of XMT, drains of XMLC2 and XMNC2 | Metal3 |
+| INP, INN | gates of XMP1 and XMP2 | Metal3 |
+| VBN | gates of the four sinks | Metal2 |
+| VCN | gates of XMNC1 and XMNC2 | Metal2 |
+| VCP | gates of XMLC1 and XMLC2 | Metal2 |
+
+The cell stacks three regions about one vertical axis, and each pair of matched devices sits either side of it. At the bottom a p+ ring to VSS holds the sinks (L = 8 um) in two rows. XMN1_2 and XMN2_2 share their VSS column on the axis, and XMN1_1 and XMN2_1 sit above them. The cascodes XMNC1 and XMNC2 sit above the sinks, close to the axis. In the middle the input pair has an n-well of its own, whose n+ ring is tied to tail, so the pair's bulk is tail as in the schematic. At the top one n-well in an n+ ring to VDD holds the load cascodes XMLC1 and XMLC2, the loads XML1 and XML2 (one row of 16 gates sharing a VDD column on the axis) and the tail copy XMT. The two n-wells are 2.0 um apart, where NW.b1 asks 1.8 um.
+
+The pair follows `power_keel.plan.pair_plan(8, 2)`. A is XMP1 (gate INP, drain f1), B is XMP2 (gate INN, drain f2), and D is a dummy. Top row first:
+
+```
+DBBAAAABBD
+DAABBBBAAD
+```
+
+The fingers of one half come in pairs around a shared drain column, with a tail column between pairs, so every row holds an even count of each half. The pairs are dealt ABBA along a row and swapped on the next row, which puts the centroids of both halves on the middle of the array. A dummy finger closes each end of each row. Its gate, both its columns and the well are all on tail, so LVS drops it. The halves also trade their Metal2 drain and gate lines from one row to the next. In the extracted cell INP and INN then couple 2.06 fF each to the other half's drain, against 2.08 and 2.06 fF to their own.
+
+Every contact column has a via to a Metal2 line along its row, over the active on the wide fingers and below it on the 0.39 um and 0.395 um ones. f1, f2, d1, G and tail pass between the regions on Metal3 trunks near the axis, and two more trunks join the gate lines of the pair's rows.
+
+The figures below come from a copy of design/sizing.json with the pair in 8 fingers (w = 33.4u) and the loads at w = 3.16u (8 fingers of 0.395 um), which puts every finger on the 5 nm grid. With the 7 fingers of the committed file the pair's fingers are 4771.43 nm wide, and `power-keel amp` refuses them. `signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_amp in all three checks. The cell is 74.58 um by 43.49 um (3243.5 um2, signoff's keel_amp.area_um2). LVS sums the fingers of each device before it compares widths, so the same layout also matched the committed schematic (7 pair fingers, loads at 3.15u) within its 1 %. The extracted netlist (build/signoff/keel_iref/netlists/keel_amp.spice) holds 219.5 fF of wiring capacitance. G has 17.58 fF to VDD, mostly between the gate bar of XMT and its VDD columns, and 8.75 fF to other nets, the largest to tail (2.47 fF), d1 (2.00 fF), l2 (1.54 fF) and VSS (1.12 fF).
