@@ -319,8 +319,8 @@ def main(argv=None):
     netlist.add_argument("--out", default="netlist/keel_iref.spice")
     netlist.set_defaults(run=_netlist)
 
-    bias = commands.add_parser("mirror-bias", help="V(G) and V(VCP) of keel_iref at every locked corner, for the "
-                                                   "mirror bench")
+    bias = commands.add_parser("mirror-bias", help="operating point of keel_iref at every locked corner, for the "
+                                                   "mirror, amp and bias benches")
     bias.add_argument("--netlist", default="netlist/keel_iref.spice")
     bias.add_argument("--sizing", default="design/sizing.json", help="for the mid code")
     bias.add_argument("--limits", default=check.LIMITS, help="locked specification, for its corners")

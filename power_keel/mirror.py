@@ -1,7 +1,10 @@
-"""keel_mirror on its own: copy ratios at the gate and cascode voltages that keel_iref sets."""
+"""keel_mirror on its own, and the table of keel_iref's operating point that the mirror, amp and bias benches read."""
 
+import argparse
 import json
 import math
+import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,8 +21,13 @@ GENERATOR = "power-keel mirror-bias"
 COPY_V = 0.68
 OUTPUT_V = 1.0
 
-COLUMNS = ("corner", "vdd_v", "temp_c", "g_v", "vcp_v", "a_v", "b_v")
-NODES = ("G", "VCP", "A", "B")
+# the schematic's operating point at each corner, and the figures of the amp bench on
+# the schematic's keel_amp that the own rows of the extracted cell are held to
+COLUMNS = ("corner", "vdd_v", "temp_c", "g_v", "vcp_v", "a_v", "b_v", "vbn_v", "vcn_v", "offset_mv", "cg_pf",
+           "gain_db")
+FORMATS = {"g_v": ".6f", "vcp_v": ".6f", "a_v": ".6f", "b_v": ".6f", "vbn_v": ".6f", "vcn_v": ".6f",
+           "offset_mv": ".5f", "cg_pf": ".5f", "gain_db": ".3f"}
+NODES = ("G", "VCP", "A", "B", "VBN", "VCN")
 FIGURES = ("ratio_ab", "ratio_fixed", *(f"ratio_{trim.lower()}" for trim in TRIMS), "i_b_ua")
 
 # a row is for the run's supply and temperature only when both agree to this much
@@ -83,32 +91,68 @@ def ratios(currents, counts):
 
 # the bias table
 
-def bias_point(netlist, libraries, vdd, temp, code, folder=None):
-    """V(G), V(VCP), V(A) and V(B) of keel_iref at code, with OUT at 1.0 V."""
+def gate_vectors(text, top="keel_iref"):
+    """ngspice's names of the gate capacitance of every MOS of keel_mirror on its G, with top as Xdut."""
+    from . import stab
+
+    try:
+        subckts, _ = stab.read(text)
+    except stab.LoopError as error:
+        raise MirrorError(str(error)) from None
+    if top.lower() not in subckts or CELL not in subckts:
+        raise MirrorError(f"the netlist holds no {top} with a {CELL} in it")
+    instances = [item.name for item in map(stab.element, subckts[top.lower()].body) if item.model.lower() == CELL]
+    if len(instances) != 1:
+        raise MirrorError(f"{top} holds {len(instances)} instances of {CELL}, not one")
+    gate = subckts[CELL].ports[PORTS.index("G")].lower()
+    vectors = [f"@n.xdut.{instances[0].lower()}.{item.name.lower()}.n{item.model.lower()}[cgg]"
+               for item in map(stab.element, subckts[CELL].body)
+               if item.kind == "X" and item.model.lower() in stab.MOS and item.nodes[1].lower() == gate]
+    if not vectors:
+        raise MirrorError(f"no MOS of {CELL} has its gate on {gate.upper()}")
+    return vectors
+
+
+def bias_point(netlist, header, vdd, temp, code, folder):
+    """The operating point of keel_iref at code, with OUT at 1.0 V, as the voltage columns of a row.
+
+    offset_mv is V(INP) - V(INN) of keel_amp, which keel_iref drives from B and A, and
+    cg_pf the gate capacitance of the copies of keel_mirror from the kit model.
+    """
     # imported here because the netlist tools load laygo2, about 2 s of CPU time that
     # the bench, run at every corner and sample, does not need
     from . import voltages
 
-    ports, _ = voltages.devices(Path(netlist).read_text())
-    with spice.run_folder("keel_mirror_bias_", folder) as place:
-        header = place / "corner.lib"
-        header.write_text("".join(f".lib {name} {section}\n" for name, section in libraries))
-        deck = voltages.deck(netlist, ports, NODES, code, vdd, temp, [header])
-        found = spice.run(deck, [f"n{index}" for index in range(len(NODES))], place / "op")
-    return {f"{node.lower()}_v": found[f"n{index}"] for index, node in enumerate(NODES)}
+    text = Path(netlist).read_text()
+    ports, _ = voltages.devices(text)
+    extras = [("offset_mv", f"1e3 * (n{NODES.index('B')} - n{NODES.index('A')})"),
+              ("cg_pf", f"1e12 * ({' + '.join(gate_vectors(text))})")]
+    deck = voltages.deck(netlist, ports, NODES, code, vdd, temp, [header], extras)
+    names = [f"n{index}" for index in range(len(NODES))] + [name for name, _ in extras]
+    found = spice.run(deck, names, folder)
+    point = {f"{node.lower()}_v": found[f"n{index}"] for index, node in enumerate(NODES)}
+    point.update({name: found[name] for name, _ in extras})
+    return point
 
 
 def bias_rows(netlist, limits, code, folder=None, workers=4):
-    """One row of the table for every locked corner, in the order of the limits file."""
-    from . import startup
+    """One row of the table for every locked corner, in the order of the limits file.
+
+    The gain column comes from the amp bench on the netlist's keel_amp at the row's voltages.
+    """
+    from . import amp, startup
 
     corners = startup.corner_libraries(limits)
 
     def one(name):
         corner = corners[name]
-        place = None if folder is None else Path(folder) / name
-        found = bias_point(netlist, corner["libraries"], corner["vdd"], corner["temp"], code, place)
-        return {"corner": name, "vdd_v": float(corner["vdd"]), "temp_c": float(corner["temp"]), **found}
+        with spice.run_folder(f"keel_mirror_bias_{name}_", None if folder is None else Path(folder) / name) as place:
+            header = place / "corner.lib"
+            header.write_text("".join(f".lib {library} {section}\n" for library, section in corner["libraries"]))
+            row = {"corner": name, "vdd_v": float(corner["vdd"]), "temp_c": float(corner["temp"]),
+                   **bias_point(netlist, header, corner["vdd"], corner["temp"], code, place / "op")}
+            figures = amp.measure(netlist, [header], place / "amp", corner["vdd"], corner["temp"], row)
+        return {**row, "gain_db": figures["gain_db"]}
 
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, corners))
@@ -119,7 +163,7 @@ def table_text(rows, netlist, limits, code):
              ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([row["corner"], f"{row['vdd_v']:g}", f"{row['temp_c']:g}",
-                               *(f"{row[name]:.6f}" for name in COLUMNS[3:])]))
+                               *(format(row[name], FORMATS[name]) for name in COLUMNS[3:])]))
     return "\n".join(lines) + "\n"
 
 
@@ -166,10 +210,17 @@ def bias_for(rows, corner, vdd, temp):
     if abs(row["vdd_v"] - vdd) > SAME or abs(row["temp_c"] - temp) > SAME:
         raise MirrorError(f"the bias table's row {corner} is for {row['vdd_v']:.10g} V and {row['temp_c']:.10g} C, "
                           f"the run is at {vdd:.10g} V and {temp:.10g} C")
-    # a PMOS cascode's gate lies below the gate of its copy, so this also catches swapped columns
+    # a cascode's gate lies further from its rail than the gate of the device below it,
+    # so these also catch swapped columns
     if not 0 < row["vcp_v"] < row["g_v"] < vdd:
         raise MirrorError(f"the bias table's row {corner} does not have 0 < VCP ({row['vcp_v']:g} V) "
                           f"< G ({row['g_v']:g} V) < VDD ({vdd:g} V)")
+    if not 0 < row["vbn_v"] < row["vcn_v"] < vdd:
+        raise MirrorError(f"the bias table's row {corner} does not have 0 < VBN ({row['vbn_v']:g} V) "
+                          f"< VCN ({row['vcn_v']:g} V) < VDD ({vdd:g} V)")
+    if not 0 < row["a_v"] < vdd or row["cg_pf"] <= 0:
+        raise MirrorError(f"the bias table's row {corner} does not have 0 < A ({row['a_v']:g} V) < VDD "
+                          f"and a positive cg_pf ({row['cg_pf']:g})")
     return row
 
 
@@ -190,13 +241,27 @@ def cell_ports(text, cell=CELL):
     raise MirrorError(f"the netlist holds no subcircuit {cell}")
 
 
+def wired(netlist, cell, ports):
+    """The text of netlist, once its cell lists exactly ports in this order."""
+    text = Path(netlist).read_text()
+    found = cell_ports(text, cell)
+    if [port.upper() for port in found] != list(ports):
+        raise MirrorError(f"{cell} has the ports {' '.join(found)}, the bench wires {' '.join(ports)}")
+    return text
+
+
+def deck_head(title, netlist, includes, temp):
+    """Title, options, model header, temperature and netlist of a bench deck."""
+    lines = [title, spice.OPTIONS, *(f".include {Path(path).resolve()}" for path in includes)]
+    return lines + [f".temp {temp:g}", f".include {Path(netlist).resolve()}"]
+
+
 def bench_deck(netlist, includes, vdd, temp, bias):
     """keel_mirror with every port on a source, printing the current into each copy in uA."""
     levels = {"VDD": vdd, "G": bias["g_v"], "VCP": bias["vcp_v"], "A": COPY_V, "B": COPY_V, "OUT": OUTPUT_V,
               **{trim: OUTPUT_V for trim in TRIMS}}
-    lines = [f"{CELL} copy ratios at {vdd:g} V, G {bias['g_v']:.6f} V and VCP {bias['vcp_v']:.6f} V", spice.OPTIONS]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [f".temp {temp:g}", f".include {Path(netlist).resolve()}"]
+    title = f"{CELL} copy ratios at {vdd:g} V, G {bias['g_v']:.6f} V and VCP {bias['vcp_v']:.6f} V"
+    lines = deck_head(title, netlist, includes, temp)
     lines += [f"V{port.lower()} {port.lower()} 0 {level}" for port, level in levels.items()]
     lines += [f"Xdut {' '.join(port.lower() for port in PORTS)} {CELL}", ".control", "set num_threads=1", "op"]
     for port in COPIES:
@@ -206,10 +271,49 @@ def bench_deck(netlist, includes, vdd, temp, bias):
 
 def bench(netlist, includes, folder, corner, vdd, temp, table, counts):
     """The figures of the mirror bench at one corner, with G and VCP from the table's row of it."""
-    ports = cell_ports(Path(netlist).read_text())
-    if [port.upper() for port in ports] != list(PORTS):
-        raise MirrorError(f"{CELL} has the ports {' '.join(ports)}, the bench wires {' '.join(PORTS)}")
+    wired(netlist, CELL, PORTS)
     bias = bias_for(read_table(table), corner, vdd, temp)
     found = spice.run(bench_deck(netlist, includes, vdd, temp, bias), [f"i_{port.lower()}" for port in COPIES],
                       folder)
     return ratios({port: found[f"i_{port.lower()}"] for port in COPIES}, counts)
+
+
+# the command benches
+
+def command(name, measure, figures, errors=()):
+    """One run of a command bench at the corner that signoff sets, as an exit status.
+
+    measure takes the netlist, the model headers, the run folder, the corner, the supply and
+    the temperature, and returns the figures, which are printed only when all of them are there.
+    """
+    try:
+        netlist, header, folder, vdd, temp = spice.signoff_inputs()
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        print(f"{name}: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    except spice.SpiceError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        found = measure(netlist, [header], folder, corner, vdd, temp)
+    except (spice.SpiceError, MirrorError, OSError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure in figures:
+        print(f"{figure} = {found[figure]:.7g}")
+    return 0
+
+
+def table_command(name, bench, figures, errors=(), argv=None):
+    """command() for a bench whose one option is --table, a bias table to read in place of the committed one."""
+    parser = argparse.ArgumentParser(prog=name)
+    parser.add_argument("--table", default=str(Path(__file__).resolve().parent.parent / TABLE))
+    args = parser.parse_args(argv)
+
+    def measure(netlist, includes, folder, corner, vdd, temp):
+        return bench(netlist, includes, folder, corner, vdd, temp, args.table)
+
+    return command(name, measure, figures, errors)

@@ -63,8 +63,11 @@ def bench_nets(ports):
     return {port.lower(): nets[port.lower()] for port in ports}
 
 
-def deck(netlist, ports, nodes, code, vdd, temp=None, includes=()):
-    """One operating point at code that prints the voltage of every node as n0, n1 and so on."""
+def deck(netlist, ports, nodes, code, vdd, temp=None, includes=(), extras=()):
+    """One operating point at code that prints the voltage of every node as n0, n1 and so on.
+
+    extras are (name, expression) pairs printed after the nodes, and their expressions may use n0, n1 and so on.
+    """
     nets = bench_nets(ports)
     levels = iref.trim_levels(code, vdd)
     lines = [f"keel_iref device voltages at {vdd} V, code {code}", spice.OPTIONS]
@@ -81,6 +84,8 @@ def deck(netlist, ports, nodes, code, vdd, temp=None, includes=()):
         name = deck_node(node, nets)
         lines.append(f"let n{index} = {'0' if name == '0' else f'v({name})'}")
         lines.append(f"print n{index}")
+    for name, expression in extras:
+        lines += [f"let {name} = {expression}", f"print {name}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

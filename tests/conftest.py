@@ -27,6 +27,19 @@ def sizing_copy(tmp_path):
     return make
 
 
+@pytest.fixture
+def command_bench():
+    """Runner of a command bench of benches/ as signoff starts it at tt, 3.3 V and 27 C, less or more variables."""
+    def run(script, netlist, header, folder, *arguments, **changes):
+        env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header),
+                   SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27")
+        env.update(changes)
+        env = {name: value for name, value in env.items() if value is not None}
+        return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], cwd=ROOT, env=env,
+                              capture_output=True, text=True)
+    return run
+
+
 @pytest.fixture(scope="module")
 def kit():
     """Runner of kit_pcells.py, which fails the test when klayout or the kit is missing."""

@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -72,16 +71,11 @@ def run(folder, cell=None, corner="tt", vdd=3.3, temp=27, table=TABLE, seed=None
     return mirror.bench(netlist, [header(folder, mos, seed)], folder / "run", corner, vdd, temp, table, COUNTS)
 
 
-def bench(folder, *arguments, **changes):
+def bench(command_bench, folder, *arguments, **changes):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "keel_mirror.spice"
     netlist.write_text(mirror_cell())
-    env = dict(os.environ, SIGNOFF_NETLIST=str(netlist), SIGNOFF_HEADER=str(header(folder)),
-               SIGNOFF_DIR=str(folder / "run"), SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27")
-    env.update(changes)
-    env = {name: value for name, value in env.items() if value is not None}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "mirror.py"), *arguments], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    return command_bench("mirror.py", netlist, header(folder), folder, *arguments, **changes)
 
 
 # the schematic
@@ -220,15 +214,25 @@ def test_fingers_of_an_unreadable_sizing(tmp_path):
 
 # the bias table
 
-ROW = "tt,3.3,27,2.373088,2.058904,0.689102,0.689103"
+ROW = "tt,3.3,27,2.373088,2.058904,0.689102,0.689103,0.792910,1.177194,0.00128,0.91186,80.639"
 HEAD = ",".join(mirror.COLUMNS)
+
+
+def row(**values):
+    """ROW with some columns set to other text."""
+    fields = dict(zip(mirror.COLUMNS, ROW.split(",")))
+    fields.update(values)
+    return ",".join(fields[column] for column in mirror.COLUMNS)
 
 
 @pytest.mark.parametrize("case, lines, message", [
     ("no columns line", [ROW], "does not begin with the columns"),
-    ("a short row", [HEAD, "tt,3.3,27,2.373088,2.058904,0.689102"], "line 2 has 6 fields, not 7"),
-    ("a garbled number", [HEAD, ROW.replace("2.373088", "2.37x088")], "g_v is not a number: '2.37x088'"),
-    ("nan", [HEAD, ROW.replace("2.058904", "nan")], "vcp_v is not a number"),
+    ("the columns of the mirror alone", ["corner,vdd_v,temp_c,g_v,vcp_v,a_v,b_v", ROW],
+     "does not begin with the columns"),
+    ("a short row", [HEAD, ROW.rsplit(",", 1)[0]], "line 2 has 11 fields, not 12"),
+    ("a garbled number", [HEAD, row(g_v="2.37x088")], "g_v is not a number: '2.37x088'"),
+    ("nan", [HEAD, row(vcp_v="nan")], "vcp_v is not a number"),
+    ("an empty gain", [HEAD, row(gain_db="")], "gain_db is not a number: ''"),
     ("a repeated corner", [HEAD, ROW, ROW], "line 3 repeats the corner tt"),
     ("no rows", ["# written by power-keel mirror-bias", HEAD], "holds no corner"),
 ])
@@ -239,16 +243,21 @@ def test_garbled_table_is_refused(case, lines, message, tmp_path):
         mirror.read_table(path)
 
 
-@pytest.mark.parametrize("case, row, corner, vdd, message", [
+@pytest.mark.parametrize("case, line, corner, vdd, message", [
     ("no row of the corner", ROW, "ss_cold", 3.3, "no row for the corner ss_cold"),
     ("supply 2 uV apart", ROW, "tt", 3.300002, "is for 3.3 V and 27 C, the run is at 3.300002 V and 27 C"),
-    ("G and VCP swapped", "tt,3.3,27,2.058904,2.373088,0.689102,0.689103", "tt", 3.3, "does not have 0 < VCP"),
-    ("G at VDD", "tt,3.3,27,3.3,2.058904,0.689102,0.689103", "tt", 3.3, "does not have 0 < VCP"),
-    ("VCP at 0 V", "tt,3.3,27,2.373088,0,0.689102,0.689103", "tt", 3.3, "does not have 0 < VCP"),
+    ("G and VCP swapped", row(g_v="2.058904", vcp_v="2.373088"), "tt", 3.3, "does not have 0 < VCP"),
+    ("G at VDD", row(g_v="3.3"), "tt", 3.3, "does not have 0 < VCP"),
+    ("VCP at 0 V", row(vcp_v="0"), "tt", 3.3, "does not have 0 < VCP"),
+    ("VBN and VCN swapped", row(vbn_v="1.177194", vcn_v="0.792910"), "tt", 3.3, "does not have 0 < VBN"),
+    ("VBN at 0 V", row(vbn_v="0"), "tt", 3.3, "does not have 0 < VBN"),
+    ("VCN at VDD", row(vcn_v="3.3"), "tt", 3.3, "does not have 0 < VBN"),
+    ("A at 0 V", row(a_v="0"), "tt", 3.3, "does not have 0 < A"),
+    ("no gate capacitance", row(cg_pf="0"), "tt", 3.3, "a positive cg_pf"),
 ])
-def test_row_that_does_not_fit_the_run_is_refused(case, row, corner, vdd, message, tmp_path):
+def test_row_that_does_not_fit_the_run_is_refused(case, line, corner, vdd, message, tmp_path):
     path = tmp_path / "bias.csv"
-    path.write_text(f"{HEAD}\n{row}\n")
+    path.write_text(f"{HEAD}\n{line}\n")
     with pytest.raises(mirror.MirrorError, match=message):
         mirror.bias_for(mirror.read_table(path), corner, vdd, 27)
 
@@ -259,6 +268,11 @@ def test_row_within_a_microvolt_is_taken(tmp_path):
     assert mirror.bias_for(mirror.read_table(path), "tt", 3.3000005, 27)["g_v"] == 2.373088
 
 
+# the committed table stands while each column is this close to what the generator writes
+SAME = {"g_v": 1e-3, "vcp_v": 1e-3, "a_v": 1e-3, "b_v": 1e-3, "vbn_v": 1e-3, "vcn_v": 1e-3, "offset_mv": 1e-3,
+        "cg_pf": 1e-3, "gain_db": 0.01}
+
+
 def test_committed_table_is_what_the_generator_writes(tmp_path):
     out = tmp_path / "mirror_bias.csv"
     result = subprocess.run([sys.executable, "-m", "power_keel.cli", "mirror-bias", "--out", str(out), "-j", "2"],
@@ -267,11 +281,11 @@ def test_committed_table_is_what_the_generator_writes(tmp_path):
     written, committed = mirror.read_table(out), mirror.read_table(TABLE)
     assert TABLE.read_text().startswith(f"# written by {mirror.GENERATOR} ")
     assert list(written) == list(committed)
-    for corner, row in written.items():
-        print(f"{corner}: G {row['g_v']:.6f} V, VCP {row['vcp_v']:.6f} V, A {row['a_v']:.6f} V")
-        assert (row["vdd_v"], row["temp_c"]) == (committed[corner]["vdd_v"], committed[corner]["temp_c"])
+    for corner, values in written.items():
+        print(", ".join(f"{column} {values[column]:g}" for column in mirror.COLUMNS[1:]))
+        assert (values["vdd_v"], values["temp_c"]) == (committed[corner]["vdd_v"], committed[corner]["temp_c"])
         for column in mirror.COLUMNS[3:]:
-            assert row[column] == pytest.approx(committed[corner][column], abs=1e-3), f"{corner} {column}"
+            assert values[column] == pytest.approx(committed[corner][column], abs=SAME[column]), f"{corner} {column}"
 
 
 def test_generator_refuses_a_missing_limits_file(tmp_path):
@@ -284,8 +298,8 @@ def test_generator_refuses_a_missing_limits_file(tmp_path):
 
 # the command bench
 
-def test_bench_prints_its_figures(tmp_path):
-    result = bench(tmp_path)
+def test_bench_prints_its_figures(command_bench, tmp_path):
+    result = bench(command_bench, tmp_path)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == list(mirror.FIGURES)
@@ -301,10 +315,10 @@ def test_bench_prints_its_figures(tmp_path):
     ("a netlist without keel_mirror", None, {"SIGNOFF_NETLIST": str(ROOT / "netlist" / "keel_core.spice")}, 1,
      "holds no subcircuit keel_mirror"),
 ])
-def test_bench_fails_without_a_figure(case, table, changes, status, message, tmp_path):
+def test_bench_fails_without_a_figure(case, table, changes, status, message, command_bench, tmp_path):
     (tmp_path / "garbled.csv").write_text(TABLE.read_text().replace("2.373088", "2.37x088"))
     arguments = ["--table", str(tmp_path / table)] if table else []
-    result = bench(tmp_path, *arguments, **changes)
+    result = bench(command_bench, tmp_path, *arguments, **changes)
     assert result.returncode == status
     assert message in result.stderr
     assert "ratio_" not in result.stdout and "i_b_ua" not in result.stdout

@@ -533,7 +533,16 @@ The bench reads the current through each source and divides it by that of B, and
 | ratio_t0 to ratio_t4 | the same for each trim unit (1, 2, 4, 8 and 16 fingers) |
 | i_b_ua | I(B) in uA |
 
-`power-keel mirror-bias` writes benches/mirror_bias.csv. It solves keel_iref from netlist/keel_iref.spice at mid code (TRIM4 at VDD) with OUT at 1.0 V, at every corner of signoff/keel_iref.limits.toml with its libraries, supply and temperature, and keeps V(G), V(VCP), V(A) and V(B) of each. The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when the row's supply or temperature differ from the run's by more than 1e-6 V or 1e-6 C, when VCP does not lie between 0 V and G or G not below VDD, and when a value cannot be read. It also fails when the netlist's keel_mirror does not list the ports VDD G VCP A B OUT T0 T1 T2 T3 T4 in this order. A mismatch sample keeps the row of its corner and takes its draw from the header that signoff gives it. `make size` rewrites the table after the netlist. Any other change of design/sizing.json or of the netlist needs `power-keel mirror-bias` run again, and tests/test_mirror_bench.py fails while the committed table is more than 1 mV away from what the generator writes.
+`power-keel mirror-bias` writes benches/mirror_bias.csv, which the amp and bias benches below read as well. It solves keel_iref from netlist/keel_iref.spice at mid code (TRIM4 at VDD) with OUT at 1.0 V, at every corner of signoff/keel_iref.limits.toml with its libraries, supply and temperature. Each row keeps the figures below, and the generator takes about 10 s of CPU time for the seven corners.
+
+| Column | Meaning |
+|---|---|
+| g_v, vcp_v, a_v, b_v, vbn_v, vcn_v | V(G), V(VCP), V(A), V(B), V(VBN) and V(VCN) |
+| offset_mv | V(B) - V(A), which is V(INP) - V(INN) of keel_amp in keel_iref |
+| cg_pf | gate capacitance of the copies of keel_mirror, the kit model's cgg summed over them |
+| gain_db | gain_db of the amp bench on the schematic's keel_amp at the row's voltages |
+
+The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when the row's supply or temperature differ from the run's by more than 1e-6 V or 1e-6 C, and when a value cannot be read. It also fails unless 0 V < VCP < G < VDD, 0 V < VBN < VCN < VDD and 0 V < A < VDD, and unless cg_pf is positive, which catches most swapped columns. It fails as well when the netlist's keel_mirror does not list the ports VDD G VCP A B OUT T0 T1 T2 T3 T4 in this order. A mismatch sample keeps the row of its corner and takes its draw from the header that signoff gives it. `make size` rewrites the table after the netlist. Any other change of design/sizing.json or of the netlist needs `power-keel mirror-bias` run again, and tests/test_mirror_bench.py fails while the committed table is more than 1 mV, 0.001 mV of offset, 0.001 pF or 0.01 dB away from what the generator writes.
 
 | Corner | V(G) (V) | V(VCP) (V) | V(A) (V) | ratio_fixed | ratio_t0 | i_b_ua |
 |---|---|---|---|---|---|---|
@@ -548,3 +557,80 @@ The bench reads the current through each source and divides it by that of B, and
 These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. On the extracted keel_mirror, `signoff sim signoff/keel_iref.toml mirror --samples 0 -j 4` gave the same figures to five digits at every corner (ratio_ab 1.00000, ratio_fixed 0.99997 to 0.99999, ratio_t0 0.99994 to 0.99997), and `signoff sim signoff/keel_iref.toml mirror --corner tt --samples 40 -j 4` a sigma of ratio_ab of 0.394 %, against the row's 0.632 %. The extracted cell holds each finger as a device of its own, where the schematic merges each group into one device of ng fingers, and the two draw their mismatch differently. The own rows mirror_ratio_ab, mirror_ratio_fixed and mirror_ratio_t0 to mirror_ratio_t4 (within 0.5 % and 2 % of 1 at every locked corner) and mirror_ratio_ab_mc (sigma at most 1.3 times the predicted 0.486 %) hold the extracted cell. The 40 samples took 64 s of CPU time on the extracted netlist, about 1.6 s a run.
 
 tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
+
+## Amplifier bench
+
+The amp bench (benches/amp.py) runs keel_amp on its own at the bias that keel_iref gives it, so that the offset and gain of its layout can be judged apart from the loop. It reads the row of its corner from benches/mirror_bias.csv and fails as the mirror bench does when the row is missing or does not fit the run, or when keel_amp does not list the ports VDD VSS G INP INN VBN VCN VCP in this order.
+
+| Port | Bench |
+|---|---|
+| VDD | the corner's supply |
+| VBN, VCN, VCP | V(VBN), V(VCN) and V(VCP) of keel_iref at the same corner |
+| INN | V(A) of keel_iref, the input common mode |
+| INP | INN plus the input difference |
+| G | held at V(G) of keel_iref through a 1e18 H inductor, and loaded by cg_pf to VDD |
+
+In keel_iref, INP is on B and INN on A, and INP, on the side of the load's diode, raises G. The bench sweeps the input difference with G held, first in 1 mV steps over 200 mV each way and then in 1 uV steps around the first zero of the current from G into the hold. The difference at that zero is the offset, because G, left free, would rest there at its operating voltage. An AC analysis from 1 mHz at that point gives the gain, and the inductor, 6e15 ohm at 1 mHz, takes no part in it.
+
+| Figure | Meaning |
+|---|---|
+| offset_mv | V(INP) - V(INN) at which no current flows from G into the hold |
+| offset_err_mv | offset_mv less offset_mv of the table, the V(B) - V(A) of keel_iref |
+| gain_db | gain from INP - INN to G at 1 mHz |
+| gain_err_db | gain_db less gain_db of the table, the same bench on the schematic's keel_amp |
+| unity_gain_hz | frequency at which that gain falls through 1 |
+
+The load on G is the gate capacitance of the 171 fingers of keel_mirror, the sum of the kit model's cgg over its eight copies at the operating point of each corner (cg_pf, 0.873 to 0.955 pF). The decoupling capacitor and the other copies of G in keel_bias and keel_startup are left out. An AC current into G of keel_mirror alone at tt gave 0.942 pF, 3 % above the 0.912 pF of cgg, since the drains under the cascodes follow G a little. A bench in which G falls as INP rises (the inputs swapped) exits with status 1 and no figure, as does one in which no input difference within 200 mV each way brings the current into the hold to zero.
+
+The gain of keel_amp alone is not that of its cascodes. The tail MT is a copy of the mirror with its gate on G, so a change of G changes the tail current, and both branches take half of that change. Only the imbalance between the branches reaches G. At tt the current through each cascode is about 3700 times the current driven into G, so the 557 Mohm at G is set by an imbalance of about 1 in 3700. With MT's gate held apart the gain would be 86.59 dB instead of 80.64 dB. gain_db therefore follows any systematic imbalance of the branches closely. 50 Gohm from G to VSS (about 47 pA) takes 1.14 dB off the gain, and a sink of INP's branch 0.1 % wider takes 14 dB off while it moves the offset by only 0.12 mV. Under mismatch the imbalance changes its sign in some samples, in which the cell alone would latch. This is why the bench never releases G. Over 40 samples at tt the gain spreads from 35.5 to 100.3 dB, while the offset stays well defined.
+
+`signoff sim CONFIG amp --schematic --samples 0 -j 4`, with a trial configuration that adds keel_amp and keel_bias as [[cell]] entries of netlist/keel_iref.spice, gave these figures.
+
+| Corner | offset_mv (uV) | V(B) - V(A) in keel_iref (uV) | gain_db | unity_gain_hz (MHz) | cg_pf |
+|---|---|---|---|---|---|
+| tt | -0.19 | 1.28 | 80.64 | 2.792 | 0.912 |
+| ss_cold | -0.11 | 0.74 | 87.74 | 3.174 | 0.890 |
+| ss_hot | -0.16 | 1.27 | 86.78 | 2.035 | 0.873 |
+| ff_cold | -0.27 | 0.97 | 71.04 | 3.591 | 0.955 |
+| ff_hot | -0.13 | 1.11 | 86.47 | 2.333 | 0.938 |
+| sf | -0.20 | 1.28 | 80.04 | 2.773 | 0.926 |
+| fs | -0.18 | 1.29 | 81.21 | 2.809 | 0.898 |
+
+The bench and the loop agree on the offset within 1.5 uV at every corner, and gain_err_db is under 0.001 dB. Over 40 mismatch samples at tt (`--corner tt --samples 40`) the sigma of offset_mv is 1.15 mV, 1.01 times the 1.136 mV that the sizer predicts. A run of the bench takes about 0.5 to 0.9 s of CPU time, of which ngspice takes 0.4 s, and the 40 samples took 25 s of CPU time on four workers. The own rows of keel_amp, to be added once its layout is registered, hold offset_err_mv within 0.5 mV and gain_err_db within 1 dB at every locked corner, and the sigma of offset_mv over 40 samples at tt under 1.3 times the predicted sigma.
+
+tests/test_amp_bench.py runs the bench at tt on keel_amp taken from netlist/keel_iref.spice.
+
+| Check | Bench | Second value |
+|---|---|---|
+| offset against V(B) - V(A) of keel_iref | -0.19 uV | 1.28 uV (the test allows 10 uV) |
+| gain against gm of the pair times the resistance at G | 80.64 dB | 19.370 uS times 556.9 Mohm, 80.66 dB (3 dB) |
+| unity-gain frequency against gm over 2 pi times the capacitance at G | 2.792 MHz | 1.094 pF, 2.818 MHz (20 %) |
+| cg_pf against the AC current into keel_mirror | 0.912 pF | 0.942 pF (5 %) |
+| a transconductor of 20 uS into 50 Mohm, its zero 0.3 V below G | 0.3001 mV, 59.9996 dB, 3.496 MHz | 0.3 mV, 60 dB, 3.491 MHz |
+| 40 uS into 10 Mohm, its zero 0.2 V above G | -0.4999 mV, 52.0411 dB, 6.991 MHz | -0.5 mV, 52.0412 dB, 6.982 MHz |
+| 0.3 mV in series with the gate on INP, then on INN | -0.30000 mV, +0.30000 mV | -0.3 mV, +0.3 mV |
+
+The resistance and capacitance at G come from an AC current into G at the bench's offset, at 1 mHz and 100 kHz. The poles of the folding nodes take about 1 % off a single pole's crossing. A sink one finger short in either branch moves the offset by 28.1 mV and the gain by -63.8 dB, and 0.55 mV in series with a gate of the pair fails the offset row, 0.45 mV does not. 16 Gohm from G to VDD gives +1.14 dB and 50 Gohm to VSS -1.14 dB, both past the gain row, while 20 Gohm and 60 Gohm stay inside (+0.90 and -0.96 dB). Swapped inputs and a shorted cascode on G end the bench without a figure, and so do a garbled or missing table, a missing row and a missing variable of signoff.
+
+## Bias bench
+
+The bias bench (benches/bias.py) runs keel_bias on its own with G on a source at V(G) of keel_iref from the row of its corner in benches/mirror_bias.csv, and VDD at the corner's supply. VBN, VCN and VCP are left open, as in keel_iref, where they drive gates only. The bench fails as the mirror bench does on a missing or unfitting row and when keel_bias does not list the ports VDD VSS G VBN VCN VCP in this order.
+
+| Figure | Meaning |
+|---|---|
+| vbn_v, vcn_v, vcp_v | the output's voltage |
+| vbn_err_mv, vcn_err_mv, vcp_err_mv | the output less its voltage in keel_iref (the table), in mV |
+
+`signoff sim CONFIG bias --schematic --samples 0 -j 4` gave differences of at most 0.01 mV at every locked corner. A run takes about 0.2 s of CPU time. The own rows of keel_bias, to be added with its layout, hold each difference within 10 mV at every locked corner.
+
+| Corner | vbn_v | vcn_v | vcp_v |
+|---|---|---|---|
+| tt | 0.7929 | 1.1772 | 2.0589 |
+| ss_cold | 0.8696 | 1.2078 | 1.2464 |
+| ss_hot | 0.7623 | 1.2114 | 1.2172 |
+| ff_cold | 0.7904 | 1.1398 | 2.4160 |
+| ff_hot | 0.6936 | 1.1627 | 1.2645 |
+| sf | 0.8178 | 1.2069 | 2.0907 |
+| fs | 0.7667 | 1.1461 | 2.0263 |
+
+tests/test_bias_bench.py runs the bench at tt on keel_bias from netlist/keel_iref.spice and holds each difference within 0.05 mV. A keel_bias of controlled sources at 0.3, 0.5 and 0.85 times G gives its hand values. A source of 10.5 mV planted between a diode and its output fails that output's row, and one of 9.5 mV does not. VBN also sets the sink of the VCP diode, so 10.5 mV on VBN moves VCP by -25.6 mV and fails both rows. The copy into VBN one finger short moves VBN by -34.1 mV and VCP by +81.6 mV, and a VCP diode twice as wide moves VCP by +153.7 mV.
