@@ -167,11 +167,11 @@ cases of the second review.
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L5  | Start-up     | Labels below the top | medium   | PULLG and G    | tests/test_startup.py:                       |
 |     | probes and   | cell vanish under a  |          | are ports of   | test_bench_prints_its_figures_at_tt          |
-|     | cell benches | layout fault, so the |          | keel_startup,  | pending plan:review:L5: top-cell labels and  |
-|     |              | startup probes would |          | labelled in    | the two cell benches come with the layouts   |
-|     |              | void the run.        |          | the top cell;  |                                              |
-|     |              |                      |          | bias and       |                                              |
-|     |              |                      |          | startupcell    |                                              |
+|     | cell benches | layout fault, so the |          | keel_startup,  | row bias_vbn                                 |
+|     |              | startup probes would |          | labelled in    | row bias_vcn                                 |
+|     |              | void the run.        |          | the top cell;  | row bias_vcp                                 |
+|     |              |                      |          | bias and       | pending plan:review:L5: top-cell labels and  |
+|     |              |                      |          | startupcell    | the startupcell bench come with the layouts  |
 |     |              |                      |          | benches.       |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | V1  | Device       | The trim inverters'  | medium   | L of at least  | tests/test_voltages.py:                      |

@@ -191,7 +191,8 @@ def score(figures, sigmas):
 # the search
 
 def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=TRIALS, workers=WORKERS,
-        folder="build/search", tables="build/gmid", corner_names=None, progress=print, models=None):
+        folder="build/search", tables="build/gmid", corner_names=None, progress=print, models=None,
+        candidates=decoupling.CANDIDATES_PF):
     import optuna
 
     started = time.monotonic()
@@ -234,7 +235,7 @@ def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=
 
     data = sizer.first_cut(current_a, vdd_v, temp_c, models=models, tables=tables, choices=choices)
     try:
-        pf, data["decoupling"] = decoupling.size(data, chosen, folder / "decoupling", workers)
+        pf, data["decoupling"] = decoupling.size(data, chosen, folder / "decoupling", workers, candidates)
     except decoupling.DecouplingError as error:
         raise SearchError(f"gate-line capacitor: {error}") from None
     data["choices"]["decoupling_pf"] = pf
