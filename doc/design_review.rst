@@ -152,10 +152,9 @@ cases of the second review.
 |     |              |                      |          | an even finger | tests/test_amp_layout.py:                    |
 |     |              |                      |          | count.         | test_pair_halves_share_one_centroid          |
 |     |              |                      |          |                | fault mirror_row_swap                        |
+|     |              |                      |          |                | fault pair_finger_swap                       |
 |     |              |                      |          |                | tests/test_sizer.py:                         |
 |     |              |                      |          |                | test_pair_fingers_are_even                   |
-|     |              |                      |          |                | pending plan:review:L3: a planted fault of   |
-|     |              |                      |          |                | the amplifier's input pair                   |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L4  | Well ties    | Arrays tied only at  | medium   | Rows of n+     | tests/test_mirror_layout.py:                 |
 |     | and dummies  | their ring break     |          | ties inside    | test_every_finger_of_every_group_is_placed   |

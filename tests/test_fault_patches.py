@@ -81,10 +81,12 @@ def test_unit_ratio_flagged_entry(tmp_path, fault, status):
     assert (entry["says"] in result.stdout) == bool(fault), result.stdout
 
 
-# the layout faults of keel_mirror as signoff runs them: built and checked in a patched copy of the package
+# the layout faults of keel_mirror and keel_amp as signoff runs them: built and checked in a patched copy of the package
 
-@pytest.mark.parametrize("fault", [None, "plant"])
-@pytest.mark.parametrize("name", ["open_well_ring", "mirror_row_swap"])
+# each planted fault, and each cell's clean build once
+@pytest.mark.parametrize("name, fault", [("open_well_ring", "plant"), ("mirror_row_swap", "plant"),
+                                         ("pair_finger_swap", "plant"), ("mirror_row_swap", None),
+                                         ("pair_finger_swap", None)])
 def test_mirror_layout_fault_entry(tmp_path, name, fault):
     entry = FAULTS[name]
     folder = planted(tmp_path, fault and Path(entry["patch"]).stem, package=True)

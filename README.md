@@ -658,19 +658,19 @@ The load on G is the gate capacitance of the 171 fingers of keel_mirror, the sum
 
 The gain of keel_amp alone is not that of its cascodes. The tail MT is a copy of the mirror with its gate on G, so a change of G changes the tail current, and both branches take half of that change. Only the imbalance between the branches reaches G. At tt the current through each cascode is about 3700 times the current driven into G, so the 557 Mohm at G is set by an imbalance of about 1 in 3700. With MT's gate held apart the gain would be 86.59 dB instead of 80.64 dB. gain_db therefore follows any systematic imbalance of the branches closely. 50 Gohm from G to VSS (about 47 pA) takes 1.14 dB off the gain, and a sink of INP's branch 0.1 % wider takes 14 dB off while it moves the offset by only 0.12 mV. Under mismatch the imbalance changes its sign in some samples, in which the cell alone would latch. This is why the bench never releases G. Over 40 samples at tt the gain spreads from 35.5 to 100.3 dB, while the offset stays well defined.
 
-`signoff sim CONFIG amp --schematic --samples 0 -j 4`, with a trial configuration that adds keel_amp and keel_bias as [[cell]] entries of netlist/keel_iref.spice, gave these figures.
+`signoff sim signoff/keel_iref.toml amp --schematic --samples 0 -j 3` gave these figures on the schematic with the pair of 8 fingers a side, and the same command without `--schematic` those on the extracted keel_amp.
 
-| Corner | offset_mv (uV) | V(B) - V(A) in keel_iref (uV) | gain_db | unity_gain_hz (MHz) | cg_pf |
-|---|---|---|---|---|---|
-| tt | -0.19 | 1.28 | 80.64 | 2.792 | 0.912 |
-| ss_cold | -0.11 | 0.74 | 87.74 | 3.174 | 0.890 |
-| ss_hot | -0.16 | 1.27 | 86.78 | 2.035 | 0.873 |
-| ff_cold | -0.27 | 0.97 | 71.04 | 3.591 | 0.955 |
-| ff_hot | -0.13 | 1.11 | 86.47 | 2.333 | 0.938 |
-| sf | -0.20 | 1.28 | 80.04 | 2.773 | 0.926 |
-| fs | -0.18 | 1.29 | 81.21 | 2.809 | 0.898 |
+| Corner | offset_mv (uV) | V(B) - V(A) in keel_iref (uV) | gain_db | unity_gain_hz (MHz) | cg_pf | extracted offset_mv (uV) | extracted gain_db | extracted unity_gain_hz (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -0.21 | 1.27 | 80.66 | 2.793 | 0.912 | -0.08 | 80.47 | 2.685 |
+| ss_cold | -0.11 | 0.73 | 87.76 | 3.176 | 0.890 | -0.04 | 87.39 | 3.049 |
+| ss_hot | -0.17 | 1.26 | 86.81 | 2.036 | 0.873 | -0.05 | 86.32 | 1.949 |
+| ff_cold | -0.31 | 0.93 | 71.06 | 3.594 | 0.955 | -0.20 | 71.01 | 3.457 |
+| ff_hot | -0.15 | 1.10 | 86.50 | 2.333 | 0.938 | -0.05 | 86.11 | 2.235 |
+| sf | -0.21 | 1.26 | 80.06 | 2.774 | 0.926 | -0.09 | 79.88 | 2.667 |
+| fs | -0.20 | 1.27 | 81.23 | 2.810 | 0.898 | -0.08 | 81.03 | 2.700 |
 
-The bench and the loop agree on the offset within 1.5 uV at every corner, and gain_err_db is under 0.001 dB. Over 40 mismatch samples at tt (`--corner tt --samples 40`) the sigma of offset_mv is 1.15 mV, 1.01 times the 1.136 mV that the sizer predicts. A run of the bench takes about 0.5 to 0.9 s of CPU time, of which ngspice takes 0.4 s, and the 40 samples took 25 s of CPU time on four workers. The own rows of keel_amp, to be added once its layout is registered, hold offset_err_mv within 0.5 mV and gain_err_db within 1 dB at every locked corner, and the sigma of offset_mv over 40 samples at tt under 1.3 times the predicted sigma.
+On the schematic the bench and the loop agree on the offset within 1.5 uV at every corner, and gain_err_db is under 0.001 dB. On the extracted keel_amp offset_err_mv stays within 1.4 uV and gain_err_db lies between -0.49 dB (ss_hot) and -0.05 dB (ff_cold), against the 1 dB of the row amp_gain. Over 40 mismatch samples at tt (`--corner tt --samples 40`) the sigma of offset_mv on the extracted keel_amp was 1.388 mV, 1.22 times the 1.1358 mV that design/sizing.json predicts, under the 1.476 mV of amp_offset_mc; those 40 runs took 2 min of CPU time. With the pair at 7 fingers a side, before the sizer gave it an even count, the same 40 samples on the schematic gave 1.15 mV; the kit's mismatch model draws differently for the other finger count (see Corner search). A run of the bench takes about 0.5 to 0.9 s of CPU time, of which ngspice takes 0.4 s, and the 40 samples took 25 s of CPU time on four workers. The own rows of keel_amp, to be added once its layout is registered, hold offset_err_mv within 0.5 mV and gain_err_db within 1 dB at every locked corner, and the sigma of offset_mv over 40 samples at tt under 1.3 times the predicted sigma.
 
 tests/test_amp_bench.py runs the bench at tt on keel_amp taken from netlist/keel_iref.spice.
 
@@ -695,7 +695,7 @@ The bias bench (benches/bias.py) runs keel_bias on its own with G on a source at
 | vbn_v, vcn_v, vcp_v | the output's voltage |
 | vbn_err_mv, vcn_err_mv, vcp_err_mv | the output less its voltage in keel_iref (the table), in mV |
 
-`signoff sim CONFIG bias --schematic --samples 0 -j 4` gave differences of at most 0.01 mV at every locked corner. A run takes about 0.2 s of CPU time. The own rows of keel_bias, to be added with its layout, hold each difference within 10 mV at every locked corner.
+`signoff sim signoff/keel_iref.toml bias --samples 0 -j 4` gave differences of at most 0.01 mV at every locked corner on the extracted keel_bias, as on the schematic. A run takes about 0.2 s of CPU time. The own rows bias_vbn, bias_vcn and bias_vcp hold each difference within 10 mV at every locked corner.
 
 | Corner | vbn_v | vcn_v | vcp_v |
 |---|---|---|---|
