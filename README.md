@@ -191,7 +191,7 @@ The committed file comes from one `make size` run with the decoupling sizing, th
 | Drift of the branch current, -40 to 125 C | 0.47 % | |
 | Corner spread at 27 C (ss, ff) | -9.69 %, +12.01 % | |
 | Trim corrects | -16.67 % to +27.12 % | |
-| Supply current at mid code, with the start-up | 30.7 uA | 31.10 uA from the supply bench at tt, 27 C and 3.3 V in the sign-off run of `make` (see keel_iref benches) |
+| Supply current at mid code, with the start-up | 30.7 uA | 31.10 uA from the supply bench at tt, 27 C and 3.3 V in the `signoff run` of .ci/run on commit 7ff13f2 (see keel_iref benches) |
 | Least V(A) - V(B) at tt, from the branch current of step 7 to 90 % of the operating point | 8.31 mV at -40 C and the lowest current | 8.309 mV in ngspice, tests/test_sizer.py |
 | Input offset of the amplifier, sigma | 1.136 mV | 1.383 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
@@ -244,7 +244,7 @@ The supply and temp benches run the whole macro. Each feeds VDD from the corner'
 | supply (benches/supply.sp) | operating point at the row's supply and temperature | idd_ua (all current from VDD, the output included), iout_ua, va_v |
 | temp (benches/temp.sp) | trim search at 27 C and 3.3 V, then a DC sweep of temperature from -40 to 125 C in 1 C steps at the corner's supply | drift_pct (peak to peak over the mean), code, iout_27_ua and va_v at 27 C, low_ua, high_ua, va_m40_v, va_125_v |
 
-keel_iref has no layout yet, so signoff holds the schematic to the rows. The whole sign-off run of `make` on the design with the start-up gave these supply figures at 3.3 V, all within the 40 uA of supply_current.
+keel_iref has no layout yet, so signoff holds the schematic to the rows. The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these supply figures at 3.3 V, all within the 40 uA of supply_current.
 
 | Corner | Supply at -40, 27 and 125 C (uA) | Output at 27 C (uA) | V(A) at 27 C (V) |
 |---|---|---|---|
@@ -273,16 +273,16 @@ Codes 0 and 31 are the stops. If even code 31 is below 10 uA the search ends at 
 
 signoff sets the row's temperature with .temp, and it refused a deck that set option temp at corners away from 27 C. Each 27 C point of the search is therefore a one-point `dc temp 27 27 1`, after which ngspice runs the next analysis at the row's temperature again. One fresh operating point at 125 C and 2.5 V (tt, mismatch sample 6) once did not converge, so away from 27 C the bench starts each code at 27 C and carries it to the row's temperature by a DC sweep of temperature in ten steps. A run takes about 3.5 s of CPU time, at 27 C as at 125 C. The temp bench runs the same search before its sweep.
 
-The whole sign-off run of `make` on the design with the start-up gave these figures on the schematic. The error after trim covers -40, 27 and 125 C at 2.5, 3.3 and 3.6 V, and every corner meets the 5 % of trimmed_spread.
+The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figures on the schematic. The error after trim covers -40, 27 and 125 C at 2.5, 3.3 and 3.6 V, and every corner meets the 5 % of trimmed_spread.
 
 | Corner | Code | Error after trim (%) | Error at mid code, 27 C and 3.3 V (%) |
 |---|---|---|---|
-| tt, sf | 16 | -0.229 to +0.218 | +0.218 |
-| fs | 16 | -0.229 to +0.217 | +0.217 |
+| tt, fs | 16 | -0.229 to +0.217 | +0.217 |
+| sf | 16 | -0.229 to +0.218 | +0.218 |
 | ss_cold, ss_hot | 24 | -0.459 to +0.185 | -9.471 |
 | ff_cold, ff_hot | 8 | -0.421 to +0.261 | +12.233 |
 
-Over mismatch the same run gave codes 11 to 20 in the 40 samples at tt, and errors from -2.071 to +2.029 % over the 240 runs of trimmed_spread_mc (-40, 27 and 125 C at 2.5 and 3.6 V). The sigma of the error was 0.36 % at 27 C, 0.66 % at -40 C and 0.79 % at 125 C, at either supply. The stretch row untrimmed_3sigma gave -7.53 to +8.66 % (mean and three sigma at tt, 27 C and 3.3 V).
+Over mismatch the same run gave codes 11 to 20 in the 40 samples at tt, and errors from -2.215 to +1.579 % over the 240 runs of trimmed_spread_mc (-40, 27 and 125 C at 2.5 and 3.6 V). The sigma of the error was 0.36 % at 27 C, 0.65 % at -40 C and 0.81 % at 125 C (80 runs each). The stretch row untrimmed_3sigma gave -7.50 to +8.97 % (mean and three sigma at tt, 27 C and 3.3 V). The mismatch figures moved from the run before the pair had an even finger count (-2.071 to +2.029 %), because the kit's mismatch model draws other samples for the pair.
 
 The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99998 and 1.00006 LSB. The own rows trim_step_min and trim_step_max (at least 0.5 and at most 1.5 LSB, at tt) hold the same limits in every sign-off run. keel_iref has no layout yet, so both stand pending as a whole and their /schematic items gate, which `signoff sim signoff/keel_iref.toml trimsweep --schematic --corner tt --samples 0` met with 0.99998 and 1.00006 LSB. A run of the trim sweep takes about 16 s of CPU time (its tt deck from build/signoff/keel_iref.sim.trimsweep).
 
@@ -307,17 +307,17 @@ The amplifier and the PMOS mirror form one loop through the gate line G, and we 
 
 The stab bench (benches/stab.py) is a command bench. It reads the netlist and the model header that signoff gives it, holds OUT at 1.0 V and the mid code. It prints phase_margin_deg, loop_gain_db (the loop gain at 0.1 Hz), unity_gain_hz and va_v. It exits non-zero when ngspice fails, when the loop gain at 0.1 Hz is below 20 dB (a loop resting in its zero-current state) or when the loop gain never falls to unity below 10 GHz.
 
-`signoff run signoff/keel_iref.toml --only spec` on the committed design gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
+The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figures on the schematic. Every corner meets the 45 degrees of the phase_margin row.
 
 | Corner | Phase margin (deg) | Loop gain at 0.1 Hz (dB) | Unity-gain frequency (kHz) | V(A) (V) |
 |---|---|---|---|---|
 | tt | 87.37 | 84.54 | 472 | 0.6891 |
-| ss_cold | 86.97 | 93.11 | 591 | 0.7646 |
-| ss_hot | 87.90 | 88.62 | 251 | 0.5504 |
-| ff_cold | 86.60 | 76.41 | 796 | 0.7795 |
+| ss_cold | 86.97 | 93.12 | 592 | 0.7646 |
+| ss_hot | 87.91 | 88.62 | 251 | 0.5504 |
+| ff_cold | 86.60 | 76.42 | 796 | 0.7795 |
 | ff_hot | 87.69 | 88.18 | 345 | 0.5766 |
-| sf | 87.33 | 84.05 | 479 | 0.6891 |
-| fs | 87.41 | 85.00 | 464 | 0.6891 |
+| sf | 87.33 | 84.05 | 480 | 0.6891 |
+| fs | 87.41 | 85.01 | 465 | 0.6891 |
 
 The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run (`python3 benches/stab.py` on the sign-off run's tt folder took 2.9 s of CPU time).
 
@@ -341,15 +341,15 @@ The line bench (benches/line.sp) finds the trim code at 27 C and 3.3 V with the 
 
 The psrr bench (benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
 
-`signoff run signoff/keel_iref.toml --only spec` on the committed design gave these figures on the schematic.
+The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figures on the schematic.
 
 | Corner | line_pct_per_v at -40, 27 and 125 C (%/V) | psrr_1mhz_db (dB) |
 |---|---|---|
-| tt | 0.00118, 0.00144, 0.00182 | 41.13 |
-| ss_cold, ss_hot | 0.00143, 0.00178, 0.00235 | 40.16, 39.62 |
-| ff_cold, ff_hot | 0.00092, 0.00109, 0.00136 | 42.54, 41.42 |
-| sf | 0.00119, 0.00145, 0.00186 | 41.16 |
-| fs | 0.00117, 0.00142, 0.00179 | 41.09 |
+| tt | 0.00120, 0.00147, 0.00187 | 41.13 |
+| ss_cold, ss_hot | 0.00145, 0.00181, 0.00239 | 40.16, 39.62 |
+| ff_cold, ff_hot | 0.00094, 0.00112, 0.00141 | 42.54, 41.42 |
+| sf | 0.00121, 0.00148, 0.00192 | 41.16 |
+| fs | 0.00118, 0.00145, 0.00183 | 41.09 |
 
 Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.38 dB, as design review finding R9 foresaw, and the gate-line capacitor cannot close that gap (see Gate-line capacitor).
 
@@ -370,7 +370,7 @@ No candidate meets 40 dB, and the chosen one is the smallest within 0.5 dB of th
 
 ### Own rows and wiring faults
 
-The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0024 %/V at most, and the stretch row gates nothing. Two own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB) and line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C). keel_iref has no layout yet, so both stand pending as a whole while their /schematic items gate. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each figure below is the range over the locked corners from our own runs of the psrr and line decks on the patched netlist (the line at -40, 27 and 125 C), before the faults were configured.
+The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0024 %/V at most, and the stretch row gates nothing. Two own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB) and line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C). keel_iref has no layout yet, so both stand pending as a whole while their /schematic items gate. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each figure below is the range over the locked corners from our own runs of the psrr and line decks on the patched netlist of the design of commit 40e5598 (the line at -40, 27 and 125 C), before the faults were configured.
 
 | Fault (tests/faults) | Wiring error | psrr_1mhz_db (dB) | line_pct_per_v (%/V) | Caught by |
 |---|---|---|---|---|
@@ -385,11 +385,11 @@ Each figure is checked at tt against a simulation of another kind in tests/test_
 
 | Figure at tt, 27 C | Bench | Second simulation | Limit | Result |
 |---|---|---|---|---|
-| psrr_1mhz_db | 41.126 dB | 41.127 dB from a transient with 10 mV of 1 MHz ripple on VDD, read from the output's ripple in its last 3 us | 2 dB | passes |
-| line_pct_per_v | 0.001440 %/V | 0.001438 %/V from a dc sweep of VDD in 10 mV steps | 10 % | passes |
-| line_pct_per_v | 0.001440 %/V | 0.001223 %/V from operating points at 2.5 and 3.6 V | 10 % | fails, strict xfail |
+| psrr_1mhz_db | 41.127 dB | 41.127 dB from a transient with 10 mV of 1 MHz ripple on VDD, read from the output's ripple in its last 3 us | 2 dB | passes |
+| line_pct_per_v | 0.001469 %/V | 0.001467 %/V from a dc sweep of VDD in 10 mV steps | 10 % | passes |
+| line_pct_per_v | 0.001469 %/V | 0.001254 %/V from operating points at 2.5 and 3.6 V | 10 % | fails, strict xfail |
 
-The output at tt peaks near 3.2 V (10.02176 uA) and falls to 10.02160 uA at 3.6 V (the twelve points of the line bench's tt deck at 27 C, printed with `print line_ua`), so its two ends span less than its maximum and minimum, and the comparison with two operating points cannot agree. It stays in as a strict xfail and as the row miss:line:two_operating_points in signoff/pending. The arithmetic of both .ctl files is tested on recorded results: a sweep with its maximum before its minimum and the other way round, spreads just inside and just past 1 %/V, a ripple just inside and just past 40 dB, and missing or broken results, which give -1.
+The output at tt peaks near 3.2 V (10.02176 uA) and falls to 10.02160 uA at 3.6 V (the twelve points of the line bench's tt deck at 27 C on the design of commit 40e5598, printed with `print line_ua`), so its two ends span less than its maximum and minimum, and the comparison with two operating points cannot agree. It stays in as a strict xfail and as the row miss:line:two_operating_points in signoff/pending. The arithmetic of both .ctl files is tested on recorded results: a sweep with its maximum before its minimum and the other way round, spreads just inside and just past 1 %/V, a ripple just inside and just past 40 dB, and missing or broken results, which give -1.
 
 The line bench runs 21 times in a sign-off run (7 corners at three temperatures, about 7 s each) and the psrr bench 7 times (about 1 s each), about 2.5 CPU minutes, and again in the faults group's clean run.
 
@@ -432,19 +432,19 @@ settle_us is printed once for each ramp, and signoff judges both values. pull_na
 
 The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. OUT follows VDD while the supply is below 1.0 V, so that the bench never drives the output cascode's drain above its well. The transients use Gear integration and a reltol of 1e-4, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. In a whole sign-off run of `make` with the default reltol, four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us in the slow ramp did the same at most corners.
 
-`signoff run signoff/keel_iref.toml --only spec` on the committed design gave these figures on the schematic. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
+The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figures on the schematic. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
 
 | Corner | settle_us, fast ramp (us) | zero_settle_us (us) | pull_na (nA) |
 |---|---|---|---|
-| tt | 5.513 | 5.738 | 6.2e-7 |
-| ss_cold | 7.425 | 7.594 | 5.4e-11 |
+| tt | 5.512 | 5.737 | 6.2e-7 |
+| ss_cold | 7.424 | 7.593 | 5.4e-11 |
 | ss_hot | 11.569 | 11.711 | 1.4e-4 |
-| ff_cold | 2.879 | 3.114 | 1.7e-9 |
+| ff_cold | 2.879 | 3.113 | 1.7e-9 |
 | ff_hot | 8.408 | 8.571 | 7.1e-4 |
-| sf | 5.599 | 5.827 | 3.8e-7 |
-| fs | 5.419 | 5.639 | 1.1e-6 |
+| sf | 5.598 | 5.825 | 3.8e-7 |
+| fs | 5.417 | 5.638 | 1.1e-6 |
 
-Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 4.494 us and zero_settle_us from 4.265 to 4.727 us. The 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes with the 3 pF capacitor of the design before, about 20 s each. The tt deck of the committed design takes 27 s of CPU time when run alone as in keel_iref benches.
+Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 4.494 us and zero_settle_us from 4.272 to 4.728 us. The 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes with the 3 pF capacitor of the design before, about 20 s each. The tt deck of the committed design takes 27 s of CPU time when run alone as in keel_iref benches.
 
 The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the netlist in a copy and the row leaves_zero/schematic catches it with 30 us, the whole window, at every corner.
 
