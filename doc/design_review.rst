@@ -54,10 +54,12 @@ cases of the second review.
 | R5  | Shorted trim | A stuck low bit      | medium   | The fault      | tests/test_trim.py:                          |
 |     | switch       | leaves errors within |          | shorts the     | test_shorted_msb_switch_fails_at_ss          |
 |     |              | 1.6 %, because the   |          | MSB's VSS-side | test_stuck_bit_3_is_routed_around_at_ss      |
-|     |              | search routes around |          | switch; LVS    | pending plan:review:R5: the                  |
-|     |              | it, so no single     |          | catches a      | shorted_trim_switch fault and its LVS entry  |
-|     |              | short fails at tt.   |          | short in any   | come with the trim layout                    |
-|     |              |                      |          | switch.        |                                              |
+|     |              | search routes around |          | switch; LVS    | tests/test_trim_layout.py:                   |
+|     |              | it, so no single     |          | catches a      | test_planted_short_joins_the_msb_switch      |
+|     |              | short fails at tt.   |          | short in any   | fault shorted_trim_switch_lvs                |
+|     |              |                      |          | switch.        | pending plan:review:R5: the                  |
+|     |              |                      |          |                | shorted_trim_switch fault on trimmed_spread  |
+|     |              |                      |          |                | comes with the macro layout                  |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | R6  | N = 1 fault  | N + 1 = 2 has no     | medium   | N = 1 laid out | tests/test_bjt_array.py:                     |
 |     | and the trim | centred square       |          | as a pair with | test_ratio_one_is_a_pair_with_a_warning      |

@@ -76,7 +76,9 @@ FINDINGS = [
      "medium",
      "The fault shorts the MSB's VSS-side switch; LVS catches a short in any switch.",
      [test("tests/test_trim.py", "test_shorted_msb_switch_fails_at_ss", "test_stuck_bit_3_is_routed_around_at_ss"),
-      pending("plan:review:R5", "the shorted_trim_switch fault and its LVS entry come with the trim layout")]),
+      test("tests/test_trim_layout.py", "test_planted_short_joins_the_msb_switch"),
+      fault("shorted_trim_switch_lvs"),
+      pending("plan:review:R5", "the shorted_trim_switch fault on trimmed_spread comes with the macro layout")]),
     ("R6", "N = 1 fault and the trim stops",
      "N + 1 = 2 has no centred square array, so the fault copy breaks before it simulates, and the faults run "
      "the trim search to its stops.",

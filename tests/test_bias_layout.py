@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 from laygo2.object.database import Design
 
+import mos_devices
 from power_keel import cli
 from power_keel.layout import bias, mos
 from power_keel.layout.templates import LIBNAME
@@ -15,7 +16,6 @@ from power_keel.netlist import iref
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
 README = (ROOT / "README.md").read_text()
-DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) \S+ sg13_hv_([np])mos w=(\S+) l=(\S+) ng=(\d+)$")
 
 # rules whose absence from the report would mean that the deck did not check the cell
 RULES = {"Act.b", "Gat.b", "Cnt.b", "M1.b", "M2.b", "M3.b", "V1.c1", "V2.c1", "NW.b1", "TGO.b", "TGO.e", "LU.a",
@@ -34,23 +34,11 @@ def resized(fingers=None, sink_stack=None, vcn_stack=None, vcp_stack=None, vcp_w
 
 
 def schematic_devices(data):
-    """Every device of keel_bias in the schematic: name, kind, its two channel nets, gate, w, l and ng."""
-    found = set()
-    for line in iref.bias(data):
-        match = DEVICE.match(line)
-        if match:
-            name, drain, gate, source, kind, w, l, ng = match.groups()
-            found.add((name, kind, frozenset((drain, source)), gate, w, l, int(ng)))
-    return found
+    return mos_devices.schematic_devices(iref.bias(data))
 
 
 def layout_devices(design):
-    found = set()
-    for item in design.params["pmos"] + design.params["nmos"]:
-        part = item.part
-        found.add((part.name, part.device[0], frozenset(part.columns), part.gate, part.params["w"],
-                   part.params["l"], part.fingers))
-    return found
+    return mos_devices.layout_devices(design.params["pmos"] + design.params["nmos"])
 
 
 @pytest.fixture(scope="module")

@@ -708,3 +708,43 @@ The bias bench (benches/bias.py) runs keel_bias on its own with G on a source at
 | fs | 0.7667 | 1.1461 | 2.0263 |
 
 tests/test_bias_bench.py runs the bench at tt on keel_bias from netlist/keel_iref.spice and holds each difference within 0.05 mV. A keel_bias of controlled sources at 0.3, 0.5 and 0.85 times G gives its hand values. A source of 10.5 mV planted between a diode and its output fails that output's row, and one of 9.5 mV does not. VBN also sets the sink of the VCP diode, so 10.5 mV on VBN moves VCP by -25.6 mV and fails both rows. The copy into VBN one finger short moves VBN by -34.1 mV and VCP by +81.6 mV, and a VCP diode twice as wide moves VCP by +153.7 mV.
+
+## keel_trim
+
+keel_trim steers each trim unit of keel_mirror to OUT or to VSS. Per bit, an inverter (XMIP, XMIN) makes TRIMB from TRIM, XMSO passes the unit's current from T to OUT while TRIM is high, and XMSD passes it to VSS while TRIM is low. Both switches are PMOS with their bulk on VDD. `power-keel trim` writes its layout (build/gds/keel_trim.gds) and its schematic (netlist/keel_trim.spice, the keel_trim subcircuit of keel_iref) from design/sizing.json, with the sizes of `switch` and `inverter` as `trim()` in power_keel/netlist/iref.py reads them.
+
+| Port | Net | Layer |
+|---|---|---|
+| VDD | sources of XMIP0 to XMIP4, the n-well and its n+ ring | Metal2 |
+| VSS | sources of XMIN0 to XMIN4, drains of XMSD0 to XMSD4 and the p+ ring | Metal2 |
+| OUT | drains of XMSO0 to XMSO4 | Metal4 |
+| T0 to T4 | the shared diffusion of the bit's two switches | Metal2 |
+| TRIM0 to TRIM4 | gates of the bit's inverter and of its XMSD | Metal2 |
+
+| Devices | Kind | W (um) | L (um) | Fingers |
+|---|---|---|---|---|
+| XMIP0 to XMIP4 | sg13_hv_pmos | 1 | 0.5 | 1 |
+| XMIN0 to XMIN4 | sg13_hv_nmos | 0.5 | 0.6 | 1 |
+| XMSO0 to XMSO4, XMSD0 to XMSD4 | sg13_hv_pmos | 1 | 0.5 | 1 |
+
+The devices are drawn with the templates of power_keel.layout.mos. The bits stand side by side in bit order, bit 0 on the left, and each odd bit is the mirror image of the even bit before it. From the left, a bit holds its XMIP and then one strip of active with XMSD and XMSO, which share the T column. So bits 0 and 1, and bits 2 and 3, share one OUT drain column between their XMSO, and bits 1 and 2, and bits 3 and 4, share the VDD column of their XMIP. All fifteen PMOS sit in one row inside an n-well with a ring of ntap1 tiles to VDD. The five XMIN sit in a row above it inside a guard ring of ptap1 tiles to VSS, 1 um clear of the n-well, each XMIN above the XMIP of its bit. XMIN1 and XMIN2, and XMIN3 and XMIN4, share their VSS column.
+
+TRIM joins the gate bars of XMIP and XMSD on Metal1 and rises on a Metal2 track over the gate of XMIN to its port above the p+ ring. TRIMB rises on Metal2 from the drain of XMIP to the drain of XMIN and reaches the gate bar of XMSO on Metal3. The VSS side of each XMSD rises on Metal2 to the p+ ring, and each T runs down on Metal2 to its port at the bottom edge. OUT is the only net on Metal4. A via stack on each of the three OUT columns carries a Metal4 riser down across the bottom of the n+ ring to a line 1 um below the n-well, over the substrate, and the port is the right-hand end of that line. OUT meets VDD wiring only where the risers cross the ring, and no TRIMB wire runs along it.
+
+`signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_trim in all three checks (20 devices and 13 ports match). The cell is 19.98 um by 12.66 um (252.95 um2, signoff's keel_trim.area_um2), with 26.09 fF of wiring capacitance. The extracted netlist (build/signoff/keel_iref/netlists/keel_trim.spice) holds these capacitances of OUT:
+
+| To | fF |
+|---|---|
+| VDD | 0.522 |
+| TRIMB0 | 0.024 |
+| TRIMB1, TRIMB2, TRIMB3, TRIMB4 | 0.031 each |
+| TRIM0 | 0.003 |
+| TRIM1, TRIM2, TRIM3, TRIM4 | 0.011 each |
+| T0 to T4 | 0.092 to 0.105 each |
+| VSS | 0.943 |
+
+A bit's TRIMB is at VDD while its TRIM is at VSS, and the other way round, so at most 0.670 fF of this follows VDD (VDD and the five TRIMB). The same run's netlist of keel_mirror holds 7.06 fF from OUT to VDD, VCP and G (4.73, 1.62 and 0.71 fF), more than the 6.89 fF that its section above gives, so keel_mirror alone already takes the 7 fF that the plan gives the layout on OUT, and the two cells hold up to 7.73 fF (design review finding T3). Moving the Metal4 line 0.5 um or 2 um from the n-well instead of 1 um gave 0.531 and 0.503 fF to VDD.
+
+The generator checks the spacing of its Metal2 and Metal3 wires before it writes anything. With the shortest PMOS gate (0.4 um) in the inverter, the TRIM and TRIMB tracks are 0.19 um apart, and it refuses the sizing. tests/test_trim_layout.py runs the kit's DRC on a copy with 2 um switches at L = 0.6 um and an XMIN of L = 1 um, which signoff does not see.
+
+The planted fault shorted_trim_switch_lvs (tests/faults/shorted_trim_switch_lvs.patch) makes the generator draw Metal1 across XMSD4, from its VSS column to its T4 column. On a copy with the patch, `signoff extract signoff/keel_iref.toml keel_trim` printed "the ports VSS and T4 are shorted (that net is the substrate's)". The [[fault]] entry names lvs:keel_trim as the check that it must fail, and `signoff run --only lvs,faults` on a scratch configuration that held only keel_trim and this fault printed "caught by lvs:keel_trim". The spec half, shorted_trim_switch on trimmed_spread, comes with the macro layout.
