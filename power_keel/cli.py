@@ -269,7 +269,7 @@ def _mirror_bias(args):
     sizer.read_limits(args.limits)
     data = sizing.load(args.sizing, macro=True)
     code = data["output"]["mid_code"]
-    rows = mirror.bias_rows(args.netlist, args.limits, code, workers=args.jobs)
+    rows = mirror.bias_rows(args.netlist, args.limits, data, workers=args.jobs)
     output.write_whole(out, mirror.table_text(rows, args.netlist, args.limits, code))
     print(f"keel_mirror bias: {len(rows)} corners at code {code}, wrote {out}")
     return 0
@@ -369,9 +369,10 @@ def main(argv=None):
     netlist.set_defaults(run=_netlist)
 
     bias = commands.add_parser("mirror-bias", help="operating point of keel_iref at every locked corner, for the "
-                                                   "mirror, amp and bias benches")
+                                                   "mirror, amp, bias, startupcell and trimcell benches")
     bias.add_argument("--netlist", default="netlist/keel_iref.spice")
-    bias.add_argument("--sizing", default="design/sizing.json", help="for the mid code")
+    bias.add_argument("--sizing", default="design/sizing.json",
+                      help="for the mid code, the fingers of B and the start-up's sweep")
     bias.add_argument("--limits", default=check.LIMITS, help="locked specification, for its corners")
     bias.add_argument("--out", default="benches/mirror_bias.csv")
     bias.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs at once, one thread each")

@@ -1,4 +1,4 @@
-"""keel_mirror on its own, and the table of keel_iref's operating point that the mirror, amp and bias benches read."""
+"""keel_mirror on its own, and the table of keel_iref's operating point that the cell benches read."""
 
 import argparse
 import json
@@ -21,12 +21,13 @@ GENERATOR = "power-keel mirror-bias"
 COPY_V = 0.68
 OUTPUT_V = 1.0
 
-# the schematic's operating point at each corner, and the figures of the amp bench on
-# the schematic's keel_amp that the own rows of the extracted cell are held to
+# the schematic's operating point at each corner, and the figures of the amp and startupcell
+# benches on the schematic's cells that the own rows of the extracted cells are held to
 COLUMNS = ("corner", "vdd_v", "temp_c", "g_v", "vcp_v", "a_v", "b_v", "vbn_v", "vcn_v", "offset_mv", "cg_pf",
-           "gain_db")
+           "gain_db", "finger_ua", "trim_vsat_v", "release_ua")
 FORMATS = {"g_v": ".6f", "vcp_v": ".6f", "a_v": ".6f", "b_v": ".6f", "vbn_v": ".6f", "vcn_v": ".6f",
-           "offset_mv": ".5f", "cg_pf": ".5f", "gain_db": ".3f"}
+           "offset_mv": ".5f", "cg_pf": ".5f", "gain_db": ".3f", "finger_ua": ".7f", "trim_vsat_v": ".6f",
+           "release_ua": ".5f"}
 NODES = ("G", "VCP", "A", "B", "VBN", "VCN")
 FIGURES = ("ratio_ab", "ratio_fixed", *(f"ratio_{trim.lower()}" for trim in TRIMS), "i_b_ua")
 
@@ -40,15 +41,19 @@ class MirrorError(ValueError):
 
 # nominal finger counts
 
-def load_fingers(path):
-    """Finger counts of the copies from a sizing file."""
+def load_sizing(path):
+    """The contents of a sizing file."""
     try:
-        data = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise MirrorError(f"{path} does not exist") from None
     except json.JSONDecodeError as error:
         raise MirrorError(f"{path} is not valid JSON ({error.msg}, line {error.lineno})") from None
-    return fingers(data)
+
+
+def load_fingers(path):
+    """Finger counts of the copies from a sizing file."""
+    return fingers(load_sizing(path))
 
 
 def fingers(data):
@@ -91,8 +96,11 @@ def ratios(currents, counts):
 
 # the bias table
 
-def gate_vectors(text, top="keel_iref"):
-    """ngspice's names of the gate capacitance of every MOS of keel_mirror on its G, with top as Xdut."""
+def mirror_devices(text, top="keel_iref"):
+    """The ports of keel_mirror, its MOS and a function that gives ngspice's name of a parameter of one of them.
+
+    The names are those of an operating point with top instantiated as Xdut.
+    """
     from . import stab
 
     try:
@@ -104,55 +112,84 @@ def gate_vectors(text, top="keel_iref"):
     instances = [item.name for item in map(stab.element, subckts[top.lower()].body) if item.model.lower() == CELL]
     if len(instances) != 1:
         raise MirrorError(f"{top} holds {len(instances)} instances of {CELL}, not one")
-    gate = subckts[CELL].ports[PORTS.index("G")].lower()
-    vectors = [f"@n.xdut.{instances[0].lower()}.{item.name.lower()}.n{item.model.lower()}[cgg]"
-               for item in map(stab.element, subckts[CELL].body)
-               if item.kind == "X" and item.model.lower() in stab.MOS and item.nodes[1].lower() == gate]
+    ports = {port: net.lower() for port, net in zip(PORTS, subckts[CELL].ports)}
+    devices = [item for item in map(stab.element, subckts[CELL].body)
+               if item.kind == "X" and item.model.lower() in stab.MOS]
+
+    def vector(item, parameter):
+        return f"@n.xdut.{instances[0].lower()}.{item.name.lower()}.n{item.model.lower()}[{parameter}]"
+
+    return ports, devices, vector
+
+
+def gate_vectors(text, top="keel_iref"):
+    """ngspice's names of the gate capacitance of every MOS of keel_mirror on its G, with top as Xdut."""
+    ports, devices, vector = mirror_devices(text, top)
+    vectors = [vector(item, "cgg") for item in devices if item.nodes[1].lower() == ports["G"]]
     if not vectors:
-        raise MirrorError(f"no MOS of {CELL} has its gate on {gate.upper()}")
+        raise MirrorError(f"no MOS of {CELL} has its gate on {ports['G'].upper()}")
     return vectors
 
 
-def bias_point(netlist, header, vdd, temp, code, folder):
-    """The operating point of keel_iref at code, with OUT at 1.0 V, as the voltage columns of a row.
+def copy_vectors(text, port, parameter, top="keel_iref"):
+    """ngspice's names of a parameter of the copy on port and of its cascode, whose drain is the port."""
+    ports, devices, vector = mirror_devices(text, top)
+    cascodes = [item for item in devices if item.nodes[0].lower() == ports[port]]
+    copies = [item for item in devices if cascodes and item.nodes[0].lower() == cascodes[0].nodes[2].lower()]
+    if len(cascodes) != 1 or len(copies) != 1:
+        raise MirrorError(f"{CELL} has no single cascode on {port} with a single copy below it")
+    return vector(copies[0], parameter), vector(cascodes[0], parameter)
+
+
+def bias_point(netlist, header, vdd, temp, code, b_fingers, folder):
+    """The operating point of keel_iref at code, with OUT at 1.0 V, as the columns of a row that it gives.
 
     offset_mv is V(INP) - V(INN) of keel_amp, which keel_iref drives from B and A, and
-    cg_pf the gate capacitance of the copies of keel_mirror from the kit model.
+    cg_pf the gate capacitance of the copies of keel_mirror from the kit model. finger_ua
+    is the current of B's copy over its b_fingers, and trim_vsat_v the largest sum of the
+    saturation voltages (vdss of the PSP model) of a trim copy and its cascode.
     """
     # imported here because the netlist tools load laygo2, about 2 s of CPU time that
     # the bench, run at every corner and sample, does not need
-    from . import voltages
+    from . import startup, voltages
 
     text = Path(netlist).read_text()
     ports, _ = voltages.devices(text)
     extras = [("offset_mv", f"1e3 * (n{NODES.index('B')} - n{NODES.index('A')})"),
-              ("cg_pf", f"1e12 * ({' + '.join(gate_vectors(text))})")]
+              ("cg_pf", f"1e12 * ({' + '.join(gate_vectors(text))})"),
+              ("finger_ua", f"1e6 * {copy_vectors(text, 'B', 'ids')[0]} / {b_fingers}")]
+    extras += [(f"vsat_{trim.lower()}", " + ".join(copy_vectors(text, trim, "vdss"))) for trim in TRIMS]
     deck = voltages.deck(netlist, ports, NODES, code, vdd, temp, [header], extras)
     names = [f"n{index}" for index in range(len(NODES))] + [name for name, _ in extras]
     found = spice.run(deck, names, folder)
     point = {f"{node.lower()}_v": found[f"n{index}"] for index, node in enumerate(NODES)}
-    point.update({name: found[name] for name, _ in extras})
+    point.update({name: found[name] for name, _ in extras[:3]})
+    _, (_, point["trim_vsat_v"]) = startup.extremes({trim: found[f"vsat_{trim.lower()}"] for trim in TRIMS})
     return point
 
 
-def bias_rows(netlist, limits, code, folder=None, workers=4):
-    """One row of the table for every locked corner, in the order of the limits file.
+def bias_rows(netlist, limits, data, folder=None, workers=4):
+    """One row of the table for every locked corner at the sizing's mid code, in the order of the limits file.
 
-    The gain column comes from the amp bench on the netlist's keel_amp at the row's voltages.
+    The gain column comes from the amp bench on the netlist's keel_amp at the row's voltages,
+    and the release from the sizer's sweep of its keel_startup.
     """
     from . import amp, startup
 
     corners = startup.corner_libraries(limits)
+    code, b_fingers = data["output"]["mid_code"], fingers(data)["B"]
 
     def one(name):
         corner = corners[name]
+        vdd, temp = corner["vdd"], corner["temp"]
         with spice.run_folder(f"keel_mirror_bias_{name}_", None if folder is None else Path(folder) / name) as place:
             header = place / "corner.lib"
             header.write_text("".join(f".lib {library} {section}\n" for library, section in corner["libraries"]))
-            row = {"corner": name, "vdd_v": float(corner["vdd"]), "temp_c": float(corner["temp"]),
-                   **bias_point(netlist, header, corner["vdd"], corner["temp"], code, place / "op")}
-            figures = amp.measure(netlist, [header], place / "amp", corner["vdd"], corner["temp"], row)
-        return {**row, "gain_db": figures["gain_db"]}
+            row = {"corner": name, "vdd_v": float(vdd), "temp_c": float(temp),
+                   **bias_point(netlist, header, vdd, temp, code, b_fingers, place / "op")}
+            figures = amp.measure(netlist, [header], place / "amp", vdd, temp, row)
+            release = startup.sweep(netlist, data, corner["libraries"], temp, vdd, place / "release")
+        return {**row, "gain_db": figures["gain_db"], "release_ua": release}
 
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, corners))
@@ -221,6 +258,10 @@ def bias_for(rows, corner, vdd, temp):
     if not 0 < row["a_v"] < vdd or row["cg_pf"] <= 0:
         raise MirrorError(f"the bias table's row {corner} does not have 0 < A ({row['a_v']:g} V) < VDD "
                           f"and a positive cg_pf ({row['cg_pf']:g})")
+    if min(row["finger_ua"], row["trim_vsat_v"], row["release_ua"]) <= 0:
+        raise MirrorError(f"the bias table's row {corner} does not have a positive finger_ua "
+                          f"({row['finger_ua']:g}), trim_vsat_v ({row['trim_vsat_v']:g}) and release_ua "
+                          f"({row['release_ua']:g})")
     return row
 
 
@@ -307,13 +348,21 @@ def command(name, measure, figures, errors=()):
     return 0
 
 
-def table_command(name, bench, figures, errors=(), argv=None):
-    """command() for a bench whose one option is --table, a bias table to read in place of the committed one."""
+def table_command(name, bench, figures, errors=(), argv=None, sizing=None):
+    """command() for a bench whose option is --table, a bias table to read in place of the committed one.
+
+    With sizing, a reader of sizing files, the bench also takes --sizing, and what sizing
+    reads from it as its last argument.
+    """
+    root = Path(__file__).resolve().parent.parent
     parser = argparse.ArgumentParser(prog=name)
-    parser.add_argument("--table", default=str(Path(__file__).resolve().parent.parent / TABLE))
+    parser.add_argument("--table", default=str(root / TABLE))
+    if sizing:
+        parser.add_argument("--sizing", default=str(root / "design" / "sizing.json"))
     args = parser.parse_args(argv)
 
     def measure(netlist, includes, folder, corner, vdd, temp):
-        return bench(netlist, includes, folder, corner, vdd, temp, args.table)
+        extra = (sizing(args.sizing),) if sizing else ()
+        return bench(netlist, includes, folder, corner, vdd, temp, args.table, *extra)
 
     return command(name, measure, figures, errors)

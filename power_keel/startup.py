@@ -12,12 +12,15 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-from scipy import optimize
-
-from . import gmid, spice
+from . import mirror, spice
 from .devices import SEGMENT_OHM
 
+# numpy, scipy and the gm/ID tables are imported by the table lookups that use them, so
+# that the startupcell bench, which needs only the sweep, starts in a tenth of a second
+
+CELL = "keel_startup"
+PORTS = ("VDD", "VSS", "G", "PULLG")
+FIGURES = ("release_ua", "release_err_pct")
 NMOS = "sg13_hv_nmos"
 PMOS = "sg13_hv_pmos"
 LIMITS = Path("signoff/keel_iref.limits.toml")
@@ -55,6 +58,8 @@ def _density(curve):
 
 def vgs_at(curve, id_w):
     """VGS (V) at which a device of the curve carries id_w (A/um)."""
+    import numpy as np
+
     density = _density(curve)
     rising = np.concatenate([[True], np.diff(density) > 0])
     if not rising.all():
@@ -67,6 +72,8 @@ def vgs_at(curve, id_w):
 
 def id_w_at(curve, vgs):
     """ID/W (A/um) of the curve at VGS (V)."""
+    import numpy as np
+
     if not curve.vgs_grid[0] <= vgs <= curve.vgs_grid[-1]:
         raise StartupError(f"VGS = {vgs:g} V is outside the swept {curve.vgs_grid[0]:g} to {curve.vgs_grid[-1]:g} V")
     return float(np.exp(np.interp(vgs, curve.vgs_grid, np.log(_density(curve)))))
@@ -83,6 +90,8 @@ def leak_current(vdd, vds=None, corner="mos_tt", tables="build/gmid"):
 
     A stack of n devices is read as one device of n times the length, at the same W/L.
     """
+    from . import gmid
+
     vds = vdd / 2 if vds is None else min(vds, gmid.VDS[-1])
     curve = gmid.lookup(PMOS, corner, LEAK["l_um"], vds, tables)
     return id_w_at(curve, vdd) * LEAK["w_um"] / LEAK["stack"]
@@ -90,6 +99,8 @@ def leak_current(vdd, vds=None, corner="mos_tt", tables="build/gmid"):
 
 def sink_current(sensed_a, part, corner="mos_tt", tables="build/gmid", vdd=TYPICAL_VDD):
     """Current of the sink when the diode carries sensed_a, PULLG at half the supply."""
+    from . import gmid
+
     diode = gmid.lookup(NMOS, corner, part["comparator_l_um"], 0.5, tables)
     sink = gmid.lookup(NMOS, corner, part["comparator_l_um"], vdd / 2, tables)
     gate = vgs_at(diode, sensed_a / part["diode_w_um"]) + sensed_a * part["resistor_ohm"]
@@ -98,6 +109,8 @@ def sink_current(sensed_a, part, corner="mos_tt", tables="build/gmid", vdd=TYPIC
 
 def release(part, unit_fingers, corner="mos_tt", tables="build/gmid", vdd=TYPICAL_VDD):
     """Branch current (A) at which the sink takes over from the leak."""
+    from scipy import optimize
+
     leak = leak_current(vdd, corner=corner, tables=tables)
     share = part["sense_fingers"] / unit_fingers
 
@@ -113,12 +126,16 @@ def release(part, unit_fingers, corner="mos_tt", tables="build/gmid", vdd=TYPICA
 
 def pull_off_current(vds, corner="mos_tt", tables="build/gmid"):
     """Current of the pull stack with its gate at VSS and vds across it."""
+    from . import gmid
+
     curve = gmid.lookup(NMOS, corner, PULL["l_um"], min(vds, gmid.VDS[-1]), tables)
     return float(curve.id[0] / curve.table.width_um) * PULL["w_um"] / PULL["stack"]
 
 
 def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gmid", vdd=TYPICAL_VDD):
     """Sizes of the start-up for a unit of unit_fingers mirror fingers at branch_a."""
+    from . import gmid
+
     low, high = RELEASE_WINDOW
     target = math.sqrt(low * high) * branch_a
     sensed = SENSE_FINGERS / unit_fingers * target
@@ -155,14 +172,29 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
 
 # the DC sweep of the forced branch current
 
+def copy_of_b(data):
+    """Fingers, finger width (um) and length (um) of B's copy in the sizing's mirror."""
+    try:
+        size = data["mirror"]
+        found = (size["b_fingers"], size["finger_w_um"], size["l_um"])
+    except (KeyError, TypeError) as error:
+        raise StartupError(f"the sizing gives no mirror size {error}") from None
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in found):
+        raise StartupError(f"the copy of B needs positive fingers, width and length, not {found}")
+    return found
+
+
 def sweep_deck(netlist, data, corner, temp, vdd):
     """keel_startup alone with G forced, and a copy of B on G that reads the branch current.
 
     The release is the branch current at which PULLG falls through half the supply.
     """
-    mirror = data["mirror"]
-    unit = mirror["b_fingers"]
-    head = [f".lib {name} {section}" for name, section in corner]
+    return release_deck([f".lib {name} {section}" for name, section in corner], netlist, data, temp, vdd)
+
+
+def release_deck(head, netlist, data, temp, vdd):
+    """The sweep deck of sweep_deck with head (the model lines) after its title."""
+    unit, width, length = copy_of_b(data)
     half = vdd / 2
     return "\n".join([
         f"keel_startup release sweep at {temp} C and {vdd} V",
@@ -171,7 +203,7 @@ def sweep_deck(netlist, data, corner, temp, vdd):
         f".include {Path(netlist).resolve()}",
         f"Vdd vdd 0 {vdd}",
         f"Vg g 0 {vdd}",
-        f"XMB sb g vdd vdd {PMOS} w={unit * mirror['finger_w_um']:.4g}u l={mirror['l_um']:g}u ng={unit}",
+        f"XMB sb g vdd vdd {PMOS} w={unit * width:.4g}u l={length:g}u ng={unit}",
         f"Vsb sb 0 {vdd - SWEEP_DRAIN_DROP_V:g}",
         "Xstartup vdd 0 g pullg keel_startup",
         ".control",
@@ -199,6 +231,15 @@ def sweep_deck(netlist, data, corner, temp, vdd):
     ])
 
 
+def released(deck, temp, vdd, folder):
+    """Release in uA of a sweep deck; a sweep in which PULLG never falls raises."""
+    found = spice.run(deck, ["release_ua", "low_level_v"], folder)
+    if found["release_ua"] < 0:
+        raise StartupError(f"PULLG never falls through {vdd / 2:g} V at {temp} C and {vdd} V "
+                           f"(it starts at {found['low_level_v']:.3f} V); see {folder}")
+    return found["release_ua"]
+
+
 def corner_libraries(limits=LIMITS):
     """Library sections, supply and temperature of every locked corner."""
     found = {}
@@ -217,11 +258,7 @@ def corner_libraries(limits=LIMITS):
 
 def sweep(netlist, data, libraries, temp, vdd, folder):
     """Release in uA at one point; a sweep in which PULLG never falls raises."""
-    found = spice.run(sweep_deck(netlist, data, libraries, temp, vdd), ["release_ua", "low_level_v"], folder)
-    if found["release_ua"] < 0:
-        raise StartupError(f"PULLG never falls through {vdd / 2:g} V at {temp} C and {vdd} V "
-                           f"(it starts at {found['low_level_v']:.3f} V); see {folder}")
-    return found["release_ua"]
+    return released(sweep_deck(netlist, data, libraries, temp, vdd), temp, vdd, folder)
 
 
 def points(corners, temps=(-40, 27, 125)):
@@ -262,3 +299,20 @@ def extremes(releases):
     lowest = min(names, key=releases.get)
     highest = max(names, key=releases.get)
     return (lowest, releases[lowest]), (highest, releases[highest])
+
+
+# the startupcell bench
+
+def release_error(release_ua, reference_ua):
+    """The release and its difference in % from the schematic's release at the same corner."""
+    if not isinstance(reference_ua, (int, float)) or not 0 < reference_ua < math.inf:
+        raise StartupError(f"the schematic's release of {reference_ua!r} uA is no positive current")
+    return {"release_ua": release_ua, "release_err_pct": 100 * (release_ua / reference_ua - 1)}
+
+
+def cell_bench(netlist, includes, folder, corner, vdd, temp, table, data):
+    """The figures of the startupcell bench at one corner, against the release in the table's row of it."""
+    mirror.wired(netlist, CELL, PORTS)
+    row = mirror.bias_for(mirror.read_table(table), corner, vdd, temp)
+    head = [f".include {Path(path).resolve()}" for path in includes]
+    return release_error(released(release_deck(head, netlist, data, temp, vdd), temp, vdd, folder), row["release_ua"])

@@ -27,6 +27,29 @@ def sizing_copy(tmp_path):
     return make
 
 
+@pytest.fixture(scope="session")
+def cell_inputs():
+    """Writer of a cell's netlist and of a model header at tt and 27 C into a folder, as (netlist, header).
+
+    The cell is taken from netlist/keel_iref.spice, each device line passed through change and extra lines
+    added, unless text gives the whole netlist.
+    """
+    schematic = (ROOT / "netlist" / "keel_iref.spice").read_text()
+
+    def write(folder, name, change=None, extra=(), text=None):
+        if text is None:
+            start = schematic.index(f".subckt {name} ")
+            lines = schematic[start:schematic.index(".ends", start)].splitlines()
+            body = [change(line) if change else line for line in lines[1:]]
+            text = "\n".join([lines[0], *body, *extra, ".ends", ""])
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist, header = folder / f"{name}.spice", folder / "header.spice"
+        netlist.write_text(text)
+        header.write_text(".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n")
+        return netlist, header
+    return write
+
+
 @pytest.fixture
 def command_bench():
     """Runner of a command bench of benches/ as signoff starts it at tt, 3.3 V and 27 C, less or more variables."""

@@ -330,7 +330,7 @@ def test_bench_prints_its_figures(command_bench, tmp_path):
 ])
 def test_bench_fails_without_a_figure(case, table, changes, status, message, command_bench, tmp_path):
     text = TABLE.read_text()
-    (tmp_path / "garbled.csv").write_text(text.replace(f",{TT['gain_db']:.3f}\n", ",80.6x9\n", 1))
+    (tmp_path / "garbled.csv").write_text(text.replace(f",{TT['gain_db']:.3f},", ",80.6x9,", 1))
     (tmp_path / "mirror_only.csv").write_text("\n".join(",".join(line.split(",")[:7]) for line in text.splitlines()))
     arguments = ["--table", str(tmp_path / table)] if table else []
     result = bench(command_bench, tmp_path, *arguments, **changes)

@@ -100,6 +100,11 @@ def test_schematic_at_tt(tmp_path):
     print(f"i_b_ua {figures['i_b_ua']:.4f}, from the supply bench {expected:.4f} ({on} fingers on OUT)")
     assert figures["i_b_ua"] == pytest.approx(expected, rel=0.01)
 
+    # the table's finger current is that of B's copy in keel_iref, which the trimcell bench scales by each unit
+    in_table = COUNTS["B"] * mirror.read_table(TABLE)["tt"]["finger_ua"]
+    print(f"i_b_ua {figures['i_b_ua']:.5f}, b_fingers times finger_ua of the table {in_table:.5f}")
+    assert figures["i_b_ua"] == pytest.approx(in_table, rel=1e-3)
+
 
 @pytest.mark.parametrize("case, change, figure", [
     ("B one finger short", lambda line: (line.replace("w=15.21u", "w=14.82u").replace("ng=39", "ng=38")
@@ -214,7 +219,8 @@ def test_fingers_of_an_unreadable_sizing(tmp_path):
 
 # the bias table
 
-ROW = "tt,3.3,27,2.373088,2.058904,0.689102,0.689103,0.792910,1.177194,0.00128,0.91186,80.639"
+ROW = ("tt,3.3,27,2.373088,2.058904,0.689102,0.689103,0.792910,1.177194,0.00128,0.91186,80.639,0.1336248,0.368311,"
+       "1.94550")
 HEAD = ",".join(mirror.COLUMNS)
 
 
@@ -229,10 +235,12 @@ def row(**values):
     ("no columns line", [ROW], "does not begin with the columns"),
     ("the columns of the mirror alone", ["corner,vdd_v,temp_c,g_v,vcp_v,a_v,b_v", ROW],
      "does not begin with the columns"),
-    ("a short row", [HEAD, ROW.rsplit(",", 1)[0]], "line 2 has 11 fields, not 12"),
+    ("a short row", [HEAD, ROW.rsplit(",", 1)[0]], "line 2 has 14 fields, not 15"),
+    ("the columns before the cell benches'", [",".join(mirror.COLUMNS[:12]), ROW], "does not begin with the columns"),
     ("a garbled number", [HEAD, row(g_v="2.37x088")], "g_v is not a number: '2.37x088'"),
     ("nan", [HEAD, row(vcp_v="nan")], "vcp_v is not a number"),
     ("an empty gain", [HEAD, row(gain_db="")], "gain_db is not a number: ''"),
+    ("a garbled release", [HEAD, row(release_ua="1.9455O")], "release_ua is not a number: '1.9455O'"),
     ("a repeated corner", [HEAD, ROW, ROW], "line 3 repeats the corner tt"),
     ("no rows", ["# written by power-keel mirror-bias", HEAD], "holds no corner"),
 ])
@@ -254,6 +262,9 @@ def test_garbled_table_is_refused(case, lines, message, tmp_path):
     ("VCN at VDD", row(vcn_v="3.3"), "tt", 3.3, "does not have 0 < VBN"),
     ("A at 0 V", row(a_v="0"), "tt", 3.3, "does not have 0 < A"),
     ("no gate capacitance", row(cg_pf="0"), "tt", 3.3, "a positive cg_pf"),
+    ("no finger current", row(finger_ua="0"), "tt", 3.3, "does not have a positive finger_ua"),
+    ("a negative saturation voltage", row(trim_vsat_v="-0.368311"), "tt", 3.3, "does not have a positive finger_ua"),
+    ("no release", row(release_ua="0"), "tt", 3.3, "does not have a positive finger_ua"),
 ])
 def test_row_that_does_not_fit_the_run_is_refused(case, line, corner, vdd, message, tmp_path):
     path = tmp_path / "bias.csv"
@@ -270,7 +281,7 @@ def test_row_within_a_microvolt_is_taken(tmp_path):
 
 # the committed table stands while each column is this close to what the generator writes
 SAME = {"g_v": 1e-3, "vcp_v": 1e-3, "a_v": 1e-3, "b_v": 1e-3, "vbn_v": 1e-3, "vcn_v": 1e-3, "offset_mv": 1e-3,
-        "cg_pf": 1e-3, "gain_db": 0.01}
+        "cg_pf": 1e-3, "gain_db": 0.01, "finger_ua": 1e-5, "trim_vsat_v": 1e-3, "release_ua": 1e-3}
 
 
 def test_committed_table_is_what_the_generator_writes(tmp_path):

@@ -546,7 +546,7 @@ The bench reads the current through each source and divides it by that of B, and
 | ratio_t0 to ratio_t4 | the same for each trim unit (1, 2, 4, 8 and 16 fingers) |
 | i_b_ua | I(B) in uA |
 
-`power-keel mirror-bias` writes benches/mirror_bias.csv, which the amp and bias benches below read as well. It solves keel_iref from netlist/keel_iref.spice at mid code (TRIM4 at VDD) with OUT at 1.0 V, at every corner of signoff/keel_iref.limits.toml with its libraries, supply and temperature. Each row keeps the figures below, and the generator takes about 10 s of CPU time for the seven corners.
+`power-keel mirror-bias` writes benches/mirror_bias.csv, which the amp, bias, startupcell and trimcell benches below read as well. It solves keel_iref from netlist/keel_iref.spice at mid code (TRIM4 at VDD) with OUT at 1.0 V, at every corner of signoff/keel_iref.limits.toml with its libraries, supply and temperature, and runs the sizer's release sweep on the netlist's keel_startup there. Each row keeps the figures below, and the generator takes about 14 s of CPU time for the seven corners.
 
 | Column | Meaning |
 |---|---|
@@ -554,8 +554,11 @@ The bench reads the current through each source and divides it by that of B, and
 | offset_mv | V(B) - V(A), which is V(INP) - V(INN) of keel_amp in keel_iref |
 | cg_pf | gate capacitance of the copies of keel_mirror, the kit model's cgg summed over them |
 | gain_db | gain_db of the amp bench on the schematic's keel_amp at the row's voltages |
+| finger_ua | current of B's copy over its 39 fingers, in uA |
+| trim_vsat_v | the largest sum over the five trim units of the saturation voltages (the PSP model's vdss) of the copy and its cascode |
+| release_ua | release of keel_startup from the sizer's sweep (see Start-up), in uA |
 
-The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when the row's supply or temperature differ from the run's by more than 1e-6 V or 1e-6 C, and when a value cannot be read. It also fails unless 0 V < VCP < G < VDD, 0 V < VBN < VCN < VDD and 0 V < A < VDD, and unless cg_pf is positive, which catches most swapped columns. It fails as well when the netlist's keel_mirror does not list the ports VDD G VCP A B OUT T0 T1 T2 T3 T4 in this order. A mismatch sample keeps the row of its corner and takes its draw from the header that signoff gives it. `make size` rewrites the table after the netlist. Any other change of design/sizing.json or of the netlist needs `power-keel mirror-bias` run again, and tests/test_mirror_bench.py fails while the committed table is more than 1 mV, 0.001 mV of offset, 0.001 pF or 0.01 dB away from what the generator writes.
+The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when the row's supply or temperature differ from the run's by more than 1e-6 V or 1e-6 C, and when a value cannot be read. It also fails unless 0 V < VCP < G < VDD, 0 V < VBN < VCN < VDD and 0 V < A < VDD, and unless cg_pf, finger_ua, trim_vsat_v and release_ua are positive, which catches most swapped columns. It fails as well when the netlist's keel_mirror does not list the ports VDD G VCP A B OUT T0 T1 T2 T3 T4 in this order. A mismatch sample keeps the row of its corner and takes its draw from the header that signoff gives it. `make size` rewrites the table after the netlist. Any other change of design/sizing.json or of the netlist needs `power-keel mirror-bias` run again, and tests/test_mirror_bench.py fails while the committed table is more than 1 mV, 0.001 mV of offset, 0.001 pF, 0.01 dB, 10 pA of finger current or 1 nA of release away from what the generator writes.
 
 | Corner | V(G) (V) | V(VCP) (V) | V(A) (V) | ratio_fixed | ratio_t0 | i_b_ua |
 |---|---|---|---|---|---|---|
@@ -569,7 +572,7 @@ The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when 
 
 These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. On the extracted keel_mirror, `signoff sim signoff/keel_iref.toml mirror --samples 0 -j 4` gave the same figures to five digits at every corner (ratio_ab 1.00000, ratio_fixed 0.99997 to 0.99999, ratio_t0 0.99994 to 0.99997), and `signoff sim signoff/keel_iref.toml mirror --corner tt --samples 40 -j 4` a sigma of ratio_ab of 0.394 %, against the row's 0.632 %. The extracted cell holds each finger as a device of its own, where the schematic merges each group into one device of ng fingers, and the two draw their mismatch differently. The own rows mirror_ratio_ab, mirror_ratio_fixed and mirror_ratio_t0 to mirror_ratio_t4 (within 0.5 % and 2 % of 1 at every locked corner) and mirror_ratio_ab_mc (sigma at most 1.3 times the predicted 0.486 %) hold the extracted cell. The 40 samples took 64 s of CPU time on the extracted netlist, about 1.6 s a run.
 
-tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
+tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. The table's finger_ua times 39 gives 5.21137 uA against the bench's 5.21136 uA, which the test holds within 0.1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
 
 ## keel_bias
 
@@ -708,3 +711,80 @@ The bias bench (benches/bias.py) runs keel_bias on its own with G on a source at
 | fs | 0.7667 | 1.1461 | 2.0263 |
 
 tests/test_bias_bench.py runs the bench at tt on keel_bias from netlist/keel_iref.spice and holds each difference within 0.05 mV. A keel_bias of controlled sources at 0.3, 0.5 and 0.85 times G gives its hand values. A source of 10.5 mV planted between a diode and its output fails that output's row, and one of 9.5 mV does not. VBN also sets the sink of the VCP diode, so 10.5 mV on VBN moves VCP by -25.6 mV and fails both rows. The copy into VBN one finger short moves VBN by -34.1 mV and VCP by +81.6 mV, and a VCP diode twice as wide moves VCP by +153.7 mV.
+
+## Start-up cell bench
+
+The startupcell bench (benches/startupcell.py) runs keel_startup on its own, so that the release of its layout can be judged apart from the loop. It is the sizer's sweep (see Start-up) on the netlist and model header that signoff gives it, and both decks come from `power_keel.startup.release_deck`, so the bench and the sizer sweep alike. G is forced from VDD down by 1.5 V in 2 mV steps, and a copy of B on G (the 39 fingers of `mirror.b_fingers`, its drain 0.55 V below VDD) carries the branch current that goes with the sensed current of MS. The release is the branch current at which PULLG falls through VDD/2. The bench reads the row of its corner from benches/mirror_bias.csv and the sizes of B's copy from design/sizing.json. It fails as the mirror bench does when the row is missing or does not fit the run, when keel_startup does not list the ports VDD VSS G PULLG in this order, and when PULLG never falls in the sweep.
+
+| Figure | Meaning |
+|---|---|
+| release_ua | branch current at which PULLG falls through VDD/2, in uA |
+| release_err_pct | release_ua over release_ua of the table, less 1, in % |
+
+Note that G is forced, so the pull device MP takes no part in the figure. A copy with MP twice as wide gives the schematic's release to the last digit. Its off current is judged in keel_iref by the startup bench's pull_na.
+
+With a trial configuration that adds keel_startup as a [[cell]] of netlist/keel_iref.spice, `signoff sim CONFIG startupcell --schematic --samples 0 -j 4` gave these figures on the schematic. The differences of a few parts in a million come from the rshunt of signoff's header, which the sizer's sweep leaves out. ss_hot runs at 125 C and 2.5 V with the libraries of ss_cold, so its release is the ss_cold@125C of design/sizing.json.
+
+| Corner | release_ua (uA) | release_err_pct (%) |
+|---|---|---|
+| tt | 1.94551 | +0.0005 |
+| ss_cold | 1.30139 | 0.0000 |
+| ss_hot | 1.17234 | -0.0003 |
+| ff_cold | 2.47634 | +0.0002 |
+| ff_hot | 1.42017 | -0.0003 |
+| sf | 1.99133 | +0.0005 |
+| fs | 1.89285 | +0.0004 |
+
+A run takes about 0.6 s of CPU time, of which ngspice takes 0.45 s. The own row startup_release, to be added once keel_startup is registered, holds release_err_pct within 10 % at every locked corner.
+
+tests/test_startupcell_bench.py runs the bench at tt on keel_startup taken from netlist/keel_iref.spice.
+
+| Check | Bench | Second value |
+|---|---|---|
+| release at tt against the sizer's sweep | 1.94550 uA | 1.9455 uA in design/sizing.json (the test allows 0.1 nA) |
+| release_ua of the table at every corner against the sizer's sweep | 1.17234 to 2.47634 uA | the same to four decimals |
+| a keel_startup whose PULLG falls through VDD/2 where G passes V(G) of keel_iref at tt | 5.2219 uA | 39 times finger_ua, 5.2114 uA (1 %) |
+
+The copy of B in the bench has 0.55 V across it and B's copy in keel_iref 0.35 V below its cascode, which makes up the 0.2 %. The sink MN 22 % wider gives -10.62 % and fails the row, and 18 % wider gives -8.92 %. MN 17 % narrower gives +10.60 % and fails, 14 % narrower +8.48 %. The leak twice as wide gives +38.17 %. A garbled, zero or missing release in the table, a missing table, row or variable, a sizing without the copy's length, ports in another order, a netlist without keel_startup and a copy without its sink (PULLG never falls) end the bench without a figure.
+
+## Trim cell bench
+
+Each trim unit of keel_mirror drives its node T through one of two PMOS switches of keel_trim. A closed switch has its gate at 0 V and its bulk on VDD, so the body effect raises its threshold to 1 to 1.5 V, and the switch is not a closed switch in triode. The trimcell bench (benches/trimcell.py) runs keel_trim on its own to show where T sits in each state and that every trim unit keeps its copy and cascode saturated over the output range (design review finding L2).
+
+| Port | Bench |
+|---|---|
+| VDD | the corner's supply |
+| OUT | 1.0 V, then VDD - 1.0 V |
+| T0 to T4 | a current source from VDD of the unit's fingers (1, 2, 4, 8 and 16) times finger_ua of the table |
+| TRIM0 to TRIM4 | all at VDD (every unit to OUT), then all at 0 V (every unit to VSS) |
+
+The units share only OUT, which a source holds, so all five bits are set and cleared together, and the four operating points make one ngspice run. The bench fails as the mirror bench does on a missing or unfitting row and when keel_trim does not list the ports VDD VSS OUT T0 T1 T2 T3 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 in this order.
+
+| Figure | Meaning |
+|---|---|
+| t0_out_low_v to t4_out_low_v | V(T) with the bit high, the unit steered to OUT, and OUT at 1.0 V |
+| t0_vss_low_v to t4_vss_low_v | V(T) with the bit low, the unit steered to VSS, and OUT at 1.0 V |
+| t0_step_low_v to t4_step_low_v | the first less the second |
+| t0_out_high_v to t4_step_high_v | the same three with OUT at VDD - 1.0 V |
+| trim_headroom_v | the least VDD - V(T) over the bits, both states and both OUT levels |
+| trim_headroom_margin_v | trim_headroom_v less the largest trim_vsat_v of the table |
+
+With OUT at 1.0 V both switches are saturated, and V(T) rests about a threshold above their gates in either state. It sits 0.04 to 0.53 V above OUT and moves by only 8 to 43 mV when the bit changes. With OUT at VDD - 1.0 V the switch to OUT has at least 1.5 V of gate drive and drops 1 to 55 mV. That state puts T nearest VDD, and T4 there sets trim_headroom_v at every corner.
+
+`power-keel mirror-bias` reads vdss of each trim copy (L = 4 um) and of its cascode in the operating point of keel_iref at every corner, and keeps the largest sum over the five units as trim_vsat_v. The bench subtracts the largest of the table, 0.4698 V at ff_hot, at every corner, so that each unit stays saturated over the whole output range wherever it runs. At tt the copy and cascode of T0 have lost 0.082 % of their current at VDD - V(T) = 0.3683 V, the trim_vsat_v of tt, 7.0 % at half of it and 0.005 % at twice, so vdss marks where the current begins to fall.
+
+With a trial configuration that adds keel_trim as a [[cell]] of netlist/keel_iref.spice, `signoff sim CONFIG trimcell --schematic --samples 0 -j 4` gave these figures on the schematic.
+
+| Corner | V(T0) to VSS, OUT 1.0 V (V) | V(T4) to OUT, OUT 1.0 V (V) | V(T4) to OUT, OUT VDD - 1.0 V (V) | trim_headroom_v (V) | trim_vsat_v (V) | trim_headroom_margin_v (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.3056 | 1.4962 | 2.3205 | 0.9795 | 0.3683 | 0.5097 |
+| ss_cold | 1.2221 | 1.3822 | 1.5474 | 0.9526 | 0.3008 | 0.4828 |
+| ss_hot | 1.1050 | 1.3195 | 1.5550 | 0.9450 | 0.4482 | 0.4752 |
+| ff_cold | 1.3425 | 1.5202 | 2.6144 | 0.9856 | 0.3158 | 0.5158 |
+| ff_hot | 0.9952 | 1.2325 | 1.5491 | 0.9509 | 0.4698 | 0.4811 |
+| sf | 1.2719 | 1.4620 | 2.3190 | 0.9810 | 0.3667 | 0.5112 |
+| fs | 1.3388 | 1.5300 | 2.3221 | 0.9779 | 0.3701 | 0.5081 |
+
+A run takes about 0.5 s of CPU time, of which ngspice takes 0.22 s. The own row trim_headroom, to be added once keel_trim is registered, holds trim_headroom_margin_v at 0 V or above at every locked corner.
+
+tests/test_trimcell_bench.py runs the bench at tt on keel_trim taken from netlist/keel_iref.spice. V(T) in the state of mid code (T4 to OUT, T0 to T3 to VSS) agrees with the operating point of keel_iref at tt within 0.02 mV, where the test allows 20 mV. A keel_trim of controlled sources, in which a node sits its unit's current times a resistance above OUT or above VSS, gives every figure to its hand value within 10 uV, once with T4 and once with T0 setting the headroom. A switch to OUT of T2 gated by VDD leaves T2 without a path, so it rises above VDD and trim_headroom_v falls to -0.42 V, and a switch to VSS of T4 gated by VDD gives -0.49 V. Both fail the row. The arithmetic of the margin is tested 0.1 mV either side of 0, and the largest trim_vsat_v over rows given in both orders. A garbled, zero or missing finger current, a missing table, row or variable, a sizing of four trim units, ports in another order and a netlist without keel_trim end the bench without a figure.
