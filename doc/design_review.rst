@@ -137,10 +137,10 @@ cases of the second review.
 |     |              | VDD devices shorts   |          | to tail.       | lvs with the pair's bulk on tail             |
 |     |              | the tail to VDD.     |          |                |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| L2  | Trim switch  | Neither switch works | high     | A trimcell     | pending plan:review:L2: comes with the       |
-|     | drops        | in triode, so a row  |          | bench prints   | keel_trim layout                             |
-|     |              | holding its drop     |          | V(T) in each   |                                              |
-|     |              | under 100 mV fails   |          | state against  |                                              |
+| L2  | Trim switch  | Neither switch works | high     | A trimcell     | tests/test_trimcell_bench.py:                |
+|     | drops        | in triode, so a row  |          | bench prints   | test_switch_gated_by_vdd_fails_the_row       |
+|     |              | holding its drop     |          | V(T) in each   | run bench trimcell (benches/trimcell.py)     |
+|     |              | under 100 mV fails   |          | state against  | row trim_headroom                            |
 |     |              | at every corner.     |          | the trim       |                                              |
 |     |              |                      |          | copy's         |                                              |
 |     |              |                      |          | headroom.      |                                              |
