@@ -1,5 +1,6 @@
 """The corner search: optuna over the sizer's choices, every trial simulated on the schematic at every corner."""
 
+import copy
 import json
 import math
 import resource
@@ -218,10 +219,10 @@ def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=
             figures = evaluate(netlist, chosen, place, workers)
         except (sizer.SizerError, spice.SpiceError, stab.LoopError) as error:
             progress(f"trial {trial.number + 1}/{trials}: {choices} failed: {error}")
-            results[trial.number] = (None, choices, None)
+            results[trial.number] = (None, choices, None, None)
             return 1e3
         value = score(figures, data["predicted"]["r1_least_sigmas"])
-        results[trial.number] = (value, choices, figures)
+        results[trial.number] = (value, choices, figures, data)
         progress(f"trial {trial.number + 1}/{trials}: {choices} -> {value:.3f}")
         return value
 
@@ -229,11 +230,12 @@ def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=
     study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=seed))
     study.optimize(objective, n_trials=trials, n_jobs=1)
     best = study.best_trial.number
-    value, choices, figures = results[best]
+    value, choices, figures, data = results[best]
     if figures is None:
         raise SearchError(f"every one of the {trials} trials failed")
 
-    data = sizer.first_cut(current_a, vdd_v, temp_c, models=models, tables=tables, choices=choices)
+    # the best trial's own first cut, which a second call would only repeat, start-up sweeps and all
+    data = copy.deepcopy(data)
     try:
         pf, data["decoupling"] = decoupling.size(data, chosen, folder / "decoupling", workers, candidates)
     except decoupling.DecouplingError as error:

@@ -108,15 +108,18 @@ def _kit_drc_script():
     return script
 
 
-def run_kit_drc(gds, folder, cell):
-    """The kit's KLayout DRC deck on one cell: (status, rules known, [(rule, x in um of the marker)])."""
+def run_kit_drc(gds, folder, cell, mode="flat"):
+    """The kit's KLayout DRC deck on one cell: (status, rules known, [(rule, cell of the marker)]).
+
+    Flat mode took two thirds of the CPU time of deep mode on keel_trim; deep mode names the cell of
+    each marker, which drc_side_by_side needs."""
     # Density is left out because a test cell of a few square um can never
     # meet the global metal density (M1.j 35 %), which is a chip-level rule.
     script = _kit_drc_script()
     run_dir = folder / "drc"
     python = os.environ.get("PYTHON_EXE") or sys.executable
     command = [python, str(script), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
-               "--mp=1", "--no_density"]
+               "--mp=1", "--no_density", f"--run_mode={mode}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / "drc.log").write_text(result.stdout + result.stderr)
 
@@ -187,7 +190,7 @@ def drc_side_by_side(left, right, folder, cell):
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{cell}.gds"
     layout.write(str(gds))
-    _, known, markers = run_kit_drc(gds, folder, cell)
+    _, known, markers = run_kit_drc(gds, folder, cell, mode="deep")
     sides = {"left": {}, "right": {}}
     for rule, where in markers:
         if where not in owner:
