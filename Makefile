@@ -18,6 +18,7 @@ build: install gmid
 	$(PYTHON) -m power_keel.cli mirror
 	$(PYTHON) -m power_keel.cli bias
 	$(PYTHON) -m power_keel.cli amp
+	$(PYTHON) -m power_keel.cli startup
 	$(foreach mix,$(MIXES),$(PYTHON) -m power_keel.cli resistors --sizing tests/cases/sizing_mix_$(mix).json \
 		--cell keel_res_$(mix) --gds build/gds/keel_res_$(mix).gds --spice build/netlist/keel_res_$(mix).spice;)
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_bjt.gds

@@ -105,40 +105,56 @@ def _build_mirror(args):
     return 0
 
 
-def _build_bias(args):
-    from .layout import bias as bias_layout
+def _build_cell(args, layout_module, netlist_module):
+    """Layout and schematic of one cell of the macro from --sizing, written to --gds and --spice.
+
+    Returns the design and its rendered layout.
+    """
     from .layout.gds import render
-    from .netlist import bias as bias_netlist
 
     gds = output.check_file("--gds", args.gds)
     spice = output.check_file("--spice", args.spice)
     data = sizing.load(args.sizing, macro=True)
     with _warnings_to_stderr():
-        design = bias_layout.build(data)
-        made = [(gds, render(design, bias_layout.CELL)), (spice, bias_netlist.schematic(data, args.sizing))]
+        design = layout_module.build(data)
+        layout = render(design, layout_module.CELL)
+        made = [(gds, layout), (spice, netlist_module.schematic(data, args.sizing))]
     _write(made)
+    return design, layout
+
+
+def _build_bias(args):
+    from .layout import bias as bias_layout
+    from .netlist import bias as bias_netlist
+
+    design, _ = _build_cell(args, bias_layout, bias_netlist)
     devices = len(design.params["pmos"]) + len(design.params["nmos"])
-    print(f"keel_bias: {devices} devices, wrote {gds} and {spice}")
+    print(f"keel_bias: {devices} devices, wrote {args.gds} and {args.spice}")
     return 0
 
 
 def _build_amp(args):
     from .layout import amp as amp_layout
-    from .layout.gds import render
     from .netlist import amp as amp_netlist
 
-    gds = output.check_file("--gds", args.gds)
-    spice = output.check_file("--spice", args.spice)
-    data = sizing.load(args.sizing, macro=True)
-    with _warnings_to_stderr():
-        design = amp_layout.build(data)
-        layout = render(design, amp_layout.CELL)
-        made = [(gds, layout), (spice, amp_netlist.schematic(data, args.sizing))]
-    _write(made)
+    design, layout = _build_cell(args, amp_layout, amp_netlist)
     box = layout.layout.cell(amp_layout.CELL).dbbox()
     halves = [half for half, _, _ in design.params["fingers"]]
     print(f"keel_amp: pair of {halves.count('A')} fingers a side and {halves.count('D')} dummies in "
-          f"{amp_layout.PAIR_ROWS} rows, {box.width():.2f} um by {box.height():.2f} um, wrote {gds} and {spice}")
+          f"{amp_layout.PAIR_ROWS} rows, {box.width():.2f} um by {box.height():.2f} um, wrote {args.gds} and "
+          f"{args.spice}")
+    return 0
+
+
+def _build_startup(args):
+    from .layout import startup as startup_layout
+    from .netlist import startup as startup_netlist
+
+    design, layout = _build_cell(args, startup_layout, startup_netlist)
+    box = layout.layout.cell(startup_layout.CELL).dbbox()
+    devices = len(design.params["pmos"]) + len(design.params["nmos"])
+    print(f"keel_startup: {devices} devices and {len(design.params['segments'])} rppd segments, "
+          f"{box.width():.2f} um by {box.height():.2f} um, wrote {args.gds} and {args.spice}")
     return 0
 
 
@@ -315,6 +331,12 @@ def main(argv=None):
     build_amp.add_argument("--gds", default="build/gds/keel_amp.gds")
     build_amp.add_argument("--spice", default="netlist/keel_amp.spice")
     build_amp.set_defaults(run=_build_amp)
+
+    build_startup = commands.add_parser("startup", help="write the layout and schematic of keel_startup")
+    build_startup.add_argument("--sizing", default="design/sizing.json")
+    build_startup.add_argument("--gds", default="build/gds/keel_startup.gds")
+    build_startup.add_argument("--spice", default="netlist/keel_startup.spice")
+    build_startup.set_defaults(run=_build_startup)
 
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")

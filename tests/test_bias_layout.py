@@ -1,12 +1,11 @@
 import copy
 import json
-import re
 from pathlib import Path
 
 import pytest
 from laygo2.object.database import Design
 
-from power_keel import cli
+from cells import readme_devices, run, schematic_devices, stacks
 from power_keel.layout import bias, mos
 from power_keel.layout.templates import LIBNAME
 from power_keel.netlist import bias as bias_netlist
@@ -15,7 +14,6 @@ from power_keel.netlist import iref
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
 README = (ROOT / "README.md").read_text()
-DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) \S+ sg13_hv_([np])mos w=(\S+) l=(\S+) ng=(\d+)$")
 
 # rules whose absence from the report would mean that the deck did not check the cell
 RULES = {"Act.b", "Gat.b", "Cnt.b", "M1.b", "M2.b", "M3.b", "V1.c1", "V2.c1", "NW.b1", "TGO.b", "TGO.e", "LU.a",
@@ -31,17 +29,6 @@ def resized(fingers=None, sink_stack=None, vcn_stack=None, vcp_stack=None, vcp_w
         if value is not None:
             table[key] = value
     return data
-
-
-def schematic_devices(data):
-    """Every device of keel_bias in the schematic: name, kind, its two channel nets, gate, w, l and ng."""
-    found = set()
-    for line in iref.bias(data):
-        match = DEVICE.match(line)
-        if match:
-            name, drain, gate, source, kind, w, l, ng = match.groups()
-            found.add((name, kind, frozenset((drain, source)), gate, w, l, int(ng)))
-    return found
 
 
 def layout_devices(design):
@@ -61,7 +48,7 @@ def design():
 # devices and connections
 
 def test_every_device_of_the_schematic_is_placed(design):
-    assert layout_devices(design) == schematic_devices(DESIGN)
+    assert layout_devices(design) == schematic_devices(iref.bias(DESIGN))
 
 
 @pytest.mark.parametrize("change", [
@@ -70,7 +57,7 @@ def test_every_device_of_the_schematic_is_placed(design):
 ])
 def test_counts_and_stacks_follow_the_sizing(change):
     data = resized(**change)
-    assert layout_devices(bias.build(data)) == schematic_devices(data)
+    assert layout_devices(bias.build(data)) == schematic_devices(iref.bias(data))
 
 
 def test_series_devices_share_their_middle_column(design):
@@ -88,16 +75,7 @@ def test_ports_are_labelled_on_metal2_or_above(design):
 
 
 def test_readme_device_table_is_the_schematics():
-    section = README.split("## keel_bias", 1)[1].split("\n## ", 1)[0]
-    rows = re.findall(r"^\| (X[^|]+) \| (sg13_hv_[np]mos) \| ([\d.]+) \| ([\d.]+) \| (\d+) \| (\d+) \|$", section,
-                      re.MULTILINE)
-    printed = {name: (kind, f"{w}u", f"{l}u", int(ng), int(count))
-               for names, kind, w, l, ng, count in rows for name in names.split(", ")}
-    stacks = {}
-    for name, kind, _, _, w, l, ng in schematic_devices(DESIGN):
-        entry = stacks.setdefault(name.split("_")[0], [f"sg13_hv_{kind}mos", w, l, ng, 0])
-        entry[4] += 1
-    assert printed == {name: tuple(entry) for name, entry in stacks.items()}
+    assert readme_devices(README, "## keel_bias") == stacks(schematic_devices(iref.bias(DESIGN)))
 
 
 def test_committed_schematic_is_the_generated_one():
@@ -132,12 +110,6 @@ def test_off_grid_diode_is_refused():
 
 
 # the command
-
-def run(capsys, *args):
-    status = cli.main([str(arg) for arg in args])
-    captured = capsys.readouterr()
-    return status, captured.out, captured.err
-
 
 def test_command_writes_layout_and_schematic(capsys, tmp_path):
     gds, spice = tmp_path / "keel_bias.gds", tmp_path / "keel_bias.spice"

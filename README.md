@@ -708,3 +708,36 @@ The bias bench (benches/bias.py) runs keel_bias on its own with G on a source at
 | fs | 0.7667 | 1.1461 | 2.0263 |
 
 tests/test_bias_bench.py runs the bench at tt on keel_bias from netlist/keel_iref.spice and holds each difference within 0.05 mV. A keel_bias of controlled sources at 0.3, 0.5 and 0.85 times G gives its hand values. A source of 10.5 mV planted between a diode and its output fails that output's row, and one of 9.5 mV does not. VBN also sets the sink of the VCP diode, so 10.5 mV on VBN moves VCP by -25.6 mV and fails both rows. The copy into VBN one finger short moves VBN by -34.1 mV and VCP by +81.6 mV, and a VCP diode twice as wide moves VCP by +153.7 mV.
+
+## keel_startup
+
+keel_startup is the start-up circuit of Start-up above, laid out as a cell of its own. `power-keel startup` writes its layout (build/gds/keel_startup.gds) and its schematic (netlist/keel_startup.spice, the keel_startup subcircuit of keel_iref) from design/sizing.json, with the sizes of `startup` and `mirror`. The startup bench probes G and PULLG, and signoff keeps only the labels of the top cell, so both are ports.
+
+| Port | Net | Layer |
+|---|---|---|
+| VDD | sources of XMS and of the leak stack, the n-well and its n+ ring | Metal2 |
+| VSS | sources of XMN and of the pull stack, gates of the leak stack, the far end of the resistor and the p+ ring | Metal2 |
+| G | gates of XMS, drain of the pull stack | Metal3 |
+| PULLG | drains of XMN and of the leak stack, gates of the pull stack | Metal3 |
+
+| Devices | Kind | W (um) | L (um) | Fingers | In series |
+|---|---|---|---|---|---|
+| XMS | sg13_hv_pmos | 3.12 | 4 | 8 | 1 |
+| XMD | sg13_hv_nmos | 5.72 | 2 | 1 | 1 |
+| XMN | sg13_hv_nmos | 3.92 | 2 | 1 | 1 |
+| XML | sg13_hv_pmos | 0.3 | 8 | 1 | 3 |
+| XMP | sg13_hv_nmos | 0.3 | 8 | 1 | 2 |
+
+The resistor XRS is a chain of 23 rppd segments of 0.5 um by 14 um (`startup.resistor.segments`).
+
+The devices are drawn with the templates of power_keel.layout.mos and the segments with the rppd template of power_keel.layout.resistors, and the rows are placed and wired with the helpers of keel_bias. XMS and the leak stack sit in one PMOS row inside a ring of ntap1 tiles to VDD. Below it a guard ring of ptap1 tiles to VSS holds the NMOS row (the pull stack, XMN and XMD) and, to its right, the segments in a row at the 0.68 um pitch of keel_res. The n-well is 2 um clear of the guard ring. Each stack shares its middle diffusion. The chain enters the first segment at its upper head, on a Metal1 strip from the source column of XMD, whose top is level with that head. Neighbours are then joined on Metal1 at the lower and the upper heads in turn, and the free head of the last segment runs on Metal1 to the right side of the ring. Every source column on VDD or VSS runs down to its ring on Metal1, and XMD's drain column rises into its gate bar. Each column on sense, G or PULLG, and each gate bar that no column joins, has a Metal2 track to a Metal3 bus of its net between the rings. The track from the leak stack's gates crosses the buses and lands on the top side of the guard ring. G is also a Metal2 strap over the bar of XMS, with a via on every finger. Each bus is only as long as its tracks need, which keeps the G and PULLG buses apart. They couple by 0.17 fF, where an earlier draw with both buses run to the right edge, as in keel_bias, gave 10.5 fF. The generator starts with the PMOS row centred over the guard ring and moves it in steps of 0.25 um, up to 2 um either way, until every pair of tracks of different nets is at least 0.42 um apart. A place also fails when no gate of the leak stack lies over the guard ring, and the generator refuses a sizing for which no place fits.
+
+`signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_startup in all three checks. Netgen matched nine devices on each side, once the eight fingers of XMS were merged into one device and the 23 segments into one resistor. The cell is 65.22 um by 25.91 um (1689.85 um2, signoff's keel_startup.area_um2), and the extracted netlist (build/signoff/keel_iref/netlists/keel_startup.spice) holds 92.51 fF of wiring capacitance. It holds these capacitances of the signal nets:
+
+| Net | To VDD (fF) | To VSS (fF) | To G (fF) | To PULLG (fF) | To sense (fF) |
+|---|---|---|---|---|---|
+| G | 10.46 | 3.22 | | 0.17 | 2.01 |
+| PULLG | 0.56 | 7.28 | 0.17 | | 2.93 |
+| sense | 1.08 | 4.41 | 2.01 | 2.93 | |
+
+The width of the cell is set by the PMOS row (61 um of active) and its height by the segments, which leaves bare field in the guard ring below the NMOS row. `make` does not run `power-keel layout-check` on keel_startup, because the cell has no matched copies.
