@@ -171,9 +171,9 @@ cases of the second review.
 |     | cell benches | layout fault, so the |          | keel_startup,  | row bias_vbn                                 |
 |     |              | startup probes would |          | labelled in    | row bias_vcn                                 |
 |     |              | void the run.        |          | the top cell;  | row bias_vcp                                 |
-|     |              |                      |          | bias and       | pending plan:review:L5: top-cell labels and  |
-|     |              |                      |          | startupcell    | the startupcell bench come with the layouts  |
-|     |              |                      |          | benches.       |                                              |
+|     |              |                      |          | bias and       | row startup_release                          |
+|     |              |                      |          | startupcell    | pending plan:review:L5: the top-cell labels  |
+|     |              |                      |          | benches.       | come with the macro layout                   |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | V1  | Device       | The trim inverters'  | medium   | L of at least  | tests/test_voltages.py:                      |
 |     | voltages at  | NMOS (L = 0.5 um)    |          | 0.6 um; a      | test_short_inverters_fail_short_gate         |

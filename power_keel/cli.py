@@ -155,6 +155,17 @@ def _build_trim(args):
     return 0
 
 
+def _build_startup(args):
+    from .layout import startup as startup_layout
+    from .netlist import startup as startup_netlist
+
+    design, (width, height) = _macro_cell(args, startup_layout, startup_netlist)
+    devices = len(design.params["pmos"]) + len(design.params["nmos"])
+    print(f"keel_startup: {devices} devices and {len(design.params['segments'])} rppd segments, "
+          f"{width:.2f} um by {height:.2f} um, wrote {args.gds} and {args.spice}")
+    return 0
+
+
 def _build_resistors(args):
     from .layout import resblock
     from .layout.gds import render
@@ -334,6 +345,12 @@ def main(argv=None):
     build_trim.add_argument("--gds", default="build/gds/keel_trim.gds")
     build_trim.add_argument("--spice", default="netlist/keel_trim.spice")
     build_trim.set_defaults(run=_build_trim)
+
+    build_startup = commands.add_parser("startup", help="write the layout and schematic of keel_startup")
+    build_startup.add_argument("--sizing", default="design/sizing.json")
+    build_startup.add_argument("--gds", default="build/gds/keel_startup.gds")
+    build_startup.add_argument("--spice", default="netlist/keel_startup.spice")
+    build_startup.set_defaults(run=_build_startup)
 
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")
