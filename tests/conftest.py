@@ -154,6 +154,12 @@ def kit_drc():
 
 
 @pytest.fixture(scope="session")
+def kit_drc_row():
+    """drc_in_a_row, for the module fixtures that share one run."""
+    return drc_in_a_row
+
+
+@pytest.fixture(scope="session")
 def kit_drc_pair():
     """drc_side_by_side, for the module fixtures that share one run."""
     return drc_side_by_side
@@ -162,10 +168,17 @@ def kit_drc_pair():
 def drc_side_by_side(left, right, folder, cell):
     """One DRC run over two designs, right placed clear of left: (rules known, {side: {rule: count}}).
 
-    Every marker must lie in the cell of one side or below it; a marker of the top cell or of a cell that
-    both sides share fails, since its side cannot be told.
-
     A clean case and its case just past a rule share one run of the deck, which is most of their time.
+    """
+    return drc_in_a_row({"left": left, "right": right}, folder, cell)
+
+
+def drc_in_a_row(designs, folder, cell, gap=50000):
+    """One DRC run over several designs placed in a row, gap apart: (rules known, {name: {rule: count}}).
+
+    Every marker must lie in the cell of one design or below it; a marker of the top cell or of a cell
+    that two designs share fails, since its owner cannot be told. The gap keeps each design's latch-up
+    distances to its own ties.
     """
     import klayout.db as kdb
 
@@ -176,28 +189,28 @@ def drc_side_by_side(left, right, folder, cell):
     top = layout.create_cell(cell)
     owner = {}
     right_edge = None
-    for side, design in (("left", left), ("right", right)):
-        writer = render(design, f"{cell}_{side}")
-        part = layout.create_cell(f"{cell}_{side}")
-        part.copy_tree(writer.layout.cell(f"{cell}_{side}"))
+    for name, design in designs.items():
+        writer = render(design, f"{cell}_{name}")
+        part = layout.create_cell(f"{cell}_{name}")
+        part.copy_tree(writer.layout.cell(f"{cell}_{name}"))
         for index in part.called_cells():
-            owner[layout.cell(index).name] = side
-        owner[part.name] = side
+            owner[layout.cell(index).name] = name
+        owner[part.name] = name
         box = part.bbox()
-        offset = 0 if right_edge is None else right_edge + 20000 - box.left
+        offset = 0 if right_edge is None else right_edge + gap - box.left
         top.insert(kdb.CellInstArray(part.cell_index(), kdb.Trans(offset, 0)))
         right_edge = box.right + offset
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{cell}.gds"
     layout.write(str(gds))
     _, known, markers = run_kit_drc(gds, folder, cell, mode="deep")
-    sides = {"left": {}, "right": {}}
+    found = {name: {} for name in designs}
     for rule, where in markers:
         if where not in owner:
-            pytest.fail(f"a {rule} marker in cell '{where}' belongs to neither side")
-        side = sides[owner[where]]
-        side[rule] = side.get(rule, 0) + 1
-    return known, sides
+            pytest.fail(f"a {rule} marker in cell '{where}' belongs to none of the designs")
+        rules = found[owner[where]]
+        rules[rule] = rules.get(rule, 0) + 1
+    return known, found
 
 
 @pytest.fixture(scope="session")

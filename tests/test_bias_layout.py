@@ -157,11 +157,3 @@ def test_command_with_a_folder_for_its_schematic_writes_nothing(capsys, tmp_path
     assert status == 2
     assert f"--spice {tmp_path} is a folder" in err
     assert not gds.exists()
-
-
-# the kit's DRC on a resized cell, which signoff does not see: odd copies and other stacks
-
-def test_resized_cell_is_drc_clean(kit_drc, tmp_path):
-    gds = tmp_path / "keel_bias.gds"
-    bias.write(resized(fingers=3, sink_stack=3, vcn_stack=1, vcp_stack=2), gds)
-    kit_drc(gds, tmp_path, bias.CELL, RULES)

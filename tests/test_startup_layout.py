@@ -141,11 +141,3 @@ def test_command_with_a_bad_sizing_leaves_its_outputs(capsys, sizing_copy, tmp_p
     assert status == 2
     assert "startup.resistor.segments must be a whole number" in err
     assert gds.read_text() == spice.read_text() == "old\n"
-
-
-# the kit's DRC on a resized cell, which signoff does not see
-
-def test_resized_cell_is_drc_clean(kit_drc, tmp_path):
-    gds = tmp_path / "keel_startup.gds"
-    startup.write(startup_of(sense_fingers=7, leak=2, pull=3, segments=12), gds)
-    kit_drc(gds, tmp_path, startup.CELL, RULES)

@@ -148,14 +148,6 @@ def test_command_with_a_bad_switch_leaves_its_outputs(capsys, sizing_copy, tmp_p
     assert gds.read_text() == spice.read_text() == "old\n"
 
 
-# the kit's DRC on a resized cell, which signoff does not see
-
-def test_resized_cell_is_drc_clean(kit_drc, tmp_path):
-    gds = tmp_path / "keel_trim.gds"
-    trim.write(resized(*WIDE), gds)
-    kit_drc(gds, tmp_path, trim.CELL, RULES)
-
-
 # the planted fault of lvs:keel_trim
 
 def test_planted_short_joins_the_msb_switch(design, tmp_path):
