@@ -775,7 +775,7 @@ With a trial configuration that adds keel_startup as a [[cell]] of netlist/keel_
 | sf | 1.99133 | +0.0005 |
 | fs | 1.89285 | +0.0004 |
 
-A run takes about 0.6 s of CPU time, of which ngspice takes 0.45 s. The own row startup_release, to be added once keel_startup is registered, holds release_err_pct within 10 % at every locked corner.
+A run takes about 0.6 s of CPU time, of which ngspice takes 0.45 s. The own row startup_release holds release_err_pct within 10 % at every locked corner. On the extracted keel_startup, `signoff sim signoff/keel_iref.toml startupcell --samples 0 -j 4` gave -0.0003 to +0.0006 %.
 
 tests/test_startupcell_bench.py runs the bench at tt on keel_startup taken from netlist/keel_iref.spice.
 
@@ -825,7 +825,7 @@ With a trial configuration that adds keel_trim as a [[cell]] of netlist/keel_ire
 | sf | 1.2719 | 1.4620 | 2.3190 | 0.9810 | 0.3667 | 0.5112 |
 | fs | 1.3388 | 1.5300 | 2.3221 | 0.9779 | 0.3701 | 0.5081 |
 
-A run takes about 0.5 s of CPU time, of which ngspice takes 0.22 s. The own row trim_headroom, to be added once keel_trim is registered, holds trim_headroom_margin_v at 0 V or above at every locked corner.
+A run takes about 0.5 s of CPU time, of which ngspice takes 0.22 s. The own row trim_headroom holds trim_headroom_margin_v at 0 V or above at every locked corner. On the extracted keel_trim, `signoff sim signoff/keel_iref.toml trimcell --samples 0 -j 4` gave 0.4752 V (ss_hot) to 0.5158 V.
 
 tests/test_trimcell_bench.py runs the bench at tt on keel_trim taken from netlist/keel_iref.spice. V(T) in the state of mid code (T4 to OUT, T0 to T3 to VSS) agrees with the operating point of keel_iref at tt within 0.02 mV, where the test allows 20 mV. A keel_trim of controlled sources, in which a node sits its unit's current times a resistance above OUT or above VSS, gives every figure to its hand value within 10 uV, once with T4 and once with T0 setting the headroom. A switch to OUT of T2 gated by VDD leaves T2 without a path, so it rises above VDD and trim_headroom_v falls to -0.42 V, and a switch to VSS of T4 gated by VDD gives -0.49 V. Both fail the row. The arithmetic of the margin is tested 0.1 mV either side of 0, and the largest trim_vsat_v over rows given in both orders. A garbled, zero or missing finger current, a missing table, row or variable, a sizing of four trim units, ports in another order and a netlist without keel_trim end the bench without a figure.
 
