@@ -322,35 +322,15 @@ def main(argv=None):
     build_core.add_argument("--spice-dir", default="netlist")
     build_core.set_defaults(run=_build_core)
 
-    build_mirror = commands.add_parser("mirror", help="write the layout and schematic of keel_mirror")
-    build_mirror.add_argument("--sizing", default="design/sizing.json")
-    build_mirror.add_argument("--gds", default="build/gds/keel_mirror.gds")
-    build_mirror.add_argument("--spice", default="netlist/keel_mirror.spice")
-    build_mirror.set_defaults(run=_build_mirror)
-
-    build_bias = commands.add_parser("bias", help="write the layout and schematic of keel_bias")
-    build_bias.add_argument("--sizing", default="design/sizing.json")
-    build_bias.add_argument("--gds", default="build/gds/keel_bias.gds")
-    build_bias.add_argument("--spice", default="netlist/keel_bias.spice")
-    build_bias.set_defaults(run=_build_bias)
-
-    build_amp = commands.add_parser("amp", help="write the layout and schematic of keel_amp")
-    build_amp.add_argument("--sizing", default="design/sizing.json")
-    build_amp.add_argument("--gds", default="build/gds/keel_amp.gds")
-    build_amp.add_argument("--spice", default="netlist/keel_amp.spice")
-    build_amp.set_defaults(run=_build_amp)
-
-    build_trim = commands.add_parser("trim", help="write the layout and schematic of keel_trim")
-    build_trim.add_argument("--sizing", default="design/sizing.json")
-    build_trim.add_argument("--gds", default="build/gds/keel_trim.gds")
-    build_trim.add_argument("--spice", default="netlist/keel_trim.spice")
-    build_trim.set_defaults(run=_build_trim)
-
-    build_startup = commands.add_parser("startup", help="write the layout and schematic of keel_startup")
-    build_startup.add_argument("--sizing", default="design/sizing.json")
-    build_startup.add_argument("--gds", default="build/gds/keel_startup.gds")
-    build_startup.add_argument("--spice", default="netlist/keel_startup.spice")
-    build_startup.set_defaults(run=_build_startup)
+    # the subcells of keel_iref, each written from the sizing as a layout and a schematic
+    for name, run in (("mirror", _build_mirror), ("bias", _build_bias), ("amp", _build_amp), ("trim", _build_trim),
+                      ("startup", _build_startup)):
+        cell = f"keel_{name}"
+        build_cell = commands.add_parser(name, help=f"write the layout and schematic of {cell}")
+        build_cell.add_argument("--sizing", default="design/sizing.json")
+        build_cell.add_argument("--gds", default=f"build/gds/{cell}.gds")
+        build_cell.add_argument("--spice", default=f"netlist/{cell}.spice")
+        build_cell.set_defaults(run=run)
 
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")
