@@ -208,10 +208,10 @@ cases of the second review.
 |     |              |                      |          | that carries   |                                              |
 |     |              |                      |          | OUT.           |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| T4  | CI budget on | 40 minutes of        | medium   | Budgets in CPU | pending plan:review:T4: not measured on a    |
-|     | 2 cores      | signoff on 8 cores   |          | minutes: 80    | 2-core machine                               |
-|     |              | is about 160 minutes |          | for signoff    |                                              |
-|     |              | on 2.                |          | run, 10 for    |                                              |
+| T4  | CI budget on | 40 minutes of        | medium   | Budgets in CPU | run .ci/run pinned to two cores with         |
+|     | 2 cores      | signoff on 8 cores   |          | minutes: 80    | taskset: 38 min 42 s                         |
+|     |              | is about 160 minutes |          | for signoff    | pending plan:review:T4: no machine of 2      |
+|     |              | on 2.                |          | run, 10 for    | cores has run it                             |
 |     |              |                      |          | the tests.     |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T5  | Start-up     | V(B) includes the    | medium   | The ramp row   | row ramp_vce                                 |
