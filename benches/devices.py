@@ -9,25 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from power_keel import spice, voltages  # noqa: E402
 
 
-def main():
-    try:
-        netlist, header, folder, vdd, temp = spice.signoff_inputs()
-    except spice.SpiceError as error:
-        print(f"devices: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        worst = voltages.check(netlist, folder, vdd, temp, includes=[header])
-    except (spice.SpiceError, voltages.VoltageError, OSError) as error:
-        print(f"devices: {error}", file=sys.stderr)
-        return 1
-
+def measure(netlist, includes, folder, corner, vdd, temp):
+    worst = voltages.check(netlist, folder, vdd, temp, includes=includes)
     for name in voltages.FIGURES:
-        value, device = worst[name]
-        print(f"{name} = {value:.6g}")
-        print(f"set by {device}")
-    return 0
+        print(f"{name} set by {worst[name][1]}")
+    return {name: value for name, (value, _) in worst.items()}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.command_bench("devices", measure, voltages.FIGURES, (voltages.VoltageError,), corner=False))

@@ -11,23 +11,9 @@ from power_keel import spice, stab  # noqa: E402
 FIGURES = ["phase_margin_deg", "loop_gain_db", "unity_gain_hz", "va_v"]
 
 
-def main():
-    try:
-        netlist, header, folder, vdd, temp = spice.signoff_inputs()
-    except spice.SpiceError as error:
-        print(f"stab: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        figures = stab.phase_margin(netlist, folder, vdd, temp, includes=[header])
-    except (spice.SpiceError, stab.LoopError) as error:
-        print(f"stab: {error}", file=sys.stderr)
-        return 1
-
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+def measure(netlist, includes, folder, corner, vdd, temp):
+    return stab.phase_margin(netlist, folder, vdd, temp, includes=includes)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(spice.command_bench("stab", measure, FIGURES, (stab.LoopError,), corner=False))

@@ -97,6 +97,7 @@ def _build_mirror(args):
     data = sizing.load(args.sizing, macro=True)
     groups = plan.mirror_groups(data)
     with _warnings_to_stderr():
+        mirror_layout.drawn_sizes(data)
         design = mirror_layout.build(groups)
         made = [(gds, render(design, mirror_layout.CELL)), (spice, mirror_netlist.schematic(data, args.sizing))]
     _write(made)

@@ -3,8 +3,6 @@
 import argparse
 import json
 import math
-import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -321,35 +319,8 @@ def bench(netlist, includes, folder, corner, vdd, temp, table, counts):
 
 # the command benches
 
-def command(name, measure, figures, errors=()):
-    """One run of a command bench at the corner that signoff sets, as an exit status.
-
-    measure takes the netlist, the model headers, the run folder, the corner, the supply and
-    the temperature, and returns the figures, which are printed only when all of them are there.
-    """
-    try:
-        netlist, header, folder, vdd, temp = spice.signoff_inputs()
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"{name}: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    except spice.SpiceError as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 2
-
-    try:
-        found = measure(netlist, [header], folder, corner, vdd, temp)
-    except (spice.SpiceError, MirrorError, OSError, *errors) as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        return 1
-
-    for figure in figures:
-        print(f"{figure} = {found[figure]:.7g}")
-    return 0
-
-
 def table_command(name, bench, figures, errors=(), argv=None, sizing=None):
-    """command() for a bench whose option is --table, a bias table to read in place of the committed one.
+    """spice.command_bench for a bench whose option is --table, a bias table to read in place of the committed one.
 
     With sizing, a reader of sizing files, the bench also takes --sizing, and what sizing
     reads from it as its last argument.
@@ -365,4 +336,4 @@ def table_command(name, bench, figures, errors=(), argv=None, sizing=None):
         extra = (sizing(args.sizing),) if sizing else ()
         return bench(netlist, includes, folder, corner, vdd, temp, args.table, *extra)
 
-    return command(name, measure, figures, errors)
+    return spice.command_bench(name, measure, figures, (MirrorError, *errors))

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tempfile
 from contextlib import contextmanager
 from pathlib import Path
@@ -178,3 +179,31 @@ def signoff_inputs():
         raise SpiceError(f"{missing.args[0]} is not set") from None
     except ValueError as error:
         raise SpiceError(str(error)) from None
+
+
+def command_bench(name, measure, figures, errors=(), corner=True):
+    """One run of a command bench at what signoff sets, as an exit status.
+
+    measure takes the netlist, the model headers, the run folder, the corner (None without corner),
+    the supply and the temperature, and returns the figures, which are printed only when all of them
+    are there.
+    """
+    try:
+        netlist, header, folder, vdd, temp = signoff_inputs()
+        where = os.environ["SIGNOFF_CORNER"] if corner else None
+    except KeyError as missing:
+        print(f"{name}: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    except SpiceError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        found = measure(netlist, [header], folder, where, vdd, temp)
+    except (SpiceError, OSError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    for figure in figures:
+        print(f"{figure} = {found[figure]:.7g}")
+    return 0

@@ -58,3 +58,15 @@ def test_more_groups_than_tracks_are_refused():
     groups = {**GROUPS, "T5": 32}
     with pytest.raises(mirror.MirrorError, match="the tracks hold 8"):
         mirror.build(groups, rows=21, columns=11)
+
+
+def test_committed_sizes_are_the_drawn_ones():
+    mirror.drawn_sizes(DESIGN)
+
+
+@pytest.mark.parametrize("key, value", [("finger_w_um", 0.395), ("l_um", 4.005), ("cascode_l_um", 0.995)])
+def test_sizes_just_off_the_drawn_ones_are_refused(key, value):
+    data = json.loads(json.dumps(DESIGN))
+    data["mirror"][key] = value
+    with pytest.raises(mirror.MirrorError, match=f"mirror.{key} = {value:g} um"):
+        mirror.drawn_sizes(data)

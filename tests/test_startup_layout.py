@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 from laygo2.object.database import Design
 
+import mos_devices
 from cells import readme_devices, run, schematic_devices, stacks
 from power_keel.layout import mos, resistors, startup
 from power_keel.layout.templates import LIBNAME
@@ -38,10 +39,7 @@ def schematic_parts(data):
 
 
 def layout_parts(design):
-    devices = {(item.part.name, item.part.device[0], frozenset(item.part.columns), item.part.gate,
-                item.part.params["w"], item.part.params["l"], item.part.fingers)
-               for item in design.params["pmos"] + design.params["nmos"]}
-    return devices, len(design.params["segments"])
+    return mos_devices.layout_devices(design.params["pmos"] + design.params["nmos"]), len(design.params["segments"])
 
 
 @pytest.fixture(scope="module")

@@ -136,6 +136,20 @@ def _shape(total):
 
 # the array
 
+def drawn_sizes(data):
+    """Refuse a sizing whose mirror finger or lengths differ from the ones this generator draws.
+
+    The strips, gates and pitches are drawn for one finger width and two lengths, so any other
+    sizing would come out of LVS, not out of the generator.
+    """
+    wanted = {"mirror.finger_w_um": (data["mirror"]["finger_w_um"], WIDTH),
+              "mirror.l_um": (data["mirror"]["l_um"], MIRROR_L),
+              "mirror.cascode_l_um": (data["mirror"]["cascode_l_um"], CASCODE_L)}
+    for name, (value, drawn_nm) in wanted.items():
+        if abs(value * 1000 - drawn_nm) > 0.5:
+            raise MirrorError(f"{name} = {value:g} um, but keel_mirror is drawn for {drawn_nm / 1000:g} um")
+
+
 def build(groups, rows=None, columns=None):
     if len(groups) > 8:
         raise MirrorError(f"{len(groups)} groups, the tracks hold 8")

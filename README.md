@@ -522,7 +522,7 @@ BBFAA4BFF
 FAAFAAFFA
 ```
 
-A dummy finger closes both ends of every column, and a dummy column both sides of the array. A dummy has poly of its own, and its gates, contacts and poly sit on VDD, so LVS drops it. One n-well holds everything, inside a closed n+ ring to VDD.
+A dummy finger closes both ends of every column, and a dummy column both sides of the array. A dummy has poly of its own, and its gates, contacts and poly sit on VDD, so LVS drops it. One n-well holds everything, inside a closed n+ ring to VDD. The generator draws fingers of 0.39 um with gates of 4 um and 1 um, and `power-keel mirror` refuses a sizing whose `mirror.finger_w_um`, `mirror.l_um` or `mirror.cascode_l_um` asks for other sizes, so a `make size` that changes them needs the generator changed too.
 
 `signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_mirror in all three checks. The cell is 108.21 um by 25.90 um (2802.6 um2, signoff's keel_mirror.area_um2). Its extracted netlist (build/signoff/keel_iref/netlists/keel_mirror.spice, from `signoff run signoff/keel_iref.toml --only drc,lvs,pex` on commit e12ef46) holds 4.73 fF from OUT to VDD, 1.62 fF to VCP and 0.71 fF to G, 7.06 fF together, more than the 7 fF that the plan gives the whole layout (design review finding T3). The rest of OUT's capacitance in the cell is to A (29.7 fF), B (21.7 fF) and T0 (18.7 fF), mostly between neighbouring Metal2 tracks and Metal3 buses. Those nets do not follow VDD.
 
