@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/keel_iref.toml
 
-.PHONY: all install build signoff test clean gmid first-cut fault-patches size mc
+.PHONY: all install build layouts layout-checks antenna signoff test clean gmid first-cut fault-patches size mc
 
 all: signoff
 
@@ -11,7 +11,10 @@ install:
 
 MIXES = rhigh rsil
 
-build: install gmid
+build: install gmid layouts layout-checks
+
+# every netlist and layout from design/sizing.json
+layouts:
 	$(PYTHON) -m power_keel.cli bjt
 	$(PYTHON) -m power_keel.cli core
 	$(PYTHON) -m power_keel.cli netlist
@@ -20,16 +23,30 @@ build: install gmid
 	$(PYTHON) -m power_keel.cli amp
 	$(PYTHON) -m power_keel.cli trim
 	$(PYTHON) -m power_keel.cli startup
+	$(PYTHON) -m power_keel.cli iref
 	$(foreach mix,$(MIXES),$(PYTHON) -m power_keel.cli resistors --sizing tests/cases/sizing_mix_$(mix).json \
 		--cell keel_res_$(mix) --gds build/gds/keel_res_$(mix).gds --spice build/netlist/keel_res_$(mix).spice;)
+
+layout-checks: layouts
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_bjt.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_res.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_core.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_mirror.gds
 	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_amp.gds --length 2 --matched f1 f2 --supply tail
+	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_iref.gds --within keel_core
+	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_iref.gds --within keel_mirror
+	$(PYTHON) -m power_keel.cli layout-check build/gds/keel_iref.gds --within keel_amp --length 2 --matched f1 f2 \
+		--supply tail
+
+# the kit's antenna rules, which signoff does not run, on every cell of the
+# configuration that has a layout, two cells at a time, and on the macro, whose
+# layout is drawn but not yet in the configuration
+antenna: build
+	$(PYTHON) -m power_keel.antenna --config $(CONFIG) -j 2
+	$(PYTHON) -m power_keel.antenna build/gds/keel_iref.gds
 
 # one whole run: drc, lvs, pex, every bench and the faults
-signoff: build
+signoff: build antenna
 	$(SIGNOFF) run $(CONFIG)
 
 gmid: install

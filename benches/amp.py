@@ -6,7 +6,7 @@ from pathlib import Path
 # the project under test, which in a fault copy is the patched one
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from power_keel import amp, mirror  # noqa: E402
+from power_keel import amp, optable  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(mirror.table_command("amp", amp.bench, amp.FIGURES, (amp.AmpError,)))
+    sys.exit(optable.table_command("amp", amp.bench, amp.FIGURES, (amp.AmpError,)))

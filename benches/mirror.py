@@ -6,7 +6,8 @@ from pathlib import Path
 # the project under test, which in a fault copy is the patched one
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from power_keel import mirror  # noqa: E402
+from power_keel import mirror, optable  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(mirror.table_command("mirror", mirror.bench, mirror.FIGURES, sizing=mirror.load_fingers))
+    sys.exit(optable.table_command("mirror", mirror.bench, mirror.FIGURES, (mirror.MirrorError,),
+                                   sizing=mirror.load_fingers))

@@ -4,14 +4,23 @@ keel_iref startup bench: supply ramps of 1 us and 1 ms, and the zero-current sta
 * the supply ramped up in the first 1 us, and then lets go. Holding the net is
 * steadier than an .ic of it: an operating point with G forced to VDD did not
 * converge at ss_cold. The switch and the clamp of OUT live in this bench only.
-* OUT follows VDD while the supply is below 1.0 V, so that the bench does not
-* drive the output cascode's drain above its well.
-* Gear and a reltol of 1e-4: with the default 1e-3 four of the 40 mismatch
-* samples at -40 C stopped in the slow ramp on a time step too small.
+* Gear and a reltol of 1e-5. With 1e-3 four of the 40 mismatch samples at
+* -40 C stopped in the slow ramp on a time step too small in the npn13G2
+* units. Without a capacitor on the gate line the loop turns on faster as VDD
+* passes 1.0 V in the slow ramp, and with 1e-4 two to six of the 47 runs
+* stopped there, whatever the longest step (50 or 100 ns), gmin or abstol.
+* gmin of 1e-13 and abstol of 1e-14 stay, since the currents there are
+* picoamperes. The smaller reltol costs about a quarter more CPU time.
 .param ramp_s=1u hold_v=1 release_s=3u supply_dc={vdd}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5 gmin=1e-13 abstol=1e-14
 Vdd vdd 0 dc {supply_dc} pwl(0 0 {ramp_s} {vdd})
-Bclamp clamp 0 V = min(1.0, v(vdd))
+
+* OUT is held at 1.0 V, and during a ramp at VDD - 1.0 V down to 0 V, so that it
+* stays inside its compliance range. Both corners are rounded by about 10 mV to
+* give the solver no kink, which leaves OUT within 0.2 mV of 1.0 V from 2.5 V up.
+.func softmin(a, b) {0.5 * (a + b - sqrt((a - b) * (a - b) + 4e-4))}
+.func softmax(a, b) {0.5 * (a + b + sqrt((a - b) * (a - b) + 4e-4))}
+Bclamp clamp 0 V = softmax(0, softmin(1.0, v(vdd) - 1.0))
 Vout out clamp 0
 Xdut vdd 0 out 0 0 0 0 vdd keel_iref
 Vhold hold 0 dc 0 pwl(0 {hold_v} {release_s} {hold_v} {release_s + 10n} 0)
@@ -23,10 +32,11 @@ Shold xdut.g vdd hold 0 holdswitch
 
 * replica of the pull device, biased from the probed PULLG and G; its channel
 * current is read, since rshunt also draws a few pA from the drain source
+* The replica is written from design/sizing.json by `power-keel netlist`, so
+* that it follows the design's pull device. A missing file fails the run.
 Vpull_gate pull_gate 0 0
 Vpull_drain pull_drain 0 0
-Xpull_1 pull_drain pull_gate pull_1 0 sg13_hv_nmos w=0.3u l=8u ng=1
-Xpull_2 pull_1 pull_gate 0 0 sg13_hv_nmos w=0.3u l=8u ng=1
+.include $ROOT/netlist/pull_replica.spice
 
 .control
 set num_threads=1

@@ -6,8 +6,8 @@ from pathlib import Path
 # the project under test, which in a fault copy is the patched one
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from power_keel import mirror, startup  # noqa: E402
+from power_keel import optable, startup  # noqa: E402
 
 if __name__ == "__main__":
-    sys.exit(mirror.table_command("startupcell", startup.cell_bench, startup.FIGURES, (startup.StartupError,),
-                                  sizing=mirror.load_sizing))
+    sys.exit(optable.table_command("startupcell", startup.cell_bench, startup.FIGURES, (startup.StartupError,),
+                                   sizing=optable.load_sizing))

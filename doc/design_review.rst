@@ -5,8 +5,8 @@ Design review findings
 
 Each finding of the design review has a test or a run that shows it once it is built. Until then it stands in
 signoff/pending with what is missing. R1 to R14 come from the first review, L1 to L5 from the review of the layout
-steps, V1 from the review of device voltages, T1 to T5 from the review of the second turn, and S1 and S2 are the two
-cases of the second review.
+steps, V1 from the review of device voltages, T1 to T5 from the review of the second turn, S1 and S2 are the two cases
+of the second review, and U1 to U6 come from the review of the third turn.
 
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | Id  | Finding      | Failing case         | Severity | Fix            | Test or run                                  |
@@ -87,13 +87,17 @@ cases of the second review.
 |     |              |                      |          | crossed        |                                              |
 |     |              |                      |          | pairings.      |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| R9  | PSRR needs   | Any lag of the gate  | low      | A cap_cmim     | tests/test_decoupling.py:                    |
-|     | gate-line    | line behind VDD eats |          | from G to VDD, | test_committed_capacitor_is_the_rules_choice |
-|     | decoupling   | the 46 dB that the   |          | sized with the | test_phase_margin_floor_just_past            |
-|     |              | output stage alone   |          | psrr bench and | run make size (power_keel.decoupling)        |
-|     |              | gives at 1 MHz.      |          | the stab probe | row psrr                                     |
-|     |              |                      |          | (4 pF).        | pending plan:review:R9: psrr is 39.62 dB at  |
-|     |              |                      |          |                | ss_hot against the stretch row's 40 dB       |
+| R9  | PSRR needs   | Any lag of the gate  | low      | The output     | tests/test_cascode.py:                       |
+|     | gate-line    | line behind VDD eats |          | cascode sized  | test_committed_cascode_is_the_rules_choice   |
+|     | decoupling   | the 46 dB that the   |          | for PSRR in a  | test_an_empty_table_is_refused               |
+|     |              | output stage alone   |          | well of its    | tests/test_decoupling.py:                    |
+|     |              | gives at 1 MHz.      |          | own; the       | test_committed_capacitor_is_the_rules_choice |
+|     |              |                      |          | gate-line      | test_settling_just_past_the_row_is_refused   |
+|     |              |                      |          | capacitor,     | run make size (power_keel.cascode,           |
+|     |              |                      |          | chosen again   | power_keel.decoupling)                       |
+|     |              |                      |          | with settling  | row psrr                                     |
+|     |              |                      |          | weighed, is    |                                              |
+|     |              |                      |          | left out.      |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | R10 | Sizer before | The corner search    | medium   | First cut and  | tests/test_sizer.py:                         |
 |     | netlist      | simulates keel_iref, |          | netlist        | test_committed_file_is_the_first_cut         |
@@ -193,12 +197,12 @@ cases of the second review.
 |     |              |                      |          | items gate.    | row short_gate                               |
 |     |              |                      |          |                | row ramp_vce                                 |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| T2  | Wiring       | A patch of the       | high     | The macro      | fault gate_cap_to_vss                        |
-|     | faults on    | netlist generator    |          | issue extends  | fault pair_bulk_on_vdd                       |
-|     | the macro    | alone leaves the     |          | each wiring    | fault vcp_diode_open                         |
-|     |              | layout correct, so   |          | patch to the   | fault output_cascode_on_g                    |
-|     |              | the extracted row is |          | layout.        | pending plan:review:T2: the patches reach    |
-|     |              | met.                 |          |                | only the netlist generator                   |
+| T2  | Wiring       | A patch of the       | high     | The macro      | fault pair_bulk_on_vdd                       |
+|     | faults on    | netlist generator    |          | issue extends  | fault vcp_diode_open                         |
+|     | the macro    | alone leaves the     |          | each wiring    | fault output_cascode_on_g                    |
+|     |              | layout correct, so   |          | patch to the   | pending plan:review:T2: the patches reach    |
+|     |              | the extracted row is |          | layout.        | only the netlist generator                   |
+|     |              | met.                 |          |                |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T3  | PSRR budget  | The schematic leaves | medium   | 7 fF budgeted  | pending plan:review:T3: the extracted cells  |
 |     | for the      | about 12 fF on OUT   |          | for the        | and routing                                  |
@@ -234,6 +238,54 @@ cases of the second review.
 |     |              | passes them.         |          | and 1.5 LSB at | row trim_step_max                            |
 |     |              |                      |          | tt.            |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
+| U1  | The sf bus   | With the output      | high     | sf is gathered | pending plan:review:U1: the extracted        |
+|     |              | cascode beside the   |          | beside VDD or  | keel_mirror figures stand; the macro's       |
+|     |              | array, the 59 drains |          | G, and the OUT | routing is not built                         |
+|     |              | gathered as sf       |          | budget counts  |                                              |
+|     |              | follow VDD, and 29.7 |          | sf to nets     |                                              |
+|     |              | fF from that bus to  |          | that do not    |                                              |
+|     |              | A alone gives about  |          | follow VDD.    |                                              |
+|     |              | 32 dB.               |          |                |                                              |
++-----+--------------+----------------------+----------+----------------+----------------------------------------------+
+| U2  | The sf well  | The sf well's        | medium   | The psrr bench | tests/test_wells.py:                         |
+|     | junction     | junction to the      |          | adds the kit's | test_pair_well_of_keel_amp_against_its_tiles |
+|     |              | substrate is in no   |          | NWell diode of | tests/test_psrr_bench.py:                    |
+|     |              | netlist, some 5 to   |          | every well off | test_diode_capacitance_against_hand_figure   |
+|     |              | 10 fF from sf to     |          | VDD, its area  | row psrr_guard                               |
+|     |              | VSS.                 |          | read from the  |                                              |
+|     |              |                      |          | GDS.           |                                              |
++-----+--------------+----------------------+----------+----------------+----------------------------------------------+
+| U3  | Wiring       | output_cascode_on_g  | medium   | The fault      | fault output_cascode_on_g                    |
+|     | faults after | patched the shared   |          | patches the    | fault vcp_diode_open                         |
+|     | the cascode  | loop of copies, and  |          | cascode's own  | fault vcp_diode_open_saturation              |
+|     | change       | vcp_diode_open was   |          | line; a        | row saturation_margin                        |
+|     |              | caught by 2 dB only. |          | saturation row | tests/test_voltages.py:                      |
+|     |              |                      |          | catches a      | test_margin_either_side_of_the_row           |
+|     |              |                      |          | collapsed VCP. | test_least_margin_in_both_orders             |
++-----+--------------+----------------------+----------+----------------+----------------------------------------------+
+| U4  | The cost of  | Magic's netlist of   | high     | keel_iref is   | pending plan:review:U4: the merged extracted |
+|     | the          | the macro holds      |          | signed off on  | netlist comes with the macro layout          |
+|     | extracted    | every finger, and    |          | our own        |                                              |
+|     | macro        | took 4.5 and 6.4     |          | netlist with   |                                              |
+|     |              | times the            |          | parallel       |                                              |
+|     |              | schematic's CPU      |          | fingers        |                                              |
+|     |              | time.                |          | merged.        |                                              |
++-----+--------------+----------------------+----------+----------------+----------------------------------------------+
+| U5  | Figures for  | Every bench held OUT | medium   | A compliance   | tests/test_compliance.py:                    |
+|     | the          | at 1.0 V, so no row  |          | bench over     | test_compliance_at_the_limit                 |
+|     | Verilog-A    | judged the output at |          | codes and      | test_compliance_against_a_dc_sweep           |
+|     | model and    | VDD - 1.0 V and no   |          | output         | row compliance                               |
+|     | the          | model could be       |          | voltages, and  | pending plan:view:verilog_a: the model       |
+|     | compliance   | fitted.              |          | an own row     | fitted to these figures                      |
+|     |              |                      |          | compliance.    |                                              |
++-----+--------------+----------------------+----------+----------------+----------------------------------------------+
+| U6  | Floorplan    | keel_mirror and      | low      | The floorplan  | pending plan:review:U6: the macro floorplan  |
+|     |              | keel_amp side by     |          | is computed    | is not built yet                             |
+|     |              | side need 183 um,    |          | from the       |                                              |
+|     |              | more than the 130 um |          | cells' sizes,  |                                              |
+|     |              | planned.             |          | up to 190 um   |                                              |
+|     |              |                      |          | by 190 um.     |                                              |
++-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 
 A random draw of nine netlist mutations, each run with the trim, temp, supply, stab, line and psrr benches at the locked
 corners, left five that no binding row caught. Four are now faults that the own rows catch, and the fifth is tolerated
@@ -242,7 +294,7 @@ with the figures of that draw.
 +----------------------------------------------+---------------------------------------------------------------------+
 | Mutation                                     | Result                                                              |
 +==============================================+=====================================================================+
-| gate-line capacitor to VSS instead of VDD    | caught by psrr_guard (fault gate_cap_to_vss)                        |
+| gate-line capacitor to VSS instead of VDD    | gone with the capacitor, which the design no longer has             |
 +----------------------------------------------+---------------------------------------------------------------------+
 | input pair bulk on VDD instead of the tail   | caught by psrr_guard (fault pair_bulk_on_vdd)                       |
 +----------------------------------------------+---------------------------------------------------------------------+

@@ -112,7 +112,7 @@ XMCA A VCP sa VDD sg13_hv_pmos w=16.38u l=1u ng=42
 XMB sb G VDD VDD sg13_hv_pmos w=15.21u l=4u ng=39
 XMCB B VCP sb VDD sg13_hv_pmos w=15.21u l=1u ng=39
 XMF sf G VDD VDD sg13_hv_pmos w=23.01u l=4u ng=59
-XMCF OUT VCP sf VDD sg13_hv_pmos w=23.01u l=1u ng=59
+XMCF OUT VCP sf sf sg13_hv_pmos w=4u l=0.6u ng=1
 XMT0 st0 G VDD VDD sg13_hv_pmos w=0.39u l=4u ng=1
 XMCT0 T0 VCP st0 VDD sg13_hv_pmos w=0.39u l=1u ng=1
 XMT1 st1 G VDD VDD sg13_hv_pmos w=0.78u l=4u ng=2
@@ -212,5 +212,4 @@ Xamp VDD VSS G B A VBN VCN VCP keel_amp
 Xbias VDD VSS G VBN VCN VCP keel_bias
 Xtrim VDD VSS OUT T0 T1 T2 T3 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 keel_trim
 Xstartup VDD VSS G PULLG keel_startup
-XCG G VDD cap_cmim w=51.6u l=51.6u
 .ends

@@ -5,7 +5,7 @@ XMCA A VCP sa VDD sg13_hv_pmos w=16.38u l=1u ng=42
 XMB sb G VDD VDD sg13_hv_pmos w=15.21u l=4u ng=39
 XMCB B VCP sb VDD sg13_hv_pmos w=15.21u l=1u ng=39
 XMF sf G VDD VDD sg13_hv_pmos w=23.01u l=4u ng=59
-XMCF OUT VCP sf VDD sg13_hv_pmos w=23.01u l=1u ng=59
+XMCF OUT VCP sf sf sg13_hv_pmos w=4u l=0.6u ng=1
 XMT0 st0 G VDD VDD sg13_hv_pmos w=0.39u l=4u ng=1
 XMCT0 T0 VCP st0 VDD sg13_hv_pmos w=0.39u l=1u ng=1
 XMT1 st1 G VDD VDD sg13_hv_pmos w=0.78u l=4u ng=2

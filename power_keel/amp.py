@@ -1,6 +1,6 @@
 """keel_amp on its own: input offset, gain and unity-gain frequency at the bias that keel_iref sets."""
 
-from . import mirror, spice
+from . import optable, spice
 
 CELL = "keel_amp"
 PORTS = ("VDD", "VSS", "G", "INP", "INN", "VBN", "VCN", "VCP")
@@ -28,7 +28,7 @@ class AmpError(ValueError):
 def bench_deck(netlist, includes, vdd, temp, bias):
     """keel_amp at the bias of a table row with INN at V(A) and G loaded by cg_pf to VDD."""
     title = f"{CELL} offset and gain at {vdd:g} V, G {bias['g_v']:.6f} V and INN {bias['a_v']:.6f} V"
-    lines = mirror.deck_head(title, netlist, includes, temp)
+    lines = optable.deck_head(title, netlist, includes, temp)
     lines += [f"Vvdd vdd 0 {vdd}", f"Vvbn vbn 0 {bias['vbn_v']}", f"Vvcn vcn 0 {bias['vcn_v']}",
               f"Vvcp vcp 0 {bias['vcp_v']}", f"Vinn inn 0 {bias['a_v']}", "Vdiff inp inn dc 0 ac 1",
               f"Vhold hold 0 {bias['g_v']}", f"Lhold g hold {HOLD_HENRY:g}", f"Cload g vdd {bias['cg_pf']}p",
@@ -61,7 +61,7 @@ def judged(found):
 
 def measure(netlist, includes, folder, vdd, temp, bias):
     """offset_mv, gain_db and unity_gain_hz of the netlist's keel_amp at the voltages of one table row."""
-    mirror.wired(netlist, CELL, PORTS)
+    optable.wired(netlist, CELL, PORTS)
     try:
         found = spice.run(bench_deck(netlist, includes, vdd, temp, bias), PRINTED, folder)
     except spice.SpiceError as error:
@@ -81,5 +81,5 @@ def errors(figures, bias):
 
 def bench(netlist, includes, folder, corner, vdd, temp, table):
     """The figures of the amp bench at one corner, with the bias from the table's row of it."""
-    bias = mirror.bias_for(mirror.read_table(table), corner, vdd, temp)
+    bias = optable.bias_for(optable.read_table(table), corner, vdd, temp)
     return errors(measure(netlist, includes, folder, vdd, temp, bias), bias)

@@ -2,7 +2,7 @@
 
 import math
 
-from . import mirror, spice
+from . import optable, spice
 
 CELL = "keel_bias"
 PORTS = ("VDD", "VSS", "G", "VBN", "VCN", "VCP")
@@ -17,7 +17,7 @@ class BiasError(ValueError):
 
 def bench_deck(netlist, includes, vdd, temp, bias):
     """keel_bias with G on a source at the row's voltage and its outputs open."""
-    lines = mirror.deck_head(f"{CELL} outputs at {vdd:g} V and G {bias['g_v']:.6f} V", netlist, includes, temp)
+    lines = optable.deck_head(f"{CELL} outputs at {vdd:g} V and G {bias['g_v']:.6f} V", netlist, includes, temp)
     lines += [f"Vvdd vdd 0 {vdd}", f"Vg g 0 {bias['g_v']}", f"Xdut vdd 0 g vbn vcn vcp {CELL}",
               ".control", "set num_threads=1", "op"]
     for port, name in zip(OUTPUTS, LEVELS):
@@ -37,6 +37,6 @@ def errors(levels, bias):
 
 def bench(netlist, includes, folder, corner, vdd, temp, table):
     """The figures of the bias bench at one corner, with G from the table's row of it."""
-    mirror.wired(netlist, CELL, PORTS)
-    bias = mirror.bias_for(mirror.read_table(table), corner, vdd, temp)
+    optable.wired(netlist, CELL, PORTS)
+    bias = optable.bias_for(optable.read_table(table), corner, vdd, temp)
     return errors(spice.run(bench_deck(netlist, includes, vdd, temp, bias), LEVELS, folder), bias)

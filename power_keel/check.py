@@ -11,6 +11,7 @@ from .physics import SWEEP_TEMPS_C
 
 LIMITS = "signoff/keel_iref.limits.toml"
 SUPPLY_ROW = "supply_current"
+DRIFT_ROW = "drift"
 # the locked specification is for 10 uA; a design for another current gets its
 # supply row scaled by the ratio of the currents unless a budget is given
 SPEC_CURRENT_A = 10e-6
@@ -102,22 +103,31 @@ def demanded(data):
     return pair(data, "trim.demanded_pct")
 
 
-def supply_limit(path=LIMITS):
-    """Largest supply current in uA, from the locked specification."""
+def _row_max(path, row, what, hint):
     path = Path(path)
     try:
         rows = tomllib.loads(path.read_text()).get("spec", [])
     except FileNotFoundError:
-        raise CheckError(f"{path} does not exist, so the supply limit is unknown; run from the "
-                         f"project's folder or give --limits or --supply-budget") from None
+        raise CheckError(f"{path} does not exist, so the {what} is unknown; run from the "
+                         f"project's folder or give {hint}") from None
     except IsADirectoryError:
         raise CheckError(f"--limits {path} is a folder, not the locked specification") from None
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path} is not valid TOML ({error})") from None
-    found = [row for row in rows if isinstance(row, dict) and row.get("name") == SUPPLY_ROW]
+    found = [item for item in rows if isinstance(item, dict) and item.get("name") == row]
     if len(found) != 1 or not _is_number(found[0].get("max")):
-        raise CheckError(f"{path} has no single row {SUPPLY_ROW} with a numeric max")
+        raise CheckError(f"{path} has no single row {row} with a numeric max")
     return float(found[0]["max"])
+
+
+def supply_limit(path=LIMITS):
+    """Largest supply current in uA, from the locked specification."""
+    return _row_max(path, SUPPLY_ROW, "supply limit", "--limits or --supply-budget")
+
+
+def drift_limit(path=LIMITS):
+    """Largest output drift in %, from the locked specification."""
+    return _row_max(path, DRIFT_ROW, "drift limit", "--limits")
 
 
 def supply_budget(current_a, budget_ua=None, limits=LIMITS):
@@ -179,8 +189,11 @@ def supply_ua(data):
 
 # limits
 
-def problems(data, limit_ua, budget_source=f"row {SUPPLY_ROW}"):
-    """Lines naming each limit the design misses, and its figures."""
+def problems(data, limit_ua, budget_source=f"row {SUPPLY_ROW}", drift_max=None):
+    """Lines naming each limit the design misses, and its figures.
+
+    limit_ua of None leaves the supply unjudged, for a target current that gives no budget.
+    """
     found = []
 
     # target and supply headroom
@@ -244,10 +257,16 @@ def problems(data, limit_ua, budget_source=f"row {SUPPLY_ROW}"):
         found.append(f"core.imbalance = {stated:g} does not match the mirror, where "
                      f"{larger} / {unit} - 1 = {imbalance:.5f}")
 
+    # drift of the branch current
+    if drift_max is not None:
+        drift = number(data, "predicted.drift_pct")
+        if drift > drift_max:
+            found.append(f"predicted.drift_pct = {drift:g} %: over the {drift_max:g} % of row {DRIFT_ROW}")
+
     # supply current, from the fingers and as predicted
     supply = supply_ua(data)
     predicted = number(data, "predicted.supply_current_ua")
-    if max(supply, predicted) > limit_ua:
+    if limit_ua is not None and max(supply, predicted) > limit_ua:
         found.append(f"supply current over the budget of {limit_ua:g} uA ({budget_source}): "
                      f"the fingers give {supply:.3f} uA, predicted.supply_current_ua is {predicted:g} uA")
 
@@ -269,14 +288,24 @@ def generator_problems(data, source):
 
 def verdict(data, source, limits=LIMITS, budget_ua=None):
     """Problems of a loaded design, its figures and the supply budget it was judged against."""
-    limit_ua, origin = supply_budget(number(data, "target.current_a"), budget_ua, limits)
-    found, figures = problems(data, limit_ua, origin)
+    current_a = number(data, "target.current_a")
+    limit_ua, origin = None, None
+    if budget_ua is not None or current_a > 0:
+        limit_ua, origin = supply_budget(current_a, budget_ua, limits)
+    found, figures = problems(data, limit_ua, origin, drift_limit(limits))
     return found or generator_problems(data, source), figures, limit_ua
 
 
 def run(path, limits=LIMITS, budget_ua=None):
-    """Exit status and lines to print: 0 where the design stands, 1 with its problems."""
-    data = sizing.load(path, macro=True)
+    """Exit status and lines to print: 0 where the design stands, 1 with its problems.
+
+    A field that a generator would refuse is a problem of the design, one line each;
+    a file that cannot be read, or lacks a figure that only the check reads, raises.
+    """
+    data = sizing.read(path)
+    found = sizing.problems(data)
+    if found:
+        return 1, found
     found, figures, limit_ua = verdict(data, path, limits, budget_ua)
     if found:
         return 1, found

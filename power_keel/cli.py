@@ -1,12 +1,17 @@
 """power-keel command line."""
 
 import argparse
+import os
 import re
 import sys
 import warnings
 from contextlib import contextmanager
 
 from . import check, gmid, output, plan, sizing, spice
+
+# the cells that the design's own commands write, which `resistors` must not replace
+DESIGN_CELLS = {"keel_iref", "keel_bjt", "keel_res", "keel_core", "keel_mirror", "keel_bias", "keel_amp", "keel_trim",
+                "keel_startup"}
 
 # options whose value may begin with a minus sign, such as --temp -40:125
 SIGNED = ("--current", "--vdd", "--temp", "--supply-budget")
@@ -37,11 +42,15 @@ def _warnings_to_stderr():
 
 def _write(outputs):
     """Write each (path, text or GdsWriter) whole, once all of them are made."""
-    for path, content in outputs:
-        if isinstance(content, str):
-            output.write_whole(path, content)
-        else:
-            content.write(path)
+    output.write_all([(path, content if isinstance(content, str) else content.layout.write)
+                      for path, content in outputs])
+
+
+def _outputs(*named):
+    """Paths of (option, path) outputs, each checked and no two the same, before any work."""
+    paths = [output.check_file(option, path) for option, path in named]
+    output.check_distinct(named)
+    return paths
 
 
 def _build_bjt(args):
@@ -49,8 +58,7 @@ def _build_bjt(args):
     from .layout.gds import render
     from .netlist import bjt as bjt_netlist
 
-    gds = output.check_file("--gds", args.gds)
-    netlist = output.check_file("--spice", args.spice)
+    gds, netlist = _outputs(("--gds", args.gds), ("--spice", args.spice))
     data = sizing.load(args.sizing)
     ratio = data["core"]["N"]
     with _warnings_to_stderr():
@@ -69,9 +77,9 @@ def _build_core(args):
 
     gds = output.check_folder("--gds-dir", args.gds_dir)
     netlists = output.check_folder("--spice-dir", args.spice_dir)
-    res_gds, core_gds = (output.check_file("--gds-dir", gds / f"{cell}.gds") for cell in ("keel_res", "keel_core"))
-    res_spice, core_spice = (output.check_file("--spice-dir", netlists / f"{cell}.spice")
-                             for cell in ("keel_res", "keel_core"))
+    res_gds, core_gds, res_spice, core_spice = _outputs(
+        *((option, folder / f"{cell}{suffix}") for option, folder, suffix in
+          (("--gds-dir", gds, ".gds"), ("--spice-dir", netlists, ".spice")) for cell in ("keel_res", "keel_core")))
     data = sizing.load(args.sizing)
     groups = plan.groups_from_sizing(data)
     ratio = data["core"]["N"]
@@ -92,13 +100,11 @@ def _build_mirror(args):
     from .layout.gds import render
     from .netlist import mirror as mirror_netlist
 
-    gds = output.check_file("--gds", args.gds)
-    spice = output.check_file("--spice", args.spice)
+    gds, spice = _outputs(("--gds", args.gds), ("--spice", args.spice))
     data = sizing.load(args.sizing, macro=True)
     groups = plan.mirror_groups(data)
     with _warnings_to_stderr():
-        mirror_layout.drawn_sizes(data)
-        design = mirror_layout.build(groups)
+        design = mirror_layout.build_from(data)
         made = [(gds, render(design, mirror_layout.CELL)), (spice, mirror_netlist.schematic(data, args.sizing))]
     _write(made)
     print(f"keel_mirror: {sum(groups.values())} fingers in {design.params['rows']} rows and "
@@ -113,8 +119,7 @@ def _macro_cell(args, layout_module, netlist_module):
     """
     from .layout.gds import render
 
-    gds = output.check_file("--gds", args.gds)
-    spice = output.check_file("--spice", args.spice)
+    gds, spice = _outputs(("--gds", args.gds), ("--spice", args.spice))
     data = sizing.load(args.sizing, macro=True)
     with _warnings_to_stderr():
         design = layout_module.build(data)
@@ -167,18 +172,44 @@ def _build_startup(args):
     return 0
 
 
+def _build_iref(args):
+    from .layout import iref as iref_layout
+
+    (gds,) = _outputs(("--gds", args.gds))
+    data = sizing.load(args.sizing, macro=True)
+    with _warnings_to_stderr():
+        macro = iref_layout.build(data, args.cells)
+    _write([(gds, macro)])
+    outline = macro.plan["outline"]
+    width, height = outline.width() / 1000, outline.height() / 1000
+    capacitor = "with" if "cap" in macro.plan else "without"
+    print(f"keel_iref: {len(macro.placed)} cells {capacitor} the gate-line capacitor, {width:.2f} um by "
+          f"{height:.2f} um ({width * height:.0f} um2), wrote {gds}")
+    return 0
+
+
 def _build_resistors(args):
     from .layout import resblock
     from .layout.gds import render
     from .netlist import core as core_netlist
 
-    gds = output.check_file("--gds", args.gds or f"build/gds/{args.cell}.gds")
-    netlist = output.check_file("--spice", args.spice or f"build/netlist/{args.cell}.spice")
+    if args.cell is None:
+        raise output.OutputError("resistors: give the block a name of its own with --cell NAME; keel_res is the "
+                                 "design's own block, which `power-keel core` writes")
+    cell = output.check_cell("--cell", args.cell)
+    if cell in DESIGN_CELLS:
+        raise output.OutputError(f"--cell {cell} is a cell of the design itself; give the block a name of its own")
+    gds, netlist = _outputs(("--gds", args.gds or f"build/gds/{cell}.gds"),
+                            ("--spice", args.spice or f"build/netlist/{cell}.spice"))
+    for option, path in (("--gds", gds), ("--spice", netlist)):
+        if path.stem in DESIGN_CELLS:
+            raise output.OutputError(f"{option} {path} is named after the design's own {path.stem}; "
+                                     f"give the block a file of its own")
     groups = plan.groups_from_sizing(sizing.load(args.sizing))
-    made = [(gds, render(resblock.build(groups, cell=args.cell), args.cell)),
-            (netlist, core_netlist.resistor_block(groups, args.sizing, cell=args.cell))]
+    made = [(gds, render(resblock.build(groups, cell=cell), cell)),
+            (netlist, core_netlist.resistor_block(groups, args.sizing, cell=cell))]
     _write(made)
-    print(f"{args.cell}: wrote {gds} and {netlist}")
+    print(f"{cell}: wrote {gds} and {netlist}")
     return 0
 
 
@@ -187,10 +218,16 @@ def _layout_check(args):
 
     length = drawn.MIRROR_L_UM if args.length is None else args.length
     matched = tuple(args.matched or drawn.MIRROR_MATCHED)
+    if args.wells is not None:
+        wells = tuple(args.wells)
+    else:
+        wells = () if args.matched else drawn.MIRROR_WELLS
     try:
+        if os.path.isdir(args.gds):
+            raise output.OutputError(f"{args.gds} is a folder, not a file")
         report = drawn.check(args.gds, pair=args.pair and tuple(args.pair), ground=args.ground, cellname=args.cell,
-                             supply=args.supply, length_um=length, matched=matched)
-    except drawn.LayoutCheckError as error:
+                             supply=args.supply, length_um=length, matched=matched, wells=wells, within=args.within)
+    except (drawn.LayoutCheckError, output.OutputError) as error:
         print(f"layout check: {error}", file=sys.stderr)
         print("LAYOUT CHECK FAIL")
         return 2
@@ -203,6 +240,8 @@ def _physics(args):
 
     from . import equations, physics
 
+    if args.ratio < 1:
+        raise ValueError(f"--ratio {args.ratio}: give a count of Q2 units, 1 or more")
     spice.check_section("cornerHBT.lib", args.hbt, "--hbt")
     spice.check_section("cornerRES.lib", args.res, "--res")
     print(f"k/q = {1e6 * physics.K_OVER_Q:.4f} uV/K, Vt at 27 C = {1e3 * float(physics.thermal_voltage(27)):.4f} mV")
@@ -244,7 +283,10 @@ def _size(args):
     from . import sizer
 
     if not args.first_cut:
-        print("power-keel size: only --first-cut is built; the corner search is not", file=sys.stderr)
+        command = (f"python -m power_keel.search --current {args.current} --vdd {args.vdd} --temp={args.temp} "
+                   f"--out {args.out}")
+        print(f"power-keel size: give --first-cut for the first cut; the corner search is `make size`, "
+              f"or `{command}` alone", file=sys.stderr)
         return 2
     out = output.check_file("--out", args.out)
     current = _parsed("--current", sizer.parse_value, args.current)
@@ -254,6 +296,7 @@ def _size(args):
     sizer.check_target(current, vdd, temp)
     sizer.read_limits(args.limits)
     check.supply_budget(current, budget, args.limits)
+    check.drift_limit(args.limits)
     data = sizer.first_cut(current, vdd, temp, ratio=args.ratio, tables=args.tables, limits=args.limits)
 
     # the first cut is judged by the check before it is written, and written even where it fails
@@ -276,28 +319,39 @@ def _size(args):
 def _netlist(args):
     from .netlist import iref
 
-    out = output.check_file("--out", args.out)
+    out, replica = _outputs(("--out", args.out), ("--replica", args.replica))
     data = sizing.load(args.sizing, macro=True)
     with _warnings_to_stderr():
         text = iref.schematic(data, args.sizing)
-    output.write_whole(out, text)
-    print(f"keel_iref: wrote {out}")
+    output.write_all([(out, text), (replica, iref.pull_replica(data, args.sizing))])
+    print(f"keel_iref: wrote {out} and the startup bench's pull replica {replica}")
     return 0
 
 
 def _mirror_bias(args):
-    from . import mirror, sizer
+    from . import mirror, optable, sizer, voltages
 
     out = output.check_file("--out", args.out)
     if args.jobs < 1:
         raise ValueError(f"-j {args.jobs}: give 1 or more ngspice runs at once")
     sizer.read_limits(args.limits)
     data = sizing.load(args.sizing, macro=True)
+    netlist = output.check_source("--netlist", args.netlist)
+    try:
+        voltages.devices(netlist.read_text())
+    except (voltages.VoltageError, UnicodeDecodeError) as error:
+        raise ValueError(f"--netlist {netlist}: {error}") from None
     code = data["output"]["mid_code"]
     rows = mirror.bias_rows(args.netlist, args.limits, data, workers=args.jobs)
-    output.write_whole(out, mirror.table_text(rows, args.netlist, args.limits, code))
+    output.write_whole(out, optable.table_text(rows, args.netlist, args.limits, code))
     print(f"keel_mirror bias: {len(rows)} corners at code {code}, wrote {out}")
     return 0
+
+
+def _merge(args):
+    from . import merge
+
+    return merge.main([args.netlist, args.out])
 
 
 def _check(args):
@@ -333,9 +387,15 @@ def main(argv=None):
         build_cell.add_argument("--spice", default=f"netlist/{cell}.spice")
         build_cell.set_defaults(run=run)
 
+    build_iref = commands.add_parser("iref", help="place and wire the subcells into the layout of keel_iref")
+    build_iref.add_argument("--sizing", default="design/sizing.json")
+    build_iref.add_argument("--cells", default="build/gds", help="folder of the subcells' GDS files")
+    build_iref.add_argument("--gds", default="build/gds/keel_iref.gds")
+    build_iref.set_defaults(run=_build_iref)
+
     build_resistors = commands.add_parser("resistors", help="write one resistor block under a name of its own")
     build_resistors.add_argument("--sizing", default="design/sizing.json")
-    build_resistors.add_argument("--cell", default="keel_res")
+    build_resistors.add_argument("--cell", help="name of the block, which must not be one of the design's own")
     build_resistors.add_argument("--gds", help="layout to write (build/gds/CELL.gds)")
     build_resistors.add_argument("--spice", help="schematic to write (build/netlist/CELL.spice)")
     build_resistors.set_defaults(run=_build_resistors)
@@ -344,6 +404,9 @@ def main(argv=None):
                                        help="guard rings and common centroids of npn13G2, resistor and MOS arrays")
     layout_check.add_argument("gds")
     layout_check.add_argument("--cell", help="cell to check, if the file has more than one top cell")
+    layout_check.add_argument("--within", metavar="CELL",
+                              help="judge only the devices inside the one placement of CELL in the top cell, "
+                                   "such as keel_mirror in keel_iref, on the top cell's nets")
     layout_check.add_argument("--pair", nargs=2, metavar=("Q1", "Q2"),
                               help="nets of the two groups whose centroids must meet; by default QA and QB, "
                                    "or A and QB in a cell without QA (keel_core)")
@@ -354,6 +417,10 @@ def main(argv=None):
     layout_check.add_argument("--matched", nargs="+", metavar="NET",
                               help="drain nets of the MOS groups whose centroids must meet; by default sa, sb "
                                    "and sf, the copies into A, B and OUT")
+    layout_check.add_argument("--wells", nargs="*", metavar="NET",
+                              help="nets of n-wells of their own: the MOS gates outside the matched fingers with "
+                                   "NET on a side must sit in a closed n+ ring on NET; by default sf, the output "
+                                   "cascode's, unless --matched is given")
     layout_check.set_defaults(run=_layout_check)
 
     physics = commands.add_parser("physics", help="k/q, the fitted npn13G2 unit, the resistor coefficients and the trim")
@@ -365,7 +432,10 @@ def main(argv=None):
     physics.add_argument("--step", type=float, default=2.6, help="largest step, in %% of a unit")
     physics.set_defaults(run=_physics)
 
-    size = commands.add_parser("size", help="size keel_iref for a current, a supply range and a temperature range")
+    size = commands.add_parser("size", help="size keel_iref for a current, a supply range and a temperature range",
+                               description="Only the first cut runs here (--first-cut). The corner search is "
+                                           "`make size`, or `python -m power_keel.search` with the same --current, "
+                                           "--vdd, --temp and --out, which runs for minutes on four workers.")
     size.add_argument("--current", default="10u", help="output current at mid code, 3u to 30u (10u)")
     size.add_argument("--vdd", default="2.5:3.6", help="supply range, LOW:HIGH in V")
     size.add_argument("--temp", default="-40:125", help="temperature range, LOW:HIGH in C, inside -40:125 and "
@@ -383,6 +453,8 @@ def main(argv=None):
     netlist = commands.add_parser("netlist", help="write the schematic of keel_iref")
     netlist.add_argument("--sizing", default="design/sizing.json")
     netlist.add_argument("--out", default="netlist/keel_iref.spice")
+    netlist.add_argument("--replica", default="netlist/pull_replica.spice",
+                         help="the pull device's replica that benches/startup.sp includes")
     netlist.set_defaults(run=_netlist)
 
     bias = commands.add_parser("mirror-bias", help="operating point of keel_iref at every locked corner, for the "
@@ -402,6 +474,11 @@ def main(argv=None):
                        help="largest supply current, such as 40u; by default the specification's 40 uA at 10 uA, "
                             "scaled with the design's target current")
     judge.set_defaults(run=_check)
+
+    merged = commands.add_parser("merge", help="merge the parallel MOS fingers of a netlist from signoff extract")
+    merged.add_argument("netlist", help="Magic's flat netlist, such as build/extracted/keel_iref.spice")
+    merged.add_argument("out", help="netlist to write, with one device for each set of parallel fingers")
+    merged.set_defaults(run=_merge)
 
     args = parser.parse_args(join_signed(sys.argv[1:] if argv is None else list(argv)))
     try:

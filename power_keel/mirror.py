@@ -1,36 +1,19 @@
-"""keel_mirror on its own, and the table of keel_iref's operating point that the cell benches read."""
+"""keel_mirror on its own, and the rows of keel_iref's operating point that power-keel mirror-bias writes."""
 
-import argparse
-import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import spice
+from . import amp, optable, spice, startup
 
 CELL = "keel_mirror"
 PORTS = ("VDD", "G", "VCP", "A", "B", "OUT", "T0", "T1", "T2", "T3", "T4")
 TRIMS = PORTS[6:]
 COPIES = ("A", "B", "OUT", *TRIMS)
-TABLE = Path("benches/mirror_bias.csv")
-GENERATOR = "power-keel mirror-bias"
-
-# A and B near the V(A) of keel_iref, OUT and the trim units at the output's 1.0 V
+# A and B near the V(A) of keel_iref
 COPY_V = 0.68
-OUTPUT_V = 1.0
-
-# the schematic's operating point at each corner, and the figures of the amp and startupcell
-# benches on the schematic's cells that the own rows of the extracted cells are held to
-COLUMNS = ("corner", "vdd_v", "temp_c", "g_v", "vcp_v", "a_v", "b_v", "vbn_v", "vcn_v", "offset_mv", "cg_pf",
-           "gain_db", "finger_ua", "trim_vsat_v", "release_ua")
-FORMATS = {"g_v": ".6f", "vcp_v": ".6f", "a_v": ".6f", "b_v": ".6f", "vbn_v": ".6f", "vcn_v": ".6f",
-           "offset_mv": ".5f", "cg_pf": ".5f", "gain_db": ".3f", "finger_ua": ".7f", "trim_vsat_v": ".6f",
-           "release_ua": ".5f"}
 NODES = ("G", "VCP", "A", "B", "VBN", "VCN")
 FIGURES = ("ratio_ab", "ratio_fixed", *(f"ratio_{trim.lower()}" for trim in TRIMS), "i_b_ua")
-
-# a row is for the run's supply and temperature only when both agree to this much
-SAME = 1e-6
 
 
 class MirrorError(ValueError):
@@ -39,19 +22,9 @@ class MirrorError(ValueError):
 
 # nominal finger counts
 
-def load_sizing(path):
-    """The contents of a sizing file."""
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise MirrorError(f"{path} does not exist") from None
-    except json.JSONDecodeError as error:
-        raise MirrorError(f"{path} is not valid JSON ({error.msg}, line {error.lineno})") from None
-
-
 def load_fingers(path):
     """Finger counts of the copies from a sizing file."""
-    return fingers(load_sizing(path))
+    return fingers(optable.load_sizing(path))
 
 
 def fingers(data):
@@ -92,7 +65,7 @@ def ratios(currents, counts):
     return figures
 
 
-# the bias table
+# rows of the operating-point table
 
 def mirror_devices(text, top="keel_iref"):
     """The ports of keel_mirror, its MOS and a function that gives ngspice's name of a parameter of one of them.
@@ -149,7 +122,7 @@ def bias_point(netlist, header, vdd, temp, code, b_fingers, folder):
     """
     # imported here because the netlist tools load laygo2, about 2 s of CPU time that
     # the bench, run at every corner and sample, does not need
-    from . import startup, voltages
+    from . import voltages
 
     text = Path(netlist).read_text()
     ports, _ = voltages.devices(text)
@@ -162,7 +135,7 @@ def bias_point(netlist, header, vdd, temp, code, b_fingers, folder):
     found = spice.run(deck, names, folder)
     point = {f"{node.lower()}_v": found[f"n{index}"] for index, node in enumerate(NODES)}
     point.update({name: found[name] for name, _ in extras[:3]})
-    _, (_, point["trim_vsat_v"]) = startup.extremes({trim: found[f"vsat_{trim.lower()}"] for trim in TRIMS})
+    _, (_, point["trim_vsat_v"]) = optable.extremes({trim: found[f"vsat_{trim.lower()}"] for trim in TRIMS})
     return point
 
 
@@ -172,8 +145,6 @@ def bias_rows(netlist, limits, data, folder=None, workers=4):
     The gain column comes from the amp bench on the netlist's keel_amp at the row's voltages,
     and the release from the sizer's sweep of its keel_startup.
     """
-    from . import amp, startup
-
     corners = startup.corner_libraries(limits)
     code, b_fingers = data["output"]["mid_code"], fingers(data)["B"]
 
@@ -193,114 +164,14 @@ def bias_rows(netlist, limits, data, folder=None, workers=4):
         return list(pool.map(one, corners))
 
 
-def table_text(rows, netlist, limits, code):
-    lines = [f"# written by {GENERATOR} from {netlist} at code {code} and the corners of {limits}; do not edit",
-             ",".join(COLUMNS)]
-    for row in rows:
-        lines.append(",".join([row["corner"], f"{row['vdd_v']:g}", f"{row['temp_c']:g}",
-                               *(format(row[name], FORMATS[name]) for name in COLUMNS[3:])]))
-    return "\n".join(lines) + "\n"
-
-
-def read_table(path):
-    """Rows of a bias table by corner, or a MirrorError that names the file and line."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MirrorError(f"{path} does not exist; write it with {GENERATOR}") from None
-    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)
-             if line.strip() and not line.lstrip().startswith("#")]
-    if not lines or tuple(field.strip() for field in lines[0][1].split(",")) != COLUMNS:
-        raise MirrorError(f"{path} does not begin with the columns {','.join(COLUMNS)}")
-
-    rows = {}
-    for number, line in lines[1:]:
-        fields = [field.strip() for field in line.split(",")]
-        if len(fields) != len(COLUMNS):
-            raise MirrorError(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
-        name = fields[0]
-        if name in rows:
-            raise MirrorError(f"{path} line {number} repeats the corner {name}")
-        row = {"corner": name}
-        for column, field in zip(COLUMNS[1:], fields[1:]):
-            try:
-                value = float(field)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise MirrorError(f"{path} line {number}: {column} is not a number: {field!r}")
-            row[column] = value
-        rows[name] = row
-    if not rows:
-        raise MirrorError(f"{path} holds no corner")
-    return rows
-
-
-def bias_for(rows, corner, vdd, temp):
-    """The row of corner, checked against the run's supply and temperature."""
-    if corner not in rows:
-        raise MirrorError(f"the bias table has no row for the corner {corner}; write it with {GENERATOR}")
-    row = rows[corner]
-    if abs(row["vdd_v"] - vdd) > SAME or abs(row["temp_c"] - temp) > SAME:
-        raise MirrorError(f"the bias table's row {corner} is for {row['vdd_v']:.10g} V and {row['temp_c']:.10g} C, "
-                          f"the run is at {vdd:.10g} V and {temp:.10g} C")
-    # a cascode's gate lies further from its rail than the gate of the device below it,
-    # so these also catch swapped columns
-    if not 0 < row["vcp_v"] < row["g_v"] < vdd:
-        raise MirrorError(f"the bias table's row {corner} does not have 0 < VCP ({row['vcp_v']:g} V) "
-                          f"< G ({row['g_v']:g} V) < VDD ({vdd:g} V)")
-    if not 0 < row["vbn_v"] < row["vcn_v"] < vdd:
-        raise MirrorError(f"the bias table's row {corner} does not have 0 < VBN ({row['vbn_v']:g} V) "
-                          f"< VCN ({row['vcn_v']:g} V) < VDD ({vdd:g} V)")
-    if not 0 < row["a_v"] < vdd or row["cg_pf"] <= 0:
-        raise MirrorError(f"the bias table's row {corner} does not have 0 < A ({row['a_v']:g} V) < VDD "
-                          f"and a positive cg_pf ({row['cg_pf']:g})")
-    if min(row["finger_ua"], row["trim_vsat_v"], row["release_ua"]) <= 0:
-        raise MirrorError(f"the bias table's row {corner} does not have a positive finger_ua "
-                          f"({row['finger_ua']:g}), trim_vsat_v ({row['trim_vsat_v']:g}) and release_ua "
-                          f"({row['release_ua']:g})")
-    return row
-
-
 # the bench
-
-def cell_ports(text, cell=CELL):
-    """Ports of cell as its .subckt line lists them, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.lstrip().startswith("+") and lines:
-            lines[-1] += " " + raw.lstrip()[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        tokens = line.split()
-        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell.lower():
-            return [token for token in tokens[2:] if "=" not in token and token.lower() != "params:"]
-    raise MirrorError(f"the netlist holds no subcircuit {cell}")
-
-
-def wired(netlist, cell, ports):
-    """The text of netlist, once its cell lists exactly ports in this order."""
-    text = Path(netlist).read_text()
-    found = cell_ports(text, cell)
-    if [port.upper() for port in found] != list(ports):
-        raise MirrorError(f"{cell} has the ports {' '.join(found)}, the bench wires {' '.join(ports)}")
-    return text
-
-
-def deck_head(title, netlist, includes, temp):
-    """Title, options, model header, temperature and netlist of a bench deck."""
-    lines = [title, spice.OPTIONS, *(f".include {Path(path).resolve()}" for path in includes)]
-    return lines + [f".temp {temp:g}", f".include {Path(netlist).resolve()}"]
-
 
 def bench_deck(netlist, includes, vdd, temp, bias):
     """keel_mirror with every port on a source, printing the current into each copy in uA."""
-    levels = {"VDD": vdd, "G": bias["g_v"], "VCP": bias["vcp_v"], "A": COPY_V, "B": COPY_V, "OUT": OUTPUT_V,
-              **{trim: OUTPUT_V for trim in TRIMS}}
+    levels = {"VDD": vdd, "G": bias["g_v"], "VCP": bias["vcp_v"], "A": COPY_V, "B": COPY_V,
+              "OUT": optable.OUTPUT_V, **{trim: optable.OUTPUT_V for trim in TRIMS}}
     title = f"{CELL} copy ratios at {vdd:g} V, G {bias['g_v']:.6f} V and VCP {bias['vcp_v']:.6f} V"
-    lines = deck_head(title, netlist, includes, temp)
+    lines = optable.deck_head(title, netlist, includes, temp)
     lines += [f"V{port.lower()} {port.lower()} 0 {level}" for port, level in levels.items()]
     lines += [f"Xdut {' '.join(port.lower() for port in PORTS)} {CELL}", ".control", "set num_threads=1", "op"]
     for port in COPIES:
@@ -310,30 +181,9 @@ def bench_deck(netlist, includes, vdd, temp, bias):
 
 def bench(netlist, includes, folder, corner, vdd, temp, table, counts):
     """The figures of the mirror bench at one corner, with G and VCP from the table's row of it."""
-    wired(netlist, CELL, PORTS)
-    bias = bias_for(read_table(table), corner, vdd, temp)
+    optable.wired(netlist, CELL, PORTS)
+    bias = optable.bias_for(optable.read_table(table), corner, vdd, temp)
     found = spice.run(bench_deck(netlist, includes, vdd, temp, bias), [f"i_{port.lower()}" for port in COPIES],
                       folder)
     return ratios({port: found[f"i_{port.lower()}"] for port in COPIES}, counts)
 
-
-# the command benches
-
-def table_command(name, bench, figures, errors=(), argv=None, sizing=None):
-    """spice.command_bench for a bench whose option is --table, a bias table to read in place of the committed one.
-
-    With sizing, a reader of sizing files, the bench also takes --sizing, and what sizing
-    reads from it as its last argument.
-    """
-    root = Path(__file__).resolve().parent.parent
-    parser = argparse.ArgumentParser(prog=name)
-    parser.add_argument("--table", default=str(root / TABLE))
-    if sizing:
-        parser.add_argument("--sizing", default=str(root / "design" / "sizing.json"))
-    args = parser.parse_args(argv)
-
-    def measure(netlist, includes, folder, corner, vdd, temp):
-        extra = (sizing(args.sizing),) if sizing else ()
-        return bench(netlist, includes, folder, corner, vdd, temp, args.table, *extra)
-
-    return spice.command_bench(name, measure, figures, (MirrorError, *errors))

@@ -355,3 +355,50 @@ def pair_centroids(plan):
     return {half: (Fraction(sum(spot[0] for spot in spots), len(spots)),
                    Fraction(sum(spot[1] for spot in spots), len(spots)))
             for half, spots in found.items()}
+
+
+# devices that must be saturated
+
+@dataclass(frozen=True)
+class Saturated:
+    """A device of a cell, or a series stack of them read as one from its top drain to its bottom source."""
+
+    cell: str
+    name: str
+    members: tuple
+
+
+def stack_members(name, count):
+    """Names of a stack's devices from its drain down, as the netlists write them, or the name alone for one."""
+    count = _count(f"stack of {name}", count)
+    return (name,) if count == 1 else tuple(f"{name}_{index}" for index in range(1, count + 1))
+
+
+def saturated_devices(data):
+    """Every device and stack of keel_iref that must stay saturated, from design/sizing.json.
+
+    These are the copies and cascodes of keel_mirror, the tail, pair, sinks,
+    NMOS cascodes, loads and load cascodes of keel_amp, and the copies of G
+    and VBN in keel_bias. Diodes, switches and the start-up are left out.
+    """
+    sink = _sizing_field(data, "amplifier", "sink")
+    load = _sizing_field(data, "amplifier", "load")
+    if not isinstance(sink, dict) or not isinstance(load, dict):
+        raise PlanError("sizing: amplifier.sink and amplifier.load must be tables")
+    sink_stack, load_stack = sink.get("stack", 1), load.get("stack", 1)
+
+    # mirror copies and their cascodes
+    found = []
+    for group in mirror_groups(data):
+        found += [Saturated("keel_mirror", f"M{group}", (f"M{group}",)),
+                  Saturated("keel_mirror", f"MC{group}", (f"MC{group}",))]
+
+    # amplifier
+    found += [Saturated("keel_amp", name, (name,)) for name in ("MT", "MP1", "MP2", "MNC1", "MNC2", "MLC1", "MLC2")]
+    found += [Saturated("keel_amp", name, stack_members(name, sink_stack)) for name in ("MN1", "MN2")]
+    found += [Saturated("keel_amp", name, stack_members(name, load_stack)) for name in ("ML1", "ML2")]
+
+    # bias copies
+    found += [Saturated("keel_bias", "MBN", ("MBN",)), Saturated("keel_bias", "MBC", ("MBC",)),
+              Saturated("keel_bias", "MNCP", stack_members("MNCP", sink_stack))]
+    return found

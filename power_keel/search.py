@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import __version__, decoupling, sizer, spice, stab
+from . import __version__, cascode, decoupling, sizer, spice, stab
 from .netlist import iref
 
 SEED = 7
@@ -24,8 +24,9 @@ SPACE = {
     "mirror_gm_id": [6.0, 8.0, 10.0],
     "pair_gm_id": [14.0, 18.0, 22.0],
 }
-# the gate-line capacitor is not a choice of the search: every trial keeps the
-# first cut's, and power_keel.decoupling sizes it on the best trial
+# the output cascode and the gate-line capacitor are not choices of the search:
+# every trial keeps the first cut's, and power_keel.cascode and then
+# power_keel.decoupling size them on the best trial
 
 # the trimmed_spread row's points, and the supply row's
 TEMPS_C = (-40, 27, 125)
@@ -193,7 +194,8 @@ def score(figures, sigmas):
 
 def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=TRIALS, workers=WORKERS,
         folder="build/search", tables="build/gmid", corner_names=None, progress=print, models=None,
-        candidates=decoupling.CANDIDATES_PF):
+        candidates=decoupling.CANDIDATES_PF, cascode_widths=cascode.CANDIDATE_W_UM,
+        cascode_lengths=cascode.CANDIDATE_L_UM):
     import optuna
 
     started = time.monotonic()
@@ -236,6 +238,15 @@ def run(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), seed=SEED, trials=
 
     # the best trial's own first cut, which a second call would only repeat, start-up sweeps and all
     data = copy.deepcopy(data)
+    locked = {name: corner for name, corner in chosen.items() if "crossed_from" not in corner}
+    try:
+        (width, length), data["output"]["cascode"] = cascode.size(data, locked, folder / "cascode", workers,
+                                                                  cascode_widths, cascode_lengths)
+    except cascode.CascodeError as error:
+        raise SearchError(f"output cascode: {error}") from None
+    data["choices"]["output_cascode_w_um"] = width
+    data["choices"]["output_cascode_l_um"] = length
+    progress(f"output cascode: W = {width:g} um, L = {length:g} um, {data['output']['cascode']['sized_by']['reason']}")
     try:
         pf, data["decoupling"] = decoupling.size(data, chosen, folder / "decoupling", workers, candidates)
     except decoupling.DecouplingError as error:

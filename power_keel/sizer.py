@@ -51,6 +51,8 @@ SATURATION_MARGIN_V = 0.2
 # amplifier tail in units of the mirror, and its split
 TAIL_UNITS = 0.4
 # trim switches and the TRIM inverters carry at most 16 LSB; their size is not critical
+# the output cascode's first cut, before power_keel.cascode chooses it in make size
+OUTPUT_CASCODE = {"w_um": 4.0, "l_um": 0.5}
 SWITCH = {"w_um": 1.0, "l_um": 0.5}
 INVERTER = {"p_w_um": 1.0, "p_l_um": 0.5, "n_w_um": 0.5, "n_l_um": 0.6}
 # the hv gate is rated for 3.3 V only from these lengths up (SG13G2 Process
@@ -67,6 +69,8 @@ CHOICES = {
     "mirror_gm_id": MIRROR["gm_id"],
     "pair_gm_id": PAIR["gm_id"],
     "decoupling_pf": 1e12 * DECOUPLING_F,
+    "output_cascode_w_um": OUTPUT_CASCODE["w_um"],
+    "output_cascode_l_um": OUTPUT_CASCODE["l_um"],
 }
 # A device's width is sized in steps of GRID_UM. The finger of a device of several
 # fingers then goes to the kit's own grid, because our layout templates refuse any other.
@@ -314,6 +318,15 @@ def pair_fingers(width_um):
     return 2 * max(1, math.ceil(width_um / (2 * WIDEST_FINGER_UM) - 1e-9))
 
 
+def output_cascode(w_um, l_um):
+    """XMCF of total width w_um in the fewest fingers of at most WIDEST_FINGER_UM, on the kit's grid."""
+    _check_width(w_um)
+    _check_width(l_um)
+    fingers = max(1, math.ceil(w_um / WIDEST_FINGER_UM - 1e-9))
+    finger, total = split(w_um, fingers)
+    return {"w_um": total, "finger_w_um": finger, "fingers": fingers, "l_um": l_um}
+
+
 def gm_id_at(curve, id_w):
     """gm/ID of a curve at a current density, by inverting its ID/W(gm/ID)."""
     grid = np.linspace(3.0, 24.0, 421)
@@ -459,6 +472,9 @@ def mim_density(corner="cap_typ"):
 
 
 def decoupling(farad=DECOUPLING_F):
+    """The gate-line cap_cmim of farad, square, or no capacitor for zero."""
+    if farad == 0:
+        return {"kind": "none", "farad": 0.0}
     density = mim_density()
     side = math.sqrt(farad / density)
     if not 7.0 <= side <= 75.0:
@@ -491,7 +507,7 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
     if unknown:
         raise SizerError(f"unknown sizing choices: {', '.join(sorted(unknown))}")
     choices = {**CHOICES, **(choices or {})}
-    if (ratio + 1) ** 0.5 % 1 or int(round((ratio + 1) ** 0.5)) % 2 == 0 or ratio < 8:
+    if ratio < 8 or (ratio + 1) ** 0.5 % 1 or int(round((ratio + 1) ** 0.5)) % 2 == 0:
         raise SizerError(f"N = {ratio}: N + 1 must be an odd square of 9 or more (8, 24, 48)")
     check_target(current_a, vdd_v, temp_c)
     pairs = corner_pairs(limits)
@@ -586,7 +602,7 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
         "resistors": {"R0": resistor(r0_mix), "R1": resistor(r1_mix)},
         "mirror": {**devices["mirror"], "a_fingers": a_fingers, "b_fingers": unit},
         "output": {"fixed_fingers": trim["fixed_fingers"], "trim_fingers": [2 ** bit for bit in range(trim["bits"])],
-                   "mid_code": trim["mid_code"]},
+                   "mid_code": trim["mid_code"], "cascode": output_cascode(choices["output_cascode_w_um"], choices["output_cascode_l_um"])},
         "trim": {"bits": trim["bits"], "lsb_pct_of_unit": round(trim["lsb_pct_of_unit"], 4),
                  "corrects_pct": trim["corrects_pct"], "demanded_pct": [round(value, 3) for value in demanded]},
         "amplifier": amplifier,

@@ -153,16 +153,27 @@ print vbe
 OPTIONS = ".option rshunt=1e12"
 
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+PROJECT_ROOT = re.compile(r"\$ROOT\b|\$\{ROOT\}")
 
 
-def bench_deck(bench, includes, libs=(("cornerRES.lib", "res_typ"), ("cornerHBT.lib", "hbt_typ"))):
+def bench_deck(bench, includes, libs=(("cornerRES.lib", "res_typ"), ("cornerHBT.lib", "hbt_typ")), root=None):
     """A bench deck with the kit's corner libraries and our netlists put in after its title line.
 
     A relative .include of the bench (such as the control lines beside it) is made
     absolute, because the deck runs in a folder of its own, as signoff reads it in.
+    $ROOT is the project's root, by default the folder above the bench's own.
     """
     folder = Path(bench).resolve().parent
-    text = INCLUDE.sub(lambda match: match.group(1) + str(folder / match.group(2)), Path(bench).read_text())
+    root = folder.parent if root is None else Path(root).resolve()
+
+    # a missing include named before the run
+    def absolute(match):
+        path = folder / match.group(2)
+        if not path.is_file():
+            raise SpiceError(f"{bench}: the included file {path} does not exist")
+        return match.group(1) + str(path)
+
+    text = INCLUDE.sub(absolute, PROJECT_ROOT.sub(str(root), Path(bench).read_text()))
     title, _, body = text.partition("\n")
     head = [f".lib {name} {section}" for name, section in libs]
     head += [f".include {Path(path).resolve()}" for path in includes]

@@ -12,7 +12,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import mirror, spice
+from . import optable, spice
 from .devices import SEGMENT_OHM
 
 # numpy, scipy and the gm/ID tables are imported by the table lookups that use them, so
@@ -291,16 +291,6 @@ def outside(releases, window_ua):
                   key=lambda item: item[1])
 
 
-def extremes(releases):
-    """(corner, value) of the lowest and of the highest release."""
-    if not releases:
-        raise StartupError("no release was simulated")
-    names = sorted(releases)
-    lowest = min(names, key=releases.get)
-    highest = max(names, key=releases.get)
-    return (lowest, releases[lowest]), (highest, releases[highest])
-
-
 # the startupcell bench
 
 def release_error(release_ua, reference_ua):
@@ -312,7 +302,7 @@ def release_error(release_ua, reference_ua):
 
 def cell_bench(netlist, includes, folder, corner, vdd, temp, table, data):
     """The figures of the startupcell bench at one corner, against the release in the table's row of it."""
-    mirror.wired(netlist, CELL, PORTS)
-    row = mirror.bias_for(mirror.read_table(table), corner, vdd, temp)
+    optable.wired(netlist, CELL, PORTS)
+    row = optable.bias_for(optable.read_table(table), corner, vdd, temp)
     head = [f".include {Path(path).resolve()}" for path in includes]
     return release_error(released(release_deck(head, netlist, data, temp, vdd), temp, vdd, folder), row["release_ua"])

@@ -2,7 +2,7 @@
 
 import math
 
-from . import mirror, spice, startup
+from . import mirror, optable, spice
 
 CELL = "keel_trim"
 BITS = mirror.TRIMS
@@ -24,7 +24,7 @@ class TrimError(ValueError):
 
 
 def output_levels(vdd):
-    return dict(zip(LEVELS, (mirror.OUTPUT_V, vdd - OUTPUT_DROP_V)))
+    return dict(zip(LEVELS, (optable.OUTPUT_V, vdd - OUTPUT_DROP_V)))
 
 
 def unit_currents(bias, counts):
@@ -37,9 +37,9 @@ def bench_deck(netlist, includes, vdd, temp, currents):
 
     The units share only OUT, which a source holds, so all five bits change together.
     """
-    title = f"{CELL} trim nodes at {vdd:g} V, OUT at {mirror.OUTPUT_V:g} V and {vdd - OUTPUT_DROP_V:g} V"
-    lines = mirror.deck_head(title, netlist, includes, temp)
-    lines += [f"Vvdd vdd 0 {vdd}", f"Vout out 0 {mirror.OUTPUT_V}"]
+    title = f"{CELL} trim nodes at {vdd:g} V, OUT at {optable.OUTPUT_V:g} V and {vdd - OUTPUT_DROP_V:g} V"
+    lines = optable.deck_head(title, netlist, includes, temp)
+    lines += [f"Vvdd vdd 0 {vdd}", f"Vout out 0 {optable.OUTPUT_V}"]
     lines += [f"I{bit.lower()} vdd {bit.lower()} {currents[bit]:.7g}u" for bit in BITS]
     lines += [f"V{name.lower()} {name.lower()} 0 {vdd}" for name in INPUTS]
     lines += [f"Xdut vdd 0 out {' '.join(port.lower() for port in PORTS[3:])} {CELL}", ".control",
@@ -57,7 +57,7 @@ def bench_deck(netlist, includes, vdd, temp, currents):
 
 def largest_saturation(rows):
     """The largest trim_vsat_v of the table's rows, the saturation voltage that every corner must leave room for."""
-    _, (_, largest) = startup.extremes({name: row["trim_vsat_v"] for name, row in rows.items()})
+    _, (_, largest) = optable.extremes({name: row["trim_vsat_v"] for name, row in rows.items()})
     return largest
 
 
@@ -73,14 +73,14 @@ def headroom(levels, vdd, saturation):
             set_v, clear_v = (levels[f"{bit.lower()}_{state}_{level}_v"] for state in STATES)
             figures.update({f"{bit.lower()}_out_{level}_v": set_v, f"{bit.lower()}_vss_{level}_v": clear_v,
                             f"{bit.lower()}_step_{level}_v": set_v - clear_v})
-    (_, least), _ = startup.extremes({name: vdd - levels[name] for name in NODES})
+    (_, least), _ = optable.extremes({name: vdd - levels[name] for name in NODES})
     return {**figures, "trim_headroom_v": least, "trim_headroom_margin_v": least - saturation}
 
 
 def bench(netlist, includes, folder, corner, vdd, temp, table, counts):
     """The figures of the trimcell bench at one corner, with the finger current of the table's row of it."""
-    mirror.wired(netlist, CELL, PORTS)
-    rows = mirror.read_table(table)
-    bias = mirror.bias_for(rows, corner, vdd, temp)
+    optable.wired(netlist, CELL, PORTS)
+    rows = optable.read_table(table)
+    bias = optable.bias_for(rows, corner, vdd, temp)
     deck = bench_deck(netlist, includes, vdd, temp, unit_currents(bias, counts))
     return headroom(spice.run(deck, NODES, folder), vdd, largest_saturation(rows))

@@ -1,10 +1,11 @@
-"""Voltages across the devices of keel_iref at an operating point, against the kit's ratings."""
+"""Voltages across the devices of keel_iref at an operating point, against the kit's ratings and saturation."""
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, stab
+from . import plan, sizing, spice, stab
 from .netlist import iref
 
 TOP = "keel_iref"
@@ -15,7 +16,13 @@ RATED_L_UM = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 NPN = {"npn13g2"}
 PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "ptap1", "ntap1"}
 CODES = (0, 31)
-FIGURES = ("npn_vce_max_v", "npn_veb_reverse_max_v", "short_gate_max_v")
+MAXIMA = ("npn_vce_max_v", "npn_veb_reverse_max_v", "short_gate_max_v")
+MINIMA = ("saturation_margin_v",)
+FIGURES = MAXIMA + MINIMA
+
+# PSP103's drain saturation voltage at the operating point, positive for both polarities
+SATURATION = "vdss"
+POLARITY = {"sg13_hv_nmos": 1.0, "sg13_hv_pmos": -1.0}
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 LENGTH = re.compile(r"^l=([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)$", re.IGNORECASE)
@@ -92,11 +99,20 @@ def deck(netlist, ports, nodes, code, vdd, temp=None, includes=(), extras=()):
 
 def operating_point(netlist, folder, code, vdd, temp=None, includes=()):
     """Voltage of every node of the flat netlist, by its flat name."""
+    return probed_point(netlist, folder, code, vdd, temp, includes)[0]
+
+
+def probed_point(netlist, folder, code, vdd, temp=None, includes=(), probes=None):
+    """Voltages of the nodes, as operating_point gives them, and the value of every probe (name: vector)."""
+    probes = probes or {}
     ports, elements = devices(Path(netlist).read_text())
     nodes = sorted({node for item in elements for node in item.nodes})
-    found = spice.run(deck(netlist, ports, nodes, code, vdd, temp, includes),
-                      [f"n{index}" for index in range(len(nodes))], folder)
-    return {node: found[f"n{index}"] for index, node in enumerate(nodes)}
+    names = list(probes)
+    extras = [(f"d{index}", probes[name]) for index, name in enumerate(names)]
+    found = spice.run(deck(netlist, ports, nodes, code, vdd, temp, includes, extras),
+                      [f"n{index}" for index in range(len(nodes))] + [name for name, _ in extras], folder)
+    return ({node: found[f"n{index}"] for index, node in enumerate(nodes)},
+            {name: found[f"d{index}"] for index, name in enumerate(names)})
 
 
 # the walk
@@ -111,7 +127,7 @@ def walk(elements, voltages):
             raise VoltageError(f"node {node} of {item.name} has no voltage in the operating point")
         return float(value)
 
-    worst = {name: (None, None) for name in FIGURES}
+    worst = {name: (None, None) for name in MAXIMA}
 
     def keep(name, value, device):
         if worst[name][0] is None or value > worst[name][0]:
@@ -150,24 +166,117 @@ def walk(elements, voltages):
     return worst
 
 
+# saturation
+
+@dataclass(frozen=True)
+class Stack:
+    """A planned device or series stack found in the flat netlist, members from the top drain down."""
+
+    label: str
+    members: tuple
+    polarity: float
+    probe: str
+
+
+def stacks(text, planned, top=TOP):
+    """The flat devices of every planned Saturated entry, each cell found as its one instance in top."""
+    _, elements = devices(text, top)
+    subckts, _ = stab.read(text)
+    by_name = {item.name.lower(): item for item in elements}
+    body = [stab.element(line) for line in subckts[top.lower()].body]
+    found = []
+    for entry in planned:
+        instances = [item.name for item in body if item.kind == "X" and item.model.lower() == entry.cell.lower()]
+        if len(instances) != 1:
+            raise VoltageError(f"{top} holds {len(instances)} instances of {entry.cell}, not one")
+        members = []
+        for member in entry.members:
+            item = by_name.get(f"x.{instances[0]}.x{member}".lower())
+            if item is None:
+                raise VoltageError(f"{entry.cell} has no device X{member}, which the plan lists as saturated")
+            if item.model.lower() not in POLARITY or len(item.nodes) != 4:
+                raise VoltageError(f"{item.name} is not an hv MOS with four nodes")
+            members.append(item)
+        for upper, lower in zip(members, members[1:]):
+            if upper.nodes[2] != lower.nodes[0] or upper.model.lower() != lower.model.lower():
+                raise VoltageError(f"{upper.name} and {lower.name} do not form a series stack")
+        # The stack's saturation voltage is its bottom device's, which sees the whole gate drive:
+        # a common-gate stack acts as one device of the summed length.
+        bottom = members[-1]
+        path = ".".join(bottom.name.split(".")[1:]).lower()
+        probe = f"@n.xdut.{path}.n{bottom.model.lower()}[{SATURATION}]"
+        found.append(Stack(f"{instances[0]}.X{entry.name}", tuple(members),
+                           POLARITY[bottom.model.lower()], probe))
+    if not found:
+        raise VoltageError("the plan lists no device that must be saturated")
+    return found
+
+
+def margins(found, voltages, saturation):
+    """Vds - Vdsat (Vsd - Vsdsat for a PMOS) of every stack by its label, as (vds, vdsat, margin)."""
+    if not found:
+        raise VoltageError("no device that must be saturated was walked")
+    result = {}
+    for stack in found:
+        ends = []
+        top, bottom = stack.members[0], stack.members[-1]
+        for item, node in ((top, top.nodes[0]), (bottom, bottom.nodes[2])):
+            value = 0.0 if node == "0" else voltages.get(node)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise VoltageError(f"node {node} of {item.name} has no voltage in the operating point")
+            ends.append(float(value))
+        vdsat = saturation.get(stack.label)
+        if (not isinstance(vdsat, (int, float)) or isinstance(vdsat, bool) or not math.isfinite(vdsat)
+                or vdsat <= 0):
+            raise VoltageError(f"{stack.label} has no saturation voltage in the operating point ({vdsat!r})")
+        vds = stack.polarity * (ends[0] - ends[1])
+        result[stack.label] = (vds, float(vdsat), vds - float(vdsat))
+    return result
+
+
+def least_margin(found):
+    """The least margin of margins() and its stack, as (margin, label)."""
+    if not found:
+        raise VoltageError("no saturation margin to compare")
+    label = min(found, key=lambda name: (found[name][2], name))
+    return found[label][2], label
+
+
+def planned_stacks(text, path):
+    """The saturated devices that the sizing at path plans, found in the netlist text."""
+    try:
+        planned = plan.saturated_devices(sizing.load(path, macro=True))
+    except (sizing.SizingError, plan.PlanError) as error:
+        raise VoltageError(str(error)) from None
+    return stacks(text, planned)
+
+
+# the whole check
+
 def combine(results):
-    """The worst of each figure over several walks, each given as (label, walk)."""
+    """The worst of each figure over several walks, each given as (label, walk); least for a margin."""
     if not results:
         raise VoltageError("no operating point was walked")
     worst = {}
     for label, found in results:
-        for name in FIGURES:
-            value, device = found[name]
-            if name not in worst or value > worst[name][0]:
+        for name, (value, device) in found.items():
+            if name not in FIGURES:
+                raise VoltageError(f"{name} is no figure of the devices bench")
+            if name not in worst or (value < worst[name][0] if name in MINIMA else value > worst[name][0]):
                 worst[name] = (value, f"{device} at {label}")
     return worst
 
 
-def check(netlist, folder, vdd, temp=None, includes=(), codes=CODES):
+def check(netlist, folder, vdd, temp=None, includes=(), codes=CODES, sizing_path="design/sizing.json"):
     """Walk the operating points of every code and return the worst of each figure."""
-    _, elements = devices(Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    _, elements = devices(text)
+    found = planned_stacks(text, sizing_path)
     results = []
     for code in codes:
-        voltages = operating_point(netlist, Path(folder) / f"code{code}", code, vdd, temp, includes)
-        results.append((f"code {code}", walk(elements, voltages)))
+        voltages, saturation = probed_point(netlist, Path(folder) / f"code{code}", code, vdd, temp, includes,
+                                            {stack.label: stack.probe for stack in found})
+        walked = walk(elements, voltages)
+        walked["saturation_margin_v"] = least_margin(margins(found, voltages, saturation))
+        results.append((f"code {code}", walked))
     return combine(results)

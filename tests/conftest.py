@@ -96,16 +96,22 @@ def kit():
     return run
 
 
-def _kit_drc_script():
+def _kit_script(deck):
+    """run_drc.py or run_lvs.py of the kit's KLayout decks, or a failed test where it cannot run."""
+    name = deck.upper()
     if shutil.which("klayout") is None:
-        pytest.fail("klayout is not installed, so the kit's DRC cannot run")
+        pytest.fail(f"klayout is not installed, so the kit's {name} cannot run")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit's DRC cannot be found")
-    script = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+        pytest.fail(f"PDK_ROOT is not set, so the kit's {name} cannot be found")
+    script = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / deck / f"run_{deck}.py"
     if not script.is_file():
         pytest.fail(f"no {script}")
     return script
+
+
+def _kit_drc_script():
+    return _kit_script("drc")
 
 
 def run_kit_drc(gds, folder, cell, mode="flat"):
@@ -211,6 +217,32 @@ def drc_in_a_row(designs, folder, cell, gap=50000):
         rules = found[owner[where]]
         rules[rule] = rules.get(rule, 0) + 1
     return known, found
+
+
+def run_kit_lvs(gds, netlist, folder, cell, top_ports=True):
+    """The kit's KLayout LVS deck on one cell in flat mode: (netlists match, the deck's log).
+
+    top_ports False leaves the top cell's ports out of the comparison, for a cell that only places cases
+    side by side, whose labels repeat from case to case."""
+    script = _kit_script("lvs")
+    run_dir = folder / "lvs"
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    command = [python, str(script), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={cell}",
+               f"--run_dir={run_dir}", "--run_mode=flat"] + ([] if top_ports else ["--ignore_top_ports_mismatch"])
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "lvs.log").write_text(log)
+    # run_lvs.py ends with status 0 on a mismatch too, so its verdict is read from the log
+    matched = "Congratulations! Netlists match." in log
+    mismatched = "Netlists don't match" in log
+    assert matched != mismatched, f"no verdict of the kit's LVS in {folder / 'lvs.log'}"
+    return matched, log
+
+
+@pytest.fixture(scope="session")
+def kit_lvs():
+    """run_kit_lvs, for the module fixtures that share one run."""
+    return run_kit_lvs
 
 
 @pytest.fixture(scope="session")

@@ -6,13 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from power_keel import amp, mirror, spice
+from power_keel import amp, mirror, optable, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "keel_iref.spice"
 TABLE = ROOT / "benches" / "mirror_bias.csv"
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
-TT = mirror.read_table(TABLE)["tt"]
+TT = optable.read_table(TABLE)["tt"]
 SAMPLES = 40
 
 # limits of the own rows amp_offset and amp_gain
@@ -279,7 +279,7 @@ def test_faulty_copy_gives_no_figure(case, change, extra, message, tmp_path):
 
 def test_ports_in_another_order_are_refused(tmp_path):
     cell = amp_cell().replace("keel_amp VDD VSS G INP INN", "keel_amp VDD VSS G INN INP", 1)
-    with pytest.raises(mirror.MirrorError, match="has the ports VDD VSS G INN INP"):
+    with pytest.raises(optable.TableError, match="has the ports VDD VSS G INN INP"):
         run(tmp_path, cell)
 
 
@@ -335,5 +335,5 @@ def test_bench_fails_without_a_figure(case, table, changes, status, message, com
     arguments = ["--table", str(tmp_path / table)] if table else []
     result = bench(command_bench, tmp_path, *arguments, **changes)
     assert result.returncode == status
-    assert message in result.stderr
+    assert message in result.stderr and "Traceback" not in result.stderr
     assert not any(name in result.stdout for name in amp.FIGURES)

@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from power_keel import bias, mirror
+from power_keel import bias, optable
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "keel_iref.spice"
 TABLE = ROOT / "benches" / "mirror_bias.csv"
-TT = mirror.read_table(TABLE)["tt"]
+TT = optable.read_table(TABLE)["tt"]
 
 # limit of the own rows bias_vbn, bias_vcn and bias_vcp
 LIMIT_MV = 10.0
@@ -136,7 +136,7 @@ def test_planted_level_by_hand(device, port, tmp_path):
 
 def test_ports_in_another_order_are_refused(tmp_path):
     cell = bias_cell().replace("keel_bias VDD VSS G VBN VCN VCP", "keel_bias VDD VSS G VCN VBN VCP", 1)
-    with pytest.raises(mirror.MirrorError, match="has the ports VDD VSS G VCN VBN VCP"):
+    with pytest.raises(optable.TableError, match="has the ports VDD VSS G VCN VBN VCP"):
         run(tmp_path, cell)
 
 
@@ -168,5 +168,5 @@ def test_bench_fails_without_a_figure(case, table, changes, status, message, com
     arguments = ["--table", str(tmp_path / table)] if table else []
     result = bench(command_bench, tmp_path, *arguments, **changes)
     assert result.returncode == status
-    assert message in result.stderr
+    assert message in result.stderr and "Traceback" not in result.stderr
     assert not any(name in result.stdout for name in bias.FIGURES)

@@ -160,13 +160,21 @@ def test_file_that_is_not_json(tmp_path, capsys):
     (lambda data: data["mirror"].pop("a_fingers"), "'mirror.a_fingers' is missing"),
     (lambda data: data.pop("output"), "'output' is missing"),
     (lambda data: data["core"].pop("N"), "'core.N' is missing"),
-    (lambda data: data["predicted"].pop("supply_current_ua"), "'predicted.supply_current_ua' is missing"),
     (lambda data: data["mirror"].update(b_fingers="39"), "mirror.b_fingers must be a whole number"),
     (lambda data: data["output"].update(trim_fingers=[1, 2, 4.0, 8, 16]), "output.trim_fingers must list"),
+])
+def test_field_a_generator_refuses(case_copy, capsys, change, message):
+    status, lines = run_check(case_copy(change), capsys=capsys)
+    assert status == 1
+    assert len(lines) == 1 and message in lines[0], lines
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["predicted"].pop("supply_current_ua"), "'predicted.supply_current_ua' is missing"),
     (lambda data: data["trim"].update(demanded_pct=[-16.585]), "trim.demanded_pct must be two numbers"),
     (lambda data: data["target"].update(step_pct=True), "target.step_pct must be a number"),
 ])
-def test_key_missing_or_wrong_type(case_copy, capsys, change, message):
+def test_figure_of_the_check_missing_or_wrong_type(case_copy, capsys, change, message):
     status, lines = run_check(case_copy(change), capsys=capsys)
     assert status == 2
     assert len(lines) == 1 and message in lines[0], lines

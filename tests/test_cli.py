@@ -124,9 +124,10 @@ def test_resistors_as_the_readme_writes_it(capsys, monkeypatch, tmp_path):
 
 def test_output_below_a_file_is_refused(capsys, tmp_path):
     (blocker,) = _old_files(tmp_path / "notes.txt")
-    err = refused(capsys, "resistors", "--gds", blocker / "keel_res.gds", "--spice", tmp_path / "keel_res.spice")
+    err = refused(capsys, "resistors", "--cell", "keel_res_case", "--gds", blocker / "keel_res_case.gds",
+                  "--spice", tmp_path / "keel_res_case.spice")
     assert f"{blocker} is a file, not a folder" in err
-    assert not (tmp_path / "keel_res.spice").exists()
+    assert not (tmp_path / "keel_res_case.spice").exists()
 
 
 def test_core_folder_that_is_a_file_is_refused(capsys, tmp_path):
@@ -256,14 +257,19 @@ def test_check_passes_a_target_just_inside(capsys, tmp_path, change):
     assert status == 0, lines
 
 
+def test_check_refuses_what_the_netlist_refuses(capsys, tmp_path):
+    status, lines = _check(capsys, _case(tmp_path, lambda data: data["mirror"].update(l_um="4.0")))
+    assert status == 1
+    assert lines == ["sizing: mirror.l_um must be a positive length in um, not '4.0'"]
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda data: data["mirror"].update(l_um="4.0"), "mirror.l_um must be a positive length in um, not '4.0'"),
     (_target(current_a="abc"), "target.current_a must be a number, not 'abc'"),
     (_target(vdd_v=[2.5]), "target.vdd_v must be two numbers"),
     (_target(temp_c="-40:125"), "target.temp_c must be two numbers"),
     (lambda data: data["predicted"].pop("mirror_headroom_v"), "'predicted.mirror_headroom_v' is missing"),
 ])
-def test_check_refuses_what_the_netlist_refuses(capsys, tmp_path, change, message):
+def test_check_cannot_judge_without_its_own_figures(capsys, tmp_path, change, message):
     status, lines = _check(capsys, _case(tmp_path, change))
     assert status == 2
     assert len(lines) == 1 and message in lines[0], lines
@@ -404,7 +410,9 @@ def test_check_names_the_limits_it_looked_for(capsys, monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     err = refused(capsys, "check", CASE)
     assert "signoff/keel_iref.limits.toml does not exist" in err and "--limits or --supply-budget" in err
-    assert run(capsys, "check", CASE, "--supply-budget", "40u")[0] == 0
+    err = refused(capsys, "check", CASE, "--supply-budget", "40u")
+    assert "signoff/keel_iref.limits.toml does not exist, so the drift limit is unknown" in err
+    assert run(capsys, "check", CASE, "--supply-budget", "40u", "--limits", LIMITS)[0] == 0
 
 
 def test_installed_package_sizes_with_its_options(gmid_tables, tmp_path):
@@ -550,3 +558,268 @@ def test_first_cut_for_twenty_microamperes_warns_and_check_agrees(capsys, fitted
     assert _check(capsys, out, "--supply-budget", "40u")[0] == 1
     status, lines = _check(capsys, out)
     assert status == 0 and "of 80 uA" in lines[0], lines
+
+
+# issue 22: refusals that came as tracebacks or damaged outputs
+
+DESIGN = ROOT / "design" / "sizing.json"
+MIX = ROOT / "tests" / "cases" / "sizing_mix_rsil.json"
+
+
+@pytest.fixture
+def read_only(monkeypatch):
+    """Marker of folders that cannot be written, for a test run as root as well as for a user.
+
+    root writes into a folder of mode 555 all the same, so os.access and mkstemp are
+    made to answer as the kernel answers a user without write permission there.
+    """
+    folders = []
+    access, mkstemp = os.access, tempfile.mkstemp
+
+    def inside(path):
+        path = Path(os.path.abspath(path))
+        return any(path == folder or folder in path.parents for folder in folders)
+
+    def denied_access(path, mode, *args, **kwargs):
+        if mode & os.W_OK and inside(path):
+            return False
+        return access(path, mode, *args, **kwargs)
+
+    def denied_mkstemp(suffix=None, prefix=None, dir=None, text=False):
+        if dir is not None and inside(dir):
+            name = os.path.join(dir, f"{prefix or 'tmp'}x1y2z3{suffix or ''}")
+            raise PermissionError(13, "Permission denied", name)
+        return mkstemp(suffix, prefix, dir, text)
+
+    monkeypatch.setattr(os, "access", denied_access)
+    monkeypatch.setattr(tempfile, "mkstemp", denied_mkstemp)
+
+    def mark(folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        folders.append(Path(os.path.abspath(folder)))
+        folder.chmod(0o555)
+        return folder
+
+    yield mark
+    for folder in folders:
+        folder.chmod(0o755)
+
+
+@pytest.mark.parametrize("ratio", ["-8", "0", "3"])
+def test_first_cut_refuses_a_ratio_that_is_not_an_odd_square(capsys, no_kit, tmp_path, ratio):
+    err = refused(capsys, "size", "--first-cut", "--ratio", ratio, "--out", tmp_path / "cut.json")
+    assert f"N = {ratio}: N + 1 must be an odd square" in err
+
+
+@pytest.mark.parametrize("text", ["", "garbage that is not spice\n"])
+def test_mirror_bias_refuses_a_netlist_without_keel_iref(capsys, no_kit, tmp_path, text):
+    netlist = tmp_path / "keel_iref.spice"
+    netlist.write_text(text)
+    err = refused(capsys, "mirror-bias", "--netlist", netlist, "--sizing", DESIGN, "--limits", LIMITS,
+                  "--out", tmp_path / "bias.csv")
+    assert f"--netlist {netlist}: " in err and "keel_iref" in err
+    assert not (tmp_path / "bias.csv").exists()
+
+
+@pytest.mark.parametrize("name", ["", "bad name/x", "1keel", "keel-res", "k" * 33])
+def test_resistors_refuse_a_name_that_is_no_cell_name(capsys, monkeypatch, tmp_path, name):
+    monkeypatch.chdir(tmp_path)
+    err = refused(capsys, "resistors", "--sizing", MIX, "--cell", name)
+    assert f"--cell {name!r} is not a cell name" in err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_cell_name_limits():
+    assert output.check_cell("--cell", "k" * 32) == "k" * 32
+    assert output.check_cell("--cell", "keel_res_rsil") == "keel_res_rsil"
+    for name in ("k" * 33, "_keel", "keel res", "keel.res"):
+        with pytest.raises(output.OutputError, match="is not a cell name"):
+            output.check_cell("--cell", name)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ([], "give the block a name of its own with --cell NAME"),
+    (["--cell", "keel_res"], "--cell keel_res is a cell of the design itself"),
+    (["--cell", "keel_res_mix", "--gds", "build/gds/keel_res.gds"], "--gds build/gds/keel_res.gds is named after"),
+])
+def test_resistors_leave_the_design_block(capsys, monkeypatch, tmp_path, extra, message):
+    monkeypatch.chdir(tmp_path)
+    files = _old_files(tmp_path / "build" / "gds" / "keel_res.gds", tmp_path / "build" / "netlist" / "keel_res.spice")
+    err = refused(capsys, "resistors", "--sizing", MIX, *extra)
+    assert message in err
+    assert all(file.read_text() == "old\n" for file in files)
+    assert sorted(item.name for item in (tmp_path / "build").rglob("*")) == \
+        ["gds", "keel_res.gds", "keel_res.spice", "netlist"]
+
+
+def test_resistors_as_the_makefile_calls_them(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(MIX, tmp_path / "tests" / "cases" / MIX.name)
+    makefile = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    command = re.search(r"power_keel\.cli (resistors [^;]*);", makefile).group(1).replace("$(mix)", "rsil")
+    status, printed, err = run(capsys, *shlex.split(command))
+    assert status == 0, err
+    assert (tmp_path / "build" / "gds" / "keel_res_rsil.gds").is_file()
+    assert ".subckt keel_res_rsil " in (tmp_path / "build" / "netlist" / "keel_res_rsil.spice").read_text()
+
+
+@pytest.mark.parametrize("command", ["bjt", "mirror"])
+def test_unwritable_netlist_folder_leaves_both_outputs(capsys, read_only, tmp_path, command):
+    layouts, netlists = tmp_path / "gds", tmp_path / "netlist"
+    gds, spice = _old_files(layouts / f"keel_{command}.gds", netlists / f"keel_{command}.spice")
+    read_only(netlists)
+    err = refused(capsys, command, "--gds", gds, "--spice", spice)
+    assert f"--spice {spice}: the folder {netlists} is not writable" in err
+    assert gds.read_text() == "old\n" and spice.read_text() == "old\n"
+    assert [item.name for item in layouts.iterdir()] == [gds.name]
+
+
+def test_outputs_replaced_only_once_all_are_made(tmp_path):
+    first, second = _old_files(tmp_path / "a" / "keel_bjt.gds", tmp_path / "b" / "keel_bjt.spice")
+
+    def broken(name):
+        raise OSError("disk full")
+
+    with pytest.raises(OSError, match="disk full"):
+        output.write_all([(first, "new\n"), (second, broken)])
+    assert first.read_text() == "old\n" and second.read_text() == "old\n"
+    assert sorted(item.name for item in tmp_path.rglob("*")) == ["a", "b", "keel_bjt.gds", "keel_bjt.spice"]
+
+
+@pytest.mark.parametrize("command, first, second", [
+    (["bjt"], "--gds", "--spice"),
+    (["mirror"], "--gds", "--spice"),
+    (["resistors", "--sizing", MIX, "--cell", "keel_res_mix"], "--gds", "--spice"),
+])
+def test_same_path_for_two_outputs_is_refused(capsys, tmp_path, command, first, second):
+    path = tmp_path / "keel_out.gds"
+    err = refused(capsys, *command, first, path, second, path)
+    assert f"{first} {path} and {second} {path} are the same file" in err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_same_file_by_two_spellings_is_refused(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    err = refused(capsys, "bjt", "--sizing", DESIGN, "--gds", "out/keel_bjt.gds",
+                  "--spice", tmp_path / "out" / ".." / "out" / "keel_bjt.gds")
+    assert "are the same file" in err
+    assert list(tmp_path.iterdir()) == []
+
+
+SIZED = ["--sizing", str(DESIGN)]
+WRITERS = [
+    ["bjt", *SIZED, "--spice", "{folder}/keel_bjt.spice"],
+    ["core", *SIZED, "--spice-dir", "{folder}"],
+    ["amp", *SIZED, "--gds", "{folder}/keel_amp.gds"],
+    ["resistors", "--sizing", str(MIX), "--cell", "keel_res_mix", "--gds", "{folder}/keel_res_mix.gds"],
+    ["netlist", *SIZED, "--out", "{folder}/keel_iref.spice"],
+    ["size", "--first-cut", "--limits", str(LIMITS), "--out", "{folder}/sizing.json"],
+    ["mirror-bias", *SIZED, "--limits", str(LIMITS), "--netlist", str(ROOT / "netlist" / "keel_iref.spice"),
+     "--out", "{folder}/mirror_bias.csv"],
+]
+
+
+@pytest.mark.parametrize("command", WRITERS, ids=[command[0] for command in WRITERS])
+def test_unwritable_output_folder_named_before_any_work(capsys, monkeypatch, no_kit, read_only, tmp_path, command):
+    monkeypatch.chdir(tmp_path)
+    folder = read_only(tmp_path / "locked")
+
+    def no_work(*args, **kwargs):
+        raise AssertionError("the work began before the outputs were checked")
+
+    from power_keel import mirror
+    from power_keel.layout import gds
+
+    for module, name in ((sizer, "first_cut"), (mirror, "bias_rows"), (gds, "render")):
+        monkeypatch.setattr(module, name, no_work)
+    err = refused(capsys, *[part.format(folder=folder) for part in command])
+    assert f"the folder {folder} is not writable" in err
+    assert "/." not in err
+
+
+@pytest.mark.parametrize("command", [["bjt", "--sizing"], ["netlist", "--sizing"], ["check"]])
+def test_folder_as_sizing_is_named(capsys, tmp_path, command):
+    err = refused(capsys, *command, tmp_path)
+    assert f"sizing: {tmp_path} is a folder, not a file" in err
+
+
+def test_folder_as_netlist_is_named(capsys, no_kit, tmp_path):
+    err = refused(capsys, "mirror-bias", "--netlist", tmp_path, "--sizing", DESIGN, "--limits", LIMITS,
+                  "--out", tmp_path / "bias.csv")
+    assert f"--netlist {tmp_path} is a folder, not a file" in err
+
+
+def test_layout_check_of_a_folder_is_named(capsys, tmp_path):
+    status, out, err = run(capsys, "layout-check", tmp_path)
+    assert status == 2 and "LAYOUT CHECK FAIL" in out
+    assert err == f"layout check: {tmp_path} is a folder, not a file\n"
+
+
+@pytest.mark.parametrize("ratio", ["-8", "0"])
+def test_physics_refuses_a_ratio_before_printing(capsys, no_kit, ratio):
+    status, out, err = run(capsys, "physics", "--ratio", ratio)
+    assert status == 2 and out == ""
+    assert err == f"power-keel: --ratio {ratio}: give a count of Q2 units, 1 or more\n"
+
+
+def _widths(data):
+    data["mirror"]["finger_w_um"] = -0.39
+    data["amplifier"]["pair"]["w_um"] = -2.0
+
+
+def test_check_gives_every_refused_field_its_line(capsys, tmp_path):
+    status, lines = _check(capsys, _case(tmp_path, _widths))
+    assert status == 1
+    assert lines == ["sizing: mirror.finger_w_um must be a positive length in um, not -0.39",
+                     "sizing: amplifier.pair.w_um must be a positive length in um, not -2.0"]
+
+
+def test_check_of_a_negative_current_has_no_negative_budget(capsys, tmp_path):
+    status, lines = _check(capsys, _case(tmp_path, _target(current_a=-1e-5)))
+    assert status == 1
+    assert len(lines) == 1 and "target.current_a: -10 uA is outside 3 to 30 uA" in lines[0], lines
+
+
+@pytest.mark.parametrize("drift, status", [(2.0001, 1), (2.0, 0)])
+def test_check_holds_the_drift_row(capsys, tmp_path, drift, status):
+    found, lines = _check(capsys, _case(tmp_path, _predicted(drift_pct=drift)), "--supply-budget", "40u")
+    assert found == status, lines
+    if status:
+        assert lines == ["predicted.drift_pct = 2.0001 %: over the 2 % of row drift"]
+
+
+def test_check_without_a_drift_row_cannot_judge(capsys, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('name = "drift"', 'name = "drift_old"'))
+    err = refused(capsys, "check", CASE, "--limits", limits)
+    assert f"{limits} has no single row drift with a numeric max" in err
+
+
+def test_check_without_a_drift_figure_cannot_judge(capsys, tmp_path):
+    err = refused(capsys, "check", _case(tmp_path, lambda data: data["predicted"].pop("drift_pct")),
+                  "--limits", LIMITS)
+    assert "'predicted.drift_pct' is missing" in err
+
+
+def test_first_cut_for_thirty_microamperes_warns_of_its_drift(capsys, fitted, gmid_tables, tmp_path):
+    out = tmp_path / "sizing.json"
+    status, printed, err = run(capsys, "size", "--first-cut", "--current", "30u", "--tables", gmid_tables,
+                               "--limits", LIMITS, "--out", out)
+    assert status == 0 and out.is_file(), err
+    drift = json.loads(out.read_text())["predicted"]["drift_pct"]
+    assert drift > 2.0
+    assert f"warning: the first cut fails its own check: predicted.drift_pct = {drift:g} %: over the 2 % " \
+           f"of row drift" in err
+    status, lines = _check(capsys, out)
+    assert status == 1 and f"predicted.drift_pct = {drift:g} %" in lines[0], lines
+
+
+def test_size_without_first_cut_names_the_corner_search(capsys, tmp_path):
+    err = refused(capsys, "size", "--current", "20u", "--out", tmp_path / "cut.json")
+    assert "the corner search is `make size`" in err
+    assert f"`python -m power_keel.search --current 20u --vdd 2.5:3.6 --temp=-40:125 " \
+           f"--out {tmp_path / 'cut.json'}`" in err
+    with pytest.raises(SystemExit):
+        cli.main(["size", "--help"])
+    assert "`make size`" in " ".join(capsys.readouterr().out.split())

@@ -66,7 +66,8 @@ def check_output(predicted, simulated):
 
 def netlist_command(sizing, out):
     return subprocess.run([sys.executable, "-m", "power_keel.cli", "netlist", "--sizing", str(sizing),
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                           "--out", str(out), "--replica", str(Path(out).with_name("pull_replica.spice"))],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 def converges_at_mid_code(name, data, netlist, folder):

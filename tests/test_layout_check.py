@@ -269,17 +269,20 @@ def mirror_gds(tmp_path_factory):
 
 
 def test_keel_mirror_passes(mirror_gds):
-    report = check.check(mirror_gds)
+    report = check.check(mirror_gds, wells=check.MIRROR_WELLS)
     assert report.passed, report.failures
     counts = {name: len(group.units) for name, group in report.mos_groups.items()}
     assert counts == {"sa": 42, "sb": 39, "sf": 59, "st0": 1, "st1": 2, "st2": 4, "st3": 8, "st4": 16, "VDD": 60}
     outputs = {name: {finger.output for finger in group.units} for name, group in report.mos_groups.items()}
-    assert outputs == {"sa": {"A"}, "sb": {"B"}, "sf": {"OUT"}, "VDD": {""},
+    # F's strips hold no cascode, so its fingers have nothing beyond their drain
+    assert outputs == {"sa": {"A"}, "sb": {"B"}, "sf": {""}, "VDD": {""},
                        **{f"st{bit}": {f"T{bit}"} for bit in range(5)}}
     ring = report.rings[check.MOS]
     assert ring.closed and ring.enclosed == 231 and ring.net == "VDD"
-    assert report.pitch_um == 0.64
-    assert report.mos_limit_um == pytest.approx(0.64 / 59 / 2)
+    cascode = report.rings[check.well_family("sf")]
+    assert cascode.closed and cascode.enclosed == 4 and cascode.net == "sf"
+    assert report.pitch_um == 0.66
+    assert report.mos_limit_um == pytest.approx(0.66 / 59 / 2)
     assert report.mos_offset_um < 1e-9
     reference = report.mos_groups["sf"]
     assert all(check.centroid_offset(group, reference) < 1e-9 for group in report.mos_groups.values())
@@ -294,13 +297,13 @@ def test_mirror_with_a_b_finger_moved_one_row(mirror_gds):
     report = check.check(mirror_gds)
     groups = report.mos_groups
     finger = groups["sb"].units[0]
-    groups["sb"].units[0] = check.Finger(finger.x, finger.y + 0.64, finger.drain, finger.output)
+    groups["sb"].units[0] = check.Finger(finger.x, finger.y + 0.66, finger.drain, finger.output)
     offset, limit, failures = check.judge_matched(groups, check.MIRROR_MATCHED, report.pitch_um)
-    assert offset == pytest.approx(0.64 / 39)
+    assert offset == pytest.approx(0.66 / 39)
     # sa and sf still share a centroid, so the worst pair is sb with either
     [failure] = failures
     assert failure.startswith("MOS centroid: s") and "sb" in failure
-    assert failure.endswith(f"are {0.64 / 39:.4f} um apart, more than {limit:.4f} um")
+    assert failure.endswith(f"are {0.66 / 39:.4f} um apart, more than {limit:.4f} um")
 
 
 def test_mos_case_passes(tmp_path):
@@ -385,6 +388,78 @@ def test_unlabelled_drain_fails(tmp_path):
     report = check.check(_mos_case(tmp_path, fingers))
     assert not report.passed
     assert any(text.startswith("MOS centroid: no fingers on sb") for text in report.failures)
+
+
+# the ring of the output cascode's own well, taken apart in a copy of keel_mirror
+
+def _mirror_copy(mirror_gds, tmp_path, change):
+    layout = kdb.Layout()
+    layout.read(str(mirror_gds))
+    change(layout, layout.cell(mirror.CELL))
+    # a tile cell whose every instance went is no top cell of the copy
+    for cell in layout.top_cells():
+        if cell.name != mirror.CELL:
+            layout.delete_cell(cell.cell_index())
+    path = tmp_path / "changed.gds"
+    layout.write(str(path))
+    return path
+
+
+def _tiles(layout, top):
+    """Instances of the sf ring's tiles, the only ntap1 tiles of keel_mirror, by their x and y."""
+    found = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name.startswith("ntap1")]
+    return sorted(found, key=lambda instance: (instance.trans.disp.x, instance.trans.disp.y))
+
+
+def test_missing_cascode_ring(mirror_gds, tmp_path):
+    def drop_all(layout, top):
+        for instance in _tiles(layout, top):
+            instance.delete()
+
+    report = check.check(_mirror_copy(mirror_gds, tmp_path, drop_all), wells=check.MIRROR_WELLS)
+    assert ("n-well ring of the MOS on sf: missing, no n+ tap in the n-well surrounds them" in report.failures)
+    assert report.rings[check.MOS].closed
+
+
+def test_open_cascode_ring(mirror_gds, tmp_path):
+    def drop_one(layout, top):
+        tiles = _tiles(layout, top)
+        right = max(instance.trans.disp.x for instance in tiles)
+        side = [instance for instance in tiles if instance.trans.disp.x == right]
+        side[len(side) // 2].delete()
+
+    report = check.check(_mirror_copy(mirror_gds, tmp_path, drop_one), wells=check.MIRROR_WELLS)
+    assert not report.rings[check.well_family("sf")].closed
+    assert any(text.startswith("n-well ring of the MOS on sf: open, gap at") for text in report.failures)
+
+
+def test_cascode_ring_on_another_net(mirror_gds, tmp_path):
+    # the Via1 that tie the ring to the sf line are taken out and the ring labelled VDD
+    design = mirror.build(plan.mirror_groups(sizing.load(ROOT / "design" / "sizing.json")))
+    ties = design.params["cascode_ties"]
+
+    def retie(layout, top):
+        via = layout.layer(19, 0)
+        for x, y in ties:
+            for shape in list(top.shapes(via).each_overlapping(kdb.Box(x - 1, y - 1, x + 1, y + 1))):
+                shape.delete()
+        x, y = ties[0]
+        top.shapes(layout.layer(8, 25)).insert(kdb.Text("VDD", kdb.Trans(x, y)))
+
+    report = check.check(_mirror_copy(mirror_gds, tmp_path, retie), wells=check.MIRROR_WELLS)
+    assert "n-well ring of the MOS on sf: closed but tied to VDD, not sf" in report.failures
+
+
+def test_cascode_in_the_vdd_well_fails(tmp_path):
+    # the loose fingers of MOS_FINGERS carry sf's cascode on their own strips, inside the VDD ring
+    report = check.check(_mos_case(tmp_path), wells=check.MIRROR_WELLS)
+    assert report.failures == ["n-well ring of the MOS on sf: closed but tied to VDD, not sf"]
+
+
+def test_mirror_without_its_cascode_fails(tmp_path):
+    fingers = [(x, y, drain, None if drain == "sf" else output) for x, y, drain, output in MOS_FINGERS]
+    report = check.check(_mos_case(tmp_path, fingers, bare=("sf",)), wells=check.MIRROR_WELLS)
+    assert report.failures == ["n-well ring of the MOS on sf: no MOS gate outside the matched fingers has sf on a side"]
 
 
 def test_garbled_keel_mirror(mirror_gds, tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from power_keel import mirror, spice
+from power_keel import mirror, optable, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "keel_iref.spice"
@@ -101,7 +101,7 @@ def test_schematic_at_tt(tmp_path):
     assert figures["i_b_ua"] == pytest.approx(expected, rel=0.01)
 
     # the table's finger current is that of B's copy in keel_iref, which the trimcell bench scales by each unit
-    in_table = COUNTS["B"] * mirror.read_table(TABLE)["tt"]["finger_ua"]
+    in_table = COUNTS["B"] * optable.read_table(TABLE)["tt"]["finger_ua"]
     print(f"i_b_ua {figures['i_b_ua']:.5f}, b_fingers times finger_ua of the table {in_table:.5f}")
     assert figures["i_b_ua"] == pytest.approx(in_table, rel=1e-3)
 
@@ -211,9 +211,9 @@ def test_fingers_refuse_a_garbled_sizing(case, change, message):
 def test_fingers_of_an_unreadable_sizing(tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text('{"mirror": ')
-    with pytest.raises(mirror.MirrorError, match="is not valid JSON"):
+    with pytest.raises(optable.TableError, match="is not valid JSON"):
         mirror.load_fingers(path)
-    with pytest.raises(mirror.MirrorError, match="does not exist"):
+    with pytest.raises(optable.TableError, match="does not exist"):
         mirror.load_fingers(tmp_path / "missing.json")
 
 
@@ -221,14 +221,14 @@ def test_fingers_of_an_unreadable_sizing(tmp_path):
 
 ROW = ("tt,3.3,27,2.373088,2.058904,0.689102,0.689103,0.792910,1.177194,0.00128,0.91186,80.639,0.1336248,0.368311,"
        "1.94550")
-HEAD = ",".join(mirror.COLUMNS)
+HEAD = ",".join(optable.COLUMNS)
 
 
 def row(**values):
     """ROW with some columns set to other text."""
-    fields = dict(zip(mirror.COLUMNS, ROW.split(",")))
+    fields = dict(zip(optable.COLUMNS, ROW.split(",")))
     fields.update(values)
-    return ",".join(fields[column] for column in mirror.COLUMNS)
+    return ",".join(fields[column] for column in optable.COLUMNS)
 
 
 @pytest.mark.parametrize("case, lines, message", [
@@ -236,7 +236,7 @@ def row(**values):
     ("the columns of the mirror alone", ["corner,vdd_v,temp_c,g_v,vcp_v,a_v,b_v", ROW],
      "does not begin with the columns"),
     ("a short row", [HEAD, ROW.rsplit(",", 1)[0]], "line 2 has 14 fields, not 15"),
-    ("the columns before the cell benches'", [",".join(mirror.COLUMNS[:12]), ROW], "does not begin with the columns"),
+    ("the columns before the cell benches'", [",".join(optable.COLUMNS[:12]), ROW], "does not begin with the columns"),
     ("a garbled number", [HEAD, row(g_v="2.37x088")], "g_v is not a number: '2.37x088'"),
     ("nan", [HEAD, row(vcp_v="nan")], "vcp_v is not a number"),
     ("an empty gain", [HEAD, row(gain_db="")], "gain_db is not a number: ''"),
@@ -247,8 +247,8 @@ def row(**values):
 def test_garbled_table_is_refused(case, lines, message, tmp_path):
     path = tmp_path / "bias.csv"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(mirror.MirrorError, match=message):
-        mirror.read_table(path)
+    with pytest.raises(optable.TableError, match=message):
+        optable.read_table(path)
 
 
 @pytest.mark.parametrize("case, line, corner, vdd, message", [
@@ -269,14 +269,14 @@ def test_garbled_table_is_refused(case, lines, message, tmp_path):
 def test_row_that_does_not_fit_the_run_is_refused(case, line, corner, vdd, message, tmp_path):
     path = tmp_path / "bias.csv"
     path.write_text(f"{HEAD}\n{line}\n")
-    with pytest.raises(mirror.MirrorError, match=message):
-        mirror.bias_for(mirror.read_table(path), corner, vdd, 27)
+    with pytest.raises(optable.TableError, match=message):
+        optable.bias_for(optable.read_table(path), corner, vdd, 27)
 
 
 def test_row_within_a_microvolt_is_taken(tmp_path):
     path = tmp_path / "bias.csv"
     path.write_text(f"{HEAD}\n{ROW}\n")
-    assert mirror.bias_for(mirror.read_table(path), "tt", 3.3000005, 27)["g_v"] == 2.373088
+    assert optable.bias_for(optable.read_table(path), "tt", 3.3000005, 27)["g_v"] == 2.373088
 
 
 # the committed table stands while each column is this close to what the generator writes
@@ -289,13 +289,13 @@ def test_committed_table_is_what_the_generator_writes(tmp_path):
     result = subprocess.run([sys.executable, "-m", "power_keel.cli", "mirror-bias", "--out", str(out), "-j", "2"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    written, committed = mirror.read_table(out), mirror.read_table(TABLE)
-    assert TABLE.read_text().startswith(f"# written by {mirror.GENERATOR} ")
+    written, committed = optable.read_table(out), optable.read_table(TABLE)
+    assert TABLE.read_text().startswith(f"# written by {optable.GENERATOR} ")
     assert list(written) == list(committed)
     for corner, values in written.items():
-        print(", ".join(f"{column} {values[column]:g}" for column in mirror.COLUMNS[1:]))
+        print(", ".join(f"{column} {values[column]:g}" for column in optable.COLUMNS[1:]))
         assert (values["vdd_v"], values["temp_c"]) == (committed[corner]["vdd_v"], committed[corner]["temp_c"])
-        for column in mirror.COLUMNS[3:]:
+        for column in optable.COLUMNS[3:]:
             assert values[column] == pytest.approx(committed[corner][column], abs=SAME[column]), f"{corner} {column}"
 
 
@@ -316,31 +316,36 @@ def test_bench_prints_its_figures(command_bench, tmp_path):
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == list(mirror.FIGURES)
 
 
-@pytest.mark.parametrize("case, table, changes, status, message", [
-    ("a garbled table", "garbled.csv", {}, 1, "g_v is not a number"),
-    ("no table", "missing.csv", {}, 1, "does not exist; write it with power-keel mirror-bias"),
-    ("no row of the corner", None, {"SIGNOFF_CORNER": "ss_cold_crossed"}, 1, "no row for the corner ss_cold_crossed"),
-    ("another supply", None, {"SIGNOFF_VDD": "3.6"}, 1, "the run is at 3.6 V"),
-    ("no corner", None, {"SIGNOFF_CORNER": None}, 2, "SIGNOFF_CORNER is not set"),
-    ("no supply", None, {"SIGNOFF_VDD": None}, 2, "SIGNOFF_VDD is not set"),
-    ("a netlist without keel_mirror", None, {"SIGNOFF_NETLIST": str(ROOT / "netlist" / "keel_core.spice")}, 1,
+@pytest.mark.parametrize("case, arguments, changes, status, message", [
+    ("a garbled table", ["--table", "garbled.csv"], {}, 1, "g_v is not a number"),
+    ("no table", ["--table", "missing.csv"], {}, 1, "does not exist; write it with power-keel mirror-bias"),
+    ("four trim units", ["--sizing", "four.json"], {}, 1, "must list 5 counts"),
+    ("a garbled sizing", ["--sizing", "garbled.json"], {}, 1, "garbled.json is not valid JSON"),
+    ("no row of the corner", [], {"SIGNOFF_CORNER": "ss_cold_crossed"}, 1, "no row for the corner ss_cold_crossed"),
+    ("another supply", [], {"SIGNOFF_VDD": "3.6"}, 1, "the run is at 3.6 V"),
+    ("no corner", [], {"SIGNOFF_CORNER": None}, 2, "SIGNOFF_CORNER is not set"),
+    ("no supply", [], {"SIGNOFF_VDD": None}, 2, "SIGNOFF_VDD is not set"),
+    ("a netlist without keel_mirror", [], {"SIGNOFF_NETLIST": str(ROOT / "netlist" / "keel_core.spice")}, 1,
      "holds no subcircuit keel_mirror"),
 ])
-def test_bench_fails_without_a_figure(case, table, changes, status, message, command_bench, tmp_path):
+def test_bench_fails_without_a_figure(case, arguments, changes, status, message, command_bench, tmp_path):
     (tmp_path / "garbled.csv").write_text(TABLE.read_text().replace("2.373088", "2.37x088"))
-    arguments = ["--table", str(tmp_path / table)] if table else []
+    (tmp_path / "four.json").write_text(json.dumps({**DESIGN, "output": {**DESIGN["output"],
+                                                                          "trim_fingers": [1, 2, 4, 8]}}))
+    (tmp_path / "garbled.json").write_text('{"mirror": ')
+    arguments = [str(tmp_path / item) if item.endswith((".csv", ".json")) else item for item in arguments]
     result = bench(command_bench, tmp_path, *arguments, **changes)
     assert result.returncode == status
-    assert message in result.stderr
+    assert message in result.stderr and "Traceback" not in result.stderr
     assert "ratio_" not in result.stdout and "i_b_ua" not in result.stdout
 
 
 def test_ports_in_another_order_are_refused(tmp_path):
     cell = mirror_cell().replace("keel_mirror VDD G VCP A B", "keel_mirror VDD G VCP B A", 1)
-    with pytest.raises(mirror.MirrorError, match="has the ports VDD G VCP B A"):
+    with pytest.raises(optable.TableError, match="has the ports VDD G VCP B A"):
         run(tmp_path, cell)
 
 
 def test_ports_on_a_continuation_line():
     text = ".subckt keel_mirror VDD G VCP A B\n+ OUT T0 T1 T2 T3 T4\nXMA sa G VDD VDD sg13_hv_pmos\n.ends\n"
-    assert mirror.cell_ports(text) == list(mirror.PORTS)
+    assert optable.cell_ports(text, mirror.CELL) == list(mirror.PORTS)

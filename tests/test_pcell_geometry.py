@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 from laygo2.object.database import Design
 
-from power_keel.layout import mos, resistors, templates
+from power_keel import sizing
+from power_keel.layout import cap, mos, resistors, templates
 from power_keel.layout.gds import write_design
 from power_keel.layout.tech import DBU_UM, LAYERS
 
@@ -63,6 +64,17 @@ MOS_SIZES = {
 for case, (device, w, l, ng) in MOS_SIZES.items():
     CASES[case] = {"template": mos.TEMPLATES[device], "device": device, "anchor": "Activ",
                    "params": {"w": w, "l": l, "ng": str(ng)}, "ours": {"w": w, "l": l, "ng": ng}}
+# the gate-line capacitor at the size of design/sizing.json, or at the 4 pF of
+# 80d2f34 where the sizing has none, and at a size whose Vmim array is not centred
+# on the 5 nm grid
+# the committed design has no gate-line capacitor, so the template is compared at the 4 pF plate it once had
+_PLATE = sizing.load(ROOT / "design" / "sizing.json").get("decoupling") or {}
+DECOUPLING = _PLATE if _PLATE.get("kind") == "cap_cmim" else {"w_um": 51.6, "l_um": 51.6}
+CAP_SIZES = {"cmim_sizing": (f"{DECOUPLING['w_um']:g}u", f"{DECOUPLING['l_um']:g}u"), "cmim_7.37x12.05": ("7.37u", "12.05u")}
+for case, (w, l) in CAP_SIZES.items():
+    CASES[case] = {"template": cap.cap_cmim, "device": "cmim", "anchor": "MIM", "params": {"w": w, "l": l},
+                   "ours": {"w": w, "l": l}}
+
 NARROW_MOS = [case for case, (device, w, l, ng) in MOS_SIZES.items()
               if mos.size_of(device, CASES[case]["ours"]).finger < mos.LEAST_COLUMN_METAL]
 
@@ -278,6 +290,7 @@ def test_mos_body_matches_kit_pcell(device, name, drawn):
 TEXT_CASES = [
     "npn13G2",
     *MOS_SIZES,
+    *CAP_SIZES,
     pytest.param("ptap1", marks=pytest.mark.xfail(strict=True, reason="miss:pcell_geometry:ptap1_sub_text")),
     pytest.param("ntap1", marks=miss("ntap1_well_text")),
     *[pytest.param(kind, marks=pytest.mark.xfail(strict=True, reason="miss:pcell_geometry:resistor_texts"))

@@ -378,3 +378,46 @@ def test_pair_fingers_of_a_half_come_in_pairs():
 def test_pair_plan_refusals(fingers, rows, message):
     with pytest.raises(plan.PlanError, match=message):
         plan.pair_plan(fingers, rows)
+
+
+# devices that must be saturated
+
+def test_saturated_devices_of_the_design():
+    found = plan.saturated_devices(SIZING)
+    names = {(entry.cell, entry.name): entry.members for entry in found}
+    assert len(names) == len(found) == 30
+    assert names[("keel_mirror", "MCF")] == ("MCF",)
+    assert names[("keel_amp", "MN1")] == ("MN1_1", "MN1_2")
+    assert names[("keel_bias", "MNCP")] == ("MNCP_1", "MNCP_2")
+    assert ("keel_bias", "MPCP") not in names and not any(entry.cell == "keel_startup" for entry in found)
+
+
+def test_saturated_devices_follow_the_sizing():
+    data = copy.deepcopy(SIZING)
+    data["amplifier"]["sink"]["stack"] = 3
+    data["amplifier"]["load"]["stack"] = 2
+    data["output"]["trim_fingers"] = [1, 2, 4]
+    found = {(entry.cell, entry.name): entry.members for entry in plan.saturated_devices(data)}
+    assert found[("keel_amp", "MN2")] == ("MN2_1", "MN2_2", "MN2_3")
+    assert found[("keel_amp", "ML1")] == ("ML1_1", "ML1_2")
+    assert ("keel_mirror", "MCT2") in found and ("keel_mirror", "MT3") not in found
+
+
+def test_saturated_stacks_match_the_netlist_names():
+    netlist = "\n".join(iref.amplifier(SIZING) + iref.bias(SIZING) + iref.mirror(SIZING))
+    instances = {line.split()[0] for line in netlist.splitlines() if line.startswith("X")}
+    for entry in plan.saturated_devices(SIZING):
+        assert {f"X{member}" for member in entry.members} <= instances, entry
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["amplifier"].pop("sink"), "amplifier.sink is missing"),
+    (lambda data: data["amplifier"].update(load=None), "must be tables"),
+    (lambda data: data["amplifier"]["sink"].update(stack=0), "stack of MN1 = 0"),
+    (lambda data: data["amplifier"]["load"].update(stack="2"), "stack of ML1 = '2'"),
+])
+def test_a_garbled_sizing_of_the_saturated_devices_is_refused(change, message):
+    data = copy.deepcopy(SIZING)
+    change(data)
+    with pytest.raises(plan.PlanError, match=message):
+        plan.saturated_devices(data)

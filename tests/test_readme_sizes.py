@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from power_keel import sizer
+
 ROOT = Path(__file__).resolve().parent.parent
 README = (ROOT / "README.md").read_text()
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
@@ -91,7 +93,7 @@ def rows(design):
            r"and (\d+) for the pair",
            (str(choices["resistor_rank"]), str(mirror["a_fingers"]), fixed(100 * core["imbalance"], 1),
             number(choices["mirror_gm_id"]), number(choices["pair_gm_id"])))
-    yield ("search run time", r"The run took (\d+) s wall on four workers, and its ngspice runs took (\d+) s",
+    yield ("search run time", r"The run took (\d+) s wall on \w+ workers, and its ngspice runs took (\d+) s",
            (fixed(search["wall_s"], 0), fixed(search["ngspice_cpu_s"], 0)))
 
     # predicted figures
@@ -122,24 +124,29 @@ def rows(design):
     yield ("predicted least sigmas",
            r"^\| Least V\(A\) - V\(B\) over its sigma, [^|]+\| ([\d.]+) \((\w+), (-?\d+) C\) \|",
            (fixed(predicted["r1_least_sigmas"], 2), least_sigmas["pair"], number(least_sigmas["temp_c"])))
-    yield ("predicted gate-line capacitor", r"^\| Gate-line capacitor \| ([\d.]+) pF \|",
-           (fixed(1e12 * decoupling["farad"], 3),))
+    yield ("predicted gate-line capacitor", r"^\| Gate-line capacitor \| ([^|]+?) \|",
+           ("none" if decoupling["kind"] == "none" else f"{fixed(1e12 * decoupling['farad'], 3)} pF",))
 
-    # gate-line capacitor candidates
+    # gate-line capacitor candidates; a candidate of 0 pF has no side
     candidates = decoupling["sized_by"]["candidates"]
+    density = sizer.mim_density()
     yield ("candidate corners",
            r"^\| Capacitor \| Side \(um\) \| Least psrr_1mhz_db \(dB\), at (\w+) "
-           r"\| Least phase margin \(deg\), at (\w+) \|$",
+           r"\| Least phase margin \(deg\) \| Slowest settling \(us\), at (\w+) \|$",
            (one([entry["least_psrr_db_corner"] for entry in candidates], "psrr corner"),
-            one([entry["least_phase_margin_deg_corner"] for entry in candidates], "phase margin corner")))
+            one([entry["worst_settle_us_corner"] for entry in candidates], "settling corner")))
     yield ("candidate count", r"^\| \d+ pF(?: \(chosen\))? \|", (str(len(candidates)),))
     for entry in candidates:
         chosen = entry["pf"] == choices["decoupling_pf"]
-        side = decoupling["w_um"] if chosen else math.sqrt(entry["pf"] * 1e-12 / decoupling["area_f_per_um2"])
+        side = fixed(math.sqrt(entry["pf"] * 1e-12 / density), 1) if entry["pf"] else "none"
+        if chosen and entry["pf"]:
+            side = fixed(decoupling["w_um"], 1)
         yield (f"candidate {number(entry['pf'])} pF",
-               rf"^\| {number(entry['pf'])} pF( \(chosen\))? \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|$",
-               (" (chosen)" if chosen else "", fixed(side, 1), fixed(entry["least_psrr_db"], 3),
-                fixed(entry["least_phase_margin_deg"], 2)))
+               rf"^\| {number(entry['pf'])} pF( \(chosen\))? \| (none|[\d.]+) \| ([\d.]+) \| ([\d.]+) at (\w+) "
+               rf"\| ([\d.]+) \|$",
+               (" (chosen)" if chosen else "", side, fixed(entry["least_psrr_db"], 3),
+                fixed(entry["least_phase_margin_deg"], 2), entry["least_phase_margin_deg_corner"],
+                fixed(entry["worst_settle_us"], 2)))
 
     # start-up
     pull, leak, diode = startup["pull"], startup["leak"], startup["diode"]
@@ -202,8 +209,8 @@ def test_readme_prints_the_sizes_of_the_file():
 
 @pytest.mark.parametrize("old, new, row", [
     ("42 fingers for A", "41 fingers for A", "search choices"),
-    ("| Gate-line capacitor | 3.994 pF |", "| Gate-line capacitor | 3.995 pF |", "predicted gate-line capacitor"),
-    ("| 4 pF (chosen) | 51.6 |", "| 4 pF (chosen) | 51.7 |", "candidate 4 pF"),
+    ("| Gate-line capacitor | none |", "| Gate-line capacitor | 0.500 pF |", "predicted gate-line capacitor"),
+    ("| 4 pF | 51.6 |", "| 4 pF | 51.7 |", "candidate 4 pF"),
     ("(MS, 8 mirror fingers)", "(MS, 7 mirror fingers)", "start-up sense copy"),
 ])
 def test_a_changed_number_is_reported(old, new, row):
@@ -233,7 +240,7 @@ def test_a_repeated_figure_is_reported():
 def test_a_new_sizing_is_reported():
     design = copy.deepcopy(DESIGN)
     design["mirror"]["a_fingers"] = 41
-    design["decoupling"]["farad"] = 2.99713e-12
+    design["decoupling"] = {**design["decoupling"], "kind": "cap_cmim", "farad": 2.99713e-12}
     problems = mismatches(README, design)
     assert sorted(problem.split(":")[0] for problem in problems) == ["predicted gate-line capacitor",
                                                                     "search choices"], problems

@@ -23,7 +23,7 @@ def test_table_fits_a_terminal_of_120_columns():
 def test_every_finding_of_the_reviews_has_a_row():
     ids = [finding[0] for finding in review_table.FINDINGS]
     wanted = ([f"R{n}" for n in range(1, 15)] + [f"L{n}" for n in range(1, 6)] + ["V1"]
-              + [f"T{n}" for n in range(1, 6)] + ["S1", "S2"])
+              + [f"T{n}" for n in range(1, 6)] + ["S1", "S2"] + [f"U{n}" for n in range(1, 7)])
     assert ids == wanted
 
 

@@ -74,7 +74,8 @@ def test_same_seed_gives_the_same_sizing(tmp_path, sizer_models, gmid_tables):
     runs = []
     for attempt in ("first", "again"):
         data = search.run(seed=3, trials=1, workers=2, folder=tmp_path / attempt, tables=gmid_tables,
-                          corner_names=["ss_cold"], progress=print, models=sizer_models, candidates=(2.0, 4.0))
+                          corner_names=["ss_cold"], progress=print, models=sizer_models, candidates=(0.0,),
+                          cascode_widths=(4.0,), cascode_lengths=(0.5, 0.6))
         for key in ("wall_s", "ngspice_cpu_s"):
             data["search"].pop(key)
         runs.append(json.dumps(data, sort_keys=True))

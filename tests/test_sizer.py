@@ -219,6 +219,9 @@ def test_committed_file_is_the_first_cut(sizer_models, gmid_tables):
         cut.pop(key, None)
     committed = {key: value for key, value in DESIGN.items() if key not in ("generator", "search")}
     committed["decoupling"] = {key: value for key, value in committed["decoupling"].items() if key != "sized_by"}
+    committed["output"] = {**committed["output"], "cascode": {key: value for key, value in
+                                                              committed["output"]["cascode"].items()
+                                                              if key != "sized_by"}}
     assert cut == committed, "design/sizing.json is stale: run make size (or make first-cut)"
 
 
@@ -289,8 +292,9 @@ def test_mim_density_without_its_line_fails(tmp_path, monkeypatch):
 
 
 def test_decoupling_against_ngspice(tmp_path):
-    # the capacitance the sizer states, against the kit model's admittance at 1 MHz
-    cap = DESIGN["decoupling"]
+    # the capacitance the sizer states, against the kit model's admittance at 1 MHz; with no capacitor
+    # in the design, the first cut's
+    cap = DESIGN["decoupling"] if DESIGN["decoupling"]["kind"] != "none" else sizer.decoupling()
     deck = f"""cap_cmim of the gate line at 1 MHz
 .lib cornerCAP.lib cap_typ
 XC a 0 cap_cmim w={cap['w_um']}u l={cap['l_um']}u
@@ -309,11 +313,14 @@ print c_pf
     assert cap["farad"] == pytest.approx(cap["w_um"] * cap["l_um"] * sizer.mim_density(), rel=1e-9)
 
 
-def test_netlist_decouples_the_gate_line_with_a_kit_capacitor():
+def test_netlist_holds_the_gate_line_capacitor_of_the_sizing():
     text = iref.schematic(DESIGN)
     top = text[text.index(".subckt keel_iref"):]
     cap = DESIGN["decoupling"]
-    assert f"XCG G VDD cap_cmim w={cap['w_um']:g}u l={cap['l_um']:g}u" in top
+    if cap["kind"] == "none":
+        assert "XCG" not in top
+    else:
+        assert f"XCG G VDD cap_cmim w={cap['w_um']:g}u l={cap['l_um']:g}u" in top
     # no ideal element anywhere in the macro
     for line in text.splitlines():
         if line and not line.startswith(("*", ".")):

@@ -127,8 +127,10 @@ def test_generated_netlist_breaks_at_the_amplifier_output():
     # the start-up's pull device also has its drain on G
     assert sorted(cut.drivers) == ["X.Xamp.XMLC2", "X.Xamp.XMNC2", "X.Xstartup.XMP_1"]
     loads = set(cut.loads)
-    assert {"XCG", "X.Xamp.XMT", "X.Xbias.XMBN", "X.Xbias.XMBC", "X.Xmirror.XMA", "X.Xmirror.XMB",
+    assert {"X.Xamp.XMT", "X.Xbias.XMBN", "X.Xbias.XMBC", "X.Xmirror.XMA", "X.Xmirror.XMB",
             "X.Xmirror.XMF", "X.Xstartup.XMS"} <= loads
+    # the gate-line capacitor, where the sizing keeps one
+    assert ("XCG" in loads) == ("\nXCG " in NETLIST.read_text())
     assert all(not name.startswith("X.Xamp.") or name == "X.Xamp.XMT" for name in loads)
 
 
@@ -355,9 +357,8 @@ def assert_step_reads_as(loop, overshoot):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:stab:step_response_at_design: the probe gives 87.4 deg at tt, the "
-                   "0.054 % overshoot of the step reads as 74.2 deg, and the second-order relation gives at most "
-                   "76.3 deg for any overshoot because this loop is not second order")
+                   reason="miss:stab:step_response_at_design: the probe gives 82.3 deg at tt, the "
+                   "1.802 % overshoot of the step reads as 69.3 deg, because this loop is not second order")
 def test_phase_margin_agrees_with_the_step_response(tmp_path):
     loop = stab.phase_margin(NETLIST, tmp_path / "loop", 3.3, 27, libraries=TYPICAL)
     step, overshoot = step_overshoot(tmp_path / "step")
@@ -373,17 +374,17 @@ def test_phase_margin_agrees_with_the_step_response(tmp_path):
 
 # the same comparison on a slower loop
 
-CORE_CAP = "cap_cmim w=49u l=49u"
+CORE_CAP = "cap_cmim w=20u l=20u"
 
 
 def slowed_copy(folder):
     """A copy of the netlist with an equal cap_cmim from A and from B to VSS."""
-    # A smaller XCG cannot bring the margin down to where the relation holds, because the mirror gates
-    # on G keep it above 82 deg even with XCG at 1.5 um. We slow the second pole at the core nodes
-    # instead, with the same cap on A and B so that the two amplifier inputs stay matched.
-    text, count = re.subn(r"^(XCG G VDD cap_cmim\b.*)$", rf"\1\nXCA A VSS {CORE_CAP}\nXCB B VSS {CORE_CAP}",
-                          NETLIST.read_text(), flags=re.MULTILINE)
-    assert count == 1, "keel_iref holds no XCG line on G"
+    # The gate line alone keeps the margin near 82 deg at tt, far from where the relation holds. We
+    # slow the second pole at the core nodes instead, with the same cap on A and B so that the two
+    # amplifier inputs stay matched.
+    text, count = re.subn(r"^(Xstartup VDD VSS G PULLG keel_startup)$",
+                          rf"\1\nXCA A VSS {CORE_CAP}\nXCB B VSS {CORE_CAP}", NETLIST.read_text(), flags=re.MULTILINE)
+    assert count == 1, "keel_iref holds no Xstartup line"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / NETLIST.name
     path.write_text(text)

@@ -1,14 +1,17 @@
 import json
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from power_keel import spice, startup
+from power_keel import optable, spice, startup
 from power_keel.netlist import iref
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "keel_iref.spice"
+REPLICA = ROOT / "netlist" / "pull_replica.spice"
 BENCH = ROOT / "benches" / "startup.sp"
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
 CORNERS = startup.corner_libraries()
@@ -38,7 +41,7 @@ def test_predicted_release_against_the_sweep(tmp_path):
 
 def test_release_inside_its_window_at_every_corner(releases):
     window = DESIGN["startup"]["release_window_ua"]
-    (low_name, low), (high_name, high) = startup.extremes(releases)
+    (low_name, low), (high_name, high) = optable.extremes(releases)
     print(f"release {low:.4f} uA at {low_name} to {high:.4f} uA at {high_name}, window {window[0]} to {window[1]} uA, "
           f"over {len(releases)} points")
     assert startup.outside(releases, window) == []
@@ -59,12 +62,12 @@ def test_points_cover_every_corner_at_three_temperatures():
 def test_extremes_in_both_orders(order):
     values = {"ss_cold": 1.30, "tt": 1.95, "ff_cold": 2.48}
     releases = {name: values[name] for name in order}
-    assert startup.extremes(releases) == (("ss_cold", 1.30), ("ff_cold", 2.48))
+    assert optable.extremes(releases) == (("ss_cold", 1.30), ("ff_cold", 2.48))
 
 
 def test_extremes_of_nothing_fail():
-    with pytest.raises(startup.StartupError, match="no release"):
-        startup.extremes({})
+    with pytest.raises(optable.TableError, match="no value"):
+        optable.extremes({})
 
 
 @pytest.mark.parametrize("value, missed", [(1.04, False), (1.0399, True), (3.9, False), (3.9001, True)])
@@ -100,10 +103,22 @@ def test_lookup_outside_the_table_fails(gmid_tables, id_w):
 
 # pull_na through the bench's replica
 
-def replica_lines():
-    lines = [line for line in BENCH.read_text().splitlines() if re.match(r"^(Xpull_|Vpull_)", line)]
-    assert lines, "benches/startup.sp has no replica of the pull device"
-    return lines
+def replica_lines(replica=REPLICA):
+    """The bench's sources of the replica and the devices of the file that it includes."""
+    sources = [line for line in BENCH.read_text().splitlines() if line.startswith("Vpull_")]
+    devices = [line for line in Path(replica).read_text().splitlines() if line.startswith("Xpull_")]
+    assert sources and devices, "the startup bench has no replica of the pull device"
+    return sources + devices
+
+
+def test_bench_includes_the_generated_replica():
+    text = BENCH.read_text()
+    assert re.findall(r"(?im)^\.include\s+(\S*pull\S*)$", text) == ["$ROOT/netlist/pull_replica.spice"]
+    assert not re.search(r"(?im)^Xpull", text)
+
+
+def test_committed_replica_is_generated_from_the_design():
+    assert REPLICA.read_text() == iref.pull_replica(DESIGN)
 
 
 def test_replica_is_the_pull_device_of_the_design():
@@ -114,7 +129,29 @@ def test_replica_is_the_pull_device_of_the_design():
         assert f"w={pull['w_um']:g}u l={pull['l_um']:g}u" in line, line
 
 
-def replica_deck(hold):
+@pytest.mark.parametrize("stack, width", [(1, 0.3), (2, 0.3), (3, 0.6)])
+def test_replica_follows_stack_and_width(stack, width):
+    data = json.loads(json.dumps(DESIGN))
+    data["startup"]["pull"].update(stack=stack, w_um=width)
+    devices = [line.split() for line in iref.pull_replica(data).splitlines() if not line.startswith("*")]
+    print("\n".join(" ".join(device) for device in devices))
+    assert [device[0] for device in devices] == [f"Xpull_{index + 1}" for index in range(stack)]
+    assert devices[0][1] == "pull_drain" and devices[-1][3] == "0"
+    for upper, lower in zip(devices, devices[1:]):
+        assert upper[3] == lower[1]
+    for device in devices:
+        assert device[2] == "pull_gate" and device[4] == "0" and device[5] == iref.NMOS
+        assert f"w={width:g}u" in device and f"l={DESIGN['startup']['pull']['l_um']:g}u" in device
+
+
+def test_schematic_pull_device_follows_the_sizing():
+    data = json.loads(json.dumps(DESIGN))
+    data["startup"]["pull"].update(stack=1, l_um=4.0)
+    devices = [line for line in iref.startup(data) if line.startswith("XMP")]
+    assert devices == ["XMP G PULLG VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1"]
+
+
+def replica_deck(hold, netlist=NETLIST, replica=REPLICA):
     """The bench's sources and replica at tt, with the channel current of the pull device itself beside the replica's."""
     head = [f".lib {name} {section}" for name, section in TT["libraries"]]
     holding = ["Shold xdut.g vdd hold 0 holdswitch", "Vhold hold 0 1",
@@ -123,13 +160,13 @@ def replica_deck(hold):
         "pull device against its replica at tt",
         spice.OPTIONS,
         *head,
-        f".include {NETLIST}",
+        f".include {netlist}",
         ".temp 27",
         "Vdd vdd 0 3.3",
         "Vout out 0 1.0",
         "Xdut vdd 0 out 0 0 0 0 vdd keel_iref",
         *holding,
-        *replica_lines(),
+        *replica_lines(replica),
         ".control",
         "set num_threads=1",
         "let device_na = 0",
@@ -177,12 +214,74 @@ def test_replica_of_another_size_is_told_apart(tmp_path):
     assert found["replica_na"] != pytest.approx(found["device_na"], rel=REPLICA_TOLERANCE)
 
 
+# a copy of the design with the pull device's length halved
+
+@pytest.fixture(scope="module")
+def halved_length(tmp_path_factory):
+    """A project root whose schematic and replica come from the sizing with the pull device's length halved."""
+    root = tmp_path_factory.mktemp("halved_pull")
+    data = json.loads(json.dumps(DESIGN))
+    data["startup"]["pull"]["l_um"] /= 2
+    (root / "sizing.json").write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, "-m", "power_keel.cli", "netlist", "--sizing", str(root / "sizing.json"),
+                             "--out", str(root / "netlist" / "keel_iref.spice"),
+                             "--replica", str(root / "netlist" / "pull_replica.spice")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return root
+
+
+def bench_operating_point(root, folder):
+    """The startup bench at tt up to pull_na, on the schematic and replica under root."""
+    deck = bench_at_tt(root / "netlist" / "keel_iref.spice", root)
+    head, marker, _ = deck.partition("\n* zero-current state")
+    assert marker, "the startup bench has no zero-current run after its operating point"
+    return spice.run("\n".join([head, "print pull_na", "print target_ua", ".endc", ".end", ""]),
+                     ["pull_na", "target_ua"], folder)
+
+
+def test_halved_pull_length_moves_pull_na(halved_length, tmp_path):
+    design = bench_operating_point(ROOT, tmp_path / "design")
+    halved = bench_operating_point(halved_length, tmp_path / "halved")
+    length = DESIGN["startup"]["pull"]["l_um"]
+    print(f"pull_na at tt: {design['pull_na']:.4g} nA with l = {length:g} um, "
+          f"{halved['pull_na']:.4g} nA with l = {length / 2:g} um in the sizing")
+    assert halved["pull_na"] > 1.5 * design["pull_na"]
+    assert halved["target_ua"] == pytest.approx(design["target_ua"], rel=1e-3)
+
+
+def test_halved_replica_reads_its_own_device(halved_length, tmp_path):
+    netlist, replica = (halved_length / "netlist" / name for name in ("keel_iref.spice", "pull_replica.spice"))
+    found = spice.run(replica_deck(False, netlist, replica), ["device_na", "replica_na"], tmp_path)
+    print(f"halved pull device settled at tt: {found['device_na']:.6g} nA in the device, "
+          f"{found['replica_na']:.6g} nA in the replica")
+    assert found["replica_na"] == pytest.approx(found["device_na"], rel=REPLICA_TOLERANCE)
+
+
+def test_missing_replica_fails_the_run(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    with pytest.raises(spice.SpiceError, match="pull_replica.spice does not exist"):
+        bench_at_tt(NETLIST, tmp_path)
+
+
+def test_replica_without_its_top_device_fails_the_run(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "keel_iref.spice").write_text(NETLIST.read_text())
+    (tmp_path / "netlist" / "pull_replica.spice").write_text(REPLICA.read_text().replace("Xpull_1 ", "Xpull_9 "))
+    with pytest.raises(spice.SpiceError, match="no such device"):
+        bench_operating_point(tmp_path, tmp_path / "run")
+
+
 # the bench
 
-def test_bench_prints_its_figures_at_tt(tmp_path):
-    title, _, body = spice.bench_deck(BENCH, [NETLIST], TT["libraries"][1:]).partition("\n")
-    deck = "\n".join([title, f".lib {TT['libraries'][0][0]} {TT['libraries'][0][1]}", ".param vdd=3.3", ".temp 27",
+def bench_at_tt(netlist, root=ROOT):
+    title, _, body = spice.bench_deck(BENCH, [netlist], TT["libraries"][1:], root=root).partition("\n")
+    return "\n".join([title, f".lib {TT['libraries'][0][0]} {TT['libraries'][0][1]}", ".param vdd=3.3", ".temp 27",
                       body])
+
+
+def test_bench_prints_its_figures_at_tt(tmp_path):
+    deck = bench_at_tt(NETLIST)
     names = ["zero_settle_us", "pull_na", "target_ua", "va_v"]
     found = spice.run(deck, names, tmp_path)
     settles = [float(value) for value in re.findall(rf"^settle_us = (\S+)$",

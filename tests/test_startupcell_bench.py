@@ -5,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from power_keel import mirror, startup
+from power_keel import optable, startup
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "benches" / "mirror_bias.csv"
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
-ROWS = mirror.read_table(TABLE)
+ROWS = optable.read_table(TABLE)
 TT = ROWS["tt"]
 
 # limit of the own row startup_release
@@ -155,7 +155,7 @@ def test_bench_fails_without_a_figure(case, arguments, changes, status, message,
     changes = {name: str(tmp_path / value) if value == "swapped.spice" else value for name, value in changes.items()}
     result = command_bench("startupcell.py", netlist, header, tmp_path, *arguments, **changes)
     assert result.returncode == status
-    assert message in result.stderr
+    assert message in result.stderr and "Traceback" not in result.stderr
     assert not any(name in result.stdout for name in startup.FIGURES)
 
 

@@ -5,14 +5,14 @@ from pathlib import Path
 
 import pytest
 
-from power_keel import mirror, spice, trim
+from power_keel import mirror, optable, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist" / "keel_iref.spice"
 TABLE = ROOT / "benches" / "mirror_bias.csv"
 DESIGN = json.loads((ROOT / "design" / "sizing.json").read_text())
 COUNTS = mirror.fingers(DESIGN)
-ROWS = mirror.read_table(TABLE)
+ROWS = optable.read_table(TABLE)
 TT = ROWS["tt"]
 SATURATION = trim.largest_saturation(ROWS)
 
@@ -207,5 +207,5 @@ def test_bench_fails_without_a_figure(case, arguments, changes, status, message,
     changes = {name: str(tmp_path / value) if value == "swapped.spice" else value for name, value in changes.items()}
     result = command_bench("trimcell.py", netlist, header, tmp_path, *arguments, **changes)
     assert result.returncode == status
-    assert message in result.stderr
+    assert message in result.stderr and "Traceback" not in result.stderr
     assert "trim_" not in result.stdout and "_v = " not in result.stdout

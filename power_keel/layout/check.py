@@ -37,6 +37,8 @@ CENTROID_TOLERANCE_UM = 0.5
 MIRROR_L_UM = 4.0
 # drain nets of the mirror's copies into A, B and OUT
 MIRROR_MATCHED = ("sa", "sb", "sf")
+# nets of the n-wells of their own in keel_mirror: the output cascode's, on its source
+MIRROR_WELLS = ("sf",)
 
 NEEDED = ("Cont", "Metal1")
 OPTIONAL = ("Activ", "pSD", "EmWind", "TRANS", "Activ.mask", "nSD.block", "GatPoly", "PolyRes", "EXTBlock", "SalBlock",
@@ -128,6 +130,7 @@ class Report:
     pitch_um: float = None
     mos_limit_um: float = None
     mos_offset_um: float = None
+    well_devices: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
     @property
@@ -188,22 +191,26 @@ def _layer_indexes(layout, top, path):
 class Shapes:
     """Flat, merged regions of one cell and the nets of its metal stack."""
 
-    def __init__(self, layout, top, layers):
+    def __init__(self, layout, top, layers, within=None):
         self.layout, self.top, self.layers = layout, top, layers
+        self.within = within
         self._cache = {}
         self._extract()
+
+    def _clipped(self, region):
+        return region if self.within is None else region & self.within
 
     def __getitem__(self, name):
         if name not in self._cache:
             if name in self.layers:
-                self._cache[name] = kdb.Region(self.top.begin_shapes_rec(self.layers[name])).merged()
+                self._cache[name] = self._clipped(kdb.Region(self.top.begin_shapes_rec(self.layers[name])).merged())
             else:
                 self._cache[name] = kdb.Region()
         return self._cache[name]
 
     def contacts(self):
         if "contacts" not in self._cache:
-            self._cache["contacts"] = kdb.Region(self.top.begin_shapes_rec(self.layers["Cont"]))
+            self._cache["contacts"] = self._clipped(kdb.Region(self.top.begin_shapes_rec(self.layers["Cont"])))
         return self._cache["contacts"]
 
     def _extract(self):
@@ -547,8 +554,51 @@ def find_ring(shapes, devices, tap):
     return Ring(closed=False, gaps=gaps)
 
 
+def _ring_kind(family):
+    return RINGS.get(family, RINGS[MOS])
+
+
+def well_family(net):
+    return f"MOS on {net}"
+
+
+def find_well_devices(shapes, net, matched_gates):
+    """Gates outside the matched fingers with net on one side, as a region.
+
+    A side whose net cannot be read (no contact) counts as no net here, since the matched array's
+    own reading of its sides reports that.
+    """
+    active, poly = shapes["Activ"], shapes["GatPoly"]
+    diffusion = (active - poly).merged()
+    devices = kdb.Region()
+    for gate in (active & poly).merged().each():
+        gate_region = kdb.Region(gate)
+        if not (gate_region & matched_gates).is_empty():
+            continue
+        for index, side in enumerate(diffusion.interacting(gate_region).each()):
+            try:
+                found = shapes.terminal_net(kdb.Region(side), _where("MOS gate", gate.bbox().center()))
+            except LayoutCheckError:
+                continue
+            if found == net:
+                devices.insert(gate)
+                break
+    return devices
+
+
+def judge_well(shapes, net, matched_gates):
+    """The ring of the n-well of its own on net, the devices it holds and the failures."""
+    devices = find_well_devices(shapes, net, matched_gates)
+    if devices.is_empty():
+        return None, 0, [f"n-well ring of the {well_family(net)}: no MOS gate outside the matched fingers "
+                         f"has {net} on a side"]
+    wells = shapes["NWell"].interacting(devices)
+    ring = find_ring(shapes, devices, n_tap(shapes) & wells)
+    return ring, devices.count(), _ring_failures(well_family(net), ring, net)
+
+
 def _ring_failures(family, ring, net):
-    title, tap = RINGS[family]
+    title, tap = _ring_kind(family)
     if ring.missing:
         return [f"{title} of the {family}: missing, no {tap} surrounds them"]
     if not ring.closed:
@@ -568,10 +618,30 @@ def default_pair(groups):
     return PAIRS[0]
 
 
+def instance_outline(layout, top, name, path):
+    """The outline of the one placement of cell name under top, in top's coordinates."""
+    if not layout.has_cell(name):
+        raise LayoutCheckError(f"{path}: no cell named {name}")
+    index = layout.cell(name).cell_index()
+    found = []
+    walker = kdb.RecursiveInstanceIterator(layout, top)
+    while not walker.at_end():
+        if walker.inst_cell().cell_index() == index:
+            found.append(walker.inst_cell().bbox().transformed(walker.trans() * walker.inst_trans()))
+        walker.next()
+    if len(found) != 1:
+        raise LayoutCheckError(f"{path}: cell {top.name} places {name} {len(found)} times, not once")
+    return found[0]
+
+
 def check(path, pair=None, ground="VSS", cellname=None, tolerance=CENTROID_TOLERANCE_UM, supply="VDD",
-          length_um=MIRROR_L_UM, matched=MIRROR_MATCHED):
+          length_um=MIRROR_L_UM, matched=MIRROR_MATCHED, wells=(), within=None):
+    """within names a subcell: only the devices inside its placement are judged, on the top cell's nets."""
     layout, top = _open(path, cellname)
-    shapes = Shapes(layout, top, _layer_indexes(layout, top, path))
+    area = None
+    if within:
+        area = kdb.Region(instance_outline(layout, top, within, path))
+    shapes = Shapes(layout, top, _layer_indexes(layout, top, path), area)
     units, npn_bodies = find_units(shapes)
     segments, resistor_region = find_segments(shapes)
     fingers, gates = find_fingers(shapes, length_um, supply)
@@ -581,7 +651,7 @@ def check(path, pair=None, ground="VSS", cellname=None, tolerance=CENTROID_TOLER
 
     groups = group_units(units)
     pair = tuple(pair) if pair else default_pair(groups)
-    report = Report(cell=top.name, units=units, groups=groups, segments=segments,
+    report = Report(cell=f"{within} in {top.name}" if within else top.name, units=units, groups=groups, segments=segments,
                     chains=chain_segments(segments), pair=pair, fingers=fingers, mos_groups=group_fingers(fingers),
                     length_um=length_um, matched=tuple(matched))
     if units:
@@ -595,8 +665,14 @@ def check(path, pair=None, ground="VSS", cellname=None, tolerance=CENTROID_TOLER
         report.resistor_offset_um, failures = judge_shared_centroid(matched_chains(report.chains, ground), tolerance)
         report.failures += failures
     if fingers:
-        report.rings[MOS] = find_ring(shapes, gates, n_tap(shapes))
+        report.rings[MOS] = find_ring(shapes, gates, n_tap(shapes) & shapes["NWell"].interacting(gates))
         report.failures += _ring_failures(MOS, report.rings[MOS], supply)
+        for net in wells:
+            ring, count, failures = judge_well(shapes, net, gates)
+            if ring is not None:
+                report.rings[well_family(net)] = ring
+                report.well_devices[well_family(net)] = count
+            report.failures += failures
         report.pitch_um = finger_pitch(fingers)
         report.mos_offset_um, report.mos_limit_um, failures = judge_matched(report.mos_groups, matched,
                                                                             report.pitch_um)
@@ -638,9 +714,10 @@ def format_report(report, tolerance=CENTROID_TOLERANCE_UM):
     if report.fingers:
         header += f", {len(report.fingers)} MOS fingers of L = {report.length_um:g} um"
     lines = [header]
-    counts = {NPN: len(report.units), RESISTORS: len(report.segments), MOS: len(report.fingers)}
+    counts = {NPN: len(report.units), RESISTORS: len(report.segments), MOS: len(report.fingers),
+              **report.well_devices}
     for family, ring in report.rings.items():
-        title = f"{RINGS[family][0]} of the {family}"
+        title = f"{_ring_kind(family)[0]} of the {family}"
         if ring.missing:
             lines.append(f"{title}: missing")
         elif ring.closed:

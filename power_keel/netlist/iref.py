@@ -22,10 +22,16 @@ def mirror(data):
     width, length, cascode = size["finger_w_um"], size["l_um"], size["cascode_l_um"]
     copies = [(name, "OUT" if name == "F" else name, fingers) for name, fingers in mirror_groups(data).items()]
     lines = [".subckt keel_mirror VDD G VCP A B OUT T0 T1 T2 T3 T4"]
+    stage = data["output"]["cascode"]
     for name, drain, fingers in copies:
         lines.append(_mos(f"M{name}", f"s{name.lower()}", "G", "VDD", "VDD", PMOS, fingers * width, length, fingers))
-        lines.append(_mos(f"MC{name}", drain, "VCP", f"s{name.lower()}", "VDD", PMOS, fingers * width, cascode,
-                          fingers))
+        if name == "F":
+            # the output cascode sits in an n-well of its own on sf, so no junction of it follows VDD
+            lines.append(_mos("MCF", drain, "VCP", "sf", "sf", PMOS, stage["fingers"] * stage["finger_w_um"],
+                              stage["l_um"], stage["fingers"]))
+        else:
+            lines.append(_mos(f"MC{name}", drain, "VCP", f"s{name.lower()}", "VDD", PMOS, fingers * width, cascode,
+                              fingers))
     lines.append(".ends")
     return lines
 
@@ -72,10 +78,10 @@ def bias(data):
     ]
 
 
-def _stack(name, drain, gate, source, bulk, kind, w_um, l_um, count=1, fingers=1):
-    """`count` devices in series from drain to source, one gate; a single device when count is 1."""
+def _stack(name, drain, gate, source, bulk, kind, w_um, l_um, count=1, fingers=1, numbered=False):
+    """`count` devices in series from drain to source, one gate; a single device, unnumbered unless asked."""
     nodes = [drain] + [f"{name.lower()}_{index}" for index in range(1, count)] + [source]
-    suffix = [""] if count == 1 else [f"_{index + 1}" for index in range(count)]
+    suffix = [""] if count == 1 and not numbered else [f"_{index + 1}" for index in range(count)]
     return [_mos(f"{name}{suffix[index]}", nodes[index], gate, nodes[index + 1], bulk, kind, w_um, l_um, fingers)
             for index in range(count)]
 
@@ -100,7 +106,7 @@ def trim(data):
 def startup(data):
     """Sense copy of G, the degenerated diode and its sink against the leak on PULLG, and the pull on G."""
     part, width, length = data["startup"], data["mirror"]["finger_w_um"], data["mirror"]["l_um"]
-    sense, diode, sink, leak, pull = (part[key] for key in ("sense_fingers", "diode", "sink", "leak", "pull"))
+    sense, diode, sink, leak = (part[key] for key in ("sense_fingers", "diode", "sink", "leak"))
     resistor = part["resistor"]
     nets = ["src"] + [f"RS_{index}" for index in range(1, resistor["segments"])] + ["VSS"]
     return [
@@ -111,7 +117,7 @@ def startup(data):
           for index in range(resistor["segments"])),
         _mos("MN", "PULLG", "sense", "VSS", "VSS", NMOS, sink["w_um"], sink["l_um"]),
         *_stack("ML", "PULLG", "VSS", "VDD", "VDD", PMOS, leak["w_um"], leak["l_um"], leak["stack"]),
-        *_stack("MP", "G", "PULLG", "VSS", "VSS", NMOS, pull["w_um"], pull["l_um"], pull["stack"]),
+        *pull_stack(data, "MP", "G", "PULLG", "VSS"),
         ".ends",
     ]
 
@@ -143,7 +149,28 @@ def schematic(data, source="design/sizing.json"):
         "Xbias VDD VSS G VBN VCN VCP keel_bias",
         f"Xtrim VDD VSS OUT {bits} {' '.join(PORTS[3:])} keel_trim",
         "Xstartup VDD VSS G PULLG keel_startup",
-        f"XCG G VDD {cap['kind']} w={cap['w_um']:g}u l={cap['l_um']:g}u",
-        ".ends",
     ]
+    if cap["kind"] != "none":
+        lines.append(f"XCG G VDD {cap['kind']} w={cap['w_um']:g}u l={cap['l_um']:g}u")
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def pull_stack(data, name, drain, gate, source, numbered=False):
+    """The start-up's pull device, its bulk on its source; the startup bench's replica is drawn here too."""
+    size = data["startup"]["pull"]
+    return _stack(name, drain, gate, source, source, NMOS, size["w_um"], size["l_um"], size["stack"],
+                  numbered=numbered)
+
+
+def pull_replica(data, source="design/sizing.json"):
+    """The pull device between the startup bench's nets pull_drain and pull_gate and ground.
+
+    The bench reads the channel current of the top device, Xpull_1, so a stack of
+    one is numbered as well.
+    """
+    lines = [f"* replica of the start-up's pull device for benches/startup.sp, written by power_keel.netlist.iref "
+             f"from {source}; do not edit",
+             *pull_stack(data, "pull", "pull_drain", "pull_gate", "0", numbered=True)]
+    return "\n".join(lines) + "\n"
+

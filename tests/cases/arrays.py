@@ -114,11 +114,12 @@ GATE_X = (mirror.G_X0 + mirror.G_X1) // 2
 GATE_Y = mirror.WIDTH // 2
 
 
-def draw_fingers(path, fingers, ring=None, gap=None, supply="VDD", ring_net=None, well=True):
+def draw_fingers(path, fingers, ring=None, gap=None, supply="VDD", ring_net=None, well=True, bare=()):
     """fingers: (x, y, drain, output) in nm, centres of the mirror gates, sources on supply; ring as for draw.
 
     A drain or output of None is left unlabelled. The ring is n+ tap, inside
     an n-well unless well is False, and tied to ring_net (supply by default).
+    The strips of the drains in bare have no cascode gate, and Metal1 joins their two right contacts.
     """
     design = Design(name="fingers", libname=templates.LIBNAME)
     for index, (x, y, drain, output) in enumerate(fingers):
@@ -126,7 +127,11 @@ def draw_fingers(path, fingers, ring=None, gap=None, supply="VDD", ring_net=None
         finger = mirror.stack_finger.generate(name=f"F{index}")
         finger.xy = np.array([x0, y0])
         design.append(finger)
-        for gate_x0, gate_x1 in ((mirror.G_X0, mirror.G_X1), (mirror.VCP_X0, mirror.VCP_X1)):
+        gates = ((mirror.G_X0, mirror.G_X1), (mirror.VCP_X0, mirror.VCP_X1))
+        cascode = drain not in bare
+        if not cascode:
+            design.append(rect("Metal1", x0 + mirror.MID_CONT, y - 80, x0 + mirror.OUT_CONT + mirror.CONT, y + 80))
+        for gate_x0, gate_x1 in gates if cascode else gates[:1]:
             design.append(rect("GatPoly", x0 + gate_x0, y0 - mirror.ENDCAP, x0 + gate_x1,
                                y0 + mirror.WIDTH + mirror.ENDCAP))
         design.append(rect("pSD", x0 - 300, y0 - 300, x0 + mirror.ACTIVE_X1 + 300, y0 + mirror.WIDTH + 300))

@@ -10,7 +10,7 @@ import pya
 
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
-DEVICES = ("npn13G2", "ptap1", "ntap1", "pmosHV", "nmosHV", "rppd", "rsil", "rhigh")
+DEVICES = ("npn13G2", "ptap1", "ntap1", "pmosHV", "nmosHV", "rppd", "rsil", "rhigh", "cmim")
 RESISTORS = ("rppd", "rsil", "rhigh")
 TERMINALS = ("C", "B")
 PLACEMENT_KEYS = {"device", "params", "x", "y", "labels"}

@@ -23,13 +23,28 @@ keel_core places keel_bjt above keel_res and joins them on Metal4 straps at the 
 | QB | collector and base of Q2, bottom of R0 |
 | VSS | emitters, dummies, both guard rings and the bottom of each R1 |
 
+## Getting started
+
+ngspice, KLayout and the kit must be on the machine (see Tools the project needs). A new user then runs these commands from the project's folder, in this order.
+
+| Step | Command | What it does | Time |
+|---|---|---|---|
+| 1 | `python3 -m venv venv && . venv/bin/activate` | a virtual environment of the project's own | |
+| 2 | `pip install .` | installs the command `power-keel` with the packages it uses: laygo2 0.6.9, numpy, scipy, sympy, optuna, PyYAML, matplotlib and the klayout module | 23 s |
+| 3 | `make gmid` | the gm/ID tables in build/gmid, which the first cut reads, so it must run before the first cut | 5.6 s, of which 1.4 s is the sweep |
+| 4 | `power-keel size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125` | the sizer's first cut, into design/sizing.json | 2.6 to 2.9 s |
+| 5 | `make` | every netlist and layout from design/sizing.json, then the whole sign-off | |
+| 6 | `make test` | the tests, on four workers unless TEST_WORKERS says otherwise | 3 min 11 s with TEST_WORKERS=2 |
+
+The first cut replaces the committed design/sizing.json, which comes from the corner search, so `git checkout design/sizing.json` brings that back before step 5. We timed steps 2 to 4 and step 6 with `time` on a machine of 8 cores (AMD EPYC) while it was shared with other jobs, at a load average of about 4. `make gmid` installs the package again before its sweep, which is most of its time.
+
 ## Commands
 
 Both commands do all their own set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package, writes every netlist and layout from design/sizing.json, and runs `signoff run signoff/keel_iref.toml` once and whole |
+| `make` | installs the package, writes every netlist and layout from design/sizing.json, runs the kit's antenna rules on every laid-out cell, and runs `signoff run signoff/keel_iref.toml` once and whole |
 | `make test` | installs the package with pytest and pytest-xdist and runs the tests on four workers |
 
 CI runs .ci/run, which calls both in a virtual environment of its own and prints signoff/pending. The other targets run outside CI.
@@ -41,7 +56,7 @@ CI runs .ci/run, which calls both in a virtual environment of its own and prints
 | `make fault-patches` | writes tests/faults/unit_ratio.patch and halved_ptat.patch from the current design/sizing.json |
 | `make gmid` | the gm/ID tables in build/gmid (also part of `make`) |
 
-`power-keel bjt` writes build/gds/keel_bjt.gds and netlist/keel_bjt.spice on its own, and `power-keel core` writes keel_res and keel_core. Every command checks its inputs and its output paths before it writes anything, and writes each file under a temporary name in the same folder before renaming it, so a command that fails leaves its earlier outputs as they were. `power-keel resistors --sizing FILE --cell NAME` writes one resistor block of another sizing under a name of its own, into build/gds/NAME.gds and build/netlist/NAME.spice unless `--gds` and `--spice` name other files. A ratio N of 1 is laid out as a pair of units inside the dummy ring, with a warning, so that a planted fault can still reach simulation. Any other N must make N + 1 an odd square (9, 25, ...). `power-keel netlist` writes the schematic of the whole macro, netlist/keel_iref.spice.
+`power-keel bjt` writes build/gds/keel_bjt.gds and netlist/keel_bjt.spice on its own, and `power-keel core` writes keel_res and keel_core. Every command checks its inputs and all its outputs before any work: each output folder must be writable, no path may be given for two outputs, and no folder may stand where a file is expected. A command writes every file under a temporary name in the same folder and renames them only once all are made, so a command that fails leaves all its outputs as they were. Bad input ends in one line naming the path or option and exit status 2. `power-keel resistors --sizing FILE --cell NAME` writes one resistor block of another sizing under a name of its own, into build/gds/NAME.gds and build/netlist/NAME.spice unless `--gds` and `--spice` name other files. NAME must begin with a letter and hold at most 32 letters, digits and underscores, so that it is a SPICE and a GDS name, and `--cell` must be given, because the names of the design's own cells (keel_res and the others) and their files are refused. `power-keel size` without `--first-cut` does not run the corner search, which takes minutes, and names the `make size` and `python -m power_keel.search` commands that run it. A ratio N of 1 is laid out as a pair of units inside the dummy ring, with a warning, so that a planted fault can still reach simulation. Any other N must make N + 1 an odd square (9, 25, ...). `power-keel netlist` writes the schematic of the whole macro, netlist/keel_iref.spice, and the replica of the pull device that the startup bench includes, netlist/pull_replica.spice (`--replica`). `power-keel iref` places the subcells' layouts from build/gds as cell references into build/gds/keel_iref.gds, at positions computed from their outlines and pins, draws the gate-line capacitor when design/sizing.json has one, and wires the macro on Metal2 to Metal4 (`--cells` names another folder of subcells). `power-keel merge IN OUT` merges the parallel MOS fingers of a netlist that Magic extracted (see keel_iref layout).
 
 | Subcell of keel_iref | Contents |
 |---|---|
@@ -71,13 +86,13 @@ LAYOUT CHECK PASS
 
 On keel_res and keel_core the check also finds every resistor segment, follows each series chain through its unlabelled inner nets, and fails when the centroids of the chains lie more than 0.5 um apart or when the resistors have no closed ring of their own.
 
-On keel_mirror the check finds every MOS finger as the part of a GatPoly strip over Activ whose length along the current is the mirror's 4 um, so the 1 um cascode gates are left out. The side of a finger on VDD is its source, and the fingers are grouped by the net on the other side, the drain of the mirror device, named by the labels of the inner buses (sa, sb, sf and st0 to st4). We group by the drain rather than by the output beyond the cascode because the drain belongs to the matched device itself, and the output is printed only to show which copy a group feeds. Dummy fingers have VDD on both sides and form the VDD group. The fingers must sit inside a closed loop of n+ tap (Activ without pSD) in the n-well, tied to VDD. The centroids of sa, sb and sf, the copies into A, B and OUT, must lie within half the shift that one finger of the largest of them, moved by the least finger pitch, would cause. The drawn centroids coincide by construction, and the trim groups are printed with their offsets from sf but not judged.
+On keel_mirror the check finds every MOS finger as the part of a GatPoly strip over Activ whose length along the current is the mirror's 4 um, so the 1 um cascode gates are left out. The side of a finger on VDD is its source, and the fingers are grouped by the net on the other side, the drain of the mirror device, named by the labels of the inner buses (sa, sb, sf and st0 to st4). We group by the drain rather than by the output beyond the cascode because the drain belongs to the matched device itself, and the output is printed only to show which copy a group feeds. The fixed part's drains are sf, which has no cascode in the array, so its output shows as a dash. Dummy fingers have VDD on both sides and form the VDD group. The fingers must sit inside a closed loop of n+ tap (Activ without pSD) in the n-well, tied to VDD. The output cascode XMCF has an n-well of its own on sf, so the check also finds every MOS gate outside the matched fingers with sf on one side and asks for a closed n+ ring around them on sf (`--wells` names other nets for such wells, and none is asked for when `--matched` is given). The centroids of sa, sb and sf, the copies into A, B and OUT, must lie within half the shift that one finger of the largest of them, moved by the least finger pitch, would cause. The drawn centroids coincide by construction, and the trim groups are printed with their offsets from sf but not judged.
 
 | Figure of keel_mirror | Value |
 |---|---|
-| Least finger pitch (one row) | 0.64 um |
-| Limit, 0.64 um over the 59 fingers of sf, halved | 5.4 nm |
-| One finger of B moved by one row | 16.4 nm |
+| Least finger pitch (one row) | 0.66 um |
+| Limit, 0.66 um over the 59 fingers of sf, halved | 5.6 nm |
+| One finger of B moved by one row | 16.9 nm |
 | One finger of B moved by one column (9.875 um) | 0.25 um |
 
 The 0.5 um limit of the npn arrays would therefore pass a finger of B moved by a whole column.
@@ -85,21 +100,22 @@ The 0.5 um limit of the npn arrays would therefore pass a finger of B moved by a
 ```
 layout check of keel_mirror: 0 npn13G2 units, 0 resistor segments, 231 MOS fingers of L = 4 um
 n-well ring of the MOS fingers: closed, encloses 231 of 231, on VDD
+n-well ring of the MOS on sf: closed, encloses 4 of 4, on sf
 MOS group     output     fingers        x um        y um      to sf um
-VDD           -               60      51.715       5.955        0.0000
-sa            A               42      51.715       5.955        0.0000
-sb            B               39      51.715       5.955        0.0000
-sf            OUT             59      51.715       5.955        0.0000
-st0           T0               1      51.715       5.955        0.0000
-st1           T1               2      51.715       5.955        0.0000
-st2           T2               4      51.715       5.955        0.0000
-st3           T3               8      51.715       5.955        0.0000
-st4           T4              16      51.715       5.955        0.0000
-greatest centroid offset between sa, sb and sf: 0.0000 um (limit 0.0054 um, half the shift of one of 59 fingers moved by 0.640 um)
+VDD           -               60      51.715       6.135        0.0000
+sa            A               42      51.715       6.135        0.0000
+sb            B               39      51.715       6.135        0.0000
+sf            -               59      51.715       6.135        0.0000
+st0           T0               1      51.715       6.135        0.0000
+st1           T1               2      51.715       6.135        0.0000
+st2           T2               4      51.715       6.135        0.0000
+st3           T3               8      51.715       6.135        0.0000
+st4           T4              16      51.715       6.135        0.0000
+greatest centroid offset between sa, sb and sf: 0.0000 um (limit 0.0056 um, half the shift of one of 59 fingers moved by 0.660 um)
 LAYOUT CHECK PASS
 ```
 
-`--supply`, `--length` and `--matched` name another supply net, gate length or set of drain nets. `make` also checks the input pair of keel_amp with `power-keel layout-check build/gds/keel_amp.gds --length 2 --matched f1 f2 --supply tail`. Its fingers are the only ones of L = 2 um, the dummies have tail on both sides, and the ring of the pair's well must be on tail.
+`--supply`, `--length` and `--matched` name another supply net, gate length or set of drain nets. `--within CELL` judges only the devices inside the one placement of CELL in the top cell, on the top cell's nets. `make` runs it on build/gds/keel_iref.gds for keel_core, keel_mirror and keel_amp (the last with `--length 2 --matched f1 f2 --supply tail`), so the HBT array, the resistors, the mirror with its sf well and the input pair are judged inside the macro with the limits of their cells. `make` also checks the input pair of keel_amp with `power-keel layout-check build/gds/keel_amp.gds --length 2 --matched f1 f2 --supply tail`. Its fingers are the only ones of L = 2 um, the dummies have tail on both sides, and the ring of the pair's well must be on tail.
 
 ```
 layout check of keel_amp: 0 npn13G2 units, 0 resistor segments, 20 MOS fingers of L = 2 um
@@ -114,7 +130,13 @@ LAYOUT CHECK PASS
 
 The pair whose centroids must meet is QA and QB, or A and QB in a cell without QA. In keel_core, Q1 sits on the port A, so `power-keel layout-check build/gds/keel_core.gds` checks A against QB without further options. `--pair NET NET` names another pair.
 
-Planted faults in tests/faults/ show that it catches both kinds of error. missing_guard_ring draws keel_bjt without its ring, and broken_centroid swaps Q1 with the unit of Q2 above it, which keeps LVS clean. On keel_mirror, open_well_ring cuts a 1 um gap into the active of the n+ ring and leaves its Metal1 closed, and mirror_row_swap trades a finger of B with the finger of F above it, which puts sb and sf 27.3 nm apart (16.4 nm from B and 10.8 nm from F). `signoff run` plants each in a copy of the project and expects the check to fail with its message.
+Planted faults in tests/faults/ show that it catches both kinds of error. missing_guard_ring draws keel_bjt without its ring, and broken_centroid swaps Q1 with the unit of Q2 above it, which keeps LVS clean. On keel_mirror, open_well_ring cuts a 1 um gap into the active of the n+ ring and leaves its Metal1 closed, and mirror_row_swap trades a finger of B with the finger of F above it, which puts sb and sf 28.1 nm apart (16.9 nm from B and 11.2 nm from F, at the row pitch of 0.66 um). `signoff run` plants each in a copy of the project and expects the check to fail with its message.
+
+## Antenna rules
+
+signoff does not run the kit's antenna rules, so `make` runs them before sign-off with `python3 -m power_keel.antenna`. It runs the kit's KLayout deck with `--antenna_only` once on every cell of signoff/keel_iref.toml that has a layout, two cells at a time, and reads the deck's report rather than its log. A marker fails the build, and so do a missing GDS, a report that is missing, garbled or stops short of the deck's last rule, and a run that takes more than 300 s. Each marker is printed with its rule, its cell, the gate's box in um and the cumulative ratio. `python3 -m power_keel.antenna build/gds/keel_core.gds` checks one GDS on the top cell of the file's name.
+
+On commit 8799dc6 every cell passed, each in about 2 s of CPU time (keel_core 1.9 s, 19 s for the ten cells). The deck counts any source or drain diffusion on a net as a protection diode, so in the macro only TRIM0 to TRIM4 reach gates without one. Their 1.3 um2 of gate each allows about 260 um2 of metal from Metal1 to TopMetal2 under Ant.b. tests/test_antenna.py draws three hv NMOS gates on a 1 um Metal4 line and runs the deck once on them: a metal-to-gate ratio of 204 without a diode fails Ant.b, 196 passes, and 204 with a diode passes.
 
 ## Equations
 
@@ -153,7 +175,7 @@ design/sizing.json is the design decision, and every netlist and layout is built
 
 ### First cut
 
-`power-keel size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125` takes about 3 s. It reads signoff/keel_iref.limits.toml and the gm/ID tables in build/gmid from the working folder, so it is run from the project's folder, or with `--limits FILE` and `--tables FOLDER`. It goes in this order:
+`power-keel size --first-cut --current 10u --vdd 2.5:3.6 --temp -40:125` took 2.6 to 2.9 s on this 8-core machine while it ran other jobs (see Getting started). It reads signoff/keel_iref.limits.toml and the gm/ID tables in build/gmid from the working folder, so it is run from the project's folder, or with `--limits FILE` and `--tables FOLDER`. It goes in this order:
 
 1. N is the smallest count with N + 1 an odd square, so Q1 sits in the centre of the array.
 2. One npn13G2 unit and one segment of each resistor kind are simulated at the resistor and HBT sections of the locked tt, ss and ff corners, and fitted as in the Equations section. The corner pairing is read from the locked limits file.
@@ -182,7 +204,7 @@ The ngspice runs of the tool go into folders named keel_spice_*, keel_vbe_* and 
 
 `make size` runs optuna with a fixed seed (7) and a fixed count of trials (10), one after another, over four choices: the rank of the resistor mix, the extra fingers of the A copy (2 or 3), the gm/ID of the mirror (6, 8 or 10) and of the input pair (14, 18 or 22). Each trial keeps the first cut's capacitor on the gate line, which the decoupling sizing below replaces. Each trial is the first cut with those choices, simulated on the schematic at the seven locked corners and at ss_cold and ff_cold with the HBT section crossed (design review finding R8). At each corner one ngspice run trims at 27 C and 3.3 V by the same successive approximation as the trim bench, then measures the error at -40, 27 and 125 C and 2.5, 3.3 and 3.6 V, and the stab probe gives the phase margin. The objective is the worst trimmed error in %, plus a penalty for a phase margin under 45 degrees, a supply over 40 uA, a drift over 2 %, V(A) - V(B) under four sigma, or V(A) under 0.45 V (the false state). Start-up transients stay out of the search, and `make size` runs the startup bench once at every locked corner after it (design review finding R7).
 
-The committed file comes from one `make size` run with the decoupling sizing, the trim inverters at their rated length and every finger on the kit's grid, in which trial 9 won with a worst trimmed error of 0.459 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the three searches before it. The run took 364 s wall on four workers, and its ngspice runs took 881 s of CPU time. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
+The committed file comes from one run of the steps of `make size` with the output cascode and decoupling sizings, the trim inverters at their rated length and every finger on the kit's grid, in which trial 9 won with a worst trimmed error of 0.501 % over all nine corners (`search` in design/sizing.json). It chose rank 0, 42 fingers for A (7.7 % over B), gm/ID 6 for the mirror and 18 for the pair, the same choices as the four searches before it. The steps were run one by one, since `make size` itself installs into the machine's python3 and starts four workers. The run took 1801 s wall on two workers, and its ngspice runs took 3461 s of CPU time, most of it in the output cascode and decoupling sizings that follow the trials. No trial was caught in its false state. An earlier run of the same search without the `rshunt` option of the Start-up section lost four of its trials to an operating point at 125 C that did not converge.
 
 | Figure (10 uA design) | Predicted | Where it was compared |
 |---|---|---|
@@ -196,15 +218,15 @@ The committed file comes from one `make size` run with the decoupling sizing, th
 | Input offset of the amplifier, sigma | 1.136 mV | 1.383 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
 | Least V(A) - V(B) over its sigma, every corner and temperature | 6.02 (ff, -40 C) | at least 4 |
-| Gate-line capacitor | 3.994 pF | 4.002 pF from the kit model at 1 MHz, tests/test_sizer.py |
+| Gate-line capacitor | none | left out by the decoupling sizing (see Gate-line capacitor) |
 
 The Monte Carlo offset in the table was 0.864 mV before the input pair went from seven to eight fingers a side. The kit's model takes another branch for an even finger count, and the pair's 40 samples changed with it. Over 400 samples of the same deck the two netlists gave 1.208 and 1.161 mV.
 
-`power-keel check design/sizing.json` rejects a design that the tool cannot stand behind, with one line for each problem and exit status 1. It judges the target and the mirror's headroom as the sizer does, and refuses every field that a generator would refuse. A file that it cannot read or judge ends in one line on stderr and exit status 2, as in the other commands. The supply is judged against `--supply-budget` or, without it, against the specification's 40 uA scaled with the design's target current. The check is not part of the build, so a planted fault still reaches the simulation.
+`power-keel check design/sizing.json` rejects a design that the tool cannot stand behind, with one line for each problem and exit status 1. It judges the target, the mirror's headroom and the predicted drift (`predicted.drift_pct` against the drift row's 2 % in signoff/keel_iref.limits.toml) as the sizer does, and refuses every field that a generator would refuse. A file that it cannot read or judge ends in one line on stderr and exit status 2, as in the other commands. The supply is judged against `--supply-budget` or, without it, against the specification's 40 uA scaled with the design's target current. The check is not part of the build, so a planted fault still reaches the simulation.
 
 ## gm/ID tables
 
-`make gmid` (part of `make`) sweeps sg13_hv_nmos and sg13_hv_pmos at W = 10 um in batch ngspice at mos_tt, mos_ss and mos_ff, 27 C, for L of the kit's minimum (0.45 um NMOS, 0.40 um PMOS), 0.6, 1, 2, 4 and 8 um, VDS of 0.2, 0.5, 1.0, 1.65 and 2.5 V, and VGS from 0 to 3.3 V in 10 mV steps. gm and gds are the model's own operating-point values. The 36 runs take about 2.5 s on two workers and write one table per device and corner to build/gmid. power_keel.gmid looks up VGS, ID/W and gm/gds against gm/ID, and gm/ID against VGS, between the swept L (in log L) and VDS. It refuses anything outside the tables. We do not use pygmid, because its lookup reads MATLAB .mat files and answers off the grid with NaN, where we want an error.
+`make gmid` (part of `make`) sweeps sg13_hv_nmos and sg13_hv_pmos at W = 10 um in batch ngspice at mos_tt, mos_ss and mos_ff, 27 C, for L of the kit's minimum (0.45 um NMOS, 0.40 um PMOS), 0.6, 1, 2, 4 and 8 um, VDS of 0.2, 0.5, 1.0, 1.65 and 2.5 V, and VGS from 0 to 3.3 V in 10 mV steps. gm and gds are the model's own operating-point values. The 36 runs took 1.7 to 1.9 s of wall time on two workers (5.6 s for the whole `make gmid`, with its install step, on the shared 8-core machine of Getting started) and write one table per device and corner to build/gmid. power_keel.gmid looks up VGS, ID/W and gm/gds against gm/ID, and gm/ID against VGS, between the swept L (in log L) and VDS. It refuses anything outside the tables. We do not use pygmid, because its lookup reads MATLAB .mat files and answers off the grid with NaN, where we want an error.
 
 As a check against the plan, a diode-connected hv PMOS of W/L = 10/2 at 5 uA gave a |VGS| of 0.907 V at tt, 0.963 V at ss and 0.851 V at ff, inside the plan's 0.77 to 1.00 V. These come from one ngspice operating point per corner at 27 C (`.lib cornerMOShv.lib mos_tt` and so on, the diode fed 5 uA). `python3 -m pytest -s tests/test_gmid.py -k 5ua` prints the tt figure from a small sweep of its own and holds it to the same range.
 
@@ -214,11 +236,11 @@ As a check against the plan, a diode-connected hv PMOS of W/L = 10/2 at 5 uA gav
 
 The rest comes with the machine: ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
-From PyPI the package uses laygo2 0.6.9, numpy, scipy, sympy, PyYAML, matplotlib and the klayout module. The tests use pytest and pytest-xdist. laygo2 imports numpy, PyYAML and matplotlib without declaring them, so pyproject.toml lists them. laygo2's GDS export goes through gdspy and writes wrong units, so the GDS is written from laygo2's database with the klayout module instead, and gdspy is not used.
+From PyPI the package uses laygo2 0.6.9, numpy, scipy, sympy, optuna, PyYAML, matplotlib and the klayout module. The tests use pytest and pytest-xdist. laygo2 imports numpy, PyYAML and matplotlib without declaring them, so pyproject.toml lists them. laygo2's GDS export goes through gdspy and writes wrong units, so the GDS is written from laygo2's database with the klayout module instead, and gdspy is not used.
 
 ## Open items
 
-signoff/pending lists every row of the specification and every part of the plan that is not built or met yet, each with its reason. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
+signoff/pending lists every row of the specification and every part of the plan that is not built or met yet, each with its reason. The largest open item is the macro itself. keel_iref is drawn and clean in DRC and LVS, but on its merged extracted netlist the psrr deck gave 20.4 dB at ss_hot, where the schematic gives 42.4 dB, and removing every extracted capacitor on OUT and sf did not bring it back. A probe of scratch decks at ss_hot found the cause in the gate line. With no capacitor from G to VDD, G has to follow VDD through its own gate capacitance, and the routing gives it about 22 fF to nets that do not follow VDD (13.35 fF to VSS alone, added to the schematic, takes it from 42.4 to 26.4 dB) and 128 fF to sf and sa, which lag VDD by 6 to 8 % at 1 MHz. Moving every capacitor on G onto VDD gave 34.0 dB on the merged netlist, and putting the 4 pF capacitor back alone 29.4 dB. G therefore needs a VDD shield along its route, and the capacitor's choice, which `make size` made on the schematic, has to be made again with the layout's capacitance on G, before the macro can enter the sign-off configuration. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
 
 ## Results
 
@@ -339,47 +361,69 @@ The third test needs no second-order relation, so it works at the design itself.
 
 The line bench (benches/line.sp) finds the trim code at 27 C and 3.3 V with the search of the trim bench, holds it, and then solves the operating point at the row's temperature at twelve supplies from 2.5 to 3.6 V in 0.1 V steps. The set trim inputs follow the supply, as a tie to VDD would. The control lines in benches/line.ctl give line_pct_per_v, the maximum minus the minimum of the output over its value at 3.3 V, per 1.1 V. A sweep without a point at 3.3 V or with an output at or below zero gives -1, which the row refuses. The bench also prints the code and V(A) at 3.3 V.
 
-The psrr bench (benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
+The psrr bench (benches/psrr.py, a command bench around benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
 
-The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figures on the schematic.
+No netlist holds the junction of an n-well to the substrate, neither the MOS model nor the kit's Magic rules (design review finding U2). The bench therefore runs its deck on a copy of the netlist to which it adds the kit's NWell-to-substrate diode (ddnwpsub of the kit's diodes.lib, reverse biased from the substrate to the well's net) for every n-well that is not on VDD: the sf well of XMCF in keel_mirror and the input pair's well on tail in keel_amp. `python3 -m power_keel.wells build/gds/keel_mirror.gds build/gds/keel_amp.gds` reads each well's tie net, area and perimeter from the layouts, finding the net of its n+ ring as the layout check does. The bench fails when a layout is missing or when a PMOS has its bulk off VDD with no well found on that net, and prints each diode with its capacitance at the operating point. At tt the sf well (53.82 um2, 30.0 um) adds 13.36 fF at 2.94 V of reverse bias and the tail well (414.69 um2, 86.16 um) 48.73 fF at 1.35 V. tests/test_wells.py reads the pair's well of keel_amp as 28.56 um by 14.52 um (414.69 um2 and 86.16 um), the same as 36 by 18 ntap1 tiles of 0.78 um with 0.24 um of well around them by hand, and tests/test_psrr_bench.py holds the diode's capacitance in ngspice to cj times the area and cjsw times the perimeter at the bias, with the model's corner term, within 0.01 %.
+
+The `signoff run` on commit aeb62a0 gave these figures on the schematic, with the well diodes.
 
 | Corner | line_pct_per_v at -40, 27 and 125 C (%/V) | psrr_1mhz_db (dB) |
 |---|---|---|
-| tt | 0.00120, 0.00147, 0.00187 | 41.13 |
-| ss_cold, ss_hot | 0.00145, 0.00181, 0.00239 | 40.16, 39.62 |
-| ff_cold, ff_hot | 0.00094, 0.00112, 0.00141 | 42.54, 41.42 |
-| sf | 0.00121, 0.00148, 0.00192 | 41.16 |
-| fs | 0.00118, 0.00145, 0.00183 | 41.09 |
+| tt | 0.00303, 0.00194, 0.00166 | 48.87 |
+| ss_cold, ss_hot | 0.00290, 0.00178, 0.00222 | 44.19, 54.88 |
+| ff_cold, ff_hot | 0.00313, 0.00213, 0.00123 | 48.13, 59.84 |
+| sf | 0.00290, 0.00189, 0.00171 | 49.07 |
+| fs | 0.00311, 0.00196, 0.00163 | 48.68 |
 
-Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr misses its 40 dB at ss_hot by 0.38 dB, as design review finding R9 foresaw, and the gate-line capacitor cannot close that gap (see Gate-line capacitor).
+Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr now holds its 40 dB at every corner (design review finding R9), where the design of commit 7ff13f2, with XMCF in the mirror's well and 4 pF on the gate line, gave 39.62 dB at ss_hot. The output cascode's sizing gave, on the psrr deck without the well diodes, 45.96, 48.13, 42.40, 49.21, 43.72, 45.83 and 46.08 dB at tt, ss_cold, ss_hot, ff_cold, ff_hot, sf and fs. The well diode of sf raises the PSRR at most corners, because its current out of sf partly cancels what the gate-drain overlap of XMCF couples from VCP. The cancellation is sharp: on the design of commit 14d20c3 at ss_hot, a test well of 13.2 fF gave 48.1 dB, half of it 63.2 dB and twice it 39.5 dB, so the figures hang on the drawn well.
+
+### Output cascode
+
+The output cascode XMCF carries the whole output current from sf to OUT, and its drain junction and gate overlap are most of the capacitance that couples OUT to nets that follow VDD (design review finding R9). It therefore sits in an n-well of its own with its bulk on sf, and `make size` chooses its size after the corner search (`power_keel.cascode`). The candidates are L of 0.5, 0.6, 0.8 and 1.0 um and W of 1, 2, 4 and 8 um, each in the fewest fingers of at most 5 um. Each is written into a copy of the schematic together with the kit's NWell diode (ddnwpsub) of its well, whose size is estimated from our templates (the device, 0.27 um of clearance, whole 0.78 um ring tiles and 0.24 um of well beyond them). At every locked corner the psrr, line and compliance decks then give the PSRR, line_pct_per_v and compliance_pct, and the mirror's operating point gives ratio_fixed and the saturation margins of XMF and XMCF at OUT = VDD - 1.0 V. The rule takes the best least PSRR among the candidates that hold line_guard (0.05 %/V), compliance (0.2 %), mirror_ratio_fixed and 50 mV of saturation margin. The last two were added to the rule because W = 2 um at L = 0.5 um, the best PSRR, left XMF only 36 mV above saturation at ss_cold. The table stands in `output.cascode.sized_by` of design/sizing.json.
+
+| W / L (um) | Least PSRR (dB), with the well diode | line (%/V) | compliance (%) | Saturation margin (mV) | Holds |
+|---|---|---|---|---|---|
+| 1 / 0.5 | 25.17 | 1.040 | 1.49 | -64 | no |
+| 2 / 0.5 | 56.12 | 0.0396 | 0.048 | 36 | no |
+| 4 / 0.5 | 46.78 | 0.0024 | 0.010 | 125 | yes |
+| 8 / 0.5 | 46.38 | 0.0029 | 0.007 | 187 | yes |
+| 2 / 0.6 | 40.88 | 0.147 | 0.143 | 0 | no |
+| 4 / 0.6 (chosen) | 47.21 | 0.0031 | 0.010 | 95 | yes |
+| 8 / 0.6 | 45.71 | 0.0033 | 0.005 | 171 | yes |
+| 4 / 0.8 | 50.02 | 0.0141 | 0.018 | 47 | no |
+| 8 / 0.8 | 45.92 | 0.0035 | 0.004 | 132 | yes |
+| 4 / 1.0 | 46.03 | 0.0746 | 0.063 | 7 | no |
+| 8 / 1.0 | 45.59 | 0.0032 | 0.004 | 101 | yes |
+
+The five other candidates (W = 1 um at L = 0.6, 0.8 and 1.0 um, and W = 2 um at L = 0.8 and 1.0 um) fail every limit. The well diode matters more than its size suggests. Its current out of sf partly cancels the current that the gate-drain overlap of XMCF couples from VCP, so the PSRR rises with it, and it rises or falls steeply with the well's size (see Line and supply rejection). tests/test_cascode.py checks the rule with candidates in both orders and just past each limit, refuses an empty or garbled table, and holds the committed choice to the rule's choice from its own table.
 
 ### Gate-line capacitor
 
-`make size` sizes the cap_cmim from G to VDD after the corner search (`power_keel.decoupling`). It draws the best trial's design with each capacitor of the table below on the gate line, and runs the psrr bench and the stab probe on each at the nine corners of the search. The rule takes the smallest capacitor whose least phase margin is at least 60 degrees (the row's 45 and 15 kept for the layout's parasitics) and whose least psrr_1mhz_db meets the stretch row's 40 dB. When no candidate meets 40 dB, it takes the smallest within 0.5 dB of the best candidate's least psrr, since a larger capacitor then buys less than that for its area. The candidates' figures stand in `decoupling.sized_by` of design/sizing.json. The committed run gave these, each the least over the nine corners.
+`make size` then chooses the cap_cmim from G to VDD (`power_keel.decoupling`), with zero capacitance a candidate that leaves XCG out of the netlist. It draws the design with each candidate on the gate line and runs the psrr bench and the stab probe at the nine corners of the search and the startup bench at the locked corners. The rule keeps the candidates whose least phase margin is at least 60 degrees (the row's 45 and 15 kept for the layout's parasitics) and whose slowest settle_us and zero_settle_us are within the 20 us of the rows. Of those that meet the stretch row's 40 dB at every corner (or else lie within 0.5 dB of the best), it takes the smallest whose slowest settling is within 0.5 us of the fastest. The candidates' figures stand in `decoupling.sized_by` of design/sizing.json.
 
-| Capacitor | Side (um) | Least psrr_1mhz_db (dB), at ss_hot | Least phase margin (deg), at ff_cold |
-|---|---|---|---|
-| 1 pF | 25.8 | 38.566 | 83.44 |
-| 2 pF | 36.5 | 39.105 | 85.16 |
-| 3 pF | 44.7 | 39.421 | 86.05 |
-| 4 pF (chosen) | 51.6 | 39.617 | 86.60 |
-| 6 pF | 63.2 | 39.842 | 87.26 |
-| 8 pF | 73.0 | 39.964 | 87.66 |
+| Capacitor | Side (um) | Least psrr_1mhz_db (dB), at ss_hot | Least phase margin (deg) | Slowest settling (us), at ss_hot |
+|---|---|---|---|---|
+| 0 pF (chosen) | none | 42.404 | 78.39 at ss_cold_crossed | 4.45 |
+| 1 pF | 25.8 | 43.836 | 83.41 at ff_cold | 6.37 |
+| 2 pF | 36.5 | 44.816 | 85.14 at ff_cold | 8.31 |
+| 3 pF | 44.7 | 45.420 | 86.04 at ff_cold | 10.04 |
+| 4 pF | 51.6 | 45.809 | 86.59 at ff_cold | 11.62 |
+| 6 pF | 63.2 | 46.267 | 87.25 at ff_cold | 14.61 |
+| 8 pF | 73.0 | 46.520 | 87.66 at ff_cold | 17.50 |
 
-No candidate meets 40 dB, and the chosen one is the smallest within 0.5 dB of the largest. The psrr rises by only 1.4 dB over an eightfold capacitor, because the capacitance from OUT to nets that follow VDD, and not the gate line, sets the floor, as design review finding R9 found. The stretch row therefore needs a change of the output stage. In a copy of the schematic with the bulk of the fixed output cascode (XMCF) on its source instead of VDD, the psrr decks of `power_keel.decoupling` gave 42.54 dB at ss_hot and 42.54 to 44.86 dB over the seven locked corners, 2.3 to 3.0 dB above the design. That cascode then needs an n-well of its own in keel_mirror, so the change waits for the mirror layout. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor and the 40 dB, in both orders and with missing figures, holds the committed capacitor to the rule's choice from its own table, and reruns the psrr bench at ss_hot on the committed netlist against the recorded 39.617 dB. The sizing adds 108 ngspice runs to `make size`. A call of `power_keel.decoupling.size` on the committed design with six workers, outside `make size`, took 23 s wall and 2 min 11 s of CPU time. The larger capacitor slowed the start-up: the fast ramp's settle_us at ss_hot went from 9.985 to 11.569 us (see Start-up).
+With the output cascode in its own well, every candidate meets 40 dB without the well diodes, and the capacitor buys at most 4.1 dB of PSRR for up to four times the settling time, so the design has none. That saves the 2,663 um2 of the 4 pF plate. The choice holds on the schematic only. On the laid-out macro the routing capacitance of G decides the PSRR, and the choice has to be made again with it (see Open items). The gate_cap_to_vss fault went with it, since there is no capacitor left to wire wrongly. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor, the settling limit and the 40 dB, in both orders and with missing figures, and holds the committed choice to the rule's choice from its own table.
 
 ### Own rows and wiring faults
 
-The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0024 %/V at most, and the stretch row gates nothing. Two own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB) and line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C). keel_iref has no layout yet, so both stand pending as a whole while their /schematic items gate. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each figure below is the range over the locked corners from our own runs of the psrr and line decks on the patched netlist of the design of commit 40e5598 (the line at -40, 27 and 125 C), before the faults were configured.
+The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0031 %/V at most, and the stretch row gates nothing. Own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB), line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C), compliance (see Output compliance) and saturation_margin (see Device voltages). keel_iref has no layout yet, so they stand pending as a whole while their /schematic items gate. Three wiring errors of the netlist generator are planted faults that these rows must catch. The psrr and line figures below are the range over the locked corners from the psrr and line decks (without the well diodes) on the patched netlist of the design of commit 3be43b1, before the faults were configured again. The saturation figure is from the devices bench in signoff's faults check on commit 6f79280.
 
 | Fault (tests/faults) | Wiring error | psrr_1mhz_db (dB) | line_pct_per_v (%/V) | Caught by |
 |---|---|---|---|---|
-| gate_cap_to_vss | gate-line capacitor from G to VSS | -14.78 to -11.21 | as designed | psrr_guard |
-| pair_bulk_on_vdd | input pair's bulk on VDD instead of tail | 24.39 to 30.24 | as designed | psrr_guard |
-| vcp_diode_open | VCP diode's drain on VDD, so VCP falls | 33.08 to 34.04 | 0.00089 to 0.0042 | psrr_guard |
-| output_cascode_on_g | fixed output cascode gated by G | 36.85 to 38.26 | 0.179 to 0.262 | line_guard |
+| pair_bulk_on_vdd | input pair's bulk on VDD instead of tail | 18.97 to 21.97 | as designed | psrr_guard |
+| vcp_diode_open | VCP diode's drain on VDD, so VCP falls | 26.92 to 31.35 | as designed | psrr_guard, and saturation_margin (down to -1.286 V at Xamp.XMLC1) |
+| output_cascode_on_g | output cascode XMCF gated by G | as designed | 0.684 to 0.719 | line_guard |
 
-The patches change power_keel/netlist/iref.py only, so they will stop reaching the extracted macro once it is laid out (design review finding T2), and the macro's layout generator has to take them up then.
+gate_cap_to_vss, the gate-line capacitor wired to VSS, went with the capacitor. Each patch rewires the layout generator of its cell as well as the netlist generator, so that a fault copy passes LVS and carries the error into its extracted netlist (design review finding T2). In pair_bulk_on_vdd, keel_amp ties the pair's well ring to the VDD ring above it instead of to the tail lines. In vcp_diode_open, keel_bias puts both columns of the VCP diode on the VDD ring, and its gate reaches the VCP bus from its bar. In output_cascode_on_g, keel_mirror's VCP strap ends at the array and the gate of XMCF is joined to the last G stack. no_startup_pull leaves the pull device out of keel_startup's layout as well, with its G bus kept at length. Every copy passed drc, lvs and pex of every cell in `signoff run signoff/keel_iref.toml --only drc,lvs,pex -j 2` on its own branch (commits 6f10043, 4738b0e, 82b0f44 and c6b62d3). On their own extracted macros, output_cascode_on_g gave 0.719 %/V of line and no_startup_pull 30 us of leaves_zero, the whole window. Until the macro is in the sign-off configuration, the faults are judged on the /schematic items.
 
 Each figure is checked at tt against a simulation of another kind in tests/test_line_psrr.py, and `python3 -m pytest -s tests/test_line_psrr.py` printed both numbers.
 
@@ -392,6 +436,16 @@ Each figure is checked at tt against a simulation of another kind in tests/test_
 The output at tt peaks near 3.2 V (10.02176 uA) and falls to 10.02160 uA at 3.6 V (the twelve points of the line bench's tt deck at 27 C on the design of commit 40e5598, printed with `print line_ua`), so its two ends span less than its maximum and minimum, and the comparison with two operating points cannot agree. It stays in as a strict xfail and as the row miss:line:two_operating_points in signoff/pending. The arithmetic of both .ctl files is tested on recorded results: a sweep with its maximum before its minimum and the other way round, spreads just inside and just past 1 %/V, a ripple just inside and just past 40 dB, and missing or broken results, which give -1.
 
 The line bench runs 21 times in a sign-off run (7 corners at three temperatures, about 7 s each) and the psrr bench 7 times (about 1 s each), about 2.5 CPU minutes, and again in the faults group's clean run.
+
+### Output compliance
+
+The compliance bench (benches/compliance.sp and benches/compliance.ctl) solves the operating point of keel_iref at the corner's supply and temperature at codes 0, 16 and 31 with OUT at 0 V, 1.0 V and VDD - 1.0 V. It prints each of the nine output currents (iout_c16_out1v0_ua and the like, for the Verilog-A model's fit), the output at code 16 and 1.0 V as iout_ua, the supply current idd_ua and the least V(A), and compliance_pct, the largest change of the output from its value at 1.0 V over the three codes, as a magnitude in %. A missing or non-positive output gives -1, which the row refuses. The own row compliance holds it at most 0.2 % at every locked corner (design review finding U5). The `signoff run` on commit aeb62a0 gave, on the schematic:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| compliance_pct (%) | 0.0076 | 0.0070 | 0.0043 | 0.0100 | 0.0041 | 0.0075 | 0.0078 |
+
+tests/test_compliance.py checks the arithmetic with changes of 0.1999 % and 0.2001 %, the largest change in either order and broken outputs, and compares compliance_pct at tt with a dc sweep of OUT, which gave 0.008893 % against the bench's 0.008894 % on the design of commit 989dc47. The bench adds seven ngspice runs of about 2.5 s to a sign-off run.
 
 ## Start-up
 
@@ -428,23 +482,23 @@ benches/startup.sp first solves the operating point at the corner's supply and t
 | fast ramp | 0 V to VDD in 1 us | 1 to 31 us | settle_us |
 | slow ramp | 0 V to VDD in 1 ms | 1000 to 1030 us | settle_us |
 
-settle_us is printed once for each ramp, and signoff judges both values. pull_na is the channel current of a replica of the pull device in the bench, whose gate and drain sources are set to the probed V(PULLG) and V(G) of the settled operating point. Devices are renumbered on an extracted netlist, so the bench reads no device of the macro. `tests/test_startup.py::test_replica_reads_the_device_current` compares the replica with the pull device itself on the schematic at tt. Settled, both gave 6.24e-7 nA, and held at zero 6612.49 nA against 6612.49 nA, within the test's 10 %. A replica of half the width misses the 10 % in the held state (`test_replica_of_another_size_is_told_apart`), and `test_replica_is_the_pull_device_of_the_design` holds the bench's replica to the sizes in design/sizing.json.
+settle_us is printed once for each ramp, and signoff judges both values. pull_na is the channel current of the top device of a replica of the pull device, whose gate and drain sources are set to the probed V(PULLG) and V(G) of the settled operating point. The replica is written from design/sizing.json by `power-keel netlist`, with the same stack writer as MP, into netlist/pull_replica.spice, which the bench includes through $ROOT. A missing file fails the run. Devices are renumbered on an extracted netlist, so the bench reads no device of the macro. `tests/test_startup.py::test_replica_reads_the_device_current` compares the replica with the pull device itself on the schematic at tt. Settled, both gave 6.24e-7 nA, and held at zero 6612.49 nA against 6612.49 nA, within the test's 10 %. A replica of half the width misses the 10 % in the held state (`test_replica_of_another_size_is_told_apart`). With the pull device's length halved in the sizing, the bench's operating point at tt gave 1.583e-6 nA against 6.24e-7 nA (`test_halved_pull_length_moves_pull_na`).
 
-The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. OUT follows VDD while the supply is below 1.0 V, so that the bench never drives the output cascode's drain above its well. The transients use Gear integration and a reltol of 1e-4, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. In a whole sign-off run of `make` with the default reltol, four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us in the slow ramp did the same at most corners.
+The bench holds G through a switch rather than with an .ic, because an operating point with G forced to VDD did not converge at ss_cold. During a ramp OUT sits at VDD - 1.0 V, down to 0 V, and at 1.0 V above 2.0 V, so that it stays inside its compliance range; the clamp is rounded by about 10 mV at both corners. The transients use Gear integration, a reltol of 1e-5, a gmin of 1e-13 and an abstol of 1e-14, with a longest step of 10 ns in the first two runs and 100 ns in the slow ramp. With the default reltol four of the 40 mismatch samples at -40 C stopped in the slow ramp on a time step too small in the npn13G2 units, and a longest step of 500 ns or 1 us did the same at most corners. Once the gate line had no capacitor, the loop turned on faster as VDD passed 1.0 V in the slow ramp, and with a reltol of 1e-4 two to six of the 47 runs of a spec check stopped there, with any of the longest steps (50 or 100 ns), gmins and abstols that we tried, until the reltol went to 1e-5. It costs about a quarter more CPU time.
 
-The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figures on the schematic. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
+The `signoff run` on commit aeb62a0 gave these figures on the schematic, with no gate-line capacitor. Every corner meets the 20 us of settling and leaves_zero and the 10 nA of startup_off. The slow ramp settles inside the ramp at every corner, so its settle_us is 0.
 
 | Corner | settle_us, fast ramp (us) | zero_settle_us (us) | pull_na (nA) |
 |---|---|---|---|
-| tt | 5.512 | 5.737 | 6.2e-7 |
-| ss_cold | 7.424 | 7.593 | 5.4e-11 |
-| ss_hot | 11.569 | 11.711 | 1.4e-4 |
-| ff_cold | 2.879 | 3.113 | 1.7e-9 |
-| ff_hot | 8.408 | 8.571 | 7.1e-4 |
-| sf | 5.598 | 5.825 | 3.8e-7 |
-| fs | 5.417 | 5.638 | 1.1e-6 |
+| tt | 2.764 | 2.266 | 6.2e-7 |
+| ss_cold | 2.623 | 2.577 | 5.4e-11 |
+| ss_hot | 4.411 | 4.437 | 1.4e-4 |
+| ff_cold | 2.132 | 1.773 | 1.7e-9 |
+| ff_hot | 3.910 | 3.735 | 7.1e-4 |
+| sf | 2.843 | 2.335 | 3.8e-7 |
+| fs | 2.684 | 2.194 | 1.1e-6 |
 
-Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 4.494 us and zero_settle_us from 4.272 to 4.728 us. The 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 15.9 CPU minutes with the 3 pF capacitor of the design before, about 20 s each. The tt deck of the committed design takes 27 s of CPU time when run alone as in keel_iref benches.
+Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 2.406 us and zero_settle_us from 1.734 to 2.184 us. The 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 18.5 CPU minutes in `signoff sim signoff/keel_iref.toml startup --schematic -j 8` on commit aeb62a0, about 24 s each. With the 4 pF capacitor of the design before, the fast ramp took up to 11.569 us at ss_hot.
 
 The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the netlist in a copy and the row leaves_zero/schematic catches it with 30 us, the whole window, at every corner.
 
@@ -477,6 +531,8 @@ signoff does not judge voltages across devices, so the devices command bench (be
 | npn_veb_reverse_max_v | largest emitter-above-base voltage of any npn13G2, 0 for a forward-biased junction | npn_veb_reverse, at most 0.5 V |
 | short_gate_max_v | largest gate-source or gate-drain voltage of any hv NMOS under 0.6 um or hv PMOS under 0.5 um, 0 when there is none | short_gate, at most 3.3 V |
 
+The bench also prints saturation_margin_v, the least Vds - Vdsat (Vsd - Vsdsat for a PMOS) over the devices that must be saturated, with the device and code that set it. `power_keel.plan.saturated_devices` lists them from design/sizing.json: every copy and cascode of keel_mirror, the amplifier's tail, pair, sinks, NMOS cascodes, loads and load cascodes, and the bias copies of G with the VBN copy that sinks VCP's current. Vdsat is the PSP model's own vdss at the operating point. A series stack counts as one device from its top drain to its bottom source, against the vdss of its bottom member, because a stack with one gate behaves as one device of the summed length (two 3.83/8 um NMOS in series gave 0.192 V at the bottom member, one 3.83/16 um device 0.195 V). The own row saturation_margin holds it at least 50 mV at 2.5 and 3.6 V, -40 and 125 C, every locked corner and codes 0 and 31. The `signoff run` on commit aeb62a0 gave 96.7 mV at the least, at XMF, the fixed output copy, at ss_cold and ss_hot at -40 C and 2.5 V, and 158.8 mV at the most. The row adds 14 bench runs (28 operating points, about 18 s of CPU time) to a sign-off run. tests/test_voltages.py compares the margin of Xmirror.XMA at tt, 3.3 V and 27 C with a hand calculation from the same operating point: Vsd is 0.3459 V, vdss 0.2208 V and Vsg - |Vth| 0.2543 V, so the bench's 0.1251 V and the hand value of 0.0916 V lie within the test's 50 mV, which a factor of 2 in Vdsat or a swapped sign would leave.
+
 The trim inverters' NMOS were 0.5 um long, and with their bit low their gate saw the whole 3.6 V from the drain (design review finding V1). The sizer now draws them at 0.6 um (`inverter.n_l_um` in design/sizing.json), and `sizer.full_supply_gates` refuses a design whose inverters, trim switches, start-up pull device or its sink are shorter than their rated length. The start-up's pull device has L = 8 um.
 
 `signoff sim signoff/keel_iref.toml devices --schematic --samples 0 -j 4` gave 0.7795 V for npn_vce_max_v at most (Q1, XQQ1_1 of keel_bjt, at ff_cold and -40 C), 0 V for npn_veb_reverse_max_v and 0 V for short_gate_max_v at every locked corner at -40 and 125 C. The 14 points make 28 ngspice runs, about 33 s of CPU time. The rows stand pending as a whole until keel_iref is laid out, and their /schematic items gate.
@@ -485,18 +541,41 @@ tests/test_voltages.py runs the walk on small netlists with voltages just inside
 
 The startup bench also prints ramp_vce_max_v, the largest V(A) and V(QB) over its three transients (benches/ramp.ctl). These are the collector-emitter voltages of Q1 and Q2, whose emitters sit on VSS. V(B) is not one, because R0 lies between B and QB and its drop grows with a start-up overshoot (design review finding T5). The own row ramp_vce holds it under 1.0 V. `make size`'s run of `signoff sim signoff/keel_iref.toml startup --schematic --samples 0 -j 4` gave 0.5505 V (ss_hot) to 0.8423 V (ff_cold).
 
+## keel_iref layout
+
+keel_iref's layout is drawn and clean in the kit's DRC and LVS, but it is not in the sign-off configuration yet, so every row of the macro is still judged on its schematic (see Open items). `power-keel iref` assembles keel_iref from the signed-off subcells, each placed as a cell reference that keeps its own rings. keel_core sits at the bottom left with keel_mirror on top of it, so that A and B run short and side by side from the core to the mirror and on to keel_amp, which sits right of the core at the height where A and B leave it. keel_trim is placed mirrored beside the ends of the mirror's trim tracks at the top edge, where OUT leaves the macro, and keel_bias and keel_startup sit below the amplifier, where a gate-line capacitor would cover them. Every position is computed from the cells' outlines and pin positions, and the routes search for free rows and columns that keep 0.3 um from every subcell shape, so a new `make size` gives a new floorplan without a hand edit. A route that finds no room stops the build with the clash named.
+
+VSS is a 3 um Metal4 strap along the bottom edge, and VDD a 2 um Metal4 spine to the top edge beside a 3 um strap. A and B run side by side on Metal3, and OUT on a Metal4 line of its own to the top edge, 11 um from G, crossing nothing. The pins VDD, OUT and TRIM0 to TRIM4 are on Metal4 at the top edge and VSS on the bottom strap. A, B, QB, G, PULLG and sf are labelled again in the top cell, because a layout fault keeps only the top cell's labels (design review finding L5). The cap_cmim template (power_keel/layout/cap.py) draws Metal5, MIM, Vmim and TopMetal1 as the kit's cmim does, and tests/test_pcell_geometry.py finds no difference on any layer at 51.6 um by 51.6 um and at 7.37 um by 12.05 um. The committed design has no capacitor, and tests/test_iref_layout.py builds the macro with a 4 pF one to show that the plate stays off keel_mirror, keel_trim and keel_core.
+
+The picture doc/keel_iref_floorplan.png is drawn from the GDS by `python3 doc/floorplan.py`.
+
+![keel_iref floorplan](doc/keel_iref_floorplan.png)
+
+### Extracted netlist of keel_iref
+
+Magic's netlist holds every MOS finger as a device of its own, which makes the macro's benches several times slower than the schematic (design review finding U4). keel_iref is therefore to be signed off on our own netlist, through the `extracted` key of its [[cell]], made from Magic's with `python3 -m power_keel.merge IN OUT`. Parallel fingers with the same model, gate length and nets become one device with w, ng, as, ad, ps and pd summed. A finger turned round counts as parallel, with its areas and perimeters exchanged. The kit's other MOS parameters must be equal for fingers to merge. A MOS with all four terminals on one net is a dummy and is dropped. Capacitors, resistors and npn13G2 units, including the dummy units that the schematic also has, are kept line for line. signoff then holds the result to the schematic (lvs) and to at least half of Magic's capacitance (pex). A netlist that cannot be read whole ends in one line and exit status 2. Note that `signoff extract` refuses a cell whose `extracted` file is not there yet, even though the extraction does not read it, so the path has to come from a [vars] entry that `-D` empties for the extraction. On the macro of commit 7d9bb86 the merge took Magic's 540 MOS fingers to the schematic's 66 devices and dropped 124 dummies.
+
+On a copy of netlist/keel_iref.spice whose six subcells were replaced by their extracted netlists, one run at tt, 27 C and 3.3 V gave these figures (commit a0844cb). tests/test_merge.py repeats the trim run on both netlists and holds them within 0.05 %.
+
+| Netlist | MOS devices | trim error_pct | trim CPU | settle_us, fast / slow | zero_settle_us | startup CPU |
+|---|---|---|---|---|---|---|
+| Schematic | 66 | 0.28659 % | 2.2 s | 5.4468 / 0 us | 5.672 us | 15.3 s |
+| Merged | 66 | 0.28659 % | 3.0 s | 5.1042 / 0 us | 5.271 us | 21.1 s |
+| Magic's | 543 | 0.30358 % | 13.2 s | 5.0932 / 0 us | 5.258 us | 143.7 s |
+
 ## keel_mirror
 
-keel_mirror holds the copies of G into A, B, the fixed output part and the five trim units, each with its cascode. `power-keel mirror` writes its layout (build/gds/keel_mirror.gds) and its schematic (netlist/keel_mirror.spice, the keel_mirror subcircuit of keel_iref) from design/sizing.json.
+keel_mirror holds the copies of G into A, B, the fixed output part and the five trim units, each with its cascode, and the output cascode XMCF in a well of its own. `power-keel mirror` writes its layout (build/gds/keel_mirror.gds) and its schematic (netlist/keel_mirror.spice, the keel_mirror subcircuit of keel_iref) from design/sizing.json.
 
 | Port | Net |
 |---|---|
 | VDD | sources, n-well and its n+ ring, Metal2 |
 | G | mirror gates, Metal4 strap |
 | VCP | cascode gates, Metal4 strap |
-| A, B, OUT, T0 to T4 | drains of the cascodes, Metal3 buses |
+| A, B, T0 to T4 | drains of the cascodes, Metal3 buses |
+| OUT | drain of XMCF, Metal2 at the right edge |
 
-Every finger is one strip of active, 0.39 um wide, with the mirror gate (L = 4 um) and its cascode gate (L = 1 um) in series. Its left contact is VDD, its middle contact the inner net of its group (sa, sb and so on) and its right contact the group's output. The fingers of a column share one G strip and one VCP strip of poly and a VDD line on Metal1. The inner nets leave each finger on Metal1 to Metal2 tracks over the G strip, and the outputs to Metal2 tracks right of the strip. The tracks end on Metal3 buses, the inner nets above the array and the outputs below. The fixed part's output track sits first, next to the contacts. Of the track orders tried, this one left OUT with the least capacitance to VDD, VCP and G. The plan asked for the cascodes as a second array above the mirror. We put each cascode in the same strip as its mirror finger instead, so the inner nets need no routing between two arrays and each cascode stays next to its own copy.
+Every finger is one strip of active, `mirror.finger_w_um` wide (0.39 um), with the mirror gate (`mirror.l_um`, 4 um) and its cascode gate (`mirror.cascode_l_um`, 1 um) in series. Its left contact is VDD, its middle contact the inner net of its group (sa, sb and so on) and its right contact the group's output. The fingers of a column share one G strip and one VCP strip of poly and a VDD line on Metal1. The inner nets leave each finger on Metal1 to Metal2 tracks over the G strip, and the outputs to Metal2 tracks right of the strip. The tracks end on Metal3 buses, the inner nets above the array and the outputs below. The fixed part's strips keep exactly the active and contacts of the others, but the VCP poly does not cross them, so the whole right part of such a strip is sf and Metal1 joins its two right contacts. The cascode gates that an F finger cuts off reach VCP through poly runners in the gaps between strips and a poly spine right of the strips, which takes the row pitch from 0.64 to 0.66 um. sf follows VDD, so each column's sf track runs between a VDD track over the VDD line and a G track, and the sf bus above the array runs between a VDD bus and a G bus (design review finding U1). A VDD track also separates the strips' ends from the output tracks of A, B and the trim units. The plan asked for the cascodes as a second array above the mirror. We put each cascode in the same strip as its mirror finger instead, so the inner nets need no routing between two arrays and each cascode stays next to its own copy.
 
 The fingers follow `power_keel.plan.mirror_plan` on 19 rows and 9 columns. These are the 171 fingers exactly, and an array that is low in rows keeps every P+ within 10 um of the ring, which LU.a asks within 20 um without rows of ties inside the array. T0 takes the centre slot. B and F, the other odd groups, each get one triplet of slots whose offsets sum to zero, and every other slot is paired with its point image, so each group's centroid falls exactly on the centre. `plan.picture` prints the plan, top row first, one character per slot (A, B, F, and the trim units by their bit):
 
@@ -522,9 +601,13 @@ BBFAA4BFF
 FAAFAAFFA
 ```
 
-A dummy finger closes both ends of every column, and a dummy column both sides of the array. A dummy has poly of its own, and its gates, contacts and poly sit on VDD, so LVS drops it. One n-well holds everything, inside a closed n+ ring to VDD. The generator draws fingers of 0.39 um with gates of 4 um and 1 um, and `power-keel mirror` refuses a sizing whose `mirror.finger_w_um`, `mirror.l_um` or `mirror.cascode_l_um` asks for other sizes, so a `make size` that changes them needs the generator changed too.
+A dummy finger closes both ends of every column, and a dummy column both sides of the array. A dummy has poly of its own, and its gates, contacts and poly sit on VDD, so LVS drops it. One n-well holds the array, inside a closed n+ ring to VDD.
 
-`signoff run signoff/keel_iref.toml --only drc,lvs,pex` passed keel_mirror in all three checks. The cell is 108.21 um by 25.90 um (2802.6 um2, signoff's keel_mirror.area_um2). Its extracted netlist (build/signoff/keel_iref/netlists/keel_mirror.spice, from `signoff run signoff/keel_iref.toml --only drc,lvs,pex` on commit e12ef46) holds 4.73 fF from OUT to VDD, 1.62 fF to VCP and 0.71 fF to G, 7.06 fF together, more than the 7 fF that the plan gives the whole layout (design review finding T3). The rest of OUT's capacitance in the cell is to A (29.7 fF), B (21.7 fF) and T0 (18.7 fF), mostly between neighbouring Metal2 tracks and Metal3 buses. Those nets do not follow VDD.
+The output cascode XMCF sits right of the array, drawn from `output.cascode` (four fingers of 1.0 um, L = 0.5 um) with the hv PMOS template of power_keel/layout/mos.py. Its n-well is 1.8 um from the array's well and has a ring of n+ ties on sf, its bulk, so neither its drain junction nor its gate overlap ties OUT to a net that follows VDD. VCP reaches it on the Metal4 strap, and OUT leaves on Metal2 below it to the cell's right edge.
+
+The generator draws every size that design/sizing.json gives on the kit's 5 nm grid: the finger width, both gate lengths, the finger counts of every group and XMCF. It refuses, in one line naming the key, a length off the grid, a finger under 0.3 um or a gate under 0.4 um, more than eight groups, and a finger so wide that the middle of the array would lie more than 20 um from the well ring (LU.a). tests/test_mirror_sizings.py builds keel_mirror from two other sizings in tests/cases (sizing_mirror_wide.json, 0.6 um fingers with gates of 6 and 1.5 um, and sizing_mirror_few.json, 21, 20 and 29 fingers with gates of 2 and 0.5 um) and runs the kit's DRC and LVS decks once over both.
+
+The `signoff run` on commit aeb62a0 passed keel_mirror in drc, lvs and pex. The cell is 115.96 um by 26.73 um (3099.5 um2, signoff's keel_mirror.area_um2), against 108.21 um by 25.90 um before XMCF left the array. Its extracted netlist (build/signoff/keel_iref/netlists/keel_mirror.spice of that run) holds no capacitance from OUT to VDD or G, 0.089 fF from OUT to VCP and 0.624 fF from OUT to sf, where the cell of commit e12ef46 held 4.73, 0.71 and 1.62 fF to VDD, G and VCP. sf, which follows VDD, has 0.840 fF to A, 0.559 fF to B, 0.561 fF to T0 to T4 together (most of it to T3 and T4) and 1.209 fF to the substrate, 3.17 fF to nets that do not follow VDD (design review finding U1). Most of it lies between F strips and the A or B strips beside them in the array, which the shared strip shape keeps. Together with OUT's 0.71 fF that is 3.88 fF of the layout's 7 fF, above the 3 fF that the mirror's share was meant to be, so design review finding T3 stays open with these figures. The well of XMCF is 53.82 um2 with a perimeter of 30.0 um (`python3 -m power_keel.wells build/gds/keel_mirror.gds`).
 
 ## Mirror bench
 
@@ -571,6 +654,8 @@ The bench looks up the row of SIGNOFF_CORNER and fails when there is none, when 
 | fs | 2.3444 | 2.0263 | 0.6891 | 0.99999 | 0.99996 | 5.2114 |
 
 These are the figures on the schematic, from a trial configuration that adds keel_mirror as a [[cell]] of netlist/keel_iref.spice. ratio_ab is 1.00000 at every corner, and ratio_t1 to ratio_t4 lie between ratio_t0 and ratio_fixed. The V(A) of the table equals the va_v that the stab bench prints at each corner, to its five digits. Over 40 mismatch samples at tt the sigma of ratio_ab is 0.554 %, 1.14 times the 0.486 % that the sizer predicts from the kit's Pelgrom coefficients. On the extracted keel_mirror, `signoff sim signoff/keel_iref.toml mirror --samples 0 -j 4` gave the same figures to five digits at every corner (ratio_ab 1.00000, ratio_fixed 0.99997 to 0.99999, ratio_t0 0.99994 to 0.99997), and `signoff sim signoff/keel_iref.toml mirror --corner tt --samples 40 -j 4` a sigma of ratio_ab of 0.394 %, against the row's 0.632 %. The extracted cell holds each finger as a device of its own, where the schematic merges each group into one device of ng fingers, and the two draw their mismatch differently. The own rows mirror_ratio_ab, mirror_ratio_fixed and mirror_ratio_t0 to mirror_ratio_t4 (within 0.5 % and 2 % of 1 at every locked corner) and mirror_ratio_ab_mc (sigma at most 1.3 times the predicted 0.486 %) hold the extracted cell. The 40 samples took 64 s of CPU time on the extracted netlist, about 1.6 s a run.
+
+With the output cascode in its own well, sf no longer sits at the voltage of sa and sb, so ratio_fixed moved. The `signoff run` on commit aeb62a0 (the sign-off run of the README's figures below) gave, on the extracted keel_mirror, ratio_ab 1.00000 at every corner, ratio_fixed 0.99995 (ss_cold, ff_cold) to 1.00045 (ss_hot), ratio_t0 0.99994 to 0.99997, ratio_t4 0.99997 to 0.99999, and a sigma of ratio_ab of 0.512 % over 40 samples at tt, against the row's 0.632 %. The extracted netlist changed with the layout, so these 40 samples are other draws than the 0.394 % above.
 
 tests/test_mirror_bench.py runs the bench at tt on keel_mirror taken from netlist/keel_iref.spice. There i_b_ua is 5.2114 uA, and the supply bench's 10.022 uA over 75 fingers on OUT (59 fixed and the 16 of TRIM4) gives 5.2113 uA for the 39 of B, against the test's 1 %. The table's finger_ua times 39 gives 5.21137 uA against the bench's 5.21136 uA, which the test holds within 0.1 %. A keel_mirror of ideal current sources gives each figure to its hand value, with A above B and below it. A B one finger short gives a ratio_ab of 1.0263 and A and B swapped 0.8622. A copy 0.85 % wider or narrower moves its ratio 0.6 % and fails, a trim unit 3.5 % off moves 2.5 % and fails, and 0.55 % and 2.1 % stay inside.
 
