@@ -11,7 +11,9 @@ from power_keel import spice, voltages  # noqa: E402
 
 
 def measure(netlist, includes, folder, corner, vdd, temp):
-    worst = voltages.check(netlist, folder, vdd, temp, includes=includes, sizing_path=ROOT / "design" / "sizing.json")
+    # the hierarchical netlist names the devices of a flat extracted one
+    worst = voltages.check(netlist, folder, vdd, temp, includes=includes, sizing_path=ROOT / "design" / "sizing.json",
+                           schematic=ROOT / "netlist" / "keel_iref.spice")
     for name in voltages.FIGURES:
         print(f"{name} set by {worst[name][1]}")
     return {name: value for name, (value, _) in worst.items()}

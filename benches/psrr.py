@@ -12,6 +12,7 @@ DECK = Path(__file__).resolve().parent / "psrr.sp"
 FIGURES = ["psrr_1mhz_db", "out_ua", "va_v"]
 LAYOUTS = ("build/gds/keel_mirror.gds", "build/gds/keel_amp.gds")
 COPY = "keel_iref_wells.spice"
+SCHEMATIC = Path(__file__).resolve().parent.parent / "netlist" / "keel_iref.spice"
 
 
 def deck(netlist, includes, vdd, temp, lines):
@@ -24,7 +25,8 @@ def deck(netlist, includes, vdd, temp, lines):
 def measure(netlist, includes, folder, corner, vdd, temp, layouts=LAYOUTS):
     found = [well for path in layouts for well in wells.off_supply(path)]
     text = Path(netlist).read_text()
-    made = wells.junctions(text, found)
+    # the hierarchical netlist names the instances of a flat extracted one
+    made = wells.junctions(text, found, schematic=SCHEMATIC.read_text())
     copy = Path(folder) / COPY
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_text(wells.with_junctions(text, made))
@@ -34,8 +36,9 @@ def measure(netlist, includes, folder, corner, vdd, temp, layouts=LAYOUTS):
                        FIGURES + [name for _, _, *pair in names for name in pair], folder)
     for junction, path, volts, farads in names:
         well = junction.well
-        print(f"NWell diode {junction.name} in {path} ({well.cell}) on {well.net}: {well.area_um2:.3f} um2, "
-              f"{well.perimeter_um:.3f} um, {values[farads] * 1e15:.3f} fF at {values[volts]:.4f} V reverse")
+        print(f"NWell diode {junction.name} in {path or junction.host} ({well.cell}) on {junction.node or well.net}: "
+              f"{well.area_um2:.3f} um2, {well.perimeter_um:.3f} um, {values[farads] * 1e15:.3f} fF "
+              f"at {values[volts]:.4f} V reverse")
     return values
 
 

@@ -178,12 +178,61 @@ class Stack:
     probe: str
 
 
-def stacks(text, planned, top=TOP):
-    """The flat devices of every planned Saturated entry, each cell found as its one instance in top."""
+def flat_net(node):
+    """The name that an extraction gives a net of the schematic's flat netlist: x1.n becomes x1_n."""
+    return node.replace(".", "_").lower()
+
+
+def extracted_device(item, elements):
+    """The one device of a flat extracted netlist that stands for the schematic's device item.
+
+    It has item's model and length, its gate and bulk on item's nets and its drain and
+    source on item's two, in either order; it comes back turned, if need be, so that
+    its drain is item's.
+    """
+    drain, gate, source, bulk = (flat_net(node) for node in item.nodes)
+    model, length = item.model.lower(), length_um(item)
+    hits = []
+    for other in elements:
+        if other.kind != "X" or other.model.lower() != model or len(other.nodes) != 4:
+            continue
+        nodes = [node.lower() for node in other.nodes]
+        if (nodes[1], nodes[3]) != (gate, bulk) or {nodes[0], nodes[2]} != {drain, source}:
+            continue
+        if abs(length_um(other) - length) > 1e-6:
+            continue
+        hits.append(other)
+    if len(hits) != 1:
+        label = ".".join(item.name.split(".")[1:]) or item.name
+        raise VoltageError(f"the extracted netlist holds {len(hits)} {item.model} of l={length:g}u from {drain} "
+                           f"to {source} with the gate on {gate} and the bulk on {bulk}, for {label}, not one")
+    found = hits[0]
+    if found.nodes[0].lower() != drain:
+        found = stab.Element(found.name, [found.nodes[2], found.nodes[1], found.nodes[0], found.nodes[3]], found.rest)
+    return found
+
+
+def stacks(text, planned, top=TOP, schematic=None):
+    """The flat devices of every planned Saturated entry, each cell found as its one instance in top.
+
+    A flat extracted netlist holds no instance of the cells: there each device of the
+    schematic (text of the hierarchical netlist) is found by its nets in text.
+    """
     _, elements = devices(text, top)
     subckts, _ = stab.read(text)
-    by_name = {item.name.lower(): item for item in elements}
     body = [stab.element(line) for line in subckts[top.lower()].body]
+    flat = not any(item.kind == "X" and item.model.lower() in subckts for item in body)
+    if flat:
+        if schematic is None:
+            raise VoltageError(f"{top} is flat, and no schematic names its devices")
+        subckts, _ = stab.read(schematic)
+        if top.lower() not in subckts:
+            raise VoltageError(f"the schematic holds no subcircuit {top}")
+        body = [stab.element(line) for line in subckts[top.lower()].body]
+        _, named = devices(schematic, top)
+    else:
+        named = elements
+    by_name = {item.name.lower(): item for item in named}
     found = []
     for entry in planned:
         instances = [item.name for item in body if item.kind == "X" and item.model.lower() == entry.cell.lower()]
@@ -196,14 +245,15 @@ def stacks(text, planned, top=TOP):
                 raise VoltageError(f"{entry.cell} has no device X{member}, which the plan lists as saturated")
             if item.model.lower() not in POLARITY or len(item.nodes) != 4:
                 raise VoltageError(f"{item.name} is not an hv MOS with four nodes")
-            members.append(item)
+            members.append(extracted_device(item, elements) if flat else item)
         for upper, lower in zip(members, members[1:]):
-            if upper.nodes[2] != lower.nodes[0] or upper.model.lower() != lower.model.lower():
+            if upper.nodes[2].lower() != lower.nodes[0].lower() or upper.model.lower() != lower.model.lower():
                 raise VoltageError(f"{upper.name} and {lower.name} do not form a series stack")
         # The stack's saturation voltage is its bottom device's, which sees the whole gate drive:
         # a common-gate stack acts as one device of the summed length.
         bottom = members[-1]
-        path = ".".join(bottom.name.split(".")[1:]).lower()
+        # a device of a subcircuit is x.cell.name in the flat list, one of a flat netlist its own name
+        path = (".".join(bottom.name.split(".")[1:]) if "." in bottom.name else bottom.name).lower()
         probe = f"@n.xdut.{path}.n{bottom.model.lower()}[{SATURATION}]"
         found.append(Stack(f"{instances[0]}.X{entry.name}", tuple(members),
                            POLARITY[bottom.model.lower()], probe))
@@ -242,13 +292,16 @@ def least_margin(found):
     return found[label][2], label
 
 
-def planned_stacks(text, path):
-    """The saturated devices that the sizing at path plans, found in the netlist text."""
+def planned_stacks(text, path, schematic=None):
+    """The saturated devices that the sizing at path plans, found in the netlist text.
+
+    schematic is the text of the hierarchical netlist, which names the devices of a flat one.
+    """
     try:
         planned = plan.saturated_devices(sizing.load(path, macro=True))
     except (sizing.SizingError, plan.PlanError) as error:
         raise VoltageError(str(error)) from None
-    return stacks(text, planned)
+    return stacks(text, planned, schematic=schematic)
 
 
 # the whole check
@@ -267,11 +320,15 @@ def combine(results):
     return worst
 
 
-def check(netlist, folder, vdd, temp=None, includes=(), codes=CODES, sizing_path="design/sizing.json"):
-    """Walk the operating points of every code and return the worst of each figure."""
+def check(netlist, folder, vdd, temp=None, includes=(), codes=CODES, sizing_path="design/sizing.json",
+          schematic=None):
+    """Walk the operating points of every code and return the worst of each figure.
+
+    schematic is the path of the hierarchical netlist, which names the devices when netlist is flat.
+    """
     text = Path(netlist).read_text()
     _, elements = devices(text)
-    found = planned_stacks(text, sizing_path)
+    found = planned_stacks(text, sizing_path, Path(schematic).read_text() if schematic else None)
     results = []
     for code in codes:
         voltages, saturation = probed_point(netlist, Path(folder) / f"code{code}", code, vdd, temp, includes,

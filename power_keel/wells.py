@@ -112,12 +112,20 @@ def format_wells(path, wells, supply=SUPPLY):
 
 @dataclass(frozen=True)
 class Junction:
+    """The NWell diode of a well, written into the subcircuit host on its node there.
+
+    In a hierarchical netlist host is the well's cell and paths are the instances of
+    it in top; in a flat extracted netlist host is top, node the extraction's name of
+    the net (x1.n becomes x1_n) and paths holds one empty path.
+    """
     well: Well
     name: str
     paths: tuple
+    host: str = ""
+    node: str = ""
 
     def line(self, substrate):
-        return (f"{self.name} {self.well.net} {substrate} {KIT_DIODE} ab={self.well.area_um2:.7g}p "
+        return (f"{self.name} {self.node or self.well.net} {substrate} {KIT_DIODE} ab={self.well.area_um2:.7g}p "
                 f"pb={self.well.perimeter_um:.7g}u")
 
 
@@ -147,11 +155,56 @@ def check_bulks(subckts, wells, supply=SUPPLY):
                                 f"of {subckt.name} on {bulk}")
 
 
-def junctions(text, wells, top=stab.TOP, supply=SUPPLY):
-    """The junction of each well, named, with the paths of its cell's instances in top."""
+def flat_net(instance, net):
+    """The extraction's name of net inside instance of a flat netlist: x1/n becomes x1_n."""
+    return f"{instance}_{net}".lower()
+
+
+def _is_flat(subckts, top):
+    return not any(item.kind == "X" and item.model.lower() in subckts for item in subckts[top.lower()].body)
+
+
+def _flat_junctions(subckts, wells, top, supply, schematic):
+    """The junctions of a flat extracted top, the instance of each well's cell taken from the schematic."""
+    if schematic is None:
+        raise WellError(f"{top} is flat, and no schematic names the instances of its cells")
+    named = _parse(schematic)
+    if top.lower() not in named:
+        raise WellError(f"the schematic has no subcircuit {top}")
+    body = subckts[top.lower()]
+    nets = _nets(body)
+    made, count, placed = [], {}, set()
+    for well in wells:
+        instances = [item.name for item in named[top.lower()].body
+                     if item.kind == "X" and item.model.lower() == well.cell.lower()]
+        if len(instances) != 1:
+            raise WellError(f"the schematic's {top} holds {len(instances)} instances of {well.cell}, not one")
+        node = flat_net(instances[0], well.net)
+        if node not in nets:
+            raise WellError(f"the flat {top} has no net {node}, the net {well.net} of {well.cell} that ties its "
+                            f"well at {well.where()}")
+        key = (well.cell.lower(), well.net.lower())
+        count[key] = count.get(key, 0) + 1
+        made.append(Junction(well, f"XNWELL{count[key]}_{instances[0]}_{well.net}", ("",), body.name, node))
+        placed.add(node)
+    bulks = {item.nodes[3].lower() for item in body.body
+             if item.model.lower() in PMOS and len(item.nodes) == 4 and item.nodes[3].upper() != supply.upper()}
+    for bulk in sorted(bulks - placed):
+        raise WellError(f"the flat {top} has PMOS bulks on {bulk}, and no layout given has a well on it")
+    return made
+
+
+def junctions(text, wells, top=stab.TOP, supply=SUPPLY, schematic=None):
+    """The junction of each well, named, with the paths of its cell's instances in top.
+
+    A flat extracted netlist holds no instance of the cells; there the text of the
+    hierarchical netlist, schematic, gives the instance of each well's cell.
+    """
     subckts = _parse(text)
     if top.lower() not in subckts:
         raise WellError(f"netlist has no subcircuit {top}")
+    if _is_flat(subckts, top):
+        return _flat_junctions(subckts, wells, top, supply, schematic)
     check_bulks(subckts, wells, supply)
     made, count = [], {}
     for well in wells:
@@ -166,20 +219,21 @@ def junctions(text, wells, top=stab.TOP, supply=SUPPLY):
             raise WellError(f"{top} holds no instance of {well.cell}")
         key = (cell, well.net.lower())
         count[key] = count.get(key, 0) + 1
-        made.append(Junction(well, f"XNWELL{count[key]}_{well.net}", paths))
+        made.append(Junction(well, f"XNWELL{count[key]}_{well.net}", paths, well.cell))
     return made
 
 
 def with_junctions(text, made, substrate="0"):
-    """text with each junction put in its cell's subcircuit, between substrate and the well's net."""
+    """text with each junction put in its host subcircuit, between substrate and the well's net."""
     lines = text.splitlines()
     for junction in made:
-        start = re.compile(rf"^\s*\.subckt\s+{re.escape(junction.well.cell)}\s", re.IGNORECASE)
+        host = junction.host or junction.well.cell
+        start = re.compile(rf"^\s*\.subckt\s+{re.escape(host)}\s", re.IGNORECASE)
         head = next((index for index, line in enumerate(lines) if start.match(line)), None)
         end = next((index for index in range(head + 1, len(lines)) if lines[index].strip().lower().startswith(".ends")),
                    None) if head is not None else None
         if end is None:
-            raise WellError(f"netlist has no whole subcircuit {junction.well.cell}")
+            raise WellError(f"netlist has no whole subcircuit {host}")
         lines.insert(end, junction.line(substrate))
     return "\n".join(lines) + "\n"
 
@@ -192,8 +246,9 @@ def probes(made, instance="xdut"):
     lines, names = [], []
     for number, junction in enumerate(made):
         for path in junction.paths:
-            where = f"{instance}.{path}"
-            volts, farads = f"nwell{number}_{path}_v", f"nwell{number}_{path}_c"
+            where = f"{instance}.{path}" if path else instance
+            tag = path or "top"
+            volts, farads = f"nwell{number}_{tag}_v", f"nwell{number}_{tag}_c"
             parts = " + ".join(f"@d.{where}.{junction.name.lower()}.{part}[cd]" for part in CAPACITIVE)
             # the diode's own voltage, since v() of a node reads the AC solution after an ac analysis
             reverse = f"-@d.{where}.{junction.name.lower()}.{CAPACITIVE[0]}[vd]"

@@ -3,6 +3,7 @@ import re
 
 import pytest
 import wells as cases
+from flat import extracted_copy
 
 from power_keel import wells
 from power_keel.layout import amp
@@ -121,3 +122,19 @@ def test_diode_capacitance_against_hand_figure(tmp_path, command_bench, layouts)
         print(f"{cell} {net}: {area} um2, {perimeter} um at {reverse} V reverse: ngspice {farads} fF, "
               f"by hand {hand:.3f} fF")
         assert float(farads) == pytest.approx(hand, rel=1e-3)
+
+
+def test_flat_copy_gives_the_rejection_of_the_schematic(tmp_path, command_bench, layouts):
+    # the kit's hv MOS is not quite symmetric in AC: turning every second one moved the figure by 0.17 dB
+    flat = tmp_path / "flat.spice"
+    flat.write_text(extracted_copy(NETLIST.read_text(), turn=False))
+    found = {}
+    for name, netlist in (("named", NETLIST), ("flat", flat)):
+        folder = tmp_path / name
+        result = command_bench("psrr.py", netlist, _header(folder), folder, *map(str, layouts))
+        assert result.returncode == 0, result.stderr
+        found[name] = (float(re.search(r"^psrr_1mhz_db = (\S+)$", result.stdout, re.MULTILINE).group(1)),
+                       [diode[6] for diode in LINE.findall(result.stdout)])
+    print(f"\npsrr_1mhz_db {found['named'][0]} dB on the schematic, {found['flat'][0]} dB on its flat copy")
+    assert found["flat"][0] == pytest.approx(found["named"][0], abs=0.01)
+    assert found["flat"][1] == found["named"][1] and len(found["flat"][1]) == 2
