@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/keel_iref.toml
 
-.PHONY: all install build layouts layout-checks antenna signoff test clean gmid first-cut fault-patches size mc
+.PHONY: all install build layouts layout-checks antenna merged extracted signoff decoupling test clean gmid first-cut fault-patches size mc
 
 all: signoff
 
@@ -39,15 +39,30 @@ layout-checks: layouts
 		--supply tail
 
 # the kit's antenna rules, which signoff does not run, on every cell of the
-# configuration that has a layout, two cells at a time, and on the macro, whose
-# layout is drawn but not yet in the configuration
+# configuration that has a layout, the macro among them, two cells at a time
 antenna: build
 	$(PYTHON) -m power_keel.antenna --config $(CONFIG) -j 2
-	$(PYTHON) -m power_keel.antenna build/gds/keel_iref.gds
+
+# Magic's flat netlist of the macro with the fingers of each device merged into one
+MERGED = build/extracted/keel_iref_merged.spice
+
+merged: build extracted
+
+# the same from the layouts alone, which is what a fault copy of signoff rebuilds
+extracted: layouts
+	$(SIGNOFF) extract $(CONFIG) keel_iref -D merged=
+	$(PYTHON) -m power_keel.merge build/extracted/keel_iref.spice $(MERGED)
 
 # one whole run: drc, lvs, pex, every bench and the faults
-signoff: build antenna
+signoff: build antenna merged
 	$(SIGNOFF) run $(CONFIG)
+
+# the gate-line capacitor and the start-up's pull device, chosen again on the extracted
+# macro; outside CI, about 40 CPU minutes, and followed by a new build
+decoupling: merged
+	$(PYTHON) -m power_keel.decoupling --extracted $(MERGED) -j 8
+	$(PYTHON) -m power_keel.cli netlist
+	$(MAKE) fault-patches
 
 gmid: install
 	$(PYTHON) -m power_keel.gmid sweep --out build/gmid

@@ -202,8 +202,8 @@ XMN PULLG sense VSS VSS sg13_hv_nmos w=3.92u l=2u ng=1
 XML_1 PULLG VSS ml_1 VDD sg13_hv_pmos w=0.3u l=8u ng=1
 XML_2 ml_1 VSS ml_2 VDD sg13_hv_pmos w=0.3u l=8u ng=1
 XML_3 ml_2 VSS VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1
-XMP_1 G PULLG mp_1 VSS sg13_hv_nmos w=0.3u l=8u ng=1
-XMP_2 mp_1 PULLG VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMP_1 G PULLG mp_1 VSS sg13_hv_nmos w=1u l=8u ng=1
+XMP_2 mp_1 PULLG VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 .ends
 .subckt keel_iref VDD VSS OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Xcore A B QB VSS keel_core
@@ -212,4 +212,5 @@ Xamp VDD VSS G B A VBN VCN VCP keel_amp
 Xbias VDD VSS G VBN VCN VCP keel_bias
 Xtrim VDD VSS OUT T0 T1 T2 T3 T4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 keel_trim
 Xstartup VDD VSS G PULLG keel_startup
+XCG G VDD cap_cmim w=63.2u l=63.2u
 .ends

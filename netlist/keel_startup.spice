@@ -29,6 +29,6 @@ XMN PULLG sense VSS VSS sg13_hv_nmos w=3.92u l=2u ng=1
 XML_1 PULLG VSS ml_1 VDD sg13_hv_pmos w=0.3u l=8u ng=1
 XML_2 ml_1 VSS ml_2 VDD sg13_hv_pmos w=0.3u l=8u ng=1
 XML_3 ml_2 VSS VDD VDD sg13_hv_pmos w=0.3u l=8u ng=1
-XMP_1 G PULLG mp_1 VSS sg13_hv_nmos w=0.3u l=8u ng=1
-XMP_2 mp_1 PULLG VSS VSS sg13_hv_nmos w=0.3u l=8u ng=1
+XMP_1 G PULLG mp_1 VSS sg13_hv_nmos w=1u l=8u ng=1
+XMP_2 mp_1 PULLG VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 .ends

@@ -1,21 +1,27 @@
-"""The gate-line capacitor from G to VDD, sized with the psrr bench, the stab probe and the startup bench (R9).
+"""The gate-line capacitor from G to VDD and the start-up's pull device, sized with the psrr bench, the stab probe and the startup bench (R9).
 
-Every candidate is a kit cap_cmim written into a copy of the schematic, and zero
-is a candidate with no capacitor at all. At every corner of the search the psrr
-bench gives psrr_1mhz_db and the stab probe the phase margin, and at every
-locked corner the startup bench gives settle_us of both ramps and
-zero_settle_us. A candidate must keep the phase-margin floor and settle within
-the settling rows. Of those, the ones whose least psrr meets the stretch row
-(or, when none does, lies within KNEE_DB of the best) are ranked by their
-slowest settling, and the fastest is taken, the smaller capacitor when two lie
-within SETTLE_TIE_US.
+The corner search sizes the capacitor on the schematic. Every candidate is a kit
+cap_cmim written into a copy of the schematic, and zero is a candidate with no
+capacitor at all. At every corner of the search the psrr bench gives
+psrr_1mhz_db and the stab probe the phase margin, and at every locked corner
+the startup bench gives settle_us of both ramps and zero_settle_us. A candidate
+must keep the phase-margin floor and settle within the settling rows. Of those,
+the ones whose least psrr meets the stretch row (or, when none does, lies within
+KNEE_DB of the best) are ranked by their slowest settling, and the fastest is
+taken, the smaller capacitor when two lie within SETTLE_TIE_US.
+
+On the laid-out macro the routing's few fF from G to nets that do not follow
+VDD decide the PSRR, so `make decoupling` makes the choice again on the merged
+extracted netlist, with the capacitor and the width of the pull device as
+candidates. The pull device has to drag the capacitor down at start-up, and
+its width sets how long that takes.
 """
 
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import sizer, spice, stab
+from . import merge, sizer, spice, stab, voltages, wells
 from .netlist import iref
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,15 +126,26 @@ def summary(figures):
     return result
 
 
+def _named(candidate):
+    """A candidate's words: pF alone, or (pF, pull width in um)."""
+    if isinstance(candidate, tuple):
+        return f"{candidate[0]:g} pF with a pull of {candidate[1]:g} um"
+    return f"{candidate:g} pF"
+
+
 def choose(table, floor_deg=LEAST_PHASE_MARGIN_DEG, stretch_db=STRETCH_DB, knee_db=KNEE_DB,
            settling_us=SETTLING_US, tie_us=SETTLE_TIE_US):
-    """The capacitance in pF that the rule of this module takes from {pF: summary}, and why."""
+    """The candidate that the rule of this module takes from {candidate: summary}, and why.
+
+    A candidate is the capacitance in pF, or a pair of it and the pull device's width in um;
+    in sorted order the smaller capacitor, then the narrower pull, comes first.
+    """
     if not table:
         raise DecouplingError("no candidate was evaluated")
     for pf in sorted(table):
         for key in ("least_psrr_db", "least_phase_margin_deg", "worst_settle_us"):
             if not _finite(table[pf].get(key)):
-                raise DecouplingError(f"the candidate of {pf:g} pF has no finite {key}")
+                raise DecouplingError(f"the candidate of {_named(pf)} has no finite {key}")
     stable = [pf for pf in sorted(table) if table[pf]["least_phase_margin_deg"] >= floor_deg]
     if not stable:
         raise DecouplingError(f"no candidate keeps a phase margin of {floor_deg:g} deg at every corner")
@@ -185,3 +202,203 @@ def size(data, corners, folder, workers=4, candidates=CANDIDATES_PF):
                                      for key, value in table[pf].items()}} for pf in candidates],
     }
     return chosen, capacitor
+
+
+# the choice on the extracted macro
+
+LAYOUT_CANDIDATES_PF = (0.0, 4.0, 6.0, 8.0)
+# the pull stack's width; 0.3 um is the least, and the start-up's first cut. A pull of 2 um settled
+# fastest, but the trim bench's operating point at 27 C then failed to converge on one Monte Carlo
+# sample of the extracted macro (seed 39), which 0.3 and 1 um passed
+PULL_CANDIDATES_UM = (0.3, 1.0)
+PULL_DEVICES = ("XMP_1", "XMP_2")
+DIODES = ("cornerDIO.lib", "dio_tt")
+LAYOUTS = ("build/gds/keel_mirror.gds", "build/gds/keel_amp.gds")
+
+
+def _kit_caps(text):
+    """Lines of the kit's cap_cmim from G to VDD, the top plate first, as an extraction writes them."""
+    found = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0][0] in "Xx" and tokens[3].lower() == "cap_cmim" \
+                and [node.lower() for node in tokens[1:3]] == ["g", "vdd"]:
+            found.append(line)
+    return found
+
+
+def candidate_netlist(extracted, schematic, data, farad, pull_um):
+    """The merged extracted netlist with its gate-line capacitor replaced by one of farad and the pull widened.
+
+    The extracted capacitor goes, and the candidate's kit cap_cmim takes its place with the
+    sizer's square; the two devices of the pull stack are found by their nets and have their
+    width and junctions scaled to pull_um.
+    """
+    lines = [line for line in extracted.splitlines() if line not in _kit_caps(extracted)]
+    _, elements = voltages.devices("\n".join(lines))
+    _, named = voltages.devices(schematic)
+    scale = pull_um / data["startup"]["pull"]["w_um"]
+    widened = set()
+    for item in named:
+        parts = item.name.split(".")
+        if len(parts) == 3 and parts[1].lower() == "xstartup" and parts[2].upper() in PULL_DEVICES:
+            widened.add(voltages.extracted_device(item, elements).name.lower())
+    if len(widened) != len(PULL_DEVICES):
+        raise DecouplingError(f"the extracted netlist holds {len(widened)} devices of the pull stack, "
+                              f"not {len(PULL_DEVICES)}")
+    out = []
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() in widened:
+            line = " ".join(_scaled(token, scale) for token in tokens)
+        out.append(line)
+    if farad:
+        cap = sizer.decoupling(farad)
+        end = max(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
+        out.insert(end, f"XCG_SIZED G VDD cap_cmim w={cap['w_um']:g}u l={cap['l_um']:g}u")
+    return "\n".join(out) + "\n"
+
+
+def _scaled(token, scale):
+    name, _, value = token.partition("=")
+    if name.lower() not in ("w", "as", "ad", "ps", "pd") or not value:
+        return token
+    number = merge.number(value)
+    if number is None:
+        raise DecouplingError(f"the pull device's {name} = {value} is no number")
+    unit = {"w": 1e-6, "ps": 1e-6, "pd": 1e-6, "as": 1e-12, "ad": 1e-12}[name.lower()]
+    suffix = "u" if unit == 1e-6 else "p"
+    return f"{name}={number * scale / unit:.10g}{suffix}"
+
+
+def psrr_with_wells(netlist, schematic, corner, folder, layouts=LAYOUTS):
+    """psrr_1mhz_db of the psrr bench, with the NWell diode of every well off VDD, at one corner."""
+    found = [well for path in layouts for well in wells.off_supply(path)]
+    text = Path(netlist).read_text()
+    copy = Path(folder) / "keel_iref_wells.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(wells.with_junctions(text, wells.junctions(text, found, schematic=schematic)))
+    title, _, body = psrr_deck(copy, corner).partition("\n")
+    deck = "\n".join([title, f".lib {DIODES[0]} {DIODES[1]}", body])
+    return spice.run(deck, ["psrr_1mhz_db"], folder)["psrr_1mhz_db"]
+
+
+def evaluate_layout_corner(netlist, schematic, corner, folder, layouts=LAYOUTS):
+    folder = Path(folder)
+    loop = stab.phase_margin(netlist, folder / "stab", corner["vdd"], corner["temp"], corner["libraries"],
+                             params={"vdd": corner["vdd"]})
+    return {"psrr_db": psrr_with_wells(netlist, schematic, corner, folder / "psrr", layouts),
+            "phase_margin_deg": loop["phase_margin_deg"], **settling(netlist, corner, folder / "startup")}
+
+
+def fits(data, farad, cells="build/gds"):
+    """Why the macro generator cannot place a capacitor of farad beside the subcells in cells, or None."""
+    from .layout import iref as macro
+
+    try:
+        macro.build(with_capacitor(data, farad), cells)
+    except macro.MacroError as error:
+        lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+        return " ".join(lines[:2])
+    return None
+
+
+def size_on_layout(data, extracted, schematic, corners, folder, workers=4, capacitors=LAYOUT_CANDIDATES_PF,
+                   pulls=PULL_CANDIDATES_UM, layouts=LAYOUTS, cells="build/gds"):
+    """Every pair of capacitor and pull width on the extracted macro at the locked corners, and the choice.
+
+    A capacitor that the macro generator cannot place beside the subcells in cells is left
+    out, with its reason. Returns the chosen pair, the decoupling part of the sizing and the
+    pull device's part.
+    """
+    folder = Path(folder)
+    refused = {pf: fits(data, 1e-12 * pf, cells) for pf in capacitors if pf}
+    refused = {pf: why for pf, why in refused.items() if why}
+    jobs = {}
+    with ThreadPoolExecutor(workers) as pool:
+        for pf in (pf for pf in capacitors if pf not in refused):
+            for um in pulls:
+                place = folder / f"c{pf:g}pf_pull{um:g}um"
+                place.mkdir(parents=True, exist_ok=True)
+                netlist = place / "keel_iref.spice"
+                netlist.write_text(candidate_netlist(extracted, schematic, data, 1e-12 * pf, um))
+                for name, corner in corners.items():
+                    jobs[(pf, um), name] = pool.submit(evaluate_layout_corner, netlist, schematic, corner,
+                                                       place / name, layouts)
+        figures = {}
+        for (key, name), job in jobs.items():
+            try:
+                figures.setdefault(key, {})[name] = job.result()
+            except (spice.SpiceError, stab.LoopError, wells.WellError, voltages.VoltageError) as error:
+                raise DecouplingError(f"{_named(key)} at {name}: {error}") from None
+    table = {key: summary(figures[key]) for key in sorted(figures)}
+    chosen, reason = choose(table)
+    pf, um = chosen
+    capacitor = sizer.decoupling(1e-12 * pf)
+    capacitor["sized_by"] = {
+        "rule": (f"on the merged extracted macro with its gate-line capacitor replaced by each candidate's and "
+                 f"the pull device widened to each candidate's, of the candidates with the least phase margin at or "
+                 f"above {LEAST_PHASE_MARGIN_DEG:g} deg and the slowest settle_us and zero_settle_us of the startup "
+                 f"bench at or under {SETTLING_US:g} us over the locked corners, and the least psrr_1mhz_db of the "
+                 f"psrr bench with its well diodes at or above {STRETCH_DB:g} dB (or else within {KNEE_DB:g} dB of "
+                 f"the best), the smallest capacitor, then the narrowest pull, whose slowest settling lies within "
+                 f"{SETTLE_TIE_US:g} us of the fastest"),
+        "reason": reason,
+        "candidates": [{"pf": key[0], "pull_w_um": key[1],
+                        **{name: (round(value, 3) if isinstance(value, float) else value)
+                           for name, value in table[key].items()}} for key in sorted(table)],
+        "refused": [{"pf": pf, "reason": why} for pf, why in sorted(refused.items())],
+    }
+    pull = {**data["startup"]["pull"], "w_um": um}
+    return chosen, capacitor, pull
+
+
+def main(argv=None):
+    import argparse
+    import json
+    import sys
+
+    from . import search
+
+    parser = argparse.ArgumentParser(prog="python -m power_keel.decoupling",
+                                     description="choose the gate-line capacitor and the pull device's width on "
+                                                 "the merged extracted macro, and write them into the sizing")
+    parser.add_argument("--extracted", default="build/extracted/keel_iref_merged.spice")
+    parser.add_argument("--schematic", default="netlist/keel_iref.spice")
+    parser.add_argument("--sizing", default="design/sizing.json")
+    parser.add_argument("--out", default=None, help="the sizing to write (default: --sizing)")
+    parser.add_argument("--folder", default="build/decoupling")
+    parser.add_argument("-j", "--workers", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        extracted = Path(args.extracted).read_text()
+        schematic = Path(args.schematic).read_text()
+        data = json.loads(Path(args.sizing).read_text())
+    except (OSError, ValueError) as error:
+        print(f"decoupling: {error}", file=sys.stderr)
+        return 2
+    locked = {name: corner for name, corner in search.corners().items() if "crossed_from" not in corner}
+    try:
+        (pf, um), data["decoupling"], data["startup"]["pull"] = size_on_layout(
+            data, extracted, schematic, locked, args.folder, args.workers)
+    except (DecouplingError, sizer.SizerError) as error:
+        print(f"decoupling: {error}", file=sys.stderr)
+        return 1
+    # the stack's off current grows with its width, as in power_keel.startup's lookup
+    old = json.loads(Path(args.sizing).read_text())["startup"]
+    data["choices"]["decoupling_pf"] = pf
+    note = "the gate-line capacitor and the start-up's pull device by make decoupling on the extracted macro"
+    if note not in data.get("generator", ""):
+        data["generator"] = f"{data.get('generator', '')}; {note}".lstrip("; ")
+    data["startup"]["predicted_pull_off_na"] = float(
+        f"{old['predicted_pull_off_na'] * um / old['pull']['w_um']:.4g}")
+    sizer.write(data, args.out or args.sizing)
+    print(f"decoupling: {pf:g} pF and a pull of {um:g} um, {data['decoupling']['sized_by']['reason']}; "
+          f"wrote {args.out or args.sizing}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())

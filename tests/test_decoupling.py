@@ -4,7 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from power_keel import decoupling, search, sizing, spice
+import wells as well_cases
+from flat import extracted_copy
+
+from power_keel import decoupling, search, sizer, sizing, spice, voltages
+from power_keel.layout import amp
 from power_keel.netlist import iref
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,19 +136,30 @@ def test_summary_of_a_missing_figure_fails(broken):
 
 # the committed design
 
-def test_committed_capacitor_is_the_rules_choice():
+def test_committed_capacitor_and_pull_are_the_rules_choice():
     cap = DESIGN["decoupling"]
-    table = {entry["pf"]: entry for entry in cap["sized_by"]["candidates"]}
-    assert set(table) == set(decoupling.CANDIDATES_PF)
+    table = {(entry["pf"], entry["pull_w_um"]): entry for entry in cap["sized_by"]["candidates"]}
+    refused = {entry["pf"] for entry in cap["sized_by"]["refused"]}
+    assert {pf for pf, _ in table} | refused == set(decoupling.LAYOUT_CANDIDATES_PF)
+    assert {um for _, um in table} == set(decoupling.PULL_CANDIDATES_UM)
     chosen, reason = decoupling.choose(table)
-    assert DESIGN["choices"]["decoupling_pf"] == chosen
+    assert (DESIGN["choices"]["decoupling_pf"], DESIGN["startup"]["pull"]["w_um"]) == chosen
     assert cap["sized_by"]["reason"] == reason
-    assert cap["farad"] == pytest.approx(1e-12 * chosen, rel=0.01)
-    if chosen == 0:
+    assert cap["farad"] == pytest.approx(1e-12 * chosen[0], rel=0.01)
+    if chosen[0] == 0:
         assert cap["kind"] == "none"
         assert "XCG " not in NETLIST.read_text()
     else:
         assert f"XCG G VDD cap_cmim w={cap['w_um']:g}u l={cap['l_um']:g}u" in NETLIST.read_text()
+    pull = DESIGN["startup"]["pull"]["w_um"]
+    assert f"w={pull:g}u l=8u" in NETLIST.read_text().split(".subckt keel_startup")[1].split(".ends")[0]
+
+
+def test_pairs_sort_the_smaller_capacitor_then_the_narrower_pull_first():
+    table = {(6.0, 1.0): row(40.5, 84.0, 9.0), (6.0, 0.3): row(40.6, 84.0, 9.2), (8.0, 0.3): row(44.0, 85.0, 9.1)}
+    assert decoupling.choose(table)[0] == (6.0, 0.3)
+    # just past the tie the faster, wider pull wins
+    assert decoupling.choose({**table, (6.0, 0.3): row(40.6, 84.0, 9.501)})[0] == (6.0, 1.0)
 
 
 def test_no_capacitor_leaves_xcg_out(sizing_copy):
@@ -163,12 +178,45 @@ def test_an_unknown_capacitor_kind_is_refused(sizing_copy, kind):
         sizing.validate_macro(data)
 
 
-def test_the_recorded_least_psrr_is_the_psrr_bench_at_its_corner(tmp_path):
-    # one run of the psrr bench on the committed netlist at the corner the sizing names
-    cap = DESIGN["decoupling"]
-    entry = next(entry for entry in cap["sized_by"]["candidates"] if entry["pf"] == DESIGN["choices"]["decoupling_pf"])
-    corner = search.corners()[entry["least_psrr_db_corner"]]
-    found = spice.run(decoupling.psrr_deck(NETLIST, corner), ["psrr_1mhz_db"], tmp_path)["psrr_1mhz_db"]
-    print(f"{entry['least_psrr_db_corner']}: recorded {entry['least_psrr_db']:.3f} dB, "
-          f"psrr bench {found:.3f} dB")
-    assert found == pytest.approx(entry["least_psrr_db"], abs=0.01)
+# the candidates on a flat netlist
+
+def test_a_candidate_replaces_the_capacitor_and_widens_the_pull():
+    schematic = NETLIST.read_text()
+    flat = extracted_copy(schematic)
+    text = decoupling.candidate_netlist(flat, schematic, DESIGN, 4e-12, 2 * DESIGN["startup"]["pull"]["w_um"])
+    caps = [line for line in text.splitlines() if "cap_cmim" in line]
+    side = sizer.decoupling(4e-12)["w_um"]
+    assert caps == [f"XCG_SIZED G VDD cap_cmim w={side:g}u l={side:g}u"]
+    assert decoupling.candidate_netlist(flat, schematic, DESIGN, 0.0, 1.0).count("cap_cmim") == 0
+    _, elements = voltages.devices(text)
+    pulls = [item for item in elements if item.model == "sg13_hv_nmos" and "l=8u" in item.rest
+             and {node.lower() for node in item.nodes[:3]} & {"g", "pullg"} and "pullg" in
+             [node.lower() for node in item.nodes]]
+    assert len(pulls) == 2
+    assert all(f"w={2 * DESIGN['startup']['pull']['w_um']:g}u" in item.rest for item in pulls)
+
+
+def test_a_flat_netlist_without_the_pull_stack_is_refused():
+    schematic = NETLIST.read_text()
+    flat = extracted_copy(schematic, drop={"x.xstartup.xmp_2"})
+    with pytest.raises(voltages.VoltageError, match="for Xstartup.XMP_2, not one"):
+        decoupling.candidate_netlist(flat, schematic, DESIGN, 0.0, 1.0)
+
+
+def test_psrr_with_wells_is_the_psrr_bench(tmp_path, command_bench):
+    # the same flat netlist through the module and through benches/psrr.py, at tt
+    schematic = NETLIST.read_text()
+    flat = tmp_path / "flat.spice"
+    flat.write_text(extracted_copy(schematic, turn=False))
+    layouts = [tmp_path / "keel_mirror.gds", tmp_path / "keel_amp.gds"]
+    well_cases.draw_sf_case(layouts[0])
+    amp.write(DESIGN, layouts[1])
+    found = decoupling.psrr_with_wells(flat, schematic, search.corners()["tt"], tmp_path / "module", layouts)
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".lib {name} {section}\n" for name, section in search.corners()["tt"]["libraries"])
+                      + ".lib cornerDIO.lib dio_tt\n.temp 27\n.param vdd=3.3\n")
+    result = command_bench("psrr.py", flat, header, tmp_path / "bench", *map(str, layouts))
+    assert result.returncode == 0, result.stderr
+    bench = float(next(line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("psrr_1mhz_db")))
+    print(f"\ntt: {found:.3f} dB from the module, {bench:.3f} dB from the psrr bench")
+    assert found == pytest.approx(bench, abs=0.01)

@@ -140,9 +140,10 @@ def test_capacitor_too_large_for_its_place_is_refused(cells):
         iref.build(data, cells)
 
 
-def test_macro_without_capacitor(macro):
-    built = macro
-    assert not iref.has_capacitor(sizing.load(SIZING, macro=True))
+def test_macro_without_capacitor(cells):
+    data = copy.deepcopy(sizing.load(SIZING, macro=True))
+    data["decoupling"] = {"kind": "none", "farad": 0.0}
+    built = iref.build(data, cells)
     assert "cap" not in built.plan
     layers = {layer for layer, _, _ in built.shapes}
     assert not layers & {"MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5", "Via4"}
@@ -326,3 +327,65 @@ def test_layout_check_within_a_cell_placed_twice_or_absent_fails(gds, tmp_path):
         check.check(gds, within="keel_none")
     assert cli.main(["layout-check", str(gds), "--within", "keel_none"]) == 2
     assert cli.main(["layout-check", str(gds), "--within", "keel_core"]) == 0
+
+
+# the capacitor's apron and the gate line
+
+def test_the_apron_rings_the_bottom_plate_but_for_the_island(macro, gds):
+    layout, top = _read(gds)
+    metal5 = _region(layout, top, "Metal5")
+    mim = _region(layout, top, "MIM").bbox()
+    plate = mim.enlarged(600, 600)
+    left, bottom, _, _ = macro.plan["cap"]
+    # VDD Metal5 reaches APRON past the plate on the left, right and bottom
+    for probe in (kdb.Box(plate.left - iref.APRON, plate.center().y - 100, plate.left - iref.APRON + 200,
+                          plate.center().y + 100),
+                  kdb.Box(plate.right + iref.APRON - 200, plate.center().y - 100, plate.right + iref.APRON,
+                          plate.center().y + 100),
+                  kdb.Box(plate.center().x - 100, plate.bottom - iref.BOTTOM_APRON, plate.center().x + 100,
+                          plate.bottom - iref.BOTTOM_APRON + 200)):
+        assert (kdb.Region(probe) - metal5).is_empty(), probe
+    island = [box for layer, box, net in macro.shapes if layer == "Metal5" and net == "G"]
+    assert len(island) == 1
+    vdd = kdb.Region([box for layer, box, net in macro.shapes if layer == "Metal5" and net == "VDD"])
+    assert (vdd & kdb.Region(island[0].enlarged(900, 900))).is_empty()
+
+
+def test_no_gate_line_row_runs_below_the_amplifiers_g_line(macro):
+    amp_g = macro.placed["keel_amp"].labels["G"][0][1]
+    rows = [box for layer, box, net in macro.shapes if net == "G" and layer == "Metal3" and box.width() > 2000
+            and box.top < amp_g.bottom]
+    assert rows == []
+    # the start-up's riser lands on the bias cell's G line
+    bias_g = macro.placed["keel_bias"].labels["G"][0][1]
+    startup_g = macro.placed["keel_startup"].labels["G"][0][1]
+    risers = [box for layer, box, net in macro.shapes if net == "G" and layer == "Metal4" and box.height() > 2000
+              and box.bottom <= startup_g.center().y <= box.top]
+    assert len(risers) == 1
+    assert risers[0].top >= bias_g.bottom and bias_g.left <= risers[0].center().x <= bias_g.right
+
+
+def test_the_floorplan_makes_room_for_a_shorter_core(cells, tmp_path):
+    # the unit_ratio fault's design: N = 1, so the core is shorter than the bias cell and the start-up stacked
+    data = copy.deepcopy(sizing.load(SIZING, macro=True))
+    data["core"]["N"] = 1
+    path = tmp_path / "sizing.json"
+    path.write_text(__import__("json").dumps(data))
+    for name in OTHERS[1:]:
+        shutil.copy(cells / f"{name}.gds", tmp_path / f"{name}.gds")
+    shutil.copy(cells / "keel_mirror.gds", tmp_path / "keel_mirror.gds")
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    assert cli.main(["core", "--sizing", str(path), "--gds-dir", str(tmp_path), "--spice-dir", str(spice)]) == 0
+    built = iref.build(sizing.load(path, macro=True), tmp_path)
+    placed = built.placed
+    assert placed["keel_core"].box.height() < sizing_core_height(cells)
+    assert placed["keel_amp"].box.bottom >= placed["keel_bias"].box.top + iref.GAP
+    inn = placed["keel_amp"].labels["INN"][0][1]
+    assert inn.bottom < built.plan["row_a"] < inn.top
+
+
+def sizing_core_height(cells):
+    layout = kdb.Layout()
+    layout.read(str(cells / "keel_core.gds"))
+    return layout.top_cells()[0].bbox().height()

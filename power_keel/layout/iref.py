@@ -25,6 +25,11 @@ GAP = 3000
 SPACE = 210
 # every top-level shape keeps this far from the subcells' shapes of its layer, except where it joins its net
 CLEARANCE = 300
+# Metal5 of VDD around the capacitor's bottom plate, so that the top plate's fringe ends on VDD and not on
+# the substrate: with the PCell's 0.6 um of plate alone, 6 pF added 8.9 fF from G to VSS
+APRON = 8000
+# under the plate the VSS strap along the macro's edge leaves room for less
+BOTTOM_APRON = 2500
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
@@ -319,14 +324,22 @@ def floorplan(macro, data):
     mirror = macro.place("keel_mirror", macro.transform("keel_mirror", MARGIN, core.box.top + GAP))
     core_metal3 = macro._region(macro.sources["keel_core"], "Metal3").bbox().transformed(core.trans)
 
-    # A and B leave the core's straps on Metal3 just above its own Metal3 and
-    # meet the input pair level, so the amplifier's height follows the core
-    plan["row_b"] = core_metal3.top + 1000
-    plan["row_a"] = plan["row_b"] + 1000
+    # bias on the start-up, right of the core and under the amplifier and the capacitor
     amp_left = core.box.right + GAP
+    stack_left = amp_left + 4500
+    startup = macro.place("keel_startup", macro.transform("keel_startup", stack_left, base))
+    bias = macro.place("keel_bias", macro.transform("keel_bias", stack_left, startup.box.top + GAP))
+
+    # A and B leave the core's straps on Metal3 just above its own Metal3 and
+    # meet the input pair level, so the amplifier's height follows the core,
+    # unless the bias cell and the start-up need the room under it
     inn = macro.local("keel_amp", "INN", "Metal3")
     amp_box = macro.sources["keel_amp"].bbox()
-    amp_bottom = (plan["row_a"] + plan["row_b"]) // 2 - (_centre_y(inn) - amp_box.bottom)
+    rows = core_metal3.top + 1500
+    rows = max(rows, bias.box.top + GAP + (_centre_y(inn) - amp_box.bottom))
+    plan["row_b"] = rows - 500
+    plan["row_a"] = rows + 500
+    amp_bottom = rows - (_centre_y(inn) - amp_box.bottom)
     amp = macro.place("keel_amp", macro.transform("keel_amp", amp_left, amp_bottom))
 
     # trim drawn mirrored, its T4 input just right of the core's straps and its
@@ -338,10 +351,6 @@ def floorplan(macro, data):
     trim_bottom = max(_centre_y(mirror_out) + 1000, amp.box.top + GAP)
     trim = macro.place("keel_trim", macro.transform("keel_trim", trim_left, trim_bottom, mirrored=True))
 
-    # bias on the start-up under the capacitor, below the amplifier
-    stack_left = amp_left + 4500
-    startup = macro.place("keel_startup", macro.transform("keel_startup", stack_left, base))
-    bias = macro.place("keel_bias", macro.transform("keel_bias", stack_left, startup.box.top + GAP))
     if bias.box.top + GAP > amp.box.bottom:
         raise MacroError(f"keel_bias and keel_startup ({_um(bias.box.top - base):.1f} um) do not fit under "
                          f"keel_amp ({_um(amp.box.bottom - base):.1f} um)")
@@ -350,10 +359,11 @@ def floorplan(macro, data):
         part = data["decoupling"]
         w, l = _snap(part["w_um"] * 1000), _snap(part["l_um"] * 1000)
         left = amp_left + 5000 + cap_template.BOTTOM_OVER_MIM
-        bottom = STRAP // 2 + cap_template.BOTTOM_OVER_MIM
+        bottom = STRAP // 2 + cap_template.BOTTOM_OVER_MIM + BOTTOM_APRON
         plan["cap"] = (left, bottom, w, l)
-        plan["cap_outline"] = kdb.Box(left - cap_template.BOTTOM_OVER_MIM, bottom - cap_template.BOTTOM_OVER_MIM,
-                                      left + w + cap_template.BOTTOM_OVER_MIM, bottom + l + cap_template.BOTTOM_OVER_MIM)
+        margin = cap_template.BOTTOM_OVER_MIM + APRON
+        plan["cap_outline"] = kdb.Box(left - margin, bottom - cap_template.BOTTOM_OVER_MIM - BOTTOM_APRON,
+                                      left + w + margin, bottom + l + margin)
         for name in ("keel_core", "keel_mirror", "keel_trim"):
             if plan["cap_outline"].overlaps(macro.placed[name].box):
                 raise MacroError(f"the capacitor of {w * DBU_UM:g} um by {l * DBU_UM:g} um would cover {name}")
@@ -390,6 +400,16 @@ def _capacitor(macro, plan, strap, gate_x):
     # top plate: a TopMetal1 tab up over the plate's edge to a Metal5 island
     top_plate = kdb.Box(*drawn["TopMetal1"]).moved(kdb.Vector(left, bottom))
     island = kdb.Box(gate_x - 1500, plate.top + 1500, gate_x + 1500, plate.top + 4500)
+
+    # the apron, with a notch for the island
+    outer = kdb.Box(plate.left - APRON, plate.bottom - BOTTOM_APRON, plate.right + APRON, plate.top + APRON)
+    notch = island.enlarged(1000, 1000)
+    for x0, y0, x1, y1 in ((outer.left, outer.bottom, plate.left, outer.top),
+                           (plate.right, outer.bottom, outer.right, outer.top),
+                           (plate.left, outer.bottom, plate.right, plate.bottom),
+                           (plate.left, plate.top, notch.left, outer.top),
+                           (notch.right, plate.top, plate.right, outer.top)):
+        macro.rect("Metal5", x0, y0, x1, y1, "VDD")
     macro.rect("Metal5", island.left, island.bottom, island.right, island.top, "G")
     macro.rect("TopMetal1", island.left, top_plate.top - 1000, island.right, island.top, "G")
     inset = cap_template.TOPMETAL_OVER_TOPVIA
@@ -465,10 +485,10 @@ def route(macro, plan, data):
         _, strap = pin("keel_core", net, "Metal4")
         x = _centre_x(strap)
         track = macro.track_end("keel_mirror", tracks[net])
-        macro.rect("Metal4", strap.left, strap.top - 100, strap.right, track.top + 100, net)
+        row = plan[f"row_{net.lower()}"]
+        macro.rect("Metal4", strap.left, strap.top - 100, strap.right, max(track.top, row + PAD // 2) + 100, net)
         macro.rect("Metal3", track.right - 100, track.bottom, x + 200, track.top, net)
         macro.via("Metal3", "Metal4", x, _centre_y(track), net, bare=("Metal3", "Metal4"))
-        row = plan[f"row_{net.lower()}"]
         macro.via("Metal3", "Metal4", x, row, net, bare=("Metal4",))
     _, inp = pin("keel_amp", "INP", "Metal3")
     _, inn = pin("keel_amp", "INN", "Metal3")
@@ -508,34 +528,40 @@ def route(macro, plan, data):
     macro.wire("Metal3", [(gx, gy), (jog, gy), (jog, row_g), (_centre_x(amp_g), row_g)], "G")
     plan["g_label"] = (jog, row_g)
 
+    # G runs down from the amplifier's G line to the bias cell's and from there to the
+    # start-up's, on short Metal4 risers and no long row, because each um of G beside
+    # a net that does not follow VDD costs supply rejection at 1 MHz
     gate_x = _snap(_centre_x(amp_g))
-    row_low = _snap(_centre_y(amp_vss) + 1500)
     _, startup_g = pin("keel_startup", "G", "Metal3")
     _, bias_g = pin("keel_bias", "G", "Metal2")
-
-    # each riser at the first place along the cell's G line where Metal4 runs free up to the row
-    def riser(line, xs):
-        y = _centre_y(line)
-        return _first(xs, lambda x: macro.clear("Metal4", [(x, y), (x, row_low)], "G", pads=[(x, y), (x, row_low)])
-                      and macro.clear("Metal3", [], "G", pads=[(x, row_low)]),
-                      f"G: no free Metal4 riser from the G line at {_box_um(line)}")
-
+    bias_y = _snap(_centre_y(bias_g))
+    amp_y = _snap(amp_g.bottom + 850)
     inset = PAD // 2
-    start_x = riser(startup_g, range(_snap(startup_g.left + inset), startup_g.right - inset, 10))
-    start_x, start_y = macro.via("Metal3", "Metal4", start_x, _centre_y(startup_g), "G", bare=("Metal3",))
-    bias_x = riser(bias_g, range(_snap(bias_g.right - inset), bias_g.left + inset, -10))
-    bias_x, bias_y = macro.via("Metal2", "Metal4", bias_x, _centre_y(bias_g), "G")
-    for x, y in ((start_x, start_y), (bias_x, bias_y)):
-        macro.wire("Metal4", [(x, y), (x, row_low)], "G")
-        macro.via("Metal3", "Metal4", x, row_low, "G")
-    macro.wire("Metal3", [(start_x, row_low), (bias_x, row_low)], "G")
-    macro.via("Metal3", "Metal4", gate_x, row_low, "G")
-    macro.via("Metal3", "Metal4", gate_x, amp_g.bottom + 850, "G", bare=("Metal3",))
-    bottom = row_low
+
+    # bias to amplifier: straight up where the bias cell's G line lies under the amplifier's
+    if not bias_g.left + inset <= gate_x <= bias_g.right - inset:
+        raise MacroError(f"G: the amplifier's G line at {_um(gate_x):.2f} um is off the bias cell's G line")
+    if not macro.clear("Metal4", [(gate_x, bias_y), (gate_x, amp_y)], "G", pads=[(gate_x, bias_y), (gate_x, amp_y)]):
+        raise MacroError(f"G: no free Metal4 from the bias cell's G line up to the amplifier's at {_um(gate_x):.2f} um")
+    macro.via("Metal2", "Metal4", gate_x, bias_y, "G")
+    macro.via("Metal3", "Metal4", gate_x, amp_y, "G", bare=("Metal3",))
+
+    # start-up to bias: the first place where the two G lines overlap and Metal4 runs free
+    low, high = max(startup_g.left, bias_g.left) + inset, min(startup_g.right, bias_g.right) - inset
+    start_y = _snap(_centre_y(startup_g))
+    start_x = _first(range(_snap(low), high, 10),
+                     lambda x: macro.clear("Metal4", [(x, start_y), (x, bias_y)], "G",
+                                           pads=[(x, start_y), (x, bias_y)]),
+                     f"G: no free Metal4 from the start-up's G line at {_box_um(startup_g)} to the bias cell's")
+    macro.via("Metal3", "Metal4", start_x, start_y, "G", bare=("Metal3",))
+    macro.via("Metal2", "Metal4", start_x, bias_y, "G")
+    macro.wire("Metal4", [(start_x, start_y), (start_x, bias_y)], "G")
+
+    bottom, top = bias_y, amp_y
     if "cap" in plan:
         island = _capacitor(macro, plan, strap_vdd, gate_x)
-        bottom = island.bottom
-    macro.wire("Metal4", [(gate_x, bottom), (gate_x, amp_g.bottom + 850)], "G")
+        bottom, top = min(bottom, island.bottom), max(top, island.top - WIRE)
+    macro.wire("Metal4", [(gate_x, bottom), (gate_x, top)], "G")
 
     # VBN and VCN straight up from the bias cell's tracks into the amplifier
     for net in ("VBN", "VCN"):
@@ -553,15 +579,32 @@ def route(macro, plan, data):
     _, mirror_vcp = pin("keel_mirror", "VCP", "Metal4")
     _, bias_vcp = pin("keel_bias", "VCP", "Metal3")
     mirror_out_box = pin("keel_mirror", "OUT", "Metal2")[1]
-    vx, vy = macro.via("Metal3", "Metal4", mirror_vcp.right - 1200, _centre_y(mirror_vcp), "VCP", bare=("Metal4",))
+    vx, vy = _snap(mirror_vcp.right - 1200), _snap(_centre_y(mirror_vcp))
     riser = _snap(bias.box.right + 2800)
     ax, ay = _middle(amp_vcp)
-    # the lowest free row above the amplifier's VCP, which keeps VCP far from OUT
-    row_vcp = _first(range(_snap(ay), vy, 10),
-                     lambda y: macro.clear("Metal3", [(vx, vy), (vx, y), (riser, y)], "VCP",
-                                           pads=[(ax, y), (riser, y)]),
-                     "VCP: no free Metal3 row from the mirror to the bias cell's riser")
-    macro.wire("Metal3", [(vx, vy), (vx, row_vcp), (riser, row_vcp)], "VCP")
+    # the lowest free row above the amplifier's VCP, which keeps VCP far from OUT; where the
+    # mirror's buses block the way down from its strap, VCP first leaves the mirror on Metal4
+    def row_from(x, y, layer_name):
+        return next((_snap(row) for row in range(_snap(ay), max(y, ay) + 30000, 10)
+                     if macro.clear(layer_name, [(x, y), (x, _snap(row))], "VCP", pads=[(x, _snap(row))])
+                     and macro.clear("Metal3", [(x, _snap(row)), (riser, _snap(row))], "VCP",
+                                     pads=[(ax, _snap(row)), (riser, _snap(row))])), None)
+
+    row_vcp = row_from(vx, vy, "Metal3")
+    if row_vcp is not None:
+        macro.via("Metal3", "Metal4", vx, vy, "VCP", bare=("Metal4",))
+        macro.wire("Metal3", [(vx, vy), (vx, row_vcp), (riser, row_vcp)], "VCP")
+    else:
+        jog = _snap(mirror.box.right + 1000)
+        start = _snap(mirror_vcp.right - WIRE)
+        if not macro.clear("Metal4", [(_snap(mirror_vcp.right + CLEARANCE + WIRE), vy), (jog, vy)], "VCP"):
+            raise MacroError("VCP: no free Metal4 from the mirror's strap out of the mirror")
+        row_vcp = row_from(jog, vy, "Metal4")
+        if row_vcp is None:
+            raise MacroError("VCP: no free Metal3 row from the mirror to the bias cell's riser")
+        macro.wire("Metal4", [(start, vy), (jog, vy), (jog, row_vcp)], "VCP")
+        macro.via("Metal3", "Metal4", jog, row_vcp, "VCP")
+        macro.wire("Metal3", [(jog, row_vcp), (riser, row_vcp)], "VCP")
     ax, ay = macro.via("Metal2", "Metal4", ax, ay, "VCP", bare=("Metal2",))
     macro.wire("Metal4", [(ax, ay), (ax, row_vcp)], "VCP")
     macro.via("Metal3", "Metal4", ax, row_vcp, "VCP")

@@ -405,6 +405,10 @@ def _cascode_block(design, params, x0, gate_y):
             "sf_x": columns[-1], "stack_x": stack_x, "out_y": out_y}
 
 
+def _unit_order(group):
+    return int(group[1:]) if group[1:].isdigit() else -1
+
+
 def _via1_pad(design, x, y, pad):
     design.append(rect("Via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
     design.append(rect("Metal1", x - pad[0] // 2, y - pad[1] // 2, x + pad[0] // 2, y + pad[1] // 2))
@@ -433,7 +437,11 @@ def build(groups, rows=None, columns=None, strip=None, cascode=None):
     # a VDD track between the strips' ends and the outputs, so that no output track runs beside F's drains
     shield_x = strip.active_x1 + OUTPUT_TRACK_OFFSET
     output_x0 = shield_x + TRACK_PITCH
-    output_track = {group: output_x0 + index * TRACK_PITCH for index, group in enumerate(others)}
+    # the trim units in falling order, so that the last track beside the next column's VDD is T0's,
+    # which runs in one column only, and not the long one of the unit that carries half the trim
+    trims = sorted((group for group in others if group not in ("A", "B")), key=_unit_order, reverse=True)
+    ordered = [group for group in others if group in ("A", "B")] + trims
+    output_track = {group: output_x0 + index * TRACK_PITCH for index, group in enumerate(ordered)}
     last_output = output_x0 + (max(len(others), 1) - 1) * TRACK_PITCH
     column_pitch = last_output + COLUMN_MARGIN
 
