@@ -60,7 +60,7 @@ signoff: build antenna merged
 # the gate-line capacitor and the start-up's pull device, chosen again on the extracted
 # macro; outside CI, about 40 CPU minutes, and followed by a new build
 decoupling: merged
-	$(PYTHON) -m power_keel.decoupling --extracted $(MERGED) -j 8
+	$(PYTHON) -m power_keel.cli decoupling --extracted $(MERGED) -j 8
 	$(PYTHON) -m power_keel.cli netlist
 	$(MAKE) fault-patches
 
@@ -76,6 +76,7 @@ size: install gmid
 	$(PYTHON) -m power_keel.cli mirror-bias
 	$(MAKE) fault-patches
 	$(SIGNOFF) sim $(CONFIG) startup --schematic --samples 0 -j 4
+	$(MAKE) decoupling
 
 # the Monte Carlo rows with 300 samples instead of the 40 of a sign-off run;
 # outside CI; from the time of one run, about 3.5 CPU hours for the trim bench

@@ -57,9 +57,7 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     |              | search routes around |          | switch; LVS    | tests/test_trim_layout.py:                   |
 |     |              | it, so no single     |          | catches a      | test_planted_short_joins_the_msb_switch      |
 |     |              | short fails at tt.   |          | short in any   | fault shorted_trim_switch_lvs                |
-|     |              |                      |          | switch.        | pending plan:review:R5: the                  |
-|     |              |                      |          |                | shorted_trim_switch fault on trimmed_spread  |
-|     |              |                      |          |                | comes with the macro layout                  |
+|     |              |                      |          | switch.        | fault shorted_trim_switch                    |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | R6  | N = 1 fault  | N + 1 = 2 has no     | medium   | N = 1 laid out | tests/test_bjt_array.py:                     |
 |     | and the trim | centred square       |          | as a pair with | test_ratio_one_is_a_pair_with_a_warning      |
@@ -91,13 +89,16 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     | gate-line    | line behind VDD eats |          | cascode sized  | test_committed_cascode_is_the_rules_choice   |
 |     | decoupling   | the 46 dB that the   |          | for PSRR in a  | test_an_empty_table_is_refused               |
 |     |              | output stage alone   |          | well of its    | tests/test_decoupling.py:                    |
-|     |              | gives at 1 MHz.      |          | own; the       | test_committed_capacitor_is_the_rules_choice |
+|     |              | gives at 1 MHz.      |          | own; a 6 pF    | test_committed_pair_is_the_rules_choice      |
 |     |              |                      |          | gate-line      | test_settling_just_past_the_row_is_refused   |
-|     |              |                      |          | capacitor,     | run make size (power_keel.cascode,           |
-|     |              |                      |          | chosen again   | power_keel.decoupling)                       |
-|     |              |                      |          | with settling  | row psrr                                     |
-|     |              |                      |          | weighed, is    |                                              |
-|     |              |                      |          | left out.      |                                              |
+|     |              |                      |          | capacitor and  | run make size (power_keel.cascode) and make  |
+|     |              |                      |          | the start-up's | decoupling                                   |
+|     |              |                      |          | pull device    | row psrr_guard                               |
+|     |              |                      |          | chosen on the  | fault gate_cap_to_vss                        |
+|     |              |                      |          | extracted      |                                              |
+|     |              |                      |          | macro,         |                                              |
+|     |              |                      |          | settling       |                                              |
+|     |              |                      |          | weighed.       |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | R10 | Sizer before | The corner search    | medium   | First cut and  | tests/test_sizer.py:                         |
 |     | netlist      | simulates keel_iref, |          | netlist        | test_committed_file_is_the_first_cut         |
@@ -113,14 +114,14 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     |              | would fail.          |          | with two       | run signoff cells keel_res_rhigh and         |
 |     |              |                      |          | mixes.         | keel_res_rsil                                |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| R12 | Met on the   | Without a macro      | medium   | Only           | fault halved_ptat                            |
-|     | schematic    | layout a pending     |          | ROW/schematic  | fault no_startup_pull                        |
-|     | without a    | list that drops a    |          | items are      | pending plan:review:R12: the macro layout    |
-|     | layout       | row as met would     |          | dropped, and   | and its extracted rows                       |
-|     |              | claim what no        |          | each fault     |                                              |
-|     |              | extraction has       |          | fails a        |                                              |
-|     |              | shown.               |          | ROW/schematic  |                                              |
-|     |              |                      |          | item.          |                                              |
+| R12 | Met on the   | Without a macro      | medium   | keel_iref is   | fault halved_ptat                            |
+|     | schematic    | layout a pending     |          | signed off on  | fault no_startup_pull                        |
+|     | without a    | list that drops a    |          | its merged     | fault unit_ratio                             |
+|     | layout       | row as met would     |          | extracted      | fault shorted_trim_switch                    |
+|     |              | claim what no        |          | netlist, and   |                                              |
+|     |              | extraction has       |          | each fault     |                                              |
+|     |              | shown.               |          | fails a row of |                                              |
+|     |              |                      |          | it.            |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | R13 | Fault        | A new make size      | medium   | make           | tests/test_fault_patches.py:                 |
 |     | patches      | rewrites             |          | fault-patches  | test_committed_patch_is_current              |
@@ -172,12 +173,13 @@ of the second review, and U1 to U6 come from the review of the third turn.
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | L5  | Start-up     | Labels below the top | medium   | PULLG and G    | tests/test_startup.py:                       |
 |     | probes and   | cell vanish under a  |          | are ports of   | test_bench_prints_its_figures_at_tt          |
-|     | cell benches | layout fault, so the |          | keel_startup,  | row bias_vbn                                 |
-|     |              | startup probes would |          | labelled in    | row bias_vcn                                 |
-|     |              | void the run.        |          | the top cell;  | row bias_vcp                                 |
-|     |              |                      |          | bias and       | row startup_release                          |
-|     |              |                      |          | startupcell    | pending plan:review:L5: the top-cell labels  |
-|     |              |                      |          | benches.       | come with the macro layout                   |
+|     | cell benches | layout fault, so the |          | keel_startup,  | tests/test_iref_layout.py:                   |
+|     |              | startup probes would |          | labelled in    | test_probes_are_labelled_in_the_top_cell     |
+|     |              | void the run.        |          | the top cell;  | test_a_label_off_its_net_is_caught           |
+|     |              |                      |          | bias and       | row bias_vbn                                 |
+|     |              |                      |          | startupcell    | row bias_vcn                                 |
+|     |              |                      |          | benches.       | row bias_vcp                                 |
+|     |              |                      |          |                | row startup_release                          |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | V1  | Device       | The trim inverters'  | medium   | L of at least  | tests/test_voltages.py:                      |
 |     | voltages at  | NMOS (L = 0.5 um)    |          | 0.6 um; a      | test_short_inverters_fail_short_gate         |
@@ -197,20 +199,22 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     |              |                      |          | items gate.    | row short_gate                               |
 |     |              |                      |          |                | row ramp_vce                                 |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| T2  | Wiring       | A patch of the       | high     | The macro      | fault pair_bulk_on_vdd                       |
-|     | faults on    | netlist generator    |          | issue extends  | fault vcp_diode_open                         |
-|     | the macro    | alone leaves the     |          | each wiring    | fault output_cascode_on_g                    |
-|     |              | layout correct, so   |          | patch to the   | pending plan:review:T2: the patches reach    |
-|     |              | the extracted row is |          | layout.        | only the netlist generator                   |
-|     |              | met.                 |          |                |                                              |
+| T2  | Wiring       | A patch of the       | high     | Each wiring    | fault pair_bulk_on_vdd                       |
+|     | faults on    | netlist generator    |          | patch rewires  | fault vcp_diode_open                         |
+|     | the macro    | alone leaves the     |          | the layout     | fault vcp_diode_open_saturation              |
+|     |              | layout correct, so   |          | generators     | fault output_cascode_on_g                    |
+|     |              | the extracted row is |          | too, and is    | fault gate_cap_to_vss                        |
+|     |              | met.                 |          | caught on its  |                                              |
+|     |              |                      |          | own extracted  |                                              |
+|     |              |                      |          | macro.         |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| T3  | PSRR budget  | The schematic leaves | medium   | 7 fF budgeted  | pending plan:review:T3: the extracted cells  |
-|     | for the      | about 12 fF on OUT   |          | for the        | and routing                                  |
-|     | layout       | for the 35 dB row,   |          | layout; the    |                                              |
-|     |              | which the layout     |          | capacitor sits |                                              |
-|     |              | could take whole.    |          | over no cell   |                                              |
-|     |              |                      |          | that carries   |                                              |
-|     |              |                      |          | OUT.           |                                              |
+| T3  | PSRR budget  | The schematic leaves | medium   | 7 fF budgeted  | run signoff extract of keel_iref,            |
+|     | for the      | about 12 fF on OUT   |          | for the        | keel_mirror and keel_trim: 5.06 fF on OUT,   |
+|     | layout       | for the 35 dB row,   |          | layout; the    | 0.79 fF in keel_mirror, 2.17 fF in keel_trim |
+|     |              | which the layout     |          | capacitor sits | and 2.10 fF of routing                       |
+|     |              | could take whole.    |          | over no cell   | tests/test_iref_layout.py:                   |
+|     |              |                      |          | that carries   | test_capacitor_keeps_off_the_out_cells       |
+|     |              |                      |          | OUT.           | row psrr_guard                               |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T4  | CI budget on | 40 minutes of        | medium   | Budgets in CPU | run .ci/run pinned to two cores with         |
 |     | 2 cores      | signoff on 8 cores   |          | minutes: 80    | taskset: 38 min 42 s                         |
@@ -220,8 +224,8 @@ of the second review, and U1 to U6 come from the review of the third turn.
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T5  | Start-up     | V(B) includes the    | medium   | The ramp row   | row ramp_vce                                 |
 |     | voltage node | drop on R0, so a     |          | holds V(A) and | run bench startup (benches/ramp.ctl)         |
-|     |              | harmless overshoot   |          | V(QB).         | pending plan:review:L5: QB is labelled in    |
-|     |              | takes it over 1.0 V  |          |                | the top cell with the macro layout           |
+|     |              | harmless overshoot   |          | V(QB).         | tests/test_iref_layout.py:                   |
+|     |              | takes it over 1.0 V  |          |                | test_probes_are_labelled_in_the_top_cell     |
 |     |              | at -40 C.            |          |                |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | S1  | Band of the  | A band centred on    | high     | Fixed: the     | tests/test_settle.py:                        |
@@ -238,10 +242,10 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     |              | passes them.         |          | and 1.5 LSB at | row trim_step_max                            |
 |     |              |                      |          | tt.            |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| U1  | The sf bus   | With the output      | high     | sf is gathered | pending plan:review:U1: the extracted        |
-|     |              | cascode beside the   |          | beside VDD or  | keel_mirror figures stand; the macro's       |
-|     |              | array, the 59 drains |          | G, and the OUT | routing is not built                         |
-|     |              | gathered as sf       |          | budget counts  |                                              |
+| U1  | The sf bus   | With the output      | high     | sf is gathered | run signoff extract of keel_iref: 0.84 fF    |
+|     |              | cascode beside the   |          | beside VDD or  | from sf to A and 0.56 fF to B, of 147.8 fF   |
+|     |              | array, the 59 drains |          | G, and the OUT | on sf, most of it to G and VDD               |
+|     |              | gathered as sf       |          | budget counts  | row psrr_guard                               |
 |     |              | follow VDD, and 29.7 |          | sf to nets     |                                              |
 |     |              | fF from that bus to  |          | that do not    |                                              |
 |     |              | A alone gives about  |          | follow VDD.    |                                              |
@@ -263,11 +267,11 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     |              |                      |          | catches a      | test_margin_either_side_of_the_row           |
 |     |              |                      |          | collapsed VCP. | test_least_margin_in_both_orders             |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| U4  | The cost of  | Magic's netlist of   | high     | keel_iref is   | pending plan:review:U4: the merged extracted |
-|     | the          | the macro holds      |          | signed off on  | netlist comes with the macro layout          |
-|     | extracted    | every finger, and    |          | our own        |                                              |
-|     | macro        | took 4.5 and 6.4     |          | netlist with   |                                              |
-|     |              | times the            |          | parallel       |                                              |
+| U4  | The cost of  | Magic's netlist of   | high     | keel_iref is   | tests/test_merge.py:                         |
+|     | the          | the macro holds      |          | signed off on  | test_merged_trim_run_agrees_with_magic       |
+|     | extracted    | every finger, and    |          | our own        | test_stand_in_holds_devices_and_capacitors   |
+|     | macro        | took 4.5 and 6.4     |          | netlist with   | run make merged, and signoff run with        |
+|     |              | times the            |          | parallel       | extracted = $merged                          |
 |     |              | schematic's CPU      |          | fingers        |                                              |
 |     |              | time.                |          | merged.        |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
@@ -279,10 +283,10 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     | compliance   | fitted.              |          | an own row     | fitted to these figures                      |
 |     |              |                      |          | compliance.    |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
-| U6  | Floorplan    | keel_mirror and      | low      | The floorplan  | pending plan:review:U6: the macro floorplan  |
-|     |              | keel_amp side by     |          | is computed    | is not built yet                             |
-|     |              | side need 183 um,    |          | from the       |                                              |
-|     |              | more than the 130 um |          | cells' sizes,  |                                              |
+| U6  | Floorplan    | keel_mirror and      | low      | The floorplan  | tests/test_iref_layout.py:                   |
+|     |              | keel_amp side by     |          | is computed    | test_floorplan_follows_a_larger_mirror       |
+|     |              | side need 183 um,    |          | from the       | test_floorplan_makes_room_for_a_short_core   |
+|     |              | more than the 130 um |          | cells' sizes,  | fault unit_ratio                             |
 |     |              | planned.             |          | up to 190 um   |                                              |
 |     |              |                      |          | by 190 um.     |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
@@ -294,7 +298,7 @@ with the figures of that draw.
 +----------------------------------------------+---------------------------------------------------------------------+
 | Mutation                                     | Result                                                              |
 +==============================================+=====================================================================+
-| gate-line capacitor to VSS instead of VDD    | gone with the capacitor, which the design no longer has             |
+| gate-line capacitor to VSS instead of VDD    | caught by psrr_guard (fault gate_cap_to_vss)                        |
 +----------------------------------------------+---------------------------------------------------------------------+
 | input pair bulk on VDD instead of the tail   | caught by psrr_guard (fault pair_bulk_on_vdd)                       |
 +----------------------------------------------+---------------------------------------------------------------------+

@@ -354,6 +354,20 @@ def _merge(args):
     return merge.main([args.netlist, args.out])
 
 
+def _decoupling(args):
+    from . import decoupling, search
+
+    locked = {name: corner for name, corner in search.corners().items() if "crossed_from" not in corner}
+    try:
+        (pf, um), reason = decoupling.write_choice(args.sizing, args.extracted, args.schematic,
+                                                   args.out or args.sizing, locked, args.folder, args.workers)
+    except decoupling.DecouplingError as error:
+        print(f"power-keel: {error}", file=sys.stderr)
+        return 1
+    print(f"decoupling: {pf:g} pF and a pull of {um:g} um, {reason}; wrote {args.out or args.sizing}")
+    return 0
+
+
 def _check(args):
     status, lines = check.run(args.sizing, args.limits, _budget_ua(args.supply_budget))
     for line in lines:
@@ -474,6 +488,16 @@ def main(argv=None):
                        help="largest supply current, such as 40u; by default the specification's 40 uA at 10 uA, "
                             "scaled with the design's target current")
     judge.set_defaults(run=_check)
+
+    choose = commands.add_parser("decoupling", help="choose the gate-line capacitor and the start-up's pull device "
+                                                     "on the merged extracted macro, and write them into the sizing")
+    choose.add_argument("--extracted", default="build/extracted/keel_iref_merged.spice")
+    choose.add_argument("--schematic", default="netlist/keel_iref.spice")
+    choose.add_argument("--sizing", default="design/sizing.json")
+    choose.add_argument("--out", help="the sizing to write (default: --sizing)")
+    choose.add_argument("--folder", default="build/decoupling")
+    choose.add_argument("-j", "--workers", type=int, default=4)
+    choose.set_defaults(run=_decoupling)
 
     merged = commands.add_parser("merge", help="merge the parallel MOS fingers of a netlist from signoff extract")
     merged.add_argument("netlist", help="Magic's flat netlist, such as build/extracted/keel_iref.spice")

@@ -353,52 +353,28 @@ def size_on_layout(data, extracted, schematic, corners, folder, workers=4, capac
     return chosen, capacitor, pull
 
 
-def main(argv=None):
-    import argparse
+def write_choice(sizing_path, extracted_path, schematic_path, out, corners, folder="build/decoupling", workers=4,
+                 tables="build/gmid"):
+    """Choose the capacitor and the pull on the extracted macro and write them into the sizing at out.
+
+    Returns the chosen pair and the reason.
+    """
     import json
-    import sys
 
-    from . import search
+    from . import startup
 
-    parser = argparse.ArgumentParser(prog="python -m power_keel.decoupling",
-                                     description="choose the gate-line capacitor and the pull device's width on "
-                                                 "the merged extracted macro, and write them into the sizing")
-    parser.add_argument("--extracted", default="build/extracted/keel_iref_merged.spice")
-    parser.add_argument("--schematic", default="netlist/keel_iref.spice")
-    parser.add_argument("--sizing", default="design/sizing.json")
-    parser.add_argument("--out", default=None, help="the sizing to write (default: --sizing)")
-    parser.add_argument("--folder", default="build/decoupling")
-    parser.add_argument("-j", "--workers", type=int, default=4)
-    args = parser.parse_args(argv)
-    try:
-        extracted = Path(args.extracted).read_text()
-        schematic = Path(args.schematic).read_text()
-        data = json.loads(Path(args.sizing).read_text())
-    except (OSError, ValueError) as error:
-        print(f"decoupling: {error}", file=sys.stderr)
-        return 2
-    locked = {name: corner for name, corner in search.corners().items() if "crossed_from" not in corner}
-    try:
-        (pf, um), data["decoupling"], data["startup"]["pull"] = size_on_layout(
-            data, extracted, schematic, locked, args.folder, args.workers)
-    except (DecouplingError, sizer.SizerError) as error:
-        print(f"decoupling: {error}", file=sys.stderr)
-        return 1
-    # the stack's off current grows with its width, as in power_keel.startup's lookup
-    old = json.loads(Path(args.sizing).read_text())["startup"]
+    extracted = Path(extracted_path).read_text()
+    schematic = Path(schematic_path).read_text()
+    data = json.loads(Path(sizing_path).read_text())
+    (pf, um), data["decoupling"], data["startup"]["pull"] = size_on_layout(data, extracted, schematic, corners,
+                                                                          folder, workers)
     data["choices"]["decoupling_pf"] = pf
+    data["choices"]["pull_w_um"] = um
+    # the off current as the first cut looks it up, at the typical supply less the mirror's Vsg
+    off = startup.pull_off_current(startup.TYPICAL_VDD - data["mirror"]["vsg_v"], tables=tables, width_um=um)
+    data["startup"]["predicted_pull_off_na"] = float(f"{1e9 * off:.4g}")
     note = "the gate-line capacitor and the start-up's pull device by make decoupling on the extracted macro"
     if note not in data.get("generator", ""):
         data["generator"] = f"{data.get('generator', '')}; {note}".lstrip("; ")
-    data["startup"]["predicted_pull_off_na"] = float(
-        f"{old['predicted_pull_off_na'] * um / old['pull']['w_um']:.4g}")
-    sizer.write(data, args.out or args.sizing)
-    print(f"decoupling: {pf:g} pF and a pull of {um:g} um, {data['decoupling']['sized_by']['reason']}; "
-          f"wrote {args.out or args.sizing}")
-    return 0
-
-
-if __name__ == "__main__":
-    import sys
-
-    sys.exit(main())
+    sizer.write(data, out)
+    return (pf, um), data["decoupling"]["sized_by"]["reason"]

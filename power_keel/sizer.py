@@ -71,6 +71,7 @@ CHOICES = {
     "decoupling_pf": 1e12 * DECOUPLING_F,
     "output_cascode_w_um": OUTPUT_CASCODE["w_um"],
     "output_cascode_l_um": OUTPUT_CASCODE["l_um"],
+    "pull_w_um": startup.PULL["w_um"],
 }
 # A device's width is sized in steps of GRID_UM. The finger of a device of several
 # fingers then goes to the kit's own grid, because our layout templates refuse any other.
@@ -577,7 +578,7 @@ def first_cut(current_a=10e-6, vdd_v=(2.5, 3.6), temp_c=(-40, 125), ratio=8, mis
                          f"{worst['temp_c']:g} C ({worst['pair']}), only {worst['sigmas']:.2f} sigma of the offset")
 
     # start-up from the tables at tt, its release then simulated at every corner and temperature
-    starter = startup.size(branch, unit, devices["mirror"]["vsg_v"], tables=tables)
+    starter = startup.size(branch, unit, devices["mirror"]["vsg_v"], tables=tables, pull_w_um=choices["pull_w_um"])
 
     headroom = round(vdd_v[0] - devices["mirror"]["vsd_v"] - float(typical.operating_point(temp_c[0])["v"])
                      - 2 / devices["mirror"]["cascode_gm_id"], 3)

@@ -124,15 +124,16 @@ def release(part, unit_fingers, corner="mos_tt", tables="build/gmid", vdd=TYPICA
     return optimize.brentq(excess, low, high, xtol=1e-12, rtol=1e-6)
 
 
-def pull_off_current(vds, corner="mos_tt", tables="build/gmid"):
-    """Current of the pull stack with its gate at VSS and vds across it."""
+def pull_off_current(vds, corner="mos_tt", tables="build/gmid", width_um=PULL["w_um"]):
+    """Current of the pull stack of width_um with its gate at VSS and vds across it."""
     from . import gmid
 
     curve = gmid.lookup(NMOS, corner, PULL["l_um"], min(vds, gmid.VDS[-1]), tables)
-    return float(curve.id[0] / curve.table.width_um) * PULL["w_um"] / PULL["stack"]
+    return float(curve.id[0] / curve.table.width_um) * width_um / PULL["stack"]
 
 
-def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gmid", vdd=TYPICAL_VDD):
+def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gmid", vdd=TYPICAL_VDD,
+         pull_w_um=PULL["w_um"]):
     """Sizes of the start-up for a unit of unit_fingers mirror fingers at branch_a."""
     from . import gmid
 
@@ -152,7 +153,7 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
     leak = leak_current(vdd, corner=corner, tables=tables)
     part["sink_w_um"] = _round_w(leak / sink_current(sensed, part, corner, tables, vdd))
     predicted = release(part, unit_fingers, corner, tables, vdd)
-    off = pull_off_current(vdd - mirror_vsg_v, corner, tables)
+    off = pull_off_current(vdd - mirror_vsg_v, corner, tables, pull_w_um)
 
     # once released PULLG sits near VSS, so the leak that the supply carries sees the whole supply
     settled_leak = leak_current(vdd, vdd, corner, tables)
@@ -162,7 +163,7 @@ def size(branch_a, unit_fingers, mirror_vsg_v, corner="mos_tt", tables="build/gm
         "sink": {"w_um": part["sink_w_um"], "l_um": COMPARATOR_L_UM},
         "resistor": {"kind": RESISTOR, "segments": segments, "ohm": round(part["resistor_ohm"], 1)},
         "leak": dict(LEAK),
-        "pull": dict(PULL),
+        "pull": {**PULL, "w_um": pull_w_um},
         "release_window_ua": [round(1e6 * low * branch_a, 4), round(1e6 * high * branch_a, 4)],
         "leak_ua": round(1e6 * settled_leak, 4),
         "predicted_release_ua": round(1e6 * predicted, 4),

@@ -155,12 +155,12 @@ def test_cells_are_those_of_the_configuration_with_a_layout():
 
 def test_cell_with_a_layout_joins(tmp_path):
     text = (ROOT / "signoff" / "keel_iref.toml").read_text()
-    unlaid = 'name = "keel_iref"\nlayout = ""'
-    assert unlaid in text
-    assert "keel_iref" not in {name for name, _ in antenna.cells_of(ROOT / "signoff" / "keel_iref.toml")}
+    laid = 'name = "keel_iref"\nlayout = "build/gds/keel_iref.gds"'
+    assert laid in text
+    assert ("keel_iref", Path("build/gds/keel_iref.gds")) in antenna.cells_of(ROOT / "signoff" / "keel_iref.toml")
     config = tmp_path / "keel_iref.toml"
-    config.write_text(text.replace(unlaid, 'name = "keel_iref"\nlayout = "build/gds/keel_iref.gds"'))
-    assert ("keel_iref", Path("build/gds/keel_iref.gds")) in antenna.cells_of(config)
+    config.write_text(text.replace(laid, 'name = "keel_iref"\nlayout = ""'))
+    assert "keel_iref" not in {name for name, _ in antenna.cells_of(config)}
 
 
 @pytest.mark.parametrize("text, message", [

@@ -7,8 +7,11 @@ ROOT = Path(__file__).resolve().parent.parent
 def test_make_runs_signoff_once_and_whole():
     # design review R14: one signoff run, never a second pass with --only
     dry = subprocess.run(["make", "-n", "all"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    runs = [line for line in dry.splitlines() if line.startswith("signoff ")]
+    runs = [line for line in dry.splitlines() if line.startswith("signoff run")]
     assert runs == ["signoff run signoff/keel_iref.toml"]
+    # the merged netlist of the macro comes from an extraction alone, which runs no check
+    others = [line for line in dry.splitlines() if line.startswith("signoff ") and line not in runs]
+    assert others == ["signoff extract signoff/keel_iref.toml keel_iref -D merged="]
 
 
 def test_ci_calls_make_and_no_signoff_of_its_own():

@@ -136,7 +136,7 @@ def test_summary_of_a_missing_figure_fails(broken):
 
 # the committed design
 
-def test_committed_capacitor_and_pull_are_the_rules_choice():
+def test_committed_pair_is_the_rules_choice():
     cap = DESIGN["decoupling"]
     table = {(entry["pf"], entry["pull_w_um"]): entry for entry in cap["sized_by"]["candidates"]}
     refused = {entry["pf"] for entry in cap["sized_by"]["refused"]}

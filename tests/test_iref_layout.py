@@ -118,7 +118,7 @@ def test_floorplan_follows_a_larger_mirror(macro, cells, tmp_path):
         assert inn.bottom < built.plan["row_a"] < inn.top
 
 
-def test_capacitor_keeps_off_the_cells_with_out_and_the_core(capped):
+def test_capacitor_keeps_off_the_out_cells(capped):
     _, path = capped
     layout, top = _read(path)
     outlines = _outlines(layout, top)
@@ -225,7 +225,7 @@ def _top_texts(layout, top, name):
     return [(shape.text_string, shape.text.trans.disp) for shape in top.shapes(index).each() if shape.is_text()]
 
 
-def test_probed_nets_are_labelled_on_their_metal_in_the_top_cell(macro, gds):
+def test_probes_are_labelled_in_the_top_cell(macro, gds):
     layout, top = _read(gds)
     l2n, regions = _nets(layout, top)
     found = {}
@@ -331,7 +331,7 @@ def test_layout_check_within_a_cell_placed_twice_or_absent_fails(gds, tmp_path):
 
 # the capacitor's apron and the gate line
 
-def test_the_apron_rings_the_bottom_plate_but_for_the_island(macro, gds):
+def test_apron_rings_the_bottom_plate(macro, gds):
     layout, top = _read(gds)
     metal5 = _region(layout, top, "Metal5")
     mim = _region(layout, top, "MIM").bbox()
@@ -351,7 +351,7 @@ def test_the_apron_rings_the_bottom_plate_but_for_the_island(macro, gds):
     assert (vdd & kdb.Region(island[0].enlarged(900, 900))).is_empty()
 
 
-def test_no_gate_line_row_runs_below_the_amplifiers_g_line(macro):
+def test_no_gate_row_below_the_amp_g_line(macro):
     amp_g = macro.placed["keel_amp"].labels["G"][0][1]
     rows = [box for layer, box, net in macro.shapes if net == "G" and layer == "Metal3" and box.width() > 2000
             and box.top < amp_g.bottom]
@@ -365,7 +365,7 @@ def test_no_gate_line_row_runs_below_the_amplifiers_g_line(macro):
     assert risers[0].top >= bias_g.bottom and bias_g.left <= risers[0].center().x <= bias_g.right
 
 
-def test_the_floorplan_makes_room_for_a_shorter_core(cells, tmp_path):
+def test_floorplan_makes_room_for_a_short_core(cells, tmp_path):
     # the unit_ratio fault's design: N = 1, so the core is shorter than the bias cell and the start-up stacked
     data = copy.deepcopy(sizing.load(SIZING, macro=True))
     data["core"]["N"] = 1

@@ -259,7 +259,7 @@ def macro_netlists(tmp_path_factory):
     return netlists
 
 
-def test_trim_run_on_the_merged_netlist_agrees_with_magic(macro_netlists, tmp_path):
+def test_merged_trim_run_agrees_with_magic(macro_netlists, tmp_path):
     figures = {}
     for kind, (netlist, count) in macro_netlists.items():
         deck = signoff_deck(ROOT / "benches" / "trim.sp", netlist)
@@ -270,7 +270,7 @@ def test_trim_run_on_the_merged_netlist_agrees_with_magic(macro_netlists, tmp_pa
     assert abs(figures["merged"] - figures["magic"]) <= 0.05
 
 
-def test_stand_in_holds_the_schematic_devices_and_every_capacitor(macro_netlists):
+def test_stand_in_holds_devices_and_capacitors(macro_netlists):
     schematic = (ROOT / "netlist" / "keel_iref.spice").read_text()
     mos = sum(1 for line in schematic.splitlines() if re.search(r"\ssg13_(hv|lv)_[np]mos\s", line))
     (magic, _), (merged, count) = macro_netlists["magic"], macro_netlists["merged"]

@@ -127,24 +127,24 @@ def rows(design):
     yield ("predicted gate-line capacitor", r"^\| Gate-line capacitor \| ([^|]+?) \|",
            ("none" if decoupling["kind"] == "none" else f"{fixed(1e12 * decoupling['farad'], 3)} pF",))
 
-    # gate-line capacitor candidates; a candidate of 0 pF has no side
+    # gate-line capacitor and pull candidates; a candidate of 0 pF has no side
     candidates = decoupling["sized_by"]["candidates"]
     density = sizer.mim_density()
     yield ("candidate corners",
-           r"^\| Capacitor \| Side \(um\) \| Least psrr_1mhz_db \(dB\), at (\w+) "
+           r"^\| Capacitor \| Pull \(um\) \| Side \(um\) \| Least psrr_1mhz_db \(dB\) "
            r"\| Least phase margin \(deg\) \| Slowest settling \(us\), at (\w+) \|$",
-           (one([entry["least_psrr_db_corner"] for entry in candidates], "psrr corner"),
-            one([entry["worst_settle_us_corner"] for entry in candidates], "settling corner")))
-    yield ("candidate count", r"^\| \d+ pF(?: \(chosen\))? \|", (str(len(candidates)),))
+           (one([entry["worst_settle_us_corner"] for entry in candidates], "settling corner"),))
+    yield ("candidate count", r"^\| \d+ pF(?: \(chosen\))? \| [\d.]+ \|", (str(len(candidates)),))
     for entry in candidates:
-        chosen = entry["pf"] == choices["decoupling_pf"]
+        chosen = (entry["pf"], entry["pull_w_um"]) == (choices["decoupling_pf"], startup["pull"]["w_um"])
         side = fixed(math.sqrt(entry["pf"] * 1e-12 / density), 1) if entry["pf"] else "none"
         if chosen and entry["pf"]:
             side = fixed(decoupling["w_um"], 1)
-        yield (f"candidate {number(entry['pf'])} pF",
-               rf"^\| {number(entry['pf'])} pF( \(chosen\))? \| (none|[\d.]+) \| ([\d.]+) \| ([\d.]+) at (\w+) "
-               rf"\| ([\d.]+) \|$",
-               (" (chosen)" if chosen else "", side, fixed(entry["least_psrr_db"], 3),
+        pf, um = number(entry["pf"]), number(entry["pull_w_um"])
+        yield (f"candidate {pf} pF, {um} um",
+               rf"^\| {pf} pF( \(chosen\))? \| {re.escape(um)} \| (none|[\d.]+) \| ([\d.]+) at (\w+) "
+               rf"\| ([\d.]+) at (\w+) \| ([\d.]+) \|$",
+               (" (chosen)" if chosen else "", side, fixed(entry["least_psrr_db"], 3), entry["least_psrr_db_corner"],
                 fixed(entry["least_phase_margin_deg"], 2), entry["least_phase_margin_deg_corner"],
                 fixed(entry["worst_settle_us"], 2)))
 
@@ -209,8 +209,8 @@ def test_readme_prints_the_sizes_of_the_file():
 
 @pytest.mark.parametrize("old, new, row", [
     ("42 fingers for A", "41 fingers for A", "search choices"),
-    ("| Gate-line capacitor | none |", "| Gate-line capacitor | 0.500 pF |", "predicted gate-line capacitor"),
-    ("| 4 pF | 51.6 |", "| 4 pF | 51.7 |", "candidate 4 pF"),
+    ("| Gate-line capacitor | 5.991 pF |", "| Gate-line capacitor | 0.500 pF |", "predicted gate-line capacitor"),
+    ("| 4 pF | 0.3 | 51.6 |", "| 4 pF | 0.3 | 51.7 |", "candidate 4 pF, 0.3 um"),
     ("(MS, 8 mirror fingers)", "(MS, 7 mirror fingers)", "start-up sense copy"),
 ])
 def test_a_changed_number_is_reported(old, new, row):
@@ -226,9 +226,9 @@ def test_a_missing_row_is_reported():
 
 
 def test_a_missing_candidate_row_is_reported():
-    lines = [line for line in README.splitlines() if not line.startswith("| 8 pF |")]
+    lines = [line for line in README.splitlines() if not line.startswith("| 4 pF | 1 |")]
     problems = mismatches("\n".join(lines), DESIGN)
-    assert [problem.split(":")[0] for problem in problems] == ["candidate count", "candidate 8 pF"], problems
+    assert [problem.split(":")[0] for problem in problems] == ["candidate count", "candidate 4 pF, 1 um"], problems
 
 
 def test_a_repeated_figure_is_reported():

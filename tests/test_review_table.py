@@ -41,8 +41,8 @@ def copy(tmp_path):
 def test_a_missing_pending_row_is_named(copy):
     pending = copy / "signoff" / "pending"
     pending.write_text("".join(line for line in pending.read_text().splitlines(keepends=True)
-                               if not line.startswith("plan:review:R5 ")))
-    assert review_table.missing_references(copy) == ["pending plan:review:R5"]
+                               if not line.startswith("plan:review:T4 ")))
+    assert review_table.missing_references(copy) == ["pending plan:review:T4"]
 
 
 def test_a_missing_test_function_is_named(copy):

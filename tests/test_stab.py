@@ -307,6 +307,16 @@ def test_second_order_relation():
     assert margin_of_damping(1.0) == pytest.approx(76.35, abs=0.01)
 
 
+def bare_copy(folder):
+    """A copy of the netlist without the gate-line capacitor, whose 6 pF damp the step into G to no overshoot."""
+    text, count = re.subn(r"^XCG G VDD .*\n", "", NETLIST.read_text(), flags=re.MULTILINE)
+    assert count == 1, "keel_iref holds no XCG line"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / NETLIST.name
+    path.write_text(text)
+    return path
+
+
 def step_deck(vdd=3.3, temp=27, code=16, netlist=NETLIST):
     """The closed loop with G brought out as a port, and a current step into G read on V(G)."""
     ports, elements = stab.flatten(Path(netlist).read_text())
@@ -357,11 +367,13 @@ def assert_step_reads_as(loop, overshoot):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:stab:step_response_at_design: the probe gives 82.3 deg at tt, the "
-                   "1.802 % overshoot of the step reads as 69.3 deg, because this loop is not second order")
+                   reason="miss:stab:step_response_at_design: without the gate-line capacitor the probe gives 82.3 "
+                   "deg at tt, the 1.802 % overshoot of the step reads as 69.3 deg, because this loop is not "
+                   "second order")
 def test_phase_margin_agrees_with_the_step_response(tmp_path):
-    loop = stab.phase_margin(NETLIST, tmp_path / "loop", 3.3, 27, libraries=TYPICAL)
-    step, overshoot = step_overshoot(tmp_path / "step")
+    bare = bare_copy(tmp_path / "netlist")
+    loop = stab.phase_margin(bare, tmp_path / "loop", 3.3, 27, libraries=TYPICAL)
+    step, overshoot = step_overshoot(tmp_path / "step", bare)
     print(f"Tian probe at tt, 3.3 V, 27 C: phase margin {loop['phase_margin_deg']:.2f} deg, "
           f"DC loop gain {loop['loop_gain_db']:.2f} dB, unity gain at {loop['unity_gain_hz']:.4g} Hz, "
           f"V(A) {loop['va_v']:.4f} V")
@@ -383,7 +395,8 @@ def slowed_copy(folder):
     # slow the second pole at the core nodes instead, with the same cap on A and B so that the two
     # amplifier inputs stay matched.
     text, count = re.subn(r"^(Xstartup VDD VSS G PULLG keel_startup)$",
-                          rf"\1\nXCA A VSS {CORE_CAP}\nXCB B VSS {CORE_CAP}", NETLIST.read_text(), flags=re.MULTILINE)
+                          rf"\1\nXCA A VSS {CORE_CAP}\nXCB B VSS {CORE_CAP}", bare_copy(folder / "bare").read_text(),
+                          flags=re.MULTILINE)
     assert count == 1, "keel_iref holds no Xstartup line"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / NETLIST.name
@@ -408,9 +421,9 @@ def test_phase_margin_agrees_with_the_step_response_of_a_slower_loop(tmp_path):
 CLOSED = "closed.txt"
 
 
-def closed_loop_impedance(folder):
+def closed_loop_impedance(folder, netlist=NETLIST):
     """Frequency and V(load) of the probe's current run, the impedance at G of the closed loop."""
-    deck = stab.deck(stab.break_line(NETLIST.read_text()), 3.3, 27, TYPICAL)
+    deck = stab.deck(stab.break_line(Path(netlist).read_text()), 3.3, 27, TYPICAL)
     written = f"wrdata {stab.RESULT} vd vl ip"
     assert written in deck, "the probe deck no longer writes its vectors as expected"
     deck = deck.replace(written, f"{written}\nlet zg = ac2.v(load)\nwrdata {CLOSED} zg")
@@ -441,12 +454,13 @@ def step_response(frequency, impedance, times):
     return np.array(response)
 
 
-def test_probe_predicts_the_overshoot_at_design(tmp_path):
-    frequency, impedance = closed_loop_impedance(tmp_path / "loop")
+def test_probe_predicts_the_overshoot_without_the_capacitor(tmp_path):
+    bare = bare_copy(tmp_path / "netlist")
+    frequency, impedance = closed_loop_impedance(tmp_path / "loop", bare)
     times = np.arange(1, round((STOP - STEP_AT) / 2e-9) + 1) * 2e-9
     predicted = step_response(frequency, impedance, times) * STEP_A
     predicted_overshoot = predicted.max() / predicted[-1] - 1
-    step, overshoot = step_overshoot(tmp_path / "step")
+    step, overshoot = step_overshoot(tmp_path / "step", bare)
     print(f"from the probe's current run: V(G) moves {predicted[-1] * 1e6:.2f} uV, "
           f"overshoot {100 * predicted_overshoot:.3f} %")
     print(f"{STEP_A * 1e9:g} nA step into G: V(G) moves {step * 1e6:.2f} uV, overshoot {100 * overshoot:.3f} %")

@@ -218,7 +218,7 @@ The committed file comes from one run of the steps of `make size` with the outpu
 | Input offset of the amplifier, sigma | 1.136 mV | 1.383 mV over 40 Monte Carlo samples, tests/test_mismatch.py |
 | A copy over B copy, sigma | 0.486 % | 0.504 % over 40 samples, tests/test_mismatch.py |
 | Least V(A) - V(B) over its sigma, every corner and temperature | 6.02 (ff, -40 C) | at least 4 |
-| Gate-line capacitor | none | left out by the decoupling sizing (see Gate-line capacitor) |
+| Gate-line capacitor | 5.991 pF | chosen by make decoupling on the extracted macro (see Gate-line capacitor) |
 
 The Monte Carlo offset in the table was 0.864 mV before the input pair went from seven to eight fingers a side. The kit's model takes another branch for an even finger count, and the pair's 40 samples changed with it. Over 400 samples of the same deck the two netlists gave 1.208 and 1.161 mV.
 
@@ -240,7 +240,7 @@ From PyPI the package uses laygo2 0.6.9, numpy, scipy, sympy, optuna, PyYAML, ma
 
 ## Open items
 
-signoff/pending lists every row of the specification and every part of the plan that is not built or met yet, each with its reason. The largest open item is the macro itself. keel_iref is drawn and clean in DRC and LVS, but on its merged extracted netlist the psrr deck gave 20.4 dB at ss_hot, where the schematic gives 42.4 dB, and removing every extracted capacitor on OUT and sf did not bring it back. A probe of scratch decks at ss_hot found the cause in the gate line. With no capacitor from G to VDD, G has to follow VDD through its own gate capacitance, and the routing gives it about 22 fF to nets that do not follow VDD (13.35 fF to VSS alone, added to the schematic, takes it from 42.4 to 26.4 dB) and 128 fF to sf and sa, which lag VDD by 6 to 8 % at 1 MHz. Moving every capacitor on G onto VDD gave 34.0 dB on the merged netlist, and putting the 4 pF capacitor back alone 29.4 dB. G therefore needs a VDD shield along its route, and the capacitor's choice, which `make size` made on the schematic, has to be made again with the layout's capacitance on G, before the macro can enter the sign-off configuration. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
+signoff/pending lists every part of the plan that is not built or met yet, each with its reason. keel_iref is signed off on its merged extracted netlist (see keel_iref layout), so every row of the specification and every own row is judged there, and no row of the macro stands in the list. What is open is the four views (xschem symbol, LEF, Verilog-A model and datasheet), the crossings study, the 300-sample Monte Carlo, a CI run on a machine of two cores (design review finding T4) and the failing cases of our own tests. The stretch row psrr gates nothing, but it misses its 40 dB on the extracted macro (see Gate-line capacitor), and that stands as miss:psrr:stretch_on_the_macro. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
 
 ## Results
 
@@ -266,7 +266,7 @@ The supply and temp benches run the whole macro. Each feeds VDD from the corner'
 | supply (benches/supply.sp) | operating point at the row's supply and temperature | idd_ua (all current from VDD, the output included), iout_ua, va_v |
 | temp (benches/temp.sp) | trim search at 27 C and 3.3 V, then a DC sweep of temperature from -40 to 125 C in 1 C steps at the corner's supply | drift_pct (peak to peak over the mean), code, iout_27_ua and va_v at 27 C, low_ua, high_ua, va_m40_v, va_125_v |
 
-keel_iref has no layout yet, so signoff holds the schematic to the rows. The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these supply figures at 3.3 V, all within the 40 uA of supply_current.
+The `signoff run` of .ci/run on a clean clone of commit 7ff13f2, when keel_iref had no layout yet, gave these supply figures at 3.3 V on the schematic, all within the 40 uA of supply_current. The closing figures of the extracted macro are in the sign-off run's spec/table.md.
 
 | Corner | Supply at -40, 27 and 125 C (uA) | Output at 27 C (uA) | V(A) at 27 C (V) |
 |---|---|---|---|
@@ -306,9 +306,9 @@ The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figur
 
 Over mismatch the same run gave codes 11 to 20 in the 40 samples at tt, and errors from -2.215 to +1.579 % over the 240 runs of trimmed_spread_mc (-40, 27 and 125 C at 2.5 and 3.6 V). The sigma of the error was 0.36 % at 27 C, 0.65 % at -40 C and 0.81 % at 125 C (80 runs each). The stretch row untrimmed_3sigma gave -7.50 to +8.97 % (mean and three sigma at tt, 27 C and 3.3 V). The mismatch figures moved from the run before the pair had an even finger count (-2.071 to +2.029 %), because the kit's mismatch model draws other samples for the pair.
 
-The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99998 and 1.00006 LSB. The own rows trim_step_min and trim_step_max (at least 0.5 and at most 1.5 LSB, at tt) hold the same limits in every sign-off run. keel_iref has no layout yet, so both stand pending as a whole and their /schematic items gate, which `signoff sim signoff/keel_iref.toml trimsweep --schematic --corner tt --samples 0` met with 0.99998 and 1.00006 LSB. A run of the trim sweep takes about 16 s of CPU time (its tt deck from build/signoff/keel_iref.sim.trimsweep).
+The trim rows only see the code that the search picks, so a dead or swapped low bit could pass them. The trim sweep bench (benches/trimsweep.sp) therefore steps all 32 codes at 27 C and 3.3 V and prints min_step_lsb and max_step_lsb, the smallest and the largest step between consecutive codes over the mean step. The mean step is taken by its magnitude, so a trim that runs backwards shows negative steps. tests/test_trim.py holds every step of the committed schematic at tt between 0.5 and 1.5 LSB, and gave 0.99998 and 1.00006 LSB. The own rows trim_step_min and trim_step_max (at least 0.5 and at most 1.5 LSB, at tt) hold the same limits in every sign-off run. `signoff sim signoff/keel_iref.toml trimsweep --schematic --corner tt --samples 0` met them on the schematic with 0.99998 and 1.00006 LSB, and the sign-off run judges them on the extracted macro. A run of the trim sweep takes about 16 s of CPU time (its tt deck from build/signoff/keel_iref.sim.trimsweep).
 
-The spec check of the earlier `signoff run signoff/keel_iref.toml --only spec -v -j 3` took 660 s on three cores, 11 min in all. It made 381 ngspice runs, of which 343 were the trim bench (63 at the corners, 240 for trimmed_spread_mc and 40 for untrimmed_3sigma) and one was the trim sweep. The fault unit_ratio (N = 1) adds 63 runs of the trim bench. The whole sign-off run of `make` on the design with the start-up caught it through trimmed_spread/schematic (57 of 63 values outside, down to -43.62 % at ss_cold, 125 C and 3.6 V), and halved_ptat through drift/schematic (14.88 %). Its faults check took 159 s. The earlier `signoff run signoff/keel_iref.toml --only faults -v -j 2`, which also ran the clean spec check first, took 32 min on two cores.
+The spec check of the earlier `signoff run signoff/keel_iref.toml --only spec -v -j 3` took 660 s on three cores, 11 min in all. It made 381 ngspice runs, of which 343 were the trim bench (63 at the corners, 240 for trimmed_spread_mc and 40 for untrimmed_3sigma) and one was the trim sweep. The fault unit_ratio (N = 1) adds 63 runs of the trim bench. The whole sign-off run of `make` on the design with the start-up caught it through trimmed_spread/schematic (57 of 63 values outside, down to -43.62 % at ss_cold, 125 C and 3.6 V), and halved_ptat through drift/schematic (14.88 %), before the macro was laid out (see Own rows and wiring faults for the extracted macro). Its faults check took 159 s. The earlier `signoff run signoff/keel_iref.toml --only faults -v -j 2`, which also ran the clean spec check first, took 32 min on two cores.
 
 `python3 -m pytest -s tests/test_trim.py` prints the hand check and the cases below, all at the corner's own temperature and supply. At tt, 27 C and 3.3 V the output is 7.88380 uA at code 0 and 12.02607 uA at code 31, so one LSB is 0.13362 uA and a unit 5.2112 uA. The fixed part is 59.00 LSB, against the 59 fingers of `output.fixed_fingers` in design/sizing.json. For the found code 16 this predicts 10.02175 uA, and the trim bench gives 10.02175 uA.
 
@@ -343,19 +343,19 @@ The `signoff run` of .ci/run on a clean clone of commit 7ff13f2 gave these figur
 
 The bench runs ngspice once per locked corner, so it adds seven runs of about 3 s each to a sign-off run (`python3 benches/stab.py` on the sign-off run's tt folder took 2.9 s of CPU time).
 
-We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 647.70 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the current netlist/keel_iref.spice.
+We check the probe against transient runs in `tests/test_stab.py`. Each run steps a 10 nA current into G of the closed loop at tt, 3.3 V and 27 C and reads V(G), which rises by 647.70 uV. The second-order relation turns the overshoot of V(G) into a damping ratio and that into a phase margin. With the 6 pF gate-line capacitor of the design the step shows no overshoot at all, so the tests run on a copy of netlist/keel_iref.spice without XCG. These figures were printed by `python3 -m pytest -s tests/test_stab.py` on the netlist of commit af3398e.
 
 | Test | Netlist | Probe (deg) | Overshoot | From the step (deg) | Limit | Result |
 |---|---|---|---|---|---|---|
-| `test_phase_margin_agrees_with_the_step_response` | as generated | 87.37 | 0.054 % | 74.22 | 5 deg | fails, strict xfail |
-| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | 49 um cap_cmim from A and from B to VSS | 61.05 | 10.188 % | 58.38 | 5 deg | passes |
-| `test_probe_predicts_the_overshoot_at_design` | as generated | | 0.054 % against 0.056 % predicted | | 25 % | passes |
+| `test_phase_margin_agrees_with_the_step_response` | without XCG | 82.30 | 1.802 % | 69.34 | 5 deg | fails, strict xfail |
+| `test_phase_margin_agrees_with_the_step_response_of_a_slower_loop` | without XCG, 20 um cap_cmim from A and from B to VSS | 62.99 | 10.333 % | 58.22 | 5 deg | passes |
+| `test_probe_predicts_the_overshoot_without_the_capacitor` | without XCG | | 1.802 % against 1.797 % predicted | | 25 % | passes |
 
-At the design the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. In the probe's loop.txt at tt it crosses unity at 472 kHz. On the netlist before the start-up (netlist/keel_iref.spice of commit 8778327, through `benches/stab.py` at tt), where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
+Without the capacitor the comparison cannot pass. Through the second-order relation any overshoot at all gives less than 76.3 degrees, because a second-order loop with a larger margin is overdamped. Our loop gain is not second order. The probe's loop crosses unity at 2.13 MHz at tt without XCG. On the netlist before the start-up (netlist/keel_iref.spice of commit 8778327, through `benches/stab.py` at tt), where it crossed at 591 kHz, it fell at 20 dB per decade from a dominant pole near 35 Hz, and its phase reached -120 degrees near 8 MHz and -180 degrees near 23 MHz. These further poles leave a small overshoot even at a margin above 80 degrees. The test stays in as a strict xfail and as the row miss:stab:step_response_at_design in signoff/pending.
 
-The slower-loop test makes the same comparison where the relation holds. It copies the netlist into its temporary folder and adds a 49 um by 49 um cap_cmim (about 3.6 pF) from A to VSS and another from B to VSS, which slows the second pole at the core nodes. A smaller XCG cannot do this, because the gates of the mirror on G keep the margin above 82 degrees even with a 1.5 um XCG (82.36 degrees from `benches/stab.py` at tt on a copy of the netlist with XCG cut to 1.5 um by 1.5 um). The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. With the 3 pF gate-line capacitor of the earlier design, a run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
+The slower-loop test makes the same comparison where the relation holds. It adds a 20 um by 20 um cap_cmim from A to VSS and another from B to VSS to the copy, which slows the second pole at the core nodes. The test requires the probe's margin between 45 and 65 degrees and the two figures within 5 degrees of each other. Note that the relation holds only near the top of that range on this loop. With the 3 pF gate-line capacitor of an earlier design, a run of the same decks with 51 um caps gave 53.5 degrees by the probe and 46.6 degrees from the step.
 
-The third test needs no second-order relation, so it works at the design itself. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.17 uV and 0.056 % overshoot against 647.70 uV and 0.054 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
+The third test needs no second-order relation. During the probe's current run Vprobe holds 0 V, and V(load) per ampere of Iprobe is then the impedance at G of the closed loop. The test writes it out next to loop.txt and turns it into the response to a 10 nA step by the sine transform of its real part. This predicts 645.17 uV and 1.797 % overshoot against 647.70 uV and 1.802 % in the transient. On the netlist before the start-up, with the measured loop gain scaled by 2 and by 1/2 in the same data, the predicted overshoot moved to 0.89 % and 0 %, and with its sign inverted the predicted step comes out negative. A probe deck whose loop were off by such a factor or sign would therefore fail the 25 % limit.
 
 ## Line and supply rejection
 
@@ -399,19 +399,20 @@ The five other candidates (W = 1 um at L = 0.6, 0.8 and 1.0 um, and W = 2 um at 
 
 ### Gate-line capacitor
 
-`make size` then chooses the cap_cmim from G to VDD (`power_keel.decoupling`), with zero capacitance a candidate that leaves XCG out of the netlist. It draws the design with each candidate on the gate line and runs the psrr bench and the stab probe at the nine corners of the search and the startup bench at the locked corners. The rule keeps the candidates whose least phase margin is at least 60 degrees (the row's 45 and 15 kept for the layout's parasitics) and whose slowest settle_us and zero_settle_us are within the 20 us of the rows. Of those that meet the stretch row's 40 dB at every corner (or else lie within 0.5 dB of the best), it takes the smallest whose slowest settling is within 0.5 us of the fastest. The candidates' figures stand in `decoupling.sized_by` of design/sizing.json.
+At 1 MHz the gate line G is held by little more than its own capacitance, so every fF from G to a net that does not follow VDD moves the gate-source voltage of the mirror with the supply. On the first merged extracted netlist of the macro the psrr deck gave 20.4 dB at ss_hot, where the schematic gave 42.4 dB. A first-order study of that netlist at ss_hot took each extracted capacitor's current at 1 MHz times the output's response to a current into its nets, one AC run for each net. G to VSS alone (13.35 fF) gave 383 nA of the 650 nA of ripple, G to VBN, the amplifier's tail and the start-up's sense node most of the rest, and the trim unit T4, which carries half the trim into OUT at mid code, another 78 nA through 16.4 fF to VDD beside the next column's VDD line in keel_mirror. The macro's G line therefore no longer runs a row over the amplifier's VSS line but drops straight from the amplifier's G line to the bias cell's and on to the start-up's, and keel_mirror draws the trim units' tracks in falling order, so that the track beside the next column is T0's, which runs in one column only. That left 10.8 fF from G to VSS and 4.2 fF from T4 to VDD, but still only 24 dB.
 
-| Capacitor | Side (um) | Least psrr_1mhz_db (dB), at ss_hot | Least phase margin (deg) | Slowest settling (us), at ss_hot |
-|---|---|---|---|---|
-| 0 pF (chosen) | none | 42.404 | 78.39 at ss_cold_crossed | 4.45 |
-| 1 pF | 25.8 | 43.836 | 83.41 at ff_cold | 6.37 |
-| 2 pF | 36.5 | 44.816 | 85.14 at ff_cold | 8.31 |
-| 3 pF | 44.7 | 45.420 | 86.04 at ff_cold | 10.04 |
-| 4 pF | 51.6 | 45.809 | 86.59 at ff_cold | 11.62 |
-| 6 pF | 63.2 | 46.267 | 87.25 at ff_cold | 14.61 |
-| 8 pF | 73.0 | 46.520 | 87.66 at ff_cold | 17.50 |
+The rest has to come from a capacitor from G to VDD, and the start-up's pull device has to drag it down at power-up, which the 0.3 um pull of the first cut did in 14 us with 6 pF. `make decoupling` therefore chooses the capacitor and the pull device's width together on the merged extracted netlist (`python3 -m power_keel.decoupling`). For every pair it removes the drawn capacitor from the netlist, adds the candidate's cap_cmim from G to VDD and scales the two devices of the pull stack, which it finds by their nets. At every locked corner it runs the psrr bench with its well diodes, the stab probe and the startup bench. The rule of `make size` then applies: a phase margin of at least 60 degrees, settling within the 20 us of the rows, the stretch row's 40 dB or else within 0.5 dB of the best, and the smallest capacitor, then the narrowest pull, whose slowest settling lies within 0.5 us of the fastest. A capacitor that the macro generator cannot place beside the subcells is refused. 8 pF was, because its top plate's tab would meet the A line at the amplifier's input pair. A pull of 2 um settled fastest, but the trim bench's operating point at 27 C then failed to converge on one Monte Carlo sample of the extracted macro (seed 39 at tt, -40 C and 2.5 V), which 0.3 and 1 um passed, so 2 um is no longer a candidate. The table stands in `decoupling.sized_by` of design/sizing.json. It was made on the extracted macro of the 6 pF design with a 2 um pull, whose drawn plate stays in the netlist's parasitics.
 
-With the output cascode in its own well, every candidate meets 40 dB without the well diodes, and the capacitor buys at most 4.1 dB of PSRR for up to four times the settling time, so the design has none. That saves the 2,663 um2 of the 4 pF plate. The choice holds on the schematic only. On the laid-out macro the routing capacitance of G decides the PSRR, and the choice has to be made again with it (see Open items). The gate_cap_to_vss fault went with it, since there is no capacitor left to wire wrongly. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor, the settling limit and the 40 dB, in both orders and with missing figures, and holds the committed choice to the rule's choice from its own table.
+| Capacitor | Pull (um) | Side (um) | Least psrr_1mhz_db (dB) | Least phase margin (deg) | Slowest settling (us), at ss_hot |
+|---|---|---|---|---|---|
+| 0 pF | 0.3 | none | 22.013 at ss_hot | 74.53 at ss_cold | 5.14 |
+| 0 pF | 1 | none | 21.921 at ss_hot | 74.53 at ss_cold | 3.80 |
+| 4 pF | 0.3 | 51.6 | 33.245 at ff_hot | 83.60 at ff_cold | 10.99 |
+| 4 pF | 1 | 51.6 | 33.140 at ff_hot | 83.60 at ff_cold | 6.53 |
+| 6 pF | 0.3 | 63.2 | 36.634 at ff_cold | 84.80 at ff_cold | 14.01 |
+| 6 pF (chosen) | 1 | 63.2 | 36.503 at ff_cold | 84.80 at ff_cold | 8.96 |
+
+No candidate that can be placed meets 40 dB, so the rule takes 6 pF with a 1 um pull, 36.5 dB and 8.96 us. Magic's extraction gives the top plate's edge a fringe to the substrate that the PCell's 0.6 um of bottom plate does not stop. In scratch extractions of the macro with `signoff extract` the 6 pF plate added 8.9 fF from G to VSS with the PCell's plate alone and 5.6 fF with 8 um of VDD Metal5 around it, so the macro draws that apron on three sides (2.5 um along the bottom, where the VSS strap runs) with a notch for the top plate's island. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor, the settling limit and the 40 dB, in both orders, with pairs and with missing figures. It holds the committed pair to the rule's choice from its own table, checks that a candidate netlist has exactly one capacitor and the widened pull, and holds the module's psrr with the well diodes to the psrr bench on a flat copy of the schematic within 0.01 dB.
 
 ### Own rows and wiring faults
 
@@ -449,7 +450,7 @@ tests/test_compliance.py checks the arithmetic with changes of 0.1999 % and 0.20
 
 ## Start-up
 
-keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 0.3 um by 8 um in series) drains G to VSS while PULLG is high. In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to about 20 mV above VSS (19 to 22 mV in the operating points of the supply bench's decks at 3.3 V, with V(PULLG) printed) and MP carries only its leakage.
+keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 1 um by 8 um in series) drains G to VSS while PULLG is high. The first cut draws it 0.3 um wide, and `make decoupling` widened it to drag the gate-line capacitor down at power-up (see Gate-line capacitor). In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to about 20 mV above VSS (19 to 22 mV in the operating points of the supply bench's decks at 3.3 V, with V(PULLG) printed) and MP carries only its leakage.
 
 The resistor is what makes the release steady. MN's gate sits I R above the diode's own gate-source voltage, so in weak inversion MN carries about exp(I R / n Vt) times the diode current I. The release, where MN's current equals the leak's, therefore moves only with the logarithm of the leak, which itself changes by several times over supply, temperature and corner. The pull device's gate can see the full supply, so its L is far above the 0.6 um at which the hv NMOS gate is rated for that.
 
@@ -468,7 +469,7 @@ The sweep (`power_keel.startup.sweep`) runs keel_startup alone. It forces G with
 | Lowest release, every point | | 1.172 uA at ss_cold and 125 C |
 | Highest release, every point | | 2.476 uA at ff_cold and -40 C |
 | Leak, settled, tt | 1.002 uA | 1.272 uA (the test allows 30 %) |
-| Pull device, settled, tt | 6.51e-7 nA | 6.24e-7 nA (the test allows 30 %) |
+| Pull device, settled, tt | 2.17e-6 nA | 4.12e-6 nA (the test allows 30 %, and fails: miss:startup:pull_off_prediction) |
 
 The points are every locked corner at its own temperature and at -40, 27 and 125 C, less those that repeat. The lowest release still lies above the branch current from which the larger copy into A pushes the loop upward (step 7 of the First cut, design review finding R1), and the highest leaves the pull released at the lowest operating branch current of any corner.
 
@@ -500,7 +501,7 @@ The `signoff run` on commit aeb62a0 gave these figures on the schematic, with no
 
 Over the 40 fixed-seed samples at tt and -40 C of settling_mc and leaves_zero_mc, the same run gave settle_us from 0 to 2.406 us and zero_settle_us from 1.734 to 2.184 us. The 47 runs of one spec check (7 corners and 40 samples, which the two Monte Carlo rows share) took 18.5 CPU minutes in `signoff sim signoff/keel_iref.toml startup --schematic -j 8` on commit aeb62a0, about 24 s each. With the 4 pF capacitor of the design before, the fast ramp took up to 11.569 us at ss_hot.
 
-The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the netlist in a copy and the row leaves_zero/schematic catches it with 30 us, the whole window, at every corner.
+The fault no_startup_pull (tests/faults/no_startup_pull.patch) leaves the pull device out of the start-up generator. `signoff run` rebuilds the layouts and the merged netlist in a copy (make extracted) and the row leaves_zero catches it on the extracted macro with 30 us, the whole window, at every corner.
 
 No bench sets a .nodeset or an initial condition to start the loop any more, apart from the startup bench's nodeset for the band's centre. signoff runs every simulation with `rshunt=1e12` (the [spice] table of signoff/keel_iref.toml), 1e12 ohm from each node to ground. Without it a fresh operating point at 125 C failed to converge in four trials of the corner search, with gmin and source stepping both failing on the npn13G2 units. The corner search, the stab bench and our own decks add the same option, and the few pA it draws are far below the leakage of the devices at 125 C.
 
@@ -535,7 +536,7 @@ The bench also prints saturation_margin_v, the least Vds - Vdsat (Vsd - Vsdsat f
 
 The trim inverters' NMOS were 0.5 um long, and with their bit low their gate saw the whole 3.6 V from the drain (design review finding V1). The sizer now draws them at 0.6 um (`inverter.n_l_um` in design/sizing.json), and `sizer.full_supply_gates` refuses a design whose inverters, trim switches, start-up pull device or its sink are shorter than their rated length. The start-up's pull device has L = 8 um.
 
-`signoff sim signoff/keel_iref.toml devices --schematic --samples 0 -j 4` gave 0.7795 V for npn_vce_max_v at most (Q1, XQQ1_1 of keel_bjt, at ff_cold and -40 C), 0 V for npn_veb_reverse_max_v and 0 V for short_gate_max_v at every locked corner at -40 and 125 C. The 14 points make 28 ngspice runs, about 33 s of CPU time. The rows stand pending as a whole until keel_iref is laid out, and their /schematic items gate.
+`signoff sim signoff/keel_iref.toml devices --schematic --samples 0 -j 4` gave 0.7795 V for npn_vce_max_v at most (Q1, XQQ1_1 of keel_bjt, at ff_cold and -40 C), 0 V for npn_veb_reverse_max_v and 0 V for short_gate_max_v at every locked corner at -40 and 125 C. The 14 points make 28 ngspice runs, about 33 s of CPU time. The sign-off run judges the rows on the extracted macro, whose devices benches/devices.py finds by their nets (see Extracted netlist of keel_iref).
 
 tests/test_voltages.py runs the walk on small netlists with voltages just inside and just past each row, with two devices in both orders, and with a missing node, an unknown device kind, an empty or garbled operating point and a netlist without npn13G2 or MOS, each of which must fail. On the operating points recorded at tt and 3.6 V (tests/cases/voltages_tt_3v6.json, written by tests/cases/record_voltages.py) for the netlist with 0.5 um inverters, short_gate_max_v is 3.6 V at XMIN0. `python3 -m pytest -s tests/test_voltages.py` printed npn_vce_max_v of 0.689102 V at tt, 3.6 V, 27 C and code 16, equal to V(A) printed by ngspice in the same operating point, against the test's 1 mV.
 
@@ -543,9 +544,11 @@ The startup bench also prints ramp_vce_max_v, the largest V(A) and V(QB) over it
 
 ## keel_iref layout
 
-keel_iref's layout is drawn and clean in the kit's DRC and LVS, but it is not in the sign-off configuration yet, so every row of the macro is still judged on its schematic (see Open items). `power-keel iref` assembles keel_iref from the signed-off subcells, each placed as a cell reference that keeps its own rings. keel_core sits at the bottom left with keel_mirror on top of it, so that A and B run short and side by side from the core to the mirror and on to keel_amp, which sits right of the core at the height where A and B leave it. keel_trim is placed mirrored beside the ends of the mirror's trim tracks at the top edge, where OUT leaves the macro, and keel_bias and keel_startup sit below the amplifier, where a gate-line capacitor would cover them. Every position is computed from the cells' outlines and pin positions, and the routes search for free rows and columns that keep 0.3 um from every subcell shape, so a new `make size` gives a new floorplan without a hand edit. A route that finds no room stops the build with the clash named.
+keel_iref is in the sign-off configuration, with its layout and ports in signoff/keel_iref.toml and parasitics "c", so every row of the specification and every own row is judged on its extracted netlist. `power-keel iref` assembles keel_iref from the signed-off subcells, each placed as a cell reference that keeps its own rings. keel_core sits at the bottom left with keel_mirror on top of it, so that A and B run short and side by side from the core to the mirror and on to keel_amp, which sits right of the core at the height where A and B leave it. keel_trim is placed mirrored beside the ends of the mirror's trim tracks at the top edge, where OUT leaves the macro, and keel_bias and keel_startup sit below the amplifier, under the gate-line capacitor. When the bias cell and the start-up need more room than the core's height leaves under the amplifier, the amplifier and the A and B rows move up instead. The unit_ratio design, whose core is 19.5 um shorter, needs that, and tests/test_iref_layout.py builds it. Every position is computed from the cells' outlines and pin positions, and the routes search for free rows and columns that keep 0.3 um from every subcell shape, so a new `make size` gives a new floorplan without a hand edit. A route that finds no room stops the build with the clash named.
 
-VSS is a 3 um Metal4 strap along the bottom edge, and VDD a 2 um Metal4 spine to the top edge beside a 3 um strap. A and B run side by side on Metal3, and OUT on a Metal4 line of its own to the top edge, 11 um from G, crossing nothing. The pins VDD, OUT and TRIM0 to TRIM4 are on Metal4 at the top edge and VSS on the bottom strap. A, B, QB, G, PULLG and sf are labelled again in the top cell, because a layout fault keeps only the top cell's labels (design review finding L5). The cap_cmim template (power_keel/layout/cap.py) draws Metal5, MIM, Vmim and TopMetal1 as the kit's cmim does, and tests/test_pcell_geometry.py finds no difference on any layer at 51.6 um by 51.6 um and at 7.37 um by 12.05 um. The committed design has no capacitor, and tests/test_iref_layout.py builds the macro with a 4 pF one to show that the plate stays off keel_mirror, keel_trim and keel_core.
+VSS is a 3 um Metal4 strap along the bottom edge, and VDD a 2 um Metal4 spine to the top edge beside a 3 um strap. A and B run side by side on Metal3, and OUT on a Metal4 line of its own to the top edge, 11 um from G, crossing nothing. G runs on Metal3 from the mirror's strap into the amplifier's G line, and from there straight down on Metal4 to the bias cell's G line, from which a second riser reaches the start-up's. VCP runs on Metal3 above the amplifier to a riser from the bias cell, and leaves the mirror on Metal4 first where the mirror's buses block the way down. The pins VDD, OUT and TRIM0 to TRIM4 are on Metal4 at the top edge and VSS on the bottom strap. A, B, QB, G, PULLG and sf are labelled again in the top cell, because a layout fault keeps only the top cell's labels (design review finding L5).
+
+The 6 pF gate-line capacitor (XCG, 63.2 um square) lies over the bias cell, the start-up and the lower edge of the amplifier, with its bottom plate on VDD and a VDD apron of Metal5 around it (see Gate-line capacitor). The cap_cmim template (power_keel/layout/cap.py) draws Metal5, MIM, Vmim and TopMetal1 as the kit's cmim does, and tests/test_pcell_geometry.py finds no difference on any layer at 51.6 um by 51.6 um and at 7.37 um by 12.05 um. tests/test_iref_layout.py shows that the plate stays off keel_mirror, keel_trim and keel_core. The sign-off run's extraction puts 5.06 fF on OUT, 0.79 fF of it in keel_mirror, 2.17 fF in keel_trim and 2.10 fF in the routing, within the 7 fF that the plan gives the layout (design review finding T3), and 0.84 fF from sf to A and 0.56 fF to B of the 147.8 fF on sf, most of which goes to G and VDD (finding U1).
 
 The picture doc/keel_iref_floorplan.png is drawn from the GDS by `python3 doc/floorplan.py`.
 
@@ -553,7 +556,9 @@ The picture doc/keel_iref_floorplan.png is drawn from the GDS by `python3 doc/fl
 
 ### Extracted netlist of keel_iref
 
-Magic's netlist holds every MOS finger as a device of its own, which makes the macro's benches several times slower than the schematic (design review finding U4). keel_iref is therefore to be signed off on our own netlist, through the `extracted` key of its [[cell]], made from Magic's with `python3 -m power_keel.merge IN OUT`. Parallel fingers with the same model, gate length and nets become one device with w, ng, as, ad, ps and pd summed. A finger turned round counts as parallel, with its areas and perimeters exchanged. The kit's other MOS parameters must be equal for fingers to merge. A MOS with all four terminals on one net is a dummy and is dropped. Capacitors, resistors and npn13G2 units, including the dummy units that the schematic also has, are kept line for line. signoff then holds the result to the schematic (lvs) and to at least half of Magic's capacitance (pex). A netlist that cannot be read whole ends in one line and exit status 2. Note that `signoff extract` refuses a cell whose `extracted` file is not there yet, even though the extraction does not read it, so the path has to come from a [vars] entry that `-D` empties for the extraction. On the macro of commit 7d9bb86 the merge took Magic's 540 MOS fingers to the schematic's 66 devices and dropped 124 dummies.
+Magic's netlist holds every MOS finger as a device of its own, which makes the macro's benches several times slower than the schematic (design review finding U4). keel_iref is therefore signed off on our own netlist, through the `extracted` key of its [[cell]], which `make merged` writes from Magic's with `python3 -m power_keel.merge IN OUT`. Parallel fingers with the same model, gate length and nets become one device with w, ng, as, ad, ps and pd summed. A finger turned round counts as parallel, with its areas and perimeters exchanged. The kit's other MOS parameters must be equal for fingers to merge. A MOS with all four terminals on one net is a dummy and is dropped. Capacitors, resistors and npn13G2 units, including the dummy units that the schematic also has, are kept line for line. signoff then holds the result to the schematic (lvs) and to at least half of Magic's capacitance (pex). A netlist that cannot be read whole ends in one line and exit status 2. Note that `signoff extract` refuses a cell whose `extracted` file is not there yet, even though the extraction does not read it, so the path has to come from a [vars] entry that `-D` empties for the extraction. On the macro of commit 7d9bb86 the merge took Magic's 540 MOS fingers to the schematic's 66 devices and dropped 124 dummies.
+
+The netlist is flat, so the benches that look into the macro by instance read it through the schematic. The devices bench finds every device of the plan's saturated stacks as the one extracted device of its model and length with its gate and bulk on the schematic's nets and its drain and source on the other two, in either order, the extraction's names written x1_n for x1.n. The psrr bench puts the NWell diode of each well on the flat net of its cell's instance (xmirror_sf and xamp_tail). tests/test_flat_netlist.py and tests/test_psrr_bench.py run both on a flat copy of the schematic, with its devices renumbered and shuffled and every second one turned round, and get the schematic's saturation margins within 1 uV and its psrr_1mhz_db within 0.01 dB. A device that the flat netlist holds twice, not at all or at another length is refused. Turning every second device round moved psrr_1mhz_db by 0.17 dB, because the kit's hv MOS is not quite symmetric in AC, so that comparison keeps the devices' sense.
 
 On a copy of netlist/keel_iref.spice whose six subcells were replaced by their extracted netlists, one run at tt, 27 C and 3.3 V gave these figures (commit a0844cb). tests/test_merge.py repeats the trim run on both netlists and holds them within 0.05 %.
 
@@ -835,7 +840,7 @@ A bit's TRIMB is at VDD while its TRIM is at VSS, and the other way round, so at
 
 The generator checks the spacing of its Metal2 and Metal3 wires before it writes anything. With the shortest PMOS gate (0.4 um) in the inverter, the TRIM and TRIMB tracks are 0.19 um apart, and it refuses the sizing. tests/test_trim_layout.py runs the kit's DRC on a copy with 2 um switches at L = 0.6 um and an XMIN of L = 1 um, which signoff does not see.
 
-The planted fault shorted_trim_switch_lvs (tests/faults/shorted_trim_switch_lvs.patch) makes the generator draw Metal1 across XMSD4, from its VSS column to its T4 column. On a copy with the patch, `signoff extract signoff/keel_iref.toml keel_trim` printed "the ports VSS and T4 are shorted (that net is the substrate's)". The [[fault]] entry names lvs:keel_trim as the check that it must fail, and `signoff run --only lvs,faults` on a scratch configuration that held only keel_trim and this fault printed "caught by lvs:keel_trim". The spec half, shorted_trim_switch on trimmed_spread, comes with the macro layout.
+The planted fault shorted_trim_switch_lvs (tests/faults/shorted_trim_switch_lvs.patch) makes the generator draw Metal1 across XMSD4, from its VSS column to its T4 column. On a copy with the patch, `signoff extract signoff/keel_iref.toml keel_trim` printed "the ports VSS and T4 are shorted (that net is the substrate's)". The [[fault]] entry names lvs:keel_trim as the check that it must fail, and `signoff run --only lvs,faults` on a scratch configuration that held only keel_trim and this fault printed "caught by lvs:keel_trim". The spec half, shorted_trim_switch (tests/faults/shorted_trim_switch.patch), draws the same strip and ties T4 to VSS in the netlist generator too, so that lvs holds and the extracted macro dumps the MSB's unit into VSS at every code; trimmed_spread catches it on the extracted macro.
 
 ## Start-up cell bench
 
@@ -931,7 +936,7 @@ keel_startup is the start-up circuit of Start-up above, laid out as a cell of it
 | XMD | sg13_hv_nmos | 5.72 | 2 | 1 | 1 |
 | XMN | sg13_hv_nmos | 3.92 | 2 | 1 | 1 |
 | XML | sg13_hv_pmos | 0.3 | 8 | 1 | 3 |
-| XMP | sg13_hv_nmos | 0.3 | 8 | 1 | 2 |
+| XMP | sg13_hv_nmos | 1 | 8 | 1 | 2 |
 
 The resistor XRS is a chain of 23 rppd segments of 0.5 um by 14 um (`startup.resistor.segments`).
 
