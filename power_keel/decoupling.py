@@ -166,6 +166,17 @@ def choose(table, floor_deg=LEAST_PHASE_MARGIN_DEG, stretch_db=STRETCH_DB, knee_
                     f"{fastest:.2f} us")
 
 
+def _gather(jobs, errors):
+    """The figures of every job, {candidate: {corner: figures}}, or the first error named by its candidate."""
+    figures = {}
+    for (key, name), job in jobs.items():
+        try:
+            figures.setdefault(key, {})[name] = job.result()
+        except errors as error:
+            raise DecouplingError(f"{_named(key)} at {name}: {error}") from None
+    return figures
+
+
 def size(data, corners, folder, workers=4, candidates=CANDIDATES_PF):
     """Evaluate every candidate at every corner, and return the chosen capacitor with its table.
 
@@ -182,12 +193,7 @@ def size(data, corners, folder, workers=4, candidates=CANDIDATES_PF):
             for name, corner in corners.items():
                 jobs[pf, name] = pool.submit(evaluate_corner, netlist, corner, place / name,
                                              "crossed_from" not in corner)
-        figures = {}
-        for (pf, name), job in jobs.items():
-            try:
-                figures.setdefault(pf, {})[name] = job.result()
-            except (spice.SpiceError, stab.LoopError) as error:
-                raise DecouplingError(f"{pf:g} pF at {name}: {error}") from None
+        figures = _gather(jobs, (spice.SpiceError, stab.LoopError))
     table = {pf: summary(figures[pf]) for pf in candidates}
     chosen, reason = choose(table)
     capacitor = sizer.decoupling(1e-12 * chosen)
@@ -325,12 +331,7 @@ def size_on_layout(data, extracted, schematic, corners, folder, workers=4, capac
                 for name, corner in corners.items():
                     jobs[(pf, um), name] = pool.submit(evaluate_layout_corner, netlist, schematic, corner,
                                                        place / name, layouts)
-        figures = {}
-        for (key, name), job in jobs.items():
-            try:
-                figures.setdefault(key, {})[name] = job.result()
-            except (spice.SpiceError, stab.LoopError, wells.WellError, voltages.VoltageError) as error:
-                raise DecouplingError(f"{_named(key)} at {name}: {error}") from None
+        figures = _gather(jobs, (spice.SpiceError, stab.LoopError, wells.WellError, voltages.VoltageError))
     table = {key: summary(figures[key]) for key in sorted(figures)}
     chosen, reason = choose(table)
     pf, um = chosen

@@ -240,7 +240,7 @@ From PyPI the package uses laygo2 0.6.9, numpy, scipy, sympy, optuna, PyYAML, ma
 
 ## Open items
 
-signoff/pending lists every part of the plan that is not built or met yet, each with its reason. keel_iref is signed off on its merged extracted netlist (see keel_iref layout), so every row of the specification and every own row is judged there, and no row of the macro stands in the list. What is open is the four views (xschem symbol, LEF, Verilog-A model and datasheet), the crossings study, the 300-sample Monte Carlo, a CI run on a machine of two cores (design review finding T4) and the failing cases of our own tests. The stretch row psrr gates nothing, but it misses its 40 dB on the extracted macro (see Gate-line capacitor), and that stands as miss:psrr:stretch_on_the_macro. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
+signoff/pending lists every part of the plan that is not built or met yet, each with its reason. keel_iref is signed off on its merged extracted netlist (see keel_iref layout), so every row of the specification and every own row is judged there, and no row of the macro stands in the list. The `signoff run` of .ci/run on a clean clone of commit 171342a ended in SIGNOFF PASS, with drc, lvs and pex of every cell, 42 of 42 spec items and 16 of 16 faults, in 17 min 57 s on 8 cores. What is open is the four views (xschem symbol, LEF, Verilog-A model and datasheet), the crossings study, the 300-sample Monte Carlo, a CI run on a machine of two cores (design review finding T4) and the failing cases of our own tests. The stretch row psrr gates nothing, but it misses its 40 dB on the extracted macro (see Gate-line capacitor), and that stands as miss:psrr:stretch_on_the_macro. doc/design_review.rst, written by doc/review_table.py, gives each design review finding its failing case, fix and the tests or runs that show it. The plan's own measurements of LU.b and of the wide-metal spacing rules are not built, because signoff's drc runs the kit's deck with those rules (its front.log and back.log show "Executing rule LU.b" and "Executing rule M1.f"), and the project does not write checks that signoff makes.
 
 ## Results
 
@@ -377,6 +377,18 @@ The `signoff run` on commit aeb62a0 gave these figures on the schematic, with th
 
 Every point meets the 1 %/V of line by a wide margin, because the output copy is cascoded. The line bench sweeps its own supplies, so the ss and ff corners give the same figures at either end of their range. The stretch row psrr now holds its 40 dB at every corner (design review finding R9), where the design of commit 7ff13f2, with XMCF in the mirror's well and 4 pF on the gate line, gave 39.62 dB at ss_hot. The output cascode's sizing gave, on the psrr deck without the well diodes, 45.96, 48.13, 42.40, 49.21, 43.72, 45.83 and 46.08 dB at tt, ss_cold, ss_hot, ff_cold, ff_hot, sf and fs. The well diode of sf raises the PSRR at most corners, because its current out of sf partly cancels what the gate-drain overlap of XMCF couples from VCP. The cancellation is sharp: on the design of commit 14d20c3 at ss_hot, a test well of 13.2 fF gave 48.1 dB, half of it 63.2 dB and twice it 39.5 dB, so the figures hang on the drawn well.
 
+On the merged extracted macro the `signoff run` of .ci/run on a clean clone of commit 171342a gave these figures, with the well diodes and the 6 pF gate-line capacitor (see Gate-line capacitor).
+
+| Corner | line_pct_per_v at -40, 27 and 125 C (%/V) | psrr_1mhz_db (dB) |
+|---|---|---|
+| tt | 0.00305, 0.00197, 0.00163 | 36.80 |
+| ss_cold, ss_hot | 0.00293, 0.00181, 0.00220 | 38.18, 38.62 |
+| ff_cold, ff_hot | 0.00316, 0.00215, 0.00129 | 35.99, 36.23 |
+| sf | 0.00293, 0.00192, 0.00167 | 36.67 |
+| fs | 0.00314, 0.00199, 0.00160 | 36.94 |
+
+psrr_guard holds with 0.99 dB to spare at ff_cold, and the stretch row's 40 dB is missed at every corner (miss:psrr:stretch_on_the_macro). The line figures lie within 0.2 % of the schematic's (0.003162 %/V at ff_cold and -40 C from `signoff sim signoff/keel_iref.toml line --schematic`), because the extracted capacitors do not bear on a DC sweep.
+
 ### Output cascode
 
 The output cascode XMCF carries the whole output current from sf to OUT, and its drain junction and gate overlap are most of the capacitance that couples OUT to nets that follow VDD (design review finding R9). It therefore sits in an n-well of its own with its bulk on sf, and `make size` chooses its size after the corner search (`power_keel.cascode`). The candidates are L of 0.5, 0.6, 0.8 and 1.0 um and W of 1, 2, 4 and 8 um, each in the fewest fingers of at most 5 um. Each is written into a copy of the schematic together with the kit's NWell diode (ddnwpsub) of its well, whose size is estimated from our templates (the device, 0.27 um of clearance, whole 0.78 um ring tiles and 0.24 um of well beyond them). At every locked corner the psrr, line and compliance decks then give the PSRR, line_pct_per_v and compliance_pct, and the mirror's operating point gives ratio_fixed and the saturation margins of XMF and XMCF at OUT = VDD - 1.0 V. The rule takes the best least PSRR among the candidates that hold line_guard (0.05 %/V), compliance (0.2 %), mirror_ratio_fixed and 50 mV of saturation margin. The last two were added to the rule because W = 2 um at L = 0.5 um, the best PSRR, left XMF only 36 mV above saturation at ss_cold. The table stands in `output.cascode.sized_by` of design/sizing.json.
@@ -416,15 +428,16 @@ No candidate that can be placed meets 40 dB, so the rule takes 6 pF with a 1 um 
 
 ### Own rows and wiring faults
 
-The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0031 %/V at most, and the stretch row gates nothing. Own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB), line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C), compliance (see Output compliance) and saturation_margin (see Device voltages). keel_iref has no layout yet, so they stand pending as a whole while their /schematic items gate. Three wiring errors of the netlist generator are planted faults that these rows must catch. The psrr and line figures below are the range over the locked corners from the psrr and line decks (without the well diodes) on the patched netlist of the design of commit 3be43b1, before the faults were configured again. The saturation figure is from the devices bench in signoff's faults check on commit 6f79280.
+The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0031 %/V at most, and the stretch row gates nothing. Own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB), line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C), compliance (see Output compliance) and saturation_margin (see Device voltages). They are judged on the extracted macro. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each patch rewires the layout generators as well, so that a fault copy passes LVS and carries the error into its extracted netlist (design review finding T2), and signoff's faults check rebuilds the copy's layouts and merged netlist with `make extracted`. The figures below are what that check printed in the sign-off run of .ci/run on a clean clone of commit 171342a.
 
-| Fault (tests/faults) | Wiring error | psrr_1mhz_db (dB) | line_pct_per_v (%/V) | Caught by |
-|---|---|---|---|---|
-| pair_bulk_on_vdd | input pair's bulk on VDD instead of tail | 18.97 to 21.97 | as designed | psrr_guard |
-| vcp_diode_open | VCP diode's drain on VDD, so VCP falls | 26.92 to 31.35 | as designed | psrr_guard, and saturation_margin (down to -1.286 V at Xamp.XMLC1) |
-| output_cascode_on_g | output cascode XMCF gated by G | as designed | 0.684 to 0.719 | line_guard |
+| Fault (tests/faults) | Wiring error | Caught by, on the extracted macro |
+|---|---|---|
+| pair_bulk_on_vdd | input pair's bulk on VDD instead of tail | psrr_guard, 27.35 to 36.42 dB, 5 of the 7 corners outside |
+| vcp_diode_open | VCP diode's drain on VDD, so VCP falls | psrr_guard, 13.51 to 15.91 dB, and saturation_margin, down to -1.286 V at ff_cold, 125 C and 3.6 V |
+| output_cascode_on_g | output cascode XMCF gated by G | line_guard, 0.501 to 0.719 %/V |
+| gate_cap_to_vss | gate-line capacitor from G to VSS | psrr_guard, -15.86 to -11.91 dB |
 
-gate_cap_to_vss, the gate-line capacitor wired to VSS, went with the capacitor. Each patch rewires the layout generator of its cell as well as the netlist generator, so that a fault copy passes LVS and carries the error into its extracted netlist (design review finding T2). In pair_bulk_on_vdd, keel_amp ties the pair's well ring to the VDD ring above it instead of to the tail lines. In vcp_diode_open, keel_bias puts both columns of the VCP diode on the VDD ring, and its gate reaches the VCP bus from its bar. In output_cascode_on_g, keel_mirror's VCP strap ends at the array and the gate of XMCF is joined to the last G stack. no_startup_pull leaves the pull device out of keel_startup's layout as well, with its G bus kept at length. Every copy passed drc, lvs and pex of every cell in `signoff run signoff/keel_iref.toml --only drc,lvs,pex -j 2` on its own branch (commits 6f10043, 4738b0e, 82b0f44 and c6b62d3). On their own extracted macros, output_cascode_on_g gave 0.719 %/V of line and no_startup_pull 30 us of leaves_zero, the whole window. Until the macro is in the sign-off configuration, the faults are judged on the /schematic items.
+In pair_bulk_on_vdd, keel_amp ties the pair's well ring to the VDD ring above it instead of to the tail lines. In vcp_diode_open, keel_bias puts both columns of the VCP diode on the VDD ring, and its gate reaches the VCP bus from its bar. In output_cascode_on_g, keel_mirror's VCP strap ends at the array and the gate of XMCF is joined to the last G stack. In gate_cap_to_vss, the macro generator reaches the capacitor's bottom plate and apron down to the VSS strap along the edge instead of to the VDD strap. The same check caught halved_ptat by drift (14.92 % at tt), unit_ratio by trimmed_spread (down to -43.60 % at ss_cold, 125 C and 3.6 V, 57 of 63 points outside), shorted_trim_switch by trimmed_spread (down to -11.30 % at ss_cold, 125 C and 2.5 V, 18 of 63 points outside) and no_startup_pull by leaves_zero (30 us, the whole window, at every corner), each on its own extracted macro.
 
 Each figure is checked at tt against a simulation of another kind in tests/test_line_psrr.py, and `python3 -m pytest -s tests/test_line_psrr.py` printed both numbers.
 
@@ -580,7 +593,7 @@ keel_mirror holds the copies of G into A, B, the fixed output part and the five 
 | A, B, T0 to T4 | drains of the cascodes, Metal3 buses |
 | OUT | drain of XMCF, Metal2 at the right edge |
 
-Every finger is one strip of active, `mirror.finger_w_um` wide (0.39 um), with the mirror gate (`mirror.l_um`, 4 um) and its cascode gate (`mirror.cascode_l_um`, 1 um) in series. Its left contact is VDD, its middle contact the inner net of its group (sa, sb and so on) and its right contact the group's output. The fingers of a column share one G strip and one VCP strip of poly and a VDD line on Metal1. The inner nets leave each finger on Metal1 to Metal2 tracks over the G strip, and the outputs to Metal2 tracks right of the strip. The tracks end on Metal3 buses, the inner nets above the array and the outputs below. The fixed part's strips keep exactly the active and contacts of the others, but the VCP poly does not cross them, so the whole right part of such a strip is sf and Metal1 joins its two right contacts. The cascode gates that an F finger cuts off reach VCP through poly runners in the gaps between strips and a poly spine right of the strips, which takes the row pitch from 0.64 to 0.66 um. sf follows VDD, so each column's sf track runs between a VDD track over the VDD line and a G track, and the sf bus above the array runs between a VDD bus and a G bus (design review finding U1). A VDD track also separates the strips' ends from the output tracks of A, B and the trim units. The plan asked for the cascodes as a second array above the mirror. We put each cascode in the same strip as its mirror finger instead, so the inner nets need no routing between two arrays and each cascode stays next to its own copy.
+Every finger is one strip of active, `mirror.finger_w_um` wide (0.39 um), with the mirror gate (`mirror.l_um`, 4 um) and its cascode gate (`mirror.cascode_l_um`, 1 um) in series. Its left contact is VDD, its middle contact the inner net of its group (sa, sb and so on) and its right contact the group's output. The fingers of a column share one G strip and one VCP strip of poly and a VDD line on Metal1. The inner nets leave each finger on Metal1 to Metal2 tracks over the G strip, and the outputs to Metal2 tracks right of the strip. The tracks end on Metal3 buses, the inner nets above the array and the outputs below. The fixed part's strips keep exactly the active and contacts of the others, but the VCP poly does not cross them, so the whole right part of such a strip is sf and Metal1 joins its two right contacts. The cascode gates that an F finger cuts off reach VCP through poly runners in the gaps between strips and a poly spine right of the strips, which takes the row pitch from 0.64 to 0.66 um. sf follows VDD, so each column's sf track runs between a VDD track over the VDD line and a G track, and the sf bus above the array runs between a VDD bus and a G bus (design review finding U1). A VDD track also separates the strips' ends from the output tracks of A, B and the trim units. The trim units' tracks run in falling order, T4 first, so that the last track of a column, beside the next column's VDD line, is T0's, which runs in one column only. In the first order the other way round, T4, which carries half the trim into OUT at mid code, had 16.4 fF to VDD there, and the macro's psrr at ss_hot gave it 78 nA of the ripple (see Gate-line capacitor). It now has 4.2 fF. The plan asked for the cascodes as a second array above the mirror. We put each cascode in the same strip as its mirror finger instead, so the inner nets need no routing between two arrays and each cascode stays next to its own copy.
 
 The fingers follow `power_keel.plan.mirror_plan` on 19 rows and 9 columns. These are the 171 fingers exactly, and an array that is low in rows keeps every P+ within 10 um of the ring, which LU.a asks within 20 um without rows of ties inside the array. T0 takes the centre slot. B and F, the other odd groups, each get one triplet of slots whose offsets sum to zero, and every other slot is paired with its point image, so each group's centroid falls exactly on the centre. `plan.picture` prints the plan, top row first, one character per slot (A, B, F, and the trim units by their bit):
 
