@@ -411,7 +411,7 @@ The five other candidates (W = 1 um at L = 0.6, 0.8 and 1.0 um, and W = 2 um at 
 
 ### Gate-line capacitor
 
-At 1 MHz the gate line G is held by little more than its own capacitance, so every fF from G to a net that does not follow VDD moves the gate-source voltage of the mirror with the supply. On the first merged extracted netlist of the macro the psrr deck gave 20.4 dB at ss_hot, where the schematic gave 42.4 dB. A first-order study of that netlist at ss_hot took each extracted capacitor's current at 1 MHz times the output's response to a current into its nets, one AC run for each net. G to VSS alone (13.35 fF) gave 383 nA of the 650 nA of ripple, G to VBN, the amplifier's tail and the start-up's sense node most of the rest, and the trim unit T4, which carries half the trim into OUT at mid code, another 78 nA through 16.4 fF to VDD beside the next column's VDD line in keel_mirror. The macro's G line therefore no longer runs a row over the amplifier's VSS line but drops straight from the amplifier's G line to the bias cell's and on to the start-up's, and keel_mirror draws the trim units' tracks in falling order, so that the track beside the next column is T0's, which runs in one column only. That left 10.8 fF from G to VSS and 4.2 fF from T4 to VDD, but still only 24 dB.
+At 1 MHz the gate line G is held by little more than its own capacitance, so every fF from G to a net that does not follow VDD moves the gate-source voltage of the mirror with the supply. On the first merged extracted netlist of the macro the psrr deck gave 20.4 dB at ss_hot, where the schematic gave 42.4 dB. A first-order study of that netlist at ss_hot, with a scratch script that is not in the repository, took each extracted capacitor's current at 1 MHz times the output's response to a current into its nets, one AC run for each net. G to VSS alone (13.35 fF) gave 383 nA of the 650 nA of ripple, G to VBN, the amplifier's tail and the start-up's sense node most of the rest, and the trim unit T4, which carries half the trim into OUT at mid code, another 78 nA through 16.4 fF to VDD beside the next column's VDD line in keel_mirror. The macro's G line therefore no longer runs a row over the amplifier's VSS line but drops straight from the amplifier's G line to the bias cell's and on to the start-up's, and keel_mirror draws the trim units' tracks in falling order, so that the track beside the next column is T0's, which runs in one column only. That left 10.8 fF from G to VSS and 4.2 fF from T4 to VDD, but still only 24 dB.
 
 The rest has to come from a capacitor from G to VDD, and the start-up's pull device has to drag it down at power-up, which the 0.3 um pull of the first cut did in 14 us with 6 pF. `make decoupling` therefore chooses the capacitor and the pull device's width together on the merged extracted netlist (`python3 -m power_keel.decoupling`). For every pair it removes the drawn capacitor from the netlist, adds the candidate's cap_cmim from G to VDD and scales the two devices of the pull stack, which it finds by their nets. At every locked corner it runs the psrr bench with its well diodes, the stab probe and the startup bench. The rule of `make size` then applies: a phase margin of at least 60 degrees, settling within the 20 us of the rows, the stretch row's 40 dB or else within 0.5 dB of the best, and the smallest capacitor, then the narrowest pull, whose slowest settling lies within 0.5 us of the fastest. A capacitor that the macro generator cannot place beside the subcells is refused. 8 pF was, because its top plate's tab would meet the A line at the amplifier's input pair. A pull of 2 um settled fastest, but the trim bench's operating point at 27 C then failed to converge on one Monte Carlo sample of the extracted macro (seed 39 at tt, -40 C and 2.5 V), which 0.3 and 1 um passed, so 2 um is no longer a candidate. The table stands in `decoupling.sized_by` of design/sizing.json. It was made on the extracted macro of the 6 pF design with a 2 um pull, whose drawn plate stays in the netlist's parasitics.
 
@@ -424,7 +424,7 @@ The rest has to come from a capacitor from G to VDD, and the start-up's pull dev
 | 6 pF | 0.3 | 63.2 | 36.634 at ff_cold | 84.80 at ff_cold | 14.01 |
 | 6 pF (chosen) | 1 | 63.2 | 36.503 at ff_cold | 84.80 at ff_cold | 8.96 |
 
-No candidate that can be placed meets 40 dB, so the rule takes 6 pF with a 1 um pull, 36.5 dB and 8.96 us. Magic's extraction gives the top plate's edge a fringe to the substrate that the PCell's 0.6 um of bottom plate does not stop. In scratch extractions of the macro with `signoff extract` the 6 pF plate added 8.9 fF from G to VSS with the PCell's plate alone and 5.6 fF with 8 um of VDD Metal5 around it, so the macro draws that apron on three sides (2.5 um along the bottom, where the VSS strap runs) with a notch for the top plate's island. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor, the settling limit and the 40 dB, in both orders, with pairs and with missing figures. It holds the committed pair to the rule's choice from its own table, checks that a candidate netlist has exactly one capacitor and the widened pull, and holds the module's psrr with the well diodes to the psrr bench on a flat copy of the schematic within 0.01 dB.
+No candidate that can be placed meets 40 dB, so the rule takes 6 pF with a 1 um pull, 36.5 dB and 8.96 us. Magic's extraction gives the top plate's edge a fringe to the substrate that the PCell's 0.6 um of bottom plate does not stop. In scratch extractions of the macro, run with Magic's script from signoff's run folder on flattened copies of the GDS that are not in the repository, the 6 pF plate added 8.9 fF from G to VSS with the PCell's plate alone and 5.6 fF with 8 um of VDD Metal5 around it, so the macro draws that apron on three sides (2.5 um along the bottom, where the VSS strap runs) with a notch for the top plate's island. tests/test_decoupling.py checks the rule on tables just past the phase-margin floor, the settling limit and the 40 dB, in both orders, with pairs and with missing figures. It holds the committed pair to the rule's choice from its own table, checks that a candidate netlist has exactly one capacitor and the widened pull, and holds the module's psrr with the well diodes to the psrr bench on a flat copy of the schematic within 0.01 dB.
 
 ### Own rows and wiring faults
 
