@@ -23,13 +23,9 @@ def deck(netlist, includes, vdd, temp, lines):
 
 
 def measure(netlist, includes, folder, corner, vdd, temp, layouts=LAYOUTS):
-    found = [well for path in layouts for well in wells.off_supply(path)]
-    text = Path(netlist).read_text()
     # the hierarchical netlist names the instances of a flat extracted one
-    made = wells.junctions(text, found, schematic=SCHEMATIC.read_text())
     copy = Path(folder) / COPY
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(wells.with_junctions(text, made))
+    made = wells.write_copy(netlist, layouts, copy, SCHEMATIC.read_text())
 
     lines, names = wells.probes(made)
     values = spice.run(deck(copy, includes, vdd, temp, lines),

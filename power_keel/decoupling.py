@@ -17,11 +17,13 @@ candidates. The pull device has to drag the capacitor down at start-up, and
 its width sets how long that takes.
 """
 
+import json
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import merge, sizer, spice, stab, voltages, wells
+from . import merge, sizer, spice, stab, startup, voltages, wells
 from .netlist import iref
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -217,7 +219,8 @@ LAYOUT_CANDIDATES_PF = (0.0, 4.0, 6.0, 8.0)
 # fastest, but the trim bench's operating point at 27 C then failed to converge on one Monte Carlo
 # sample of the extracted macro (seed 39), which 0.3 and 1 um passed
 PULL_CANDIDATES_UM = (0.3, 1.0)
-PULL_DEVICES = ("XMP_1", "XMP_2")
+# the pull stack's devices in the schematic: XMP alone, or XMP_1, XMP_2 and so on in series
+PULL_DEVICE = re.compile(r"^XMP(_\d+)?$", re.IGNORECASE)
 DIODES = ("cornerDIO.lib", "dio_tt")
 LAYOUTS = ("build/gds/keel_mirror.gds", "build/gds/keel_amp.gds")
 
@@ -240,18 +243,17 @@ def candidate_netlist(extracted, schematic, data, farad, pull_um):
     sizer's square; the two devices of the pull stack are found by their nets and have their
     width and junctions scaled to pull_um.
     """
-    lines = [line for line in extracted.splitlines() if line not in _kit_caps(extracted)]
+    drawn = set(_kit_caps(extracted))
+    lines = [line for line in extracted.splitlines() if line not in drawn]
     _, elements = voltages.devices("\n".join(lines))
     _, named = voltages.devices(schematic)
     scale = pull_um / data["startup"]["pull"]["w_um"]
-    widened = set()
-    for item in named:
-        parts = item.name.split(".")
-        if len(parts) == 3 and parts[1].lower() == "xstartup" and parts[2].upper() in PULL_DEVICES:
-            widened.add(voltages.extracted_device(item, elements).name.lower())
-    if len(widened) != len(PULL_DEVICES):
-        raise DecouplingError(f"the extracted netlist holds {len(widened)} devices of the pull stack, "
-                              f"not {len(PULL_DEVICES)}")
+    stack = [item for item in named if len(item.name.split(".")) == 3 and item.name.split(".")[1].lower() == "xstartup"
+             and PULL_DEVICE.match(item.name.split(".")[2])]
+    if len(stack) != data["startup"]["pull"]["stack"]:
+        raise DecouplingError(f"the schematic's start-up holds {len(stack)} devices of the pull stack, "
+                              f"not the sizing's {data['startup']['pull']['stack']}")
+    widened = {voltages.extracted_device(item, elements).name.lower() for item in stack}
     out = []
     for line in lines:
         tokens = line.split()
@@ -279,11 +281,8 @@ def _scaled(token, scale):
 
 def psrr_with_wells(netlist, schematic, corner, folder, layouts=LAYOUTS):
     """psrr_1mhz_db of the psrr bench, with the NWell diode of every well off VDD, at one corner."""
-    found = [well for path in layouts for well in wells.off_supply(path)]
-    text = Path(netlist).read_text()
     copy = Path(folder) / "keel_iref_wells.spice"
-    copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(wells.with_junctions(text, wells.junctions(text, found, schematic=schematic)))
+    wells.write_copy(netlist, layouts, copy, schematic)
     title, _, body = psrr_deck(copy, corner).partition("\n")
     deck = "\n".join([title, f".lib {DIODES[0]} {DIODES[1]}", body])
     return spice.run(deck, ["psrr_1mhz_db"], folder)["psrr_1mhz_db"]
@@ -360,10 +359,6 @@ def write_choice(sizing_path, extracted_path, schematic_path, out, corners, fold
 
     Returns the chosen pair and the reason.
     """
-    import json
-
-    from . import startup
-
     extracted = Path(extracted_path).read_text()
     schematic = Path(schematic_path).read_text()
     data = json.loads(Path(sizing_path).read_text())

@@ -167,6 +167,17 @@ def flatten(text, top=TOP):
     return cell.ports, elements
 
 
+def extracted_name(node):
+    """The name that an extraction gives a node of flatten(): x1.n becomes x1_n."""
+    return node.replace(".", "_").lower()
+
+
+def holds_cells(subckts, top=TOP):
+    """Whether top, among the subcircuits that read() gave, instantiates any of them; a flat extraction does not."""
+    return any(element(line).kind == "X" and element(line).model.lower() in subckts
+               for line in subckts[top.lower()].body)
+
+
 def local(node, mapping, path):
     if node == "0":
         return node

@@ -178,11 +178,6 @@ class Stack:
     probe: str
 
 
-def flat_net(node):
-    """The name that an extraction gives a net of the schematic's flat netlist: x1.n becomes x1_n."""
-    return node.replace(".", "_").lower()
-
-
 def extracted_device(item, elements):
     """The one device of a flat extracted netlist that stands for the schematic's device item.
 
@@ -190,7 +185,7 @@ def extracted_device(item, elements):
     source on item's two, in either order; it comes back turned, if need be, so that
     its drain is item's.
     """
-    drain, gate, source, bulk = (flat_net(node) for node in item.nodes)
+    drain, gate, source, bulk = (stab.extracted_name(node) for node in item.nodes)
     model, length = item.model.lower(), length_um(item)
     hits = []
     for other in elements:
@@ -221,7 +216,7 @@ def stacks(text, planned, top=TOP, schematic=None):
     _, elements = devices(text, top)
     subckts, _ = stab.read(text)
     body = [stab.element(line) for line in subckts[top.lower()].body]
-    flat = not any(item.kind == "X" and item.model.lower() in subckts for item in body)
+    flat = not stab.holds_cells(subckts, top)
     if flat:
         if schematic is None:
             raise VoltageError(f"{top} is flat, and no schematic names its devices")

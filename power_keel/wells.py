@@ -4,6 +4,7 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import stab
 from .layout import check
@@ -155,15 +156,6 @@ def check_bulks(subckts, wells, supply=SUPPLY):
                                 f"of {subckt.name} on {bulk}")
 
 
-def flat_net(instance, net):
-    """The extraction's name of net inside instance of a flat netlist: x1/n becomes x1_n."""
-    return f"{instance}_{net}".lower()
-
-
-def _is_flat(subckts, top):
-    return not any(item.kind == "X" and item.model.lower() in subckts for item in subckts[top.lower()].body)
-
-
 def _flat_junctions(subckts, wells, top, supply, schematic):
     """The junctions of a flat extracted top, the instance of each well's cell taken from the schematic."""
     if schematic is None:
@@ -179,7 +171,7 @@ def _flat_junctions(subckts, wells, top, supply, schematic):
                      if item.kind == "X" and item.model.lower() == well.cell.lower()]
         if len(instances) != 1:
             raise WellError(f"the schematic's {top} holds {len(instances)} instances of {well.cell}, not one")
-        node = flat_net(instances[0], well.net)
+        node = stab.extracted_name(f"{instances[0]}.{well.net}")
         if node not in nets:
             raise WellError(f"the flat {top} has no net {node}, the net {well.net} of {well.cell} that ties its "
                             f"well at {well.where()}")
@@ -203,7 +195,7 @@ def junctions(text, wells, top=stab.TOP, supply=SUPPLY, schematic=None):
     subckts = _parse(text)
     if top.lower() not in subckts:
         raise WellError(f"netlist has no subcircuit {top}")
-    if _is_flat(subckts, top):
+    if not stab.holds_cells(stab.read(text)[0], top):
         return _flat_junctions(subckts, wells, top, supply, schematic)
     check_bulks(subckts, wells, supply)
     made, count = [], {}
@@ -236,6 +228,20 @@ def with_junctions(text, made, substrate="0"):
             raise WellError(f"netlist has no whole subcircuit {host}")
         lines.insert(end, junction.line(substrate))
     return "\n".join(lines) + "\n"
+
+
+def write_copy(netlist, layouts, copy, schematic=None):
+    """netlist with the junction of every well off the supply in layouts, written to copy; the junctions.
+
+    schematic is the text of the hierarchical netlist, which a flat extracted netlist needs.
+    """
+    found = [well for path in layouts for well in off_supply(path)]
+    text = Path(netlist).read_text()
+    made = junctions(text, found, schematic=schematic)
+    copy = Path(copy)
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(with_junctions(text, made))
+    return made
 
 
 def probes(made, instance="xdut"):
