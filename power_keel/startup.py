@@ -33,7 +33,7 @@ DIODE_GM_ID = 20.0
 # the degeneration drops this many n Vt at the release
 DEGENERATION = 2.0
 # the leak and the pull device are long stacks of the least width; the pull's gate can see the
-# full supply, so its L is far above the 0.6 um at which the hv gate is rated for it
+# full supply, which at 3.6 V is above the 3.3 V maximum of the hv NMOS gate
 LEAK = {"w_um": 0.3, "l_um": 8.0, "stack": 3}
 PULL = {"w_um": 0.3, "l_um": 8.0, "stack": 2}
 TYPICAL_VDD = 3.3

@@ -361,7 +361,7 @@ The third test needs no second-order relation. During the probe's current run Vp
 
 The line bench (benches/line.sp) finds the trim code at 27 C and 3.3 V with the search of the trim bench, holds it, and then solves the operating point at the row's temperature at twelve supplies from 2.5 to 3.6 V in 0.1 V steps. The set trim inputs follow the supply, as a tie to VDD would. The control lines in benches/line.ctl give line_pct_per_v, the maximum minus the minimum of the output over its value at 3.3 V, per 1.1 V. A sweep without a point at 3.3 V or with an output at or below zero gives -1, which the row refuses. The bench also prints the code and V(A) at 3.3 V.
 
-The psrr bench (benches/psrr.py, a command bench around benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, with TRIM4 tied to VDD, and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
+The psrr bench (benches/psrr.py, a command bench around benches/psrr.sp) puts 1 V of AC on VDD at the corner's supply, at mid code with OUT held at 1.0 V (TRIM4 tied to VDD), and benches/psrr.ctl gives psrr_1mhz_db, minus 20 log of the output's AC current at 1 MHz over its DC current. signoff refuses a deck that does not feed the macro from the corner's supply, so the ss corners are judged at 2.5 V and ff_cold at 3.6 V. The bench prints V(A) beside it.
 
 No netlist holds the junction of an n-well to the substrate, neither the MOS model nor the kit's Magic rules (design review finding U2). The bench therefore runs its deck on a copy of the netlist to which it adds the kit's NWell-to-substrate diode (ddnwpsub of the kit's diodes.lib, reverse biased from the substrate to the well's net) for every n-well that is not on VDD: the sf well of XMCF in keel_mirror and the input pair's well on tail in keel_amp. `python3 -m power_keel.wells build/gds/keel_mirror.gds build/gds/keel_amp.gds` reads each well's tie net, area and perimeter from the layouts, finding the net of its n+ ring as the layout check does. The bench fails when a layout is missing or when a PMOS has its bulk off VDD with no well found on that net, and prints each diode with its capacitance at the operating point. At tt the sf well (53.82 um2, 30.0 um) adds 13.36 fF at 2.94 V of reverse bias and the tail well (414.69 um2, 86.16 um) 48.73 fF at 1.35 V. tests/test_wells.py reads the pair's well of keel_amp as 28.56 um by 14.52 um (414.69 um2 and 86.16 um), the same as 36 by 18 ntap1 tiles of 0.78 um with 0.24 um of well around them by hand, and tests/test_psrr_bench.py holds the diode's capacitance in ngspice to cj times the area and cjsw times the perimeter at the bias, with the model's corner term, within 0.01 %.
 
@@ -387,7 +387,7 @@ On the merged extracted macro the `signoff run` of .ci/run on a clean clone of c
 | sf | 0.00293, 0.00192, 0.00167 | 36.67 |
 | fs | 0.00314, 0.00199, 0.00160 | 36.94 |
 
-psrr_guard holds with 0.99 dB to spare at ff_cold, and the stretch row's 40 dB is missed at every corner (miss:psrr:stretch_on_the_macro). The line figures lie within 0.2 % of the schematic's (0.003162 %/V at ff_cold and -40 C from `signoff sim signoff/keel_iref.toml line --schematic`), because the extracted capacitors do not bear on a DC sweep.
+psrr_guard holds with 0.99 dB to spare at ff_cold at mid code with OUT at 1.0 V only. At code 31, and with OUT near VDD - 1.0 V, the PSRR at 1 MHz falls below 35 dB, so the datasheet cannot promise 35 dB over the code and output range. The stretch row's 40 dB is missed at every corner (miss:psrr:stretch_on_the_macro). The line figures lie within 0.2 % of the schematic's (0.003162 %/V at ff_cold and -40 C from `signoff sim signoff/keel_iref.toml line --schematic`), because the extracted capacitors do not bear on a DC sweep.
 
 ### Output cascode
 
@@ -428,7 +428,7 @@ No candidate that can be placed meets 40 dB, so the rule takes 6 pF with a 1 um 
 
 ### Own rows and wiring faults
 
-The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0031 %/V at most, and the stretch row gates nothing. Own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB), line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C), compliance (see Output compliance) and saturation_margin (see Device voltages). They are judged on the extracted macro. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each patch rewires the layout generators as well, so that a fault copy passes LVS and carries the error into its extracted netlist (design review finding T2), and signoff's faults check rebuilds the copy's layouts and merged netlist with `make extracted`. The figures below are what that check printed in the sign-off run of .ci/run on a clean clone of commit 171342a.
+The line row's 1 %/V and the stretch row's 40 dB leave wiring errors unseen, because the design reaches 0.0031 %/V at most, and the stretch row gates nothing. Own rows of keel_iref therefore hold what the datasheet can promise, at every locked corner: psrr_guard (psrr_1mhz_db at least 35 dB at mid code with OUT at 1.0 V), line_guard (line_pct_per_v at most 0.05 %/V, at -40, 27 and 125 C), compliance (see Output compliance) and saturation_margin (see Device voltages). They are judged on the extracted macro. Four wiring errors of the netlist generator are planted faults that these rows must catch. Each patch rewires the layout generators as well, so that a fault copy passes LVS and carries the error into its extracted netlist (design review finding T2), and signoff's faults check rebuilds the copy's layouts and merged netlist with `make extracted`. The figures below are what that check printed in the sign-off run of .ci/run on a clean clone of commit 171342a.
 
 | Fault (tests/faults) | Wiring error | Caught by, on the extracted macro |
 |---|---|---|
@@ -465,7 +465,7 @@ tests/test_compliance.py checks the arithmetic with changes of 0.1999 % and 0.20
 
 keel_startup moves the loop out of its zero-current state and then lets go of it. A sense copy of G (MS, 8 mirror fingers) feeds an NMOS diode (MD) whose source sits on a resistor (RS) of rppd segments. A second NMOS (MN) shares the diode's gate and sinks the comparator node PULLG, which a stack of three long PMOS devices with their gates at VSS (ML) pulls up. The pull device (MP, two NMOS of 1 um by 8 um in series) drains G to VSS while PULLG is high. The first cut draws it 0.3 um wide, and `make decoupling` widened it to drag the gate-line capacitor down at power-up (see Gate-line capacitor). In the zero-current state the sense copy carries nothing, so the leak holds PULLG at VDD and MP pulls G down, which turns the mirror on. Once the core runs, MN takes PULLG to about 20 mV above VSS (19 to 22 mV in the operating points of the supply bench's decks at 3.3 V, with V(PULLG) printed) and MP carries only its leakage.
 
-The resistor is what makes the release steady. MN's gate sits I R above the diode's own gate-source voltage, so in weak inversion MN carries about exp(I R / n Vt) times the diode current I. The release, where MN's current equals the leak's, therefore moves only with the logarithm of the leak, which itself changes by several times over supply, temperature and corner. The pull device's gate can see the full supply, so its L is far above the 0.6 um at which the hv NMOS gate is rated for that.
+The resistor is what makes the release steady. MN's gate sits I R above the diode's own gate-source voltage, so in weak inversion MN carries about exp(I R / n Vt) times the diode current I. The release, where MN's current equals the leak's, therefore moves only with the logarithm of the leak, which itself changes by several times over supply, temperature and corner. The pull device's gate can see the full supply, which at 3.6 V is above the 3.3 V maximum that the SG13G2 Process Specification (sections 2.4 and 2.5) gives for the hv NMOS gate.
 
 | Net of keel_iref | Meaning |
 |---|---|
@@ -537,7 +537,7 @@ limit_past fails the 20 us of settling and limit_inside meets it. Centred on its
 
 ## Device voltages
 
-signoff does not judge voltages across devices, so the devices command bench (benches/devices.py, with `power_keel.voltages`) does. At each corner it solves the operating point of the netlist that signoff gives it at VDD = 3.6 V, at codes 0 and 31, and reads the voltage of every node. It then walks every device of the flattened netlist and prints the worst of each figure below with the device and code that set it. A device kind that the walk does not know, a node without a voltage, a netlist without npn13G2 or hv MOS, or a failed operating point ends the bench with a non-zero status. The rated lengths are those of the SG13G2 Process Specification (sections 2.4 and 2.5): the hv gate is rated for 3.3 V, the NMOS from L = 0.6 um and the PMOS from L = 0.5 um. The kit's IO library runs the same devices at 3.6 V in its fast corner, so 3.6 V across a device of rated length is allowed.
+signoff does not judge voltages across devices, so the devices command bench (benches/devices.py, with `power_keel.voltages`) does. At each corner it solves the operating point of the netlist that signoff gives it at VDD = 3.6 V, at codes 0 and 31, and reads the voltage of every node. It then walks every device of the flattened netlist and prints the worst of each figure below with the device and code that set it. A device kind that the walk does not know, a node without a voltage, a netlist without npn13G2 or hv MOS, or a failed operating point ends the bench with a non-zero status. The rated lengths are those of the SG13G2 Process Specification (sections 2.4 and 2.5): the hv gate is rated for 3.3 V, the NMOS from L = 0.6 um and the PMOS from L = 0.5 um. At 3.6 V the trim inverters, the trim switches, the start-up's leak stack and its pull device have 3.6 V across the gate, above the 3.3 V maximum of that specification. The project relies on the kit's IO library, which runs the same devices at 3.6 V in its fast corner, and no row holds it.
 
 | Figure | Meaning | Own row |
 |---|---|---|
