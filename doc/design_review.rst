@@ -217,9 +217,9 @@ of the second review, and U1 to U6 come from the review of the third turn.
 |     |              |                      |          | OUT.           | row psrr_guard                               |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T4  | CI budget on | 40 minutes of        | medium   | Budgets in CPU | run .ci/run pinned to two cores with         |
-|     | 2 cores      | signoff on 8 cores   |          | minutes: 80    | taskset: 38 min 42 s                         |
-|     |              | is about 160 minutes |          | for signoff    | pending plan:review:T4: no machine of 2      |
-|     |              | on 2.                |          | run, 10 for    | cores has run it                             |
+|     | 2 cores      | signoff on 8 cores   |          | minutes: 80    | taskset: 43 min 12 s                         |
+|     |              | is about 160 minutes |          | for signoff    | pending plan:review:T4: 233.5 CPU minutes on |
+|     |              | on 2.                |          | run, 10 for    | a slower host                                |
 |     |              |                      |          | the tests.     |                                              |
 +-----+--------------+----------------------+----------+----------------+----------------------------------------------+
 | T5  | Start-up     | V(B) includes the    | medium   | The ramp row   | row ramp_vce                                 |

@@ -209,7 +209,7 @@ FINDINGS = [
      "40 minutes of signoff on 8 cores is about 160 minutes on 2.",
      "medium",
      "Budgets in CPU minutes: 80 for signoff run, 10 for the tests.",
-     [run(".ci/run pinned to two cores with taskset: 38 min 42 s"), pending("plan:review:T4", "no machine of 2 cores has run it")]),
+     [run(".ci/run pinned to two cores with taskset: 43 min 12 s"), pending("plan:review:T4", "233.5 CPU minutes on a slower host")]),
     ("T5", "Start-up voltage node",
      "V(B) includes the drop on R0, so a harmless overshoot takes it over 1.0 V at -40 C.",
      "medium",
