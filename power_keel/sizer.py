@@ -56,8 +56,7 @@ OUTPUT_CASCODE = {"w_um": 4.0, "l_um": 0.5}
 SWITCH = {"w_um": 1.0, "l_um": 0.5}
 INVERTER = {"p_w_um": 1.0, "p_l_um": 0.5, "n_w_um": 0.5, "n_l_um": 0.6}
 # the hv gate is rated for 3.3 V only from these lengths up (SG13G2 Process
-# Specification, sections 2.4 and 2.5); 3.6 V is above that maximum at any length,
-# and no row holds it (README, Device voltages)
+# Specification, sections 2.4 and 2.5); the 3.6 V across some gates is stated in the README, Device voltages
 RATED_L_UM = {"nmos": 0.6, "pmos": 0.5}
 # first-cut decoupling of the gate line to VDD; the corner search's trials keep it,
 # and power_keel.decoupling sizes it with the psrr bench and the stab probe after

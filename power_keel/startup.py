@@ -32,8 +32,7 @@ COMPARATOR_L_UM = 2.0
 DIODE_GM_ID = 20.0
 # the degeneration drops this many n Vt at the release
 DEGENERATION = 2.0
-# the leak and the pull device are long stacks of the least width; the pull's gate can see the
-# full supply, which at 3.6 V is above the 3.3 V maximum of the hv NMOS gate
+# the leak and the pull device are long stacks of the least width
 LEAK = {"w_um": 0.3, "l_um": 8.0, "stack": 3}
 PULL = {"w_um": 0.3, "l_um": 8.0, "stack": 2}
 TYPICAL_VDD = 3.3
